@@ -1,0 +1,111 @@
+* Counter testbench
+
+.include spice/package.spice
+
+* supply through the package pins
+vsup vdd_pin 0 {vdd}
+xpkgv vdd_pin vddd package
+xpkgg 0 vss package
+xdecap vddd vss decap
+
+* drive CKV through the buffer impedance with 40 ps edges
+.param fck=1e9
+vck ckv_src vss pulse(0 {vdd} 200p 40p 40p {0.5/fck-40p} {1/fck})
+rck ckv_src ckv 100
+
+xdut ckv q0 q1 q2 q3 q4 q5 vddd vss counter
+
+* retimer register input and 60 um of route on each bit
+cl0 q0 vss 8f
+cl1 q1 vss 8f
+cl2 q2 vss 8f
+cl3 q3 vss 8f
+cl4 q4 vss 8f
+cl5 q5 vss 8f
+
+.control
+set num_threads=1
+set count_ok = 0
+set fmax_ok = 0
+set q_delay_ps = -1
+set power_mw = -1
+
+* run at 1.0 GHz and again at 1.25 GHz
+foreach freq 1e9 1.25e9
+  alterparam fck = $freq
+  reset
+  let period = 1/$freq
+  let tstop = 84*period
+  echo "counter: transient at $freq Hz"
+  tran 5p $&tstop 0 10p
+  linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vdd_pin) vsup#branch
+  let period = 1/$freq
+
+  * time the count change from the 20th and 21st CKV rising edges
+  let half = 0.5*v(vdd_pin)[0]
+  let edge20 = 220p + 20*period
+  let edge21 = 220p + 21*period
+  meas tran q_rise trig at=$&edge20 targ v(q0) val=$&half td=$&edge20 cross=1
+  meas tran q_fall trig at=$&edge21 targ v(q0) val=$&half td=$&edge21 cross=1
+  let change = max(q_rise, q_fall)
+
+  * take the supply power over one full count cycle
+  if $freq = 1e9
+    let delay = change*1e12
+    set q_delay_ps = "$&delay"
+    meas tran supply_current avg vsup#branch from=10n to=74n
+    let power = -supply_current*2*half*1000
+    set power_mw = "$&power"
+  end
+
+  * read the count half a period after every change, as the retimer does
+  let good = 1
+  let wraps = 0
+  let last = -1
+  let k = 2
+  while k < 80
+    let index = floor((220p + k*period + change + 0.5*period)/5p + 0.5)
+    let value = 0
+    let weight = 1
+    foreach bit 0 1 2 3 4 5
+      let level = v(q$bit)[index]
+      if level > 1.6*half
+        let value = value + weight
+      else
+        if level > 0.4*half
+          let good = 0
+          echo "counter: bit $bit at $&level V in cycle $&k"
+        end
+      end
+      let weight = 2*weight
+    end
+    if last >= 0
+      if value <> last + 1
+        if last = 63 & value = 0
+          let wraps = wraps + 1
+        else
+          let good = 0
+          echo "counter: count $&last followed by $&value in cycle $&k"
+        end
+      end
+    end
+    let last = value
+    let k = k + 1
+  end
+
+  * pass only if the wrap from 63 to 0 was seen
+  if wraps < 1
+    let good = 0
+  end
+  if $freq = 1e9
+    set count_ok = "$&good"
+  else
+    set fmax_ok = "$&good"
+  end
+end
+
+echo "count_ok = $count_ok"
+echo "fmax_ok = $fmax_ok"
+echo "q_delay_ps = $q_delay_ps"
+echo "power_mw = $power_mw"
+.endc

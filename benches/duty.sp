@@ -1,0 +1,179 @@
+DCO and output buffer duty cycle
+.include spice/package.spice
+
+* supplies through the package
+vsupply supply 0 {vdd}
+xpackage_vdd supply vdda package
+xpackage_vss 0 vss package
+xdecap vdda vss decap
+
+* coarse controls, 1 kOhm like a kit buffer output
+vcoarse drive_c 0 0
+rcoarse0 drive_c c0 1k
+rcoarse1 drive_c c1 1k
+rcoarse2 drive_c c2 1k
+rcoarse3 drive_c c3 1k
+rcoarse4 drive_c c4 1k
+rcoarse5 drive_c c5 1k
+rcoarse6 drive_c c6 1k
+
+* tracking controls
+vtrack drive_t 0 0
+rtrack0 drive_t t0 1k
+rtrack1 drive_t t1 1k
+rtrack2 drive_t t2 1k
+rtrack3 drive_t t3 1k
+rtrack4 drive_t t4 1k
+rtrack5 drive_t t5 1k
+rtrack6 drive_t t6 1k
+rtrack7 drive_t t7 1k
+rtrack8 drive_t t8 1k
+rtrack9 drive_t t9 1k
+rtrack10 drive_t t10 1k
+rtrack11 drive_t t11 1k
+rtrack12 drive_t t12 1k
+rtrack13 drive_t t13 1k
+rtrack14 drive_t t14 1k
+rtrack15 drive_t t15 1k
+rtrack16 drive_t t16 1k
+rtrack17 drive_t t17 1k
+rtrack18 drive_t t18 1k
+rtrack19 drive_t t19 1k
+rtrack20 drive_t t20 1k
+rtrack21 drive_t t21 1k
+rtrack22 drive_t t22 1k
+rtrack23 drive_t t23 1k
+rtrack24 drive_t t24 1k
+rtrack25 drive_t t25 1k
+rtrack26 drive_t t26 1k
+rtrack27 drive_t t27 1k
+rtrack28 drive_t t28 1k
+rtrack29 drive_t t29 1k
+rtrack30 drive_t t30 1k
+rtrack31 drive_t t31 1k
+rtrack32 drive_t t32 1k
+rtrack33 drive_t t33 1k
+rtrack34 drive_t t34 1k
+rtrack35 drive_t t35 1k
+rtrack36 drive_t t36 1k
+rtrack37 drive_t t37 1k
+rtrack38 drive_t t38 1k
+rtrack39 drive_t t39 1k
+rtrack40 drive_t t40 1k
+rtrack41 drive_t t41 1k
+rtrack42 drive_t t42 1k
+rtrack43 drive_t t43 1k
+rtrack44 drive_t t44 1k
+rtrack45 drive_t t45 1k
+rtrack46 drive_t t46 1k
+rtrack47 drive_t t47 1k
+rtrack48 drive_t t48 1k
+rtrack49 drive_t t49 1k
+rtrack50 drive_t t50 1k
+rtrack51 drive_t t51 1k
+rtrack52 drive_t t52 1k
+rtrack53 drive_t t53 1k
+rtrack54 drive_t t54 1k
+rtrack55 drive_t t55 1k
+rtrack56 drive_t t56 1k
+rtrack57 drive_t t57 1k
+rtrack58 drive_t t58 1k
+rtrack59 drive_t t59 1k
+rtrack60 drive_t t60 1k
+rtrack61 drive_t t61 1k
+rtrack62 drive_t t62 1k
+
+* hold the dither unit low
+rdither 0 d 1k
+
+xdco c0 c1 c2 c3 c4 c5 c6
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62
++ d ckv vdda vss dco
+
+* drive the 200 fF output load
+xoutbuf ckv clk_out vdda vss outbuf
+cpad clk_out vss 200f
+
+* load ckv with the TDC chain input, nine TSPC clock inputs and 100 um of route
+cckv ckv vss 40f
+
+* Hold one ring node low in the operating point so that every transient starts oscillating at once.
+.ic v(xdco.ring1)=0
+
+.control
+set num_threads=1
+save v(clk_out)
+
+let vsup = @vsupply[dc]
+let half = vsup/2
+let failures = 0
+let worst = 50
+let period = 1n
+
+* estimate the top frequency
+tran 10p 5n 0 10p
+let span = -1
+meas tran span TRIG v(clk_out) VAL=$&half RISE=2 TARG v(clk_out) VAL=$&half RISE=5
+if span > 0
+  let period = span/3
+else
+  let failures = failures + 1
+end
+destroy all
+
+* run coarse 0 at tracking 0, then coarse 127 at tracking 63
+* The bottom run is sized for a period up to 5 times the top one.
+let setting = 0
+while setting < 2
+  alter vcoarse dc = vsup*setting
+  alter vtrack dc = vsup*setting
+  let estimate = period*(1 + 4*setting)
+  let tstep = estimate/100
+  let tstop = 10.5*estimate
+  tran $&tstep $&tstop 0 $&tstep
+
+  * average the high time over six cycles from rise 3
+  let total = -1
+  meas tran total TRIG v(clk_out) VAL=$&half RISE=3 TARG v(clk_out) VAL=$&half RISE=9
+  let high = 0
+  let edge = 3
+  while edge < 9
+    let rising = -1
+    let falling = -1
+    meas tran rising WHEN v(clk_out)=$&half RISE=$&edge
+    meas tran falling WHEN v(clk_out)=$&half FALL=1 TD=$&rising
+    if rising > 0 & falling > rising
+      let high = high + falling - rising
+    else
+      let failures = failures + 1
+    end
+    let edge = edge + 1
+  end
+
+  * keep the duty farther from 50%
+  if total > 0
+    let duty = 100*high/total
+    let frequency = 6/total/1e9
+    if abs(duty - 50) > abs(worst - 50)
+      let worst = duty
+    end
+    echo duty bench: setting $&setting at $&frequency GHz gives $&duty percent
+  else
+    let failures = failures + 1
+    echo duty bench: no output at setting $&setting
+  end
+  destroy all
+  let setting = setting + 1
+end
+
+if failures = 0
+  echo duty_pct = $&worst
+else
+  echo duty bench: $&failures measurements failed and no figure is reported
+end
+.endc
+
+.end

@@ -1,0 +1,410 @@
+"""Loop bench decks and runs"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+ROOT = Path(__file__).resolve().parent.parent
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4")
+
+REFERENCE = 50e6
+STAGES = 112
+
+# Same patterns as the sign-off tool uses to void a run
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
+                   r"^Too (few|many) parameters for subcircuit|Cannot open|time reversal")
+FAILED_MEASURE = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice or Icarus run that failed or left no result."""
+
+
+def bus(name, width):
+    return [f"{name}{i}" for i in range(width)]
+
+
+def log(text):
+    print(text, flush=True)
+
+
+class Corner:
+    """Settings of one sign-off run, read from the environment."""
+
+    def __init__(self):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.name = os.environ.get("SIGNOFF_CORNER", "typical")
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.ratio = int(os.environ.get("SIGNOFF_RATIO", "20"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.fnom = self.ratio * REFERENCE
+        self.cpu = {}
+
+    def includes(self, netlist=True):
+        lines = [f'.include "{self.header}"', f'.include "{ROOT / "spice" / "package.spice"}"']
+        if netlist:
+            lines.append(f'.include "{self.netlist}"')
+        lines.append(f'.include "{self.folder / "cells.spice"}"')
+        return "\n".join(lines)
+
+
+def write_cells(folder):
+    """Copy the kit cells that the benches use into the run folder."""
+    text = KIT_CELLS.read_text()
+    found = []
+    for name in CELLS:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M | re.I)
+        if not match:
+            raise SimulationError(f"{name} is not in {KIT_CELLS}")
+        found.append(match[0])
+    (folder / "cells.spice").write_text("* Kit cells\n" + "\n\n".join(found) + "\n")
+
+
+def run_spice(corner, name, text, raw=False, minutes=60):
+    """Run one deck in the run folder and return its log, raising on any failure."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text)
+    logfile = corner.folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(logfile, "w") as out:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    corner.cpu[name] = cpu
+    text = logfile.read_text(errors="replace")
+    errors = [line.strip()[:200] for line in text.split("\n") if ERROR.search(line) and not FAILED_MEASURE.match(line)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"{name} failed (exit {done.returncode}): " + "; ".join(errors[:3]) + f"; see {logfile}")
+    if raw and not (corner.folder / f"{name}.raw").is_file():
+        raise SimulationError(f"{name} wrote no waveforms; see {logfile}")
+    log(f"* run {name}: {cpu:.1f} s CPU")
+    return text
+
+
+def compile_logic(corner, top, defines, parameters=()):
+    """Compile the logic and the co-simulation top with Icarus into the run folder."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    wrapper = ROOT / "benches" / "cosim" / "umaret_cosim.sv"
+    if not sources or not wrapper.is_file():
+        raise SimulationError("the logic (rtl/*.sv and benches/cosim/umaret_cosim.sv) is missing")
+    output = corner.folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
+    command += [f"-D{key}={value}" for key, value in defines.items()]
+    command += [f"-P{top}.{key}={value}" for key, value in parameters]
+    command += [str(path) for path in sources]
+    command += [str(wrapper), str(BEHAVIOURAL / "blocks.sv"), str(BEHAVIOURAL / "loop_tops.sv")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()[:600]}")
+    return output.name
+
+
+def vector_nodes(ports):
+    """Node names of a d_cosim vector, ports in declaration order and each port MSB first."""
+    nodes = []
+    for names in ports:
+        nodes += list(reversed(names))
+    return " ".join(nodes)
+
+
+def read_raw(path):
+    """Return {vector name: array} from an ngspice binary raw file."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
+    count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", header.split("Variables:", 2)[-1], re.M)[:count]
+    if "complex" in header.split("Flags:")[1].split("\n")[0] or len(names) != count:
+        raise SimulationError(f"{path} has an unexpected layout")
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    if body.size < points * count:
+        raise SimulationError(f"{path} is cut short")
+    table = body[:points * count].reshape(points, count)
+    return {name.lower(): table[:, i].copy() for i, name in enumerate(names)}
+
+
+def decode_bus(raw, names, times, threshold):
+    """Read a bus of bridged logic outputs at the given times, LSB first, as an unsigned integer."""
+    time = raw["time"]
+    value = np.zeros(len(times), dtype=np.int64)
+    for bit, name in enumerate(names):
+        level = np.interp(times, time, raw[f"v({name})"])
+        value |= (level > threshold).astype(np.int64) << bit
+    return value
+
+
+def supplies(corner, ramp=None):
+    """Package pins from the corner's supply, with a measurable source on each."""
+    source = f"pwl(0 0 {ramp:g} {{vdd}})" if ramp else "{vdd}"
+    return "\n".join([
+        "* supplies through the package",
+        f"vsupplya pina 0 {source}",
+        f"vsupplyd pind 0 {source}",
+        "xpackagea pina vdda package",
+        "xpackaged pind vddd package",
+        "xpackages 0 vss package",
+    ])
+
+
+def reference_source(corner, cycles, start, step_cycle=None, step=0.0, edge=30e-12):
+    """FREF as a PWL source through 50 Ohm, with an optional phase step in seconds."""
+    period = 1.0 / REFERENCE
+    points = ["0 0"]
+    for k in range(cycles + 1):
+        shift = step if step_cycle is not None and k >= step_cycle else 0.0
+        rise = start + k * period + shift
+        fall = rise + period / 2
+        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {{vdd}}",
+                   f"{fall - edge / 2:.6e} {{vdd}}", f"{fall + edge / 2:.6e} 0"]
+    lines = ["* reference through a 50 Ohm source"]
+    body = " ".join(points)
+    lines.append(f"vreference fsource 0 pwl({body})")
+    lines.append("rreference fsource fref 50")
+    return "\n".join(lines)
+
+
+def bridge_models(corner, delay):
+    return "\n".join([
+        "* bridges at the logic boundary",
+        ".model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        ".model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{{vvp}}\"] delay={delay:g}",
+    ])
+
+
+def buffered(names, targets):
+    """Drive block inputs from bridged logic outputs through kit buffers."""
+    lines = []
+    for name, target in zip(names, targets):
+        lines.append(f"xbuffer_{target} {name} vss vss vddd vddd {target} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def q_ports(prefix):
+    """The TDC word as the four 28-bit ports of the co-simulation tops, LSB port first."""
+    return [[f"{prefix}{28 * port + bit}" for bit in range(28)] for port in range(4)]
+
+
+def t_ports(prefix):
+    return [[f"{prefix}{21 * port + bit}" for bit in range(21)] for port in range(3)]
+
+
+def behavioural_deck(corner, fit, presets, vvp, cycles, start, step_cycle, step, maximum_step):
+    """The closed loop on the RTL with behavioural DCO, TDC, counter and dither path."""
+    stop = start + (cycles + 0.5) / REFERENCE
+    lines = [f"* Loop settling run at {corner.name}, behavioural blocks", corner.includes(),
+             f'.include "{BEHAVIOURAL / "dco_model.spice"}"', f'.include "{BEHAVIOURAL / "tdc_model.spice"}"', "",
+             supplies(corner),
+             "xdecapa vdda vss decap",
+             "xdecapd vddd vss decap", "",
+             reference_source(corner, cycles, start, step_cycle, step), "",
+             "* reset released before the first reference edge",
+             f"vreset reset 0 pwl(0 0 {start / 2:.4e} 0 {start / 2 + 50e-12:.4e} {{vdd}})", "",
+             bridge_models(corner, presets["logic_delay"]).replace("{vvp}", vvp), ""]
+
+    # Bridge the logic inputs
+    held = bus("sine", 12) + bus("cosine", 12) + bus("rate", 9)
+    analog_in = ["fref", "reset", "ckv"] + held
+    digital_in = ["dfref", "dreset", "dckv"] + ["d" + name for name in held]
+    lines.append(f"ainputs [{' '.join(analog_in)}] [{' '.join(digital_in)}] tologic")
+
+    # Logic, TDC word, counter and dither path in one Icarus run
+    inputs = vector_nodes([["dfref"], ["dreset"], ["dckv"], bus("dsine", 12), bus("dcosine", 12), bus("drate", 9)])
+    outputs = vector_nodes([bus("dc", 7)] + t_ports("dt") + [["dd"], ["dlock"], bus("dphe", 16)])
+    lines.append(f"alogic [{inputs}] [{outputs}] logic")
+
+    # Bring the outputs back as voltages
+    # The behavioural DCO reads levels only, so it takes the bridge outputs without kit buffers.
+    digital_out = bus("dc", 7) + bus("dt", 63) + ["dd", "dlock"] + bus("dphe", 16)
+    analog_out = bus("c", 7) + bus("t", 63) + ["d", "lock"] + bus("phe", 16)
+    lines.append(f"aoutputs [{' '.join(digital_out)}] [{' '.join(analog_out)}] fromlogic")
+    lines.append("")
+
+    # Behavioural oscillator and TDC front end
+    controls = " ".join(bus("c", 7) + bus("t", 63))
+    lines.append(f"xdco {controls} d ckv phase offset vdda vss dco_model fnom={corner.fnom:.6e} fmid={fit['fmid']:.6e} "
+                 f"kcoarse={fit['kcoarse']:.6e} ktrack={fit['ktrack']:.6e} cpreset={presets['coarse']} "
+                 f"tmid={fit['tmid']} phase0={presets['phase0']:.4f}")
+    lines.append(f"xtdc phase offset fref {' '.join(held)} vddd vss tdc_model fnom={corner.fnom:.6e}")
+    lines.append("* CKV spine, 400 um at 0.1 fF/um")
+    lines.append("cckv ckv vss 40f")
+    lines.append("")
+
+    saved = ["v(ckv)", "v(fref)", "v(lock)", "v(phase)", "v(offset)"] + [f"v(phe{i})" for i in range(16)]
+    lines += [".control", "set filetype=binary", "save " + " ".join(saved),
+              f"tran 1p {stop:.6e} 0 {maximum_step:.4e}",
+              "write loop_settling.raw", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lag_deck(corner, fit, presets):
+    """The behavioural DCO alone at the preset code, to find its delay from phase to CKV."""
+    levels = [(presets["coarse"] >> i) & 1 for i in range(7)] + [1 if i < fit["tmid"] else 0 for i in range(63)]
+    lines = [f"* Behavioural DCO delay at {corner.name}", corner.includes(),
+             f'.include "{BEHAVIOURAL / "dco_model.spice"}"', "", supplies(corner),
+             "xdecapa vdda vss decap", "xdecapd vddd vss decap", ""]
+    for name, level in zip(bus("c", 7) + bus("t", 63), levels):
+        lines.append(f"v{name} {name} vss {'{vdd}' if level else 0}")
+    lines.append("vd d vss 0")
+    controls = " ".join(bus("c", 7) + bus("t", 63))
+    lines.append(f"xdco {controls} d ckv phase offset vdda vss dco_model fnom={corner.fnom:.6e} fmid={fit['fmid']:.6e} "
+                 f"kcoarse={fit['kcoarse']:.6e} ktrack={fit['ktrack']:.6e} cpreset={presets['coarse']} "
+                 f"tmid={fit['tmid']} phase0=0")
+    lines.append("* CKV spine, 400 um at 0.1 fF/um")
+    lines.append("cckv ckv vss 40f")
+    lines += [".control", "set filetype=binary", "save v(ckv) v(phase)",
+              f"tran 1p {20 / corner.fnom:.6e} 0 {0.01 / corner.fnom:.4e}",
+              "write model_lag.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def levels(coarse, units):
+    """Control levels of a coarse code and a number of tracking units, c first."""
+    return [(coarse >> i) & 1 for i in range(7)] + [1 if i < units else 0 for i in range(63)]
+
+
+def ring_start(corner):
+    """Hold one ring node low in the operating point, so every transient starts at once."""
+    text = (ROOT / "spice" / "dco.spice").read_text()
+    return ".ic v({}ring1)=0" if re.search(r"\bring1\b", text) else ""
+
+
+def dco_sweep_deck(corner, points, name):
+    """The DCO with its loads at each (coarse, units) point, one short transient each."""
+    period = 1.0 / corner.fnom
+    lines = [f"* DCO characterisation at {corner.name}", corner.includes(), "", supplies(corner),
+             "xdecapa vdda vss decap", ""]
+    lines.append("* controls through 1 kOhm, like a kit buffer output")
+    for node in bus("c", 7) + bus("t", 63):
+        lines += [f"vdrive_{node} drive_{node} 0 0", f"rdrive_{node} drive_{node} {node} 1k"]
+    lines.append("rdither d 0 1k")
+    lines.append(f"xdco {' '.join(bus('c', 7) + bus('t', 63))} d ckv vdda vss dco")
+    lines += ["xoutbuf ckv clk_out vdda vss outbuf", "* output pad", "cpad clk_out vss 200f",
+              "* CKV spine with the TDC, counter, retimer and divider inputs", "cckv ckv vss 40f"]
+    start = ring_start(corner)
+    if start:
+        lines.append(start.format("xdco."))
+    lines += ["", ".control", "save v(ckv)", f"let stop = {12 * period:.4e}", f"let step = {period / 50:.4e}"]
+    for k, (coarse, units) in enumerate(points):
+        for node, level in zip(bus("c", 7) + bus("t", 63), levels(coarse, units)):
+            lines.append(f"alter vdrive_{node} dc = {corner.vdd * level:g}")
+
+        # Time rises 4 to 10, after the floating plates of the banks have settled
+        lines.append("tran $&step $&stop 0 $&step")
+        lines.append(f"meas tran span{k} trig v(ckv) val={corner.vdd / 2:g} rise=4 targ v(ckv) val={corner.vdd / 2:g} rise=10")
+        lines.append(f"echo point {k} coarse {coarse} units {units} span $&span{k}")
+
+        # Allow the next point to run up to twice as slow
+        lines.append(f"let stop = span{k} * 12 / 6 * 2")
+        lines.append(f"let step = span{k} / 6 / 50")
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def top_instance(control):
+    """The top level with every analog block, control nodes named by the caller."""
+    ports = ["fref"] + control["c"] + control["t"] + control["f"] + control["code"] + bus("q", STAGES)
+    ports += ["ckr"] + bus("cv", 6) + ["clk_out", "vdda", "vddd", "vss", "umaret"]
+    return "xtop " + " ".join(ports)
+
+
+def loads():
+    lines = ["* output pad", "cpad clk_out vss 200f",
+             "* each TDC and count output into a logic flip-flop input and 50 um of route"]
+    lines += [f"cload_{node} {node} vss 7f" for node in bus("q", STAGES) + bus("cv", 6)]
+    lines += ["* CKR into one flip-flop clock input", "cload_ckr ckr vss 3f"]
+    return lines
+
+
+def top_characterisation_deck(corner, coarse, units, code, period, cycles):
+    """The whole top level with static controls, FREF fast enough to give several TDC words."""
+    stop = 5e-9 + cycles * period
+    lines = [f"* Top level characterisation at {corner.name}", corner.includes(),
+             f'.include "{ROOT / "spice" / "umaret.spice"}"', "", supplies(corner), ""]
+    lines.append("* controls through 1 kOhm, like a kit buffer output")
+    control = {"c": bus("c", 7), "t": bus("t", 63), "f": bus("f", 3), "code": bus("code", 6)}
+    values = levels(coarse, units) + [0, 0, 0] + [(code >> i) & 1 for i in range(6)]
+    for node, level in zip(control["c"] + control["t"] + control["f"] + control["code"], values):
+        lines += [f"vdrive_{node} drive_{node} 0 {'{vdd}' if level else 0}", f"rdrive_{node} drive_{node} {node} 1k"]
+    lines += ["* fast reference through 50 Ohm",
+              f"vreference fsource 0 pulse(0 {{vdd}} 5n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})",
+              "rreference fsource fref 50", ""]
+    lines.append(top_instance(control))
+    lines += loads()
+    start = ring_start(corner)
+    if start:
+        lines.append(start.format("xtop.xdco."))
+    saved = ["v(clk_out)", "v(ckv)", "v(fref)", "v(xtop.ckd0)", "v(xtop.ckd)"] + [f"v({node})" for node in bus("q", STAGES) + bus("cv", 6)]
+    step = 0.01 / corner.fnom
+    lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
+              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "write top_characterisation.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_deck(corner, presets, vvp, cycles, start, maximum_step, name, ramp=2e-9):
+    """The closed loop on the RTL with every analog block as transistors."""
+    stop = start + (cycles + 0.5) / REFERENCE
+    lines = [f"* Loop on transistors at {corner.name}", corner.includes(),
+             f'.include "{ROOT / "spice" / "umaret.spice"}"', "",
+             supplies(corner), "",
+             reference_source(corner, cycles, start), "",
+             "* reset released before the first reference edge",
+             f"vreset reset 0 pwl(0 0 {start / 2:.4e} 0 {start / 2 + 50e-12:.4e} {{vdd}})", "",
+             bridge_models(corner, presets["logic_delay"]).replace("{vvp}", vvp), ""]
+
+    # Bridge the logic inputs
+    analog_in = ["fref", "reset"] + bus("cv", 6) + bus("q", STAGES)
+    digital_in = ["d" + name for name in analog_in]
+    lines.append(f"ainputs [{' '.join(analog_in)}] [{' '.join(digital_in)}] tologic")
+    inputs = vector_nodes([["dfref"], ["dreset"], bus("dcv", 6)] + q_ports("dq"))
+    outputs = vector_nodes([bus("dc", 7)] + t_ports("dt") + [bus("df", 3), bus("dcode", 6), ["dlock"], bus("dphe", 16)])
+    lines.append(f"alogic [{inputs}] [{outputs}] logic")
+
+    # Bring the outputs back through kit buffers
+    digital_out = bus("dc", 7) + bus("dt", 63) + bus("df", 3) + bus("dcode", 6) + ["dlock"] + bus("dphe", 16)
+    analog_out = bus("lc", 7) + bus("lt", 63) + bus("lf", 3) + bus("lcode", 6) + ["lock"] + bus("phe", 16)
+    lines.append(f"aoutputs [{' '.join(digital_out)}] [{' '.join(analog_out)}] fromlogic")
+    driven = bus("c", 7) + bus("t", 63) + bus("f", 3) + bus("code", 6)
+    lines += buffered(bus("lc", 7) + bus("lt", 63) + bus("lf", 3) + bus("lcode", 6), driven)
+    lines.append("")
+
+    # Tracking word as a probe, outside the loop
+    terms = " + ".join(f"v(lt{i})" for i in range(63))
+    lines.append(f"bword word 0 v = ({terms} + (v(lf0) + 2 * v(lf1) + 4 * v(lf2)) / 8) / {corner.vdd:g}")
+    lines.append("")
+
+    control = {"c": bus("c", 7), "t": bus("t", 63), "f": bus("f", 3), "code": bus("code", 6)}
+    lines.append(top_instance(control))
+    lines += loads()
+    start_line = ring_start(corner)
+    if start_line:
+        lines.append(start_line.format("xtop.xdco."))
+
+    saved = ["v(clk_out)", "v(ckv)", "v(fref)", "v(lock)", "v(word)", "i(vsupplya)", "i(vsupplyd)", "v(pina)", "v(pind)"]
+    saved += [f"v(phe{i})" for i in range(16)] + [f"v(cv{i})" for i in range(6)]
+    lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
+              f"tran 1p {stop:.6e} 0 {maximum_step:.4e}", f"write {name}.raw", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

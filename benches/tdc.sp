@@ -1,0 +1,300 @@
+* TDC testbench
+
+.include spice/package.spice
+
+* supply through the package pins
+vsup vdd_pin 0 {vdd}
+xpkgv vdd_pin vddd package
+xpkgg 0 vss package
+xdecap vddd vss decap
+
+* CKV at 1.0 GHz and FREF at 50 MHz, 100 Ohm sources with 30 ps edges
+.param tck=1n
+vck ckv_src vss pulse(0 {vdd} 0.2n 30p 30p {0.5*tck-30p} {tck})
+rck ckv_src ckv 100
+vfref fref_src vss pulse(0 {vdd} 4.9n 30p 30p {10n-30p} 20n)
+rfref fref_src fref 100
+
+xdut ckv fref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
++ q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39
++ q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
++ q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79
++ q80 q81 q82 q83 q84 q85 q86 q87 q88 q89 q90 q91 q92 q93 q94 q95 q96 q97 q98 q99
++ q100 q101 q102 q103 q104 q105 q106 q107 q108 q109 q110 q111 vddd vss tdc
+
+* adc bridge input and its route on every q, about 2 fF
+.param cq=2f
+cq0 q0 vss {cq}
+cq1 q1 vss {cq}
+cq2 q2 vss {cq}
+cq3 q3 vss {cq}
+cq4 q4 vss {cq}
+cq5 q5 vss {cq}
+cq6 q6 vss {cq}
+cq7 q7 vss {cq}
+cq8 q8 vss {cq}
+cq9 q9 vss {cq}
+cq10 q10 vss {cq}
+cq11 q11 vss {cq}
+cq12 q12 vss {cq}
+cq13 q13 vss {cq}
+cq14 q14 vss {cq}
+cq15 q15 vss {cq}
+cq16 q16 vss {cq}
+cq17 q17 vss {cq}
+cq18 q18 vss {cq}
+cq19 q19 vss {cq}
+cq20 q20 vss {cq}
+cq21 q21 vss {cq}
+cq22 q22 vss {cq}
+cq23 q23 vss {cq}
+cq24 q24 vss {cq}
+cq25 q25 vss {cq}
+cq26 q26 vss {cq}
+cq27 q27 vss {cq}
+cq28 q28 vss {cq}
+cq29 q29 vss {cq}
+cq30 q30 vss {cq}
+cq31 q31 vss {cq}
+cq32 q32 vss {cq}
+cq33 q33 vss {cq}
+cq34 q34 vss {cq}
+cq35 q35 vss {cq}
+cq36 q36 vss {cq}
+cq37 q37 vss {cq}
+cq38 q38 vss {cq}
+cq39 q39 vss {cq}
+cq40 q40 vss {cq}
+cq41 q41 vss {cq}
+cq42 q42 vss {cq}
+cq43 q43 vss {cq}
+cq44 q44 vss {cq}
+cq45 q45 vss {cq}
+cq46 q46 vss {cq}
+cq47 q47 vss {cq}
+cq48 q48 vss {cq}
+cq49 q49 vss {cq}
+cq50 q50 vss {cq}
+cq51 q51 vss {cq}
+cq52 q52 vss {cq}
+cq53 q53 vss {cq}
+cq54 q54 vss {cq}
+cq55 q55 vss {cq}
+cq56 q56 vss {cq}
+cq57 q57 vss {cq}
+cq58 q58 vss {cq}
+cq59 q59 vss {cq}
+cq60 q60 vss {cq}
+cq61 q61 vss {cq}
+cq62 q62 vss {cq}
+cq63 q63 vss {cq}
+cq64 q64 vss {cq}
+cq65 q65 vss {cq}
+cq66 q66 vss {cq}
+cq67 q67 vss {cq}
+cq68 q68 vss {cq}
+cq69 q69 vss {cq}
+cq70 q70 vss {cq}
+cq71 q71 vss {cq}
+cq72 q72 vss {cq}
+cq73 q73 vss {cq}
+cq74 q74 vss {cq}
+cq75 q75 vss {cq}
+cq76 q76 vss {cq}
+cq77 q77 vss {cq}
+cq78 q78 vss {cq}
+cq79 q79 vss {cq}
+cq80 q80 vss {cq}
+cq81 q81 vss {cq}
+cq82 q82 vss {cq}
+cq83 q83 vss {cq}
+cq84 q84 vss {cq}
+cq85 q85 vss {cq}
+cq86 q86 vss {cq}
+cq87 q87 vss {cq}
+cq88 q88 vss {cq}
+cq89 q89 vss {cq}
+cq90 q90 vss {cq}
+cq91 q91 vss {cq}
+cq92 q92 vss {cq}
+cq93 q93 vss {cq}
+cq94 q94 vss {cq}
+cq95 q95 vss {cq}
+cq96 q96 vss {cq}
+cq97 q97 vss {cq}
+cq98 q98 vss {cq}
+cq99 q99 vss {cq}
+cq100 q100 vss {cq}
+cq101 q101 vss {cq}
+cq102 q102 vss {cq}
+cq103 q103 vss {cq}
+cq104 q104 vss {cq}
+cq105 q105 vss {cq}
+cq106 q106 vss {cq}
+cq107 q107 vss {cq}
+cq108 q108 vss {cq}
+cq109 q109 vss {cq}
+cq110 q110 vss {cq}
+cq111 q111 vss {cq}
+
+.control
+set num_threads=1
+
+* keep only the nets that are measured
+save vsup#branch v(vdd_pin) v(xdut.lead5) v(xdut.clk)
+let i = 0
+while i < 112
+  save v(xdut.tap$&i) v(q$&i)
+  let i = i + 1
+end
+
+echo "tdc: transient, 24.5 ns"
+tran 1p 24.5n 0 5p
+let half = 0.5*v(vdd_pin)[0]
+let failed = 0
+
+* Time the third CKV rising and falling edges along the chain. The lead
+* node before tap 0 is inverted, as is every odd tap.
+echo "tdc: timing the chain"
+let in_rise = -1
+let in_fall = -1
+meas tran in_rise when v(xdut.lead5)=$&half fall=3
+meas tran in_fall when v(xdut.lead5)=$&half rise=3
+if in_rise < 0 | in_fall < 0
+  let failed = 1
+end
+let previous_rise = in_rise
+let previous_fall = in_fall
+let bin_max = 0
+let bin_min = 1
+let i = 0
+while i < 112
+  let tap_rise = -1
+  let tap_fall = -1
+  if i % 2 = 0
+    meas tran tap_rise when v(xdut.tap$&i)=$&half rise=3
+    meas tran tap_fall when v(xdut.tap$&i)=$&half fall=3
+  else
+    meas tran tap_rise when v(xdut.tap$&i)=$&half fall=3
+    meas tran tap_fall when v(xdut.tap$&i)=$&half rise=3
+  end
+  if tap_rise < 0 | tap_fall < 0
+    let failed = 1
+  end
+  let bin = tap_rise - previous_rise
+  if bin > bin_max
+    let bin_max = bin
+  end
+  if bin < bin_min
+    let bin_min = bin
+  end
+  let bin = tap_fall - previous_fall
+  if bin > bin_max
+    let bin_max = bin
+  end
+  if bin < bin_min
+    let bin_min = bin
+  end
+  let previous_rise = tap_rise
+  let previous_fall = tap_fall
+  let i = i + 1
+end
+let span_rise = previous_rise - in_rise
+let span_fall = previous_fall - in_fall
+let stage = 0.5*(span_rise + span_fall)/112
+
+* Expect the first 1-to-0 tap at the time from the last CKV rising edge at
+* tap 0 to the flop clock, over the mean stage. FREF rises 0.7 ns after a
+* CKV rising edge, so the index is near 44 at typical.
+echo "tdc: reading the captured word"
+let clock_edge = -1
+let ckv_edge = -1
+meas tran clock_edge when v(xdut.clk)=$&half rise=1
+let window = clock_edge - 1n
+meas tran ckv_edge when v(xdut.tap0)=$&half rise=1 td=$&window
+if clock_edge < 0 | ckv_edge < 0
+  let failed = 1
+end
+let expected = (clock_edge - ckv_edge)/stage
+
+* Read q after capture, just before FREF falls and just after. A bit must
+* sit within 20 % of a rail and hold its value through all three reads.
+let word = vector(112)
+let errors = 0
+let read = 0
+foreach moment 6.0n 14.7n 15.9n
+  let i = 0
+  while i < 112
+    let level = -10
+    meas tran level find v(q$&i) at=$moment
+    if level < -1
+      let failed = 1
+    end
+    let bit = 0
+    if level > 1.6*half
+      let bit = 1
+    else
+      if level > 0.4*half
+        let errors = errors + 1
+        echo "tdc: q$&i at $&level V at $moment"
+      end
+    end
+    if read = 0
+      let word[i] = bit
+    else
+      if bit <> word[i]
+        let errors = errors + 1
+        echo "tdc: q$&i changed by $moment"
+      end
+    end
+    let i = i + 1
+  end
+  let read = read + 1
+end
+
+* Find the first tap where q goes from 1 to 0
+let index = -1
+let i = 0
+while i < 111
+  if index < 0 & word[i] = 1 & word[i+1] = 0
+    let index = i
+  end
+  let i = i + 1
+end
+if index < 0
+  let failed = 1
+  echo "tdc: no 1-to-0 step in the captured word"
+end
+
+* Average the supply power over one FREF period
+let supply_current = 0
+meas tran supply_current avg vsup#branch from=4.4n to=24.4n
+let power = -supply_current*v(vdd_pin)[0]*1000
+
+if failed > 0
+  echo "tdc: a measurement failed"
+  quit 1
+end
+
+let span_ns = span_rise*1e9
+if span_fall < span_rise
+  let span_ns = span_fall*1e9
+end
+let span_rise_ns = span_rise*1e9
+let span_fall_ns = span_fall*1e9
+let stage_ps = stage*1e12
+let bin_max_ps = bin_max*1e12
+let bin_min_ps = bin_min*1e12
+echo "span_rise_ns = $&span_rise_ns"
+echo "span_fall_ns = $&span_fall_ns"
+echo "span_ns = $&span_ns"
+echo "stage_ps = $&stage_ps"
+echo "bin_max_ps = $&bin_max_ps"
+echo "bin_min_ps = $&bin_min_ps"
+echo "capture_index = $&index"
+echo "capture_expected = $&expected"
+echo "capture_errors = $&errors"
+echo "power_mw = $&power"
+.endc
+
+.end
