@@ -1,13 +1,13 @@
 DCO and output buffer duty cycle
 .include spice/package.spice
 
-* supplies through the package
+* feed the supplies through the package
 vsupply supply 0 {vdd}
 xpackage_vdd supply vdda package
 xpackage_vss 0 vss package
 xdecap vdda vss decap
 
-* coarse controls, 1 kOhm like a kit buffer output
+* drive the controls through 1 kOhm like a kit buffer
 vcoarse drive_c 0 0
 rcoarse0 drive_c c0 1k
 rcoarse1 drive_c c1 1k
@@ -17,7 +17,6 @@ rcoarse4 drive_c c4 1k
 rcoarse5 drive_c c5 1k
 rcoarse6 drive_c c6 1k
 
-* tracking controls
 vtrack drive_t 0 0
 rtrack0 drive_t t0 1k
 rtrack1 drive_t t1 1k
@@ -153,7 +152,7 @@ while setting < 2
     let edge = edge + 1
   end
 
-  * keep the duty farther from 50%
+  * keep the duty cycle farther from 50%
   if total > 0
     let duty = 100*high/total
     let frequency = 6/total/1e9

@@ -4,7 +4,6 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,7 @@ CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__i
 REFERENCE = 50e6
 STAGES = 112
 
-# Same patterns as the sign-off tool uses to void a run
+# Log lines that void a run
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
@@ -78,7 +77,7 @@ def write_cells(folder):
     (folder / "cells.spice").write_text("* Kit cells\n" + "\n\n".join(found) + "\n")
 
 
-def run_spice(corner, name, text, raw=False, minutes=60):
+def run_spice(corner, name, text, raw=False):
     """Run one deck in the run folder and return its log, raising on any failure."""
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)
@@ -86,7 +85,7 @@ def run_spice(corner, name, text, raw=False, minutes=60):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(logfile, "w") as out:
         done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+                              stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     corner.cpu[name] = cpu
@@ -155,9 +154,9 @@ def decode_bus(raw, names, times, threshold):
     return value
 
 
-def supplies(corner, ramp=None):
+def supplies(corner):
     """Package pins from the corner's supply, with a measurable source on each."""
-    source = f"pwl(0 0 {ramp:g} {{vdd}})" if ramp else "{vdd}"
+    source = "{vdd}"
     return "\n".join([
         "* supplies through the package",
         f"vsupplya pina 0 {source}",
@@ -185,12 +184,12 @@ def reference_source(corner, cycles, start, step_cycle=None, step=0.0, edge=30e-
     return "\n".join(lines)
 
 
-def bridge_models(corner, delay):
+def bridge_models(vvp, delay):
     return "\n".join([
         "* bridges at the logic boundary",
         ".model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         ".model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{{vvp}}\"] delay={delay:g}",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={delay:g}",
     ])
 
 
@@ -209,75 +208,6 @@ def q_ports(prefix):
 
 def t_ports(prefix):
     return [[f"{prefix}{21 * port + bit}" for bit in range(21)] for port in range(3)]
-
-
-def behavioural_deck(corner, fit, presets, vvp, cycles, start, step_cycle, step, maximum_step):
-    """The closed loop on the RTL with behavioural DCO, TDC, counter and dither path."""
-    stop = start + (cycles + 0.5) / REFERENCE
-    lines = [f"* Loop settling run at {corner.name}, behavioural blocks", corner.includes(),
-             f'.include "{BEHAVIOURAL / "dco_model.spice"}"', f'.include "{BEHAVIOURAL / "tdc_model.spice"}"', "",
-             supplies(corner),
-             "xdecapa vdda vss decap",
-             "xdecapd vddd vss decap", "",
-             reference_source(corner, cycles, start, step_cycle, step), "",
-             "* reset released before the first reference edge",
-             f"vreset reset 0 pwl(0 0 {start / 2:.4e} 0 {start / 2 + 50e-12:.4e} {{vdd}})", "",
-             bridge_models(corner, presets["logic_delay"]).replace("{vvp}", vvp), ""]
-
-    # Bridge the logic inputs
-    held = bus("sine", 12) + bus("cosine", 12) + bus("rate", 9)
-    analog_in = ["fref", "reset", "ckv"] + held
-    digital_in = ["dfref", "dreset", "dckv"] + ["d" + name for name in held]
-    lines.append(f"ainputs [{' '.join(analog_in)}] [{' '.join(digital_in)}] tologic")
-
-    # Logic, TDC word, counter and dither path in one Icarus run
-    inputs = vector_nodes([["dfref"], ["dreset"], ["dckv"], bus("dsine", 12), bus("dcosine", 12), bus("drate", 9)])
-    outputs = vector_nodes([bus("dc", 7)] + t_ports("dt") + [["dd"], ["dlock"], bus("dphe", 16)])
-    lines.append(f"alogic [{inputs}] [{outputs}] logic")
-
-    # Bring the outputs back as voltages
-    # The behavioural DCO reads levels only, so it takes the bridge outputs without kit buffers.
-    digital_out = bus("dc", 7) + bus("dt", 63) + ["dd", "dlock"] + bus("dphe", 16)
-    analog_out = bus("c", 7) + bus("t", 63) + ["d", "lock"] + bus("phe", 16)
-    lines.append(f"aoutputs [{' '.join(digital_out)}] [{' '.join(analog_out)}] fromlogic")
-    lines.append("")
-
-    # Behavioural oscillator and TDC front end
-    controls = " ".join(bus("c", 7) + bus("t", 63))
-    lines.append(f"xdco {controls} d ckv phase offset vdda vss dco_model fnom={corner.fnom:.6e} fmid={fit['fmid']:.6e} "
-                 f"kcoarse={fit['kcoarse']:.6e} ktrack={fit['ktrack']:.6e} cpreset={presets['coarse']} "
-                 f"tmid={fit['tmid']} phase0={presets['phase0']:.4f}")
-    lines.append(f"xtdc phase offset fref {' '.join(held)} vddd vss tdc_model fnom={corner.fnom:.6e}")
-    lines.append("* CKV spine, 400 um at 0.1 fF/um")
-    lines.append("cckv ckv vss 40f")
-    lines.append("")
-
-    saved = ["v(ckv)", "v(fref)", "v(lock)", "v(phase)", "v(offset)"] + [f"v(phe{i})" for i in range(16)]
-    lines += [".control", "set filetype=binary", "save " + " ".join(saved),
-              f"tran 1p {stop:.6e} 0 {maximum_step:.4e}",
-              "write loop_settling.raw", "rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def lag_deck(corner, fit, presets):
-    """The behavioural DCO alone at the preset code, to find its delay from phase to CKV."""
-    levels = [(presets["coarse"] >> i) & 1 for i in range(7)] + [1 if i < fit["tmid"] else 0 for i in range(63)]
-    lines = [f"* Behavioural DCO delay at {corner.name}", corner.includes(),
-             f'.include "{BEHAVIOURAL / "dco_model.spice"}"', "", supplies(corner),
-             "xdecapa vdda vss decap", "xdecapd vddd vss decap", ""]
-    for name, level in zip(bus("c", 7) + bus("t", 63), levels):
-        lines.append(f"v{name} {name} vss {'{vdd}' if level else 0}")
-    lines.append("vd d vss 0")
-    controls = " ".join(bus("c", 7) + bus("t", 63))
-    lines.append(f"xdco {controls} d ckv phase offset vdda vss dco_model fnom={corner.fnom:.6e} fmid={fit['fmid']:.6e} "
-                 f"kcoarse={fit['kcoarse']:.6e} ktrack={fit['ktrack']:.6e} cpreset={presets['coarse']} "
-                 f"tmid={fit['tmid']} phase0=0")
-    lines.append("* CKV spine, 400 um at 0.1 fF/um")
-    lines.append("cckv ckv vss 40f")
-    lines += [".control", "set filetype=binary", "save v(ckv) v(phase)",
-              f"tran 1p {20 / corner.fnom:.6e} 0 {0.01 / corner.fnom:.4e}",
-              "write model_lag.raw", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def levels(coarse, units):
@@ -341,7 +271,7 @@ def loads():
 
 def top_characterisation_deck(corner, coarse, units, code, period, cycles):
     """The whole top level with static controls, FREF fast enough to give several TDC words."""
-    stop = 5e-9 + cycles * period
+    stop = 10e-9 + cycles * period
     lines = [f"* Top level characterisation at {corner.name}", corner.includes(),
              f'.include "{ROOT / "spice" / "umaret.spice"}"', "", supplies(corner), ""]
     lines.append("* controls through 1 kOhm, like a kit buffer output")
@@ -350,30 +280,31 @@ def top_characterisation_deck(corner, coarse, units, code, period, cycles):
     for node, level in zip(control["c"] + control["t"] + control["f"] + control["code"], values):
         lines += [f"vdrive_{node} drive_{node} 0 {'{vdd}' if level else 0}", f"rdrive_{node} drive_{node} {node} 1k"]
     lines += ["* fast reference through 50 Ohm",
-              f"vreference fsource 0 pulse(0 {{vdd}} 5n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})",
+              f"vreference fsource 0 pulse(0 {{vdd}} 10n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})",
               "rreference fsource fref 50", ""]
     lines.append(top_instance(control))
     lines += loads()
     start = ring_start(corner)
     if start:
         lines.append(start.format("xtop.xdco."))
-    saved = ["v(clk_out)", "v(ckv)", "v(fref)", "v(xtop.ckd0)", "v(xtop.ckd)"] + [f"v({node})" for node in bus("q", STAGES) + bus("cv", 6)]
+    saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(xtop.ckd0)", "v(xtop.ckd)"] + [f"v({node})" for node in bus("q", STAGES) + bus("cv", 6)]
     step = 0.01 / corner.fnom
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "write top_characterisation.raw", ".endc", ".end"]
+              "option klu", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "write top_characterisation.raw", "rusage all",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(corner, presets, vvp, cycles, start, maximum_step, name, ramp=2e-9):
+def transistor_deck(corner, presets, vvp, cycles, start, maximum_step, name, step_cycle=None, step=0.0):
     """The closed loop on the RTL with every analog block as transistors."""
     stop = start + (cycles + 0.5) / REFERENCE
     lines = [f"* Loop on transistors at {corner.name}", corner.includes(),
              f'.include "{ROOT / "spice" / "umaret.spice"}"', "",
              supplies(corner), "",
-             reference_source(corner, cycles, start), "",
+             reference_source(corner, cycles, start, step_cycle, step), "",
              "* reset released before the first reference edge",
              f"vreset reset 0 pwl(0 0 {start / 2:.4e} 0 {start / 2 + 50e-12:.4e} {{vdd}})", "",
-             bridge_models(corner, presets["logic_delay"]).replace("{vvp}", vvp), ""]
+             bridge_models(vvp, presets["logic_delay"]), ""]
 
     # Bridge the logic inputs
     analog_in = ["fref", "reset"] + bus("cv", 6) + bus("q", STAGES)
@@ -403,8 +334,8 @@ def transistor_deck(corner, presets, vvp, cycles, start, maximum_step, name, ram
     if start_line:
         lines.append(start_line.format("xtop.xdco."))
 
-    saved = ["v(clk_out)", "v(ckv)", "v(fref)", "v(lock)", "v(word)", "i(vsupplya)", "i(vsupplyd)", "v(pina)", "v(pind)"]
+    saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(lock)", "v(word)", "i(vsupplya)", "i(vsupplyd)", "v(pina)", "v(pind)"]
     saved += [f"v(phe{i})" for i in range(16)] + [f"v(cv{i})" for i in range(6)]
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
-              f"tran 1p {stop:.6e} 0 {maximum_step:.4e}", f"write {name}.raw", "rusage all", ".endc", ".end"]
+              "option klu", f"tran 1p {stop:.6e} 0 {maximum_step:.4e}", f"write {name}.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -2,6 +2,10 @@
 
 .include spice/package.spice
 
+* Put 1 TOhm from every node to ground. Without it the first time point at the
+* slow corner fails to converge, and 1.7 pA is far below the hot leakage.
+.option rshunt=1e12
+
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
 xpkgv vdd_pin vddd package
@@ -141,15 +145,15 @@ cq111 q111 vss {cq}
 set num_threads=1
 
 * keep only the nets that are measured
-save vsup#branch v(vdd_pin) v(xdut.lead5) v(xdut.clk)
+save vsup#branch v(vdd_pin) v(xdut.lead9) v(xdut.master_clk)
 let i = 0
 while i < 112
   save v(xdut.tap$&i) v(q$&i)
   let i = i + 1
 end
 
-echo "tdc: transient, 24.5 ns"
-tran 1p 24.5n 0 5p
+echo "tdc: transient, 16 ns"
+tran 1p 16n 0 5p
 let half = 0.5*v(vdd_pin)[0]
 let failed = 0
 
@@ -158,8 +162,8 @@ let failed = 0
 echo "tdc: timing the chain"
 let in_rise = -1
 let in_fall = -1
-meas tran in_rise when v(xdut.lead5)=$&half fall=3
-meas tran in_fall when v(xdut.lead5)=$&half rise=3
+meas tran in_rise when v(xdut.lead9)=$&half fall=3
+meas tran in_fall when v(xdut.lead9)=$&half rise=3
 if in_rise < 0 | in_fall < 0
   let failed = 1
 end
@@ -209,7 +213,7 @@ let stage = 0.5*(span_rise + span_fall)/112
 echo "tdc: reading the captured word"
 let clock_edge = -1
 let ckv_edge = -1
-meas tran clock_edge when v(xdut.clk)=$&half rise=1
+meas tran clock_edge when v(xdut.master_clk)=$&half rise=1
 let window = clock_edge - 1n
 meas tran ckv_edge when v(xdut.tap0)=$&half rise=1 td=$&window
 if clock_edge < 0 | ckv_edge < 0
@@ -266,10 +270,16 @@ if index < 0
   echo "tdc: no 1-to-0 step in the captured word"
 end
 
-* Average the supply power over one FREF period
-let supply_current = 0
-meas tran supply_current avg vsup#branch from=4.4n to=24.4n
-let power = -supply_current*v(vdd_pin)[0]*1000
+* Take the supply power over one FREF period. The run ends 1 ns after FREF
+* falls, so the 9 ns after that window are filled in at the quiet level.
+let edges_current = 0
+let quiet_current = 0
+meas tran edges_current avg vsup#branch from=4.4n to=15.4n
+meas tran quiet_current avg vsup#branch from=6.5n to=14.5n
+if edges_current = 0 | quiet_current = 0
+  let failed = 1
+end
+let power = -(11*edges_current + 9*quiet_current)/20*v(vdd_pin)[0]*1000
 
 if failed > 0
   echo "tdc: a measurement failed"

@@ -16,7 +16,7 @@ xringp3 ring1 ring3 vdda vdda sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.
 
 * buffer ring1 to ckv
 * Every ring node carries the same two stages so that the three nodes stay equally loaded.
-xbufn1 tap ring1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low P to N ratio puts the threshold below mid-rail, which offsets the short high time of the ring
+xbufn1 tap ring1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ P to N of 1.5 sets a low threshold, which evens out the short high time of the ring
 xbufp1 tap ring1 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbufn2 dummy2 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbufp2 dummy2 ring2 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -39,7 +39,7 @@ cwire_dummy3 dummy3 vss 1f
 
 * switch coarse units to ground, 2^i units for bit i, dealt over the ring nodes in turn
 * bit 0
-xcoarse0_0 ring1 plate0_0 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33 $ unit step of the coarse bank
+xcoarse0_0 ring1 plate0_0 sky130_fd_pr__cap_mim_m3_1 w=2.33 l=2.33 $ sets f_low at the fast corner with all 127 units in
 xswitch0_0 plate0_0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch keeps the off-state capacitance low
 cwire_plate0_0 plate0_0 vss 0.2f $ 2 um from plate to switch
 * bit 1
@@ -429,7 +429,7 @@ cwire_plate6_63 plate6_63 vss 0.2f
 
 * load the ring with tracking and dither varactors
 * A PMOS with its source and drain on the control inverts over most of the cycle only when the control is high.
-xtrack0 t0 ring1 t0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate area sets one tracking unit
+xtrack0 t0 ring1 t0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate length trades tracking span against the 1 MHz unit limit at the slow corner
 xtrack1 t1 ring2 t1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrack2 t2 ring3 t2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrack3 t3 ring1 t3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

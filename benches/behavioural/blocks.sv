@@ -1,4 +1,4 @@
-// Behavioural counter, retimer and dither path
+// Behavioural counter, retimer, dither path and TDC word
 
 `timescale 1ps / 1fs
 
@@ -53,38 +53,5 @@ module umaret_blocks #(
     {carry, accumulator} <= #(CLOCK_TO_Q_PS) accumulator + word;
   end
   assign d = carry;
-
-endmodule
-
-// TDC word from the held output phase
-
-module tdc_word #(
-  parameter real FNOM = 1.0e9,
-  parameter real STAGE = 16.0e-12,
-  parameter real LAG = 0.0
-) (
-  input  [11:0]  sine,
-  input  [11:0]  cosine,
-  input  [8:0]   rate,
-  output [111:0] q
-);
-
-  reg [111:0] word = 112'd0;
-  real angle;
-  real frequency;
-  real back;
-  integer i;
-
-  // Tap i holds CKV as it was i stage delays before FREF rose
-  always @(sine or cosine or rate) begin
-    angle = $atan2(sine / 2047.5 - 1.0, cosine / 2047.5 - 1.0) / (2.0 * 3.14159265358979);
-    frequency = FNOM + (rate - 256.0) * 1.0e5;
-    for (i = 0; i < 112; i = i + 1) begin
-      back = angle - (i * STAGE + LAG) * frequency;
-      word[i] = (back - $floor(back)) < 0.5;
-    end
-  end
-
-  assign q = word;
 
 endmodule

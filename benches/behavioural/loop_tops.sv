@@ -5,67 +5,6 @@
 // The Icarus bridge of ngspice packs each port into 32 bits, so every
 // bus is split into ports of at most 28 bits here.
 
-module loop_behavioural #(
-  parameter real FNOM = 1.0e9,
-  parameter real STAGE = 16.0e-12,
-  parameter real LAG = 0.0,
-  parameter real FLYBACK_INSERTION_PS = 200.0,
-  parameter real FLYBACK_CELL_PS = 100.0
-) (
-  input         fref,
-  input         rst_n,
-  input         ckv,
-  input  [11:0] sine,
-  input  [11:0] cosine,
-  input  [8:0]  rate,
-  output [6:0]  c,
-  output [20:0] t_0,
-  output [20:0] t_1,
-  output [20:0] t_2,
-  output        d,
-  output        lock,
-  output [15:0] phe
-);
-
-  wire [95:0]  dout;
-  wire [111:0] q;
-  wire [5:0]   cv;
-
-  tdc_word #(
-    .FNOM  (FNOM),
-    .STAGE (STAGE),
-    .LAG   (LAG)
-  ) tdc (
-    .sine   (sine),
-    .cosine (cosine),
-    .rate   (rate),
-    .q      (q)
-  );
-
-  umaret_cosim logic_cosim (
-    .din  ({rst_n, cv, q, fref}),
-    .dout (dout)
-  );
-
-  umaret_blocks #(
-    .FLYBACK_INSERTION_PS (FLYBACK_INSERTION_PS),
-    .FLYBACK_CELL_PS      (FLYBACK_CELL_PS)
-  ) blocks (
-    .ckv  (ckv),
-    .fref (fref),
-    .f    (dout[72:70]),
-    .code (dout[78:73]),
-    .cv   (cv),
-    .d    (d)
-  );
-
-  assign c = dout[6:0];
-  assign {t_2, t_1, t_0} = dout[69:7];
-  assign lock = dout[79];
-  assign phe = dout[95:80];
-
-endmodule
-
 module loop_transistor (
   input         fref,
   input         rst_n,

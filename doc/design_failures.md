@@ -1,0 +1,59 @@
+# Design failures
+
+Each note gives what failed, why, and the fix. The runs were made with `signoff sim signoff/umaret.toml BENCH --corner CORNER` on the schematic unless a note says otherwise.
+
+## DCO duty cycle low at the typical corner
+
+The first DCO gave a duty cycle of 44 to 46% at typical. The ring node sat at 46.5% because its PMOS was weak (P to N of 2.2), and a minimum first buffer stage driven by the slow ring edges added about 1% sigma under mismatch. The ring's P to N ratio was raised to 3 and the first buffer stage became N 2 um and P 3 um at L = 0.15, whose lower threshold evens out the short high time. The duty bench then gave 48.6 to 52.2% over three samples at each corner. A first stage at L = 0.3 was tried and was worse (38.9% at 1.78 GHz), because its unequal rise and fall add a fixed time offset that counts more at high frequency.
+
+## Tracking span short at the low coarse codes
+
+At the slow corner the tracking span fell to 2.2 to 2.4 coarse steps at the lowest codes, under the 2.5 steps that band search needs. Switch resistance shrinks the coarse step only at high frequency, so the bottom codes set the limit while the 1 MHz unit limit binds near 1 GHz. The coarse unit was sized just to reach the fast corner's lowest frequency and the varactor length was raised until both limits held (2.68 steps and 0.905 MHz a unit at slow). Early sizing with the kit's plain corner files gave 1.28 GHz for the slow corner's highest frequency against 1.43 GHz with the models that signoff loads, so all sizing now uses signoff's models.
+
+## Coarse steps alternating by 3%
+
+Adjacent coarse steps alternated by about 3% because ring node 1 alone drove the isolating buffer, so units on that node were worth more than units on the other two. Every ring node now carries the same two buffer stages.
+
+## Duty bench stopped with an invalid time step
+
+The duty bench stopped with "TSTEP is invalid". Vectors made with `let` after a `tran` belong to that run's plot, and `destroy all` deleted them. Every vector that must persist is now defined before the first `tran`.
+
+## Flyback bias too weak
+
+The first full flyback bench at typical spanned 15.8 ns, about 251 ps a cell. The bias diode's VGS was about 1.04 V and pbias sat at 0.35 V, which left the mirror near triode. The diodes were widened (NMOS 4 um, PMOS 8 um) and the starving devices set to 2 to 2.25 times them, which gave 7.0 ns at typical.
+
+## Flyback delay set by the switches
+
+On a 24-cell test line with minimum switches, a 13% cut in bias current slowed a cell by only about 1%, and the slow to fast delay ratio was 1.81. The switches, not the starved current, set the delay. Widening the switches to 0.7 and 1.4 um made the starved current dominate, and the ratio fell to 1.64.
+
+## Unequal rising and falling delay in the flyback cells
+
+On the test line at the fast corner a cell took 73.4 ps rising and 70.2 ps falling, which adds up over 63 cells. The tap buffer loaded only the cell output. A dummy gate equal to the tap buffer on each cell's middle node brought the difference under 1 ps a cell.
+
+## Flyback tree distorting the duty cycle
+
+A minimum tap inverter driving six series transmission gates took 960 ps rising and 1222 ps falling from tap to output, and the output duty at code 63 was 59.5% at typical. Repeaters after tree levels 1 and 3 and wider gates on levels 4 and 5 brought the delays to 702 and 690 ps and the duty to 49.1 to 50.9% over the corners.
+
+## Slow first edge through an idle flyback line
+
+The first edge through an idle line at code 63 was about 140 ps slower than later edges at typical. The flyback bench measures the second edge, and later edges move by only about 15 ps more.
+
+## Counter too slow at 1.25 GHz
+
+In the first 1.25 GHz counter run the count moved 330 ps after the CKV edge at typical and about 400 ps at slow, where half a period is 400 ps. A weak clock buffer (200 ps rise into 50 fF) and minimum-width output stacks were the cause. A 7.56 and 3.78 um clock buffer, a wider qb stack (0.84 um) and pull-up (1.68 um), and low-threshold NMOS throughout brought the delay to 257 ps at slow. With standard NMOS the same circuit settled 30 ps later.
+
+## Retimer node names clashing
+
+In the retimer, an internal node of one flip-flop and its qb output were both named `sab`, which shorted them. CKR then followed the falling edge of FREF and came 0.4 to 12.5 ns after it. The internal nodes now carry their own suffixes and every qb has a distinct name.
+
+## Glitch on TSPC outputs held low
+
+In a TSPC flip-flop an output held low can glitch at each clock edge, because qb is briefly pulled down while the precharged node is still high. In an early fast-corner test qb dipped to 1.07 V. The evaluate pair was made 2 to 3 times wider than the qb stack, which limits the dip to 1.39 V at slow with the counter's sizing.
+
+## Phase detector seeded from the reset state
+
+The first PHE after reset was seeded from the capture registers' reset contents (q and cv at 0), because the first rising edge after release comes before any falling-edge capture. This gave a constant 15-cycle error in the Icarus tests. A capture-valid flag, set on the falling edge, now holds off seeding until real data has been captured.
+
+## Retimer window one stage short
+
+The TDC fall index can be up to one stage short of the true time since the falling edge. With the retimer 1.5 stages late, a one-cycle PHE jump got through the continuity window in the phase detector test. The window now uses the fall index plus one.
