@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/umaret.toml
 CORNER ?= typical
 
-.PHONY: setup build rtl test signoff cpu check loop-whole sim clean
+.PHONY: setup build rtl test signoff cpu check loop-whole tdc-sweep sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -34,6 +34,11 @@ check: test signoff cpu
 loop-whole:
 	mkdir -p doc/runs
 	UMARET_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER) | tee doc/runs/loop-whole-$(CORNER).txt
+
+# decoder sweep through the transistor TDC at the fast corner, outside CI
+tdc-sweep:
+	mkdir -p doc/runs
+	signoff sim $(CONFIG) tdc_sweep --corner fast | tee doc/runs/tdc-sweep-fast.txt
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -61,7 +61,7 @@ class Corner:
         lines = [f'.include "{self.header}"', f'.include "{ROOT / "spice" / "package.spice"}"']
         if netlist:
             lines.append(f'.include "{self.netlist}"')
-        lines.append(f'.include "{self.folder / "cells.spice"}"')
+        lines.append(f'.include "{self.folder / "kit_cells.spice"}"')
         return "\n".join(lines)
 
 
@@ -74,7 +74,7 @@ def write_cells(folder):
         if not match:
             raise SimulationError(f"{name} is not in {KIT_CELLS}")
         found.append(match[0])
-    (folder / "cells.spice").write_text("* Kit cells\n" + "\n\n".join(found) + "\n")
+    (folder / "kit_cells.spice").write_text("* Kit cells\n" + "\n\n".join(found) + "\n")
 
 
 def run_spice(corner, name, text, raw=False):
@@ -110,7 +110,7 @@ def compile_logic(corner, top, defines, parameters=()):
     command += [f"-D{key}={value}" for key, value in defines.items()]
     command += [f"-P{top}.{key}={value}" for key, value in parameters]
     command += [str(path) for path in sources]
-    command += [str(wrapper), str(BEHAVIOURAL / "blocks.sv"), str(BEHAVIOURAL / "loop_tops.sv")]
+    command += [str(wrapper)] + [str(BEHAVIOURAL / name) for name in ("blocks.sv", "loop_tops.sv", "settling.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"iverilog failed: {done.stderr.strip()[:600]}")

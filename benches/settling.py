@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 
 from benches import measure
-from benches.loopdeck import BEHAVIOURAL, REFERENCE, ROOT, SimulationError, log
+from benches.loopdeck import REFERENCE, SimulationError, compile_logic, log
 
 STEP_CYCLE = 60
 CYCLES = 145
@@ -16,7 +16,6 @@ TDC_DELAY = 150e-12
 
 def compile_loop(corner, fit, presets, defines):
     """Compile the logic with the behavioural blocks into the run folder."""
-    top = "settling_loop"
     parameters = {
         "FMID": fit["fmid"], "KCOARSE": fit["kcoarse"], "KTRACK": fit["ktrack"], "COARSE": fit["coarse"],
         "TMID": float(fit["tmid"]), "STAGE_PS": fit["stage"] * 1e12, "TDC_DELAY_PS": TDC_DELAY * 1e12,
@@ -24,16 +23,7 @@ def compile_loop(corner, fit, presets, defines):
         "START_PS": START * 1e12, "CYCLES": CYCLES, "STEP_CYCLE": STEP_CYCLE,
         "STEP_PS": STEP_CYCLES / corner.fnom * 1e12,
     }
-    output = corner.folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
-    command += [f"-D{key}={value}" for key, value in defines.items()]
-    command += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
-    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
-    command += [str(ROOT / "benches" / "cosim" / "umaret_cosim.sv"), str(BEHAVIOURAL / "blocks.sv"), str(BEHAVIOURAL / "settling.sv")]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"iverilog failed on the settling loop: {done.stderr.strip()[:600]}")
-    return output
+    return compile_logic(corner, "settling_loop", defines, parameters.items())
 
 
 def read_columns(path, width):
@@ -46,7 +36,7 @@ def read_columns(path, width):
 def settling_run(corner, fit, presets, defines, per_cycle, window_figures):
     """Run the RTL around behavioural DCO, TDC, counter and dither path: settle, step FREF, settle, window."""
     vvp = compile_loop(corner, fit, presets, defines)
-    done = subprocess.run(["vvp", "-n", vvp.name], cwd=corner.folder, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", vvp], cwd=corner.folder, capture_output=True, text=True)
     (corner.folder / "settling.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "$finish called" not in done.stdout:
         raise SimulationError(f"the settling loop stopped early; see {corner.folder / 'settling.log'}")

@@ -207,9 +207,11 @@ let span_rise = previous_rise - in_rise
 let span_fall = previous_fall - in_fall
 let stage = 0.5*(span_rise + span_fall)/112
 
-* Expect the first 1-to-0 tap at the time from the last CKV rising edge at
-* tap 0 to the flop clock, over the mean stage. FREF rises 0.7 ns after a
-* CKV rising edge, so the index is near 44 at typical.
+* Check the capture. FREF rises 0.7 ns after a CKV rising edge, and
+* capture_expected is the time from that edge at tap 0 to the 50 % point of
+* master_clk, over the mean stage. The transmission gates close 40 to 60 ps
+* before that point, so capture_index is expected 3 to 4 below it (39
+* against 42.6 at typical, 51 against 54.1 at fast).
 echo "tdc: reading the captured word"
 let clock_edge = -1
 let ckv_edge = -1

@@ -24,7 +24,7 @@ First review
      - The loop bench's phase step read as 5 ns is a whole number of DCO cycles, which the remover erased, and read as a quarter cycle it sat on the loss threshold.
      - blocks
      - The step is 0.2 DCO cycle, loss of lock is abs(PHE) > 1/2 cycle for 8 cycles, and settling is judged on the phase error from edge times averaged over each reference cycle.
-     - ``tests/test_measure.py`` checks the settling and peak measures on a known second-order response for both signs of step. The model bench's step at each corner is not built yet.
+     - ``tests/test_measure.py`` checks the settling and peak measures on a known second-order response for both signs of step. The loop bench's settling run applies the step at each corner and counts the loop as locked only if the lock flag holds through it. The model's step is not built yet.
    * - R3
      - The filter output rescaled the whole integral at the gear shift, which kicked the word by 14 MHz and fired loss of lock after every search.
      - blocks
@@ -59,12 +59,12 @@ First review
      - Lock drove the TDC fraction to its wrap point, and with a 47% duty cycle the half-period normalisation left a 0.06-cycle step in PHE.
      - loses margin
      - PHE carries a quarter-cycle offset, and the normalisation averages high and low times while the fraction sweeps and is held in lock.
-     - TDC_SWEEP.
+     - ``benches/tdc_sweep.py`` with ``tests/rtl/tdc_sweep_tb.sv`` (``make tdc-sweep``). The full sweep takes about 80 CPU-minutes at the fast corner and has not been run in full. A shortened run at fast showed a bubble in the TDC word, and both stand in ``signoff/pending``.
    * - R10
      - The whole transistor loop at the lowest loop gain would take over 50 minutes a corner, and the benches summed to more than a 2-core machine can run in its time limit.
      - blocks landing
      - Presets start the loop in lock, and where a corner exceeds 30 minutes CI uses the two-run form, keeping the whole loop as a recorded make target. CI stays under 150 CPU-minutes and prints each bench's CPU time.
-     - ``scripts/cpu_report.py``, run by ``make check``, and LOOP_CPU.
+     - ``scripts/cpu_report.py``, run by ``make check``, prints each bench's CPU time, and the loop bench prints the CPU time of each of its runs. The loop bench uses the two-run form at every corner (see the changes from the plan). CI is over 150 CPU-minutes and stands in ``signoff/pending``.
    * - R11
      - 96 stages of 13 ps span 1.248 ns, under the 1.25 ns row at the fast corner, and a unit range of 1 to 2.5 MHz cannot hold over the unit's spread across corners.
      - minor

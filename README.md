@@ -22,7 +22,25 @@ The DCO's tracking word has three fractional bits, which a first-order sigma-del
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), from runs of `signoff sim signoff/umaret.toml BENCH --corner CORNER` on the sources of this release. CI's `signoff run` repeats them and holds each against the specification's limit. Rows that are not met or not built yet stand in `signoff/pending`.
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, banks full | at most 0.8 GHz | 0.487 | 0.355 | 0.688 | dco bench, schematic |
+| Highest frequency, banks empty | at least 1.0 GHz | 1.779 | 1.429 | 2.231 | dco bench, schematic |
+| Least adjacent coarse overlap | at least 20% | 200.6 | 175.9 | 257.6 | dco bench, schematic |
+| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.634 | 0.905 | 0.473 | dco bench, schematic |
+| Tracking span in coarse steps (plan) | at least 2.5 | 2.92 | 2.68 | 3.52 | dco bench, schematic |
+| Output duty cycle, 3 mismatch samples | 45 to 55% | 48.6 to 51.2 | 48.9 to 52.2 | 51.1 to 52.2 | duty bench with `--samples 3`, schematic (CI runs 20) |
+| TDC span | at least 1.25 ns | 1.797 | 2.394 | 1.410 | tdc bench, schematic |
+| TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | tdc bench, schematic |
+| Flyback line span | at least 5.0 ns | 7.011 | 9.061 | 5.481 | flyback bench, schematic |
+| Logic outputs unknown after reset | 0 | 0 | | | reset test in Icarus |
+| Closed loop locked | 1 | LOOP_TYP | not run yet | not run yet | loop bench, settling run and transistor run |
+| Lock time, bandwidth, phase margin, integrated jitter | | not built | | | loop model, not built yet |
+| Deterministic jitter, reference spur, power | 40 ps, -35 dBc, 24 mW | not measured yet | | | loop bench, transistor run |
+
+Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 3.57 mW and output buffer 1.52 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
 
 ## Running it
 

@@ -57,3 +57,51 @@ The first PHE after reset was seeded from the capture registers' reset contents 
 ## Retimer window one stage short
 
 The TDC fall index can be up to one stage short of the true time since the falling edge. With the retimer 1.5 stages late, a one-cycle PHE jump got through the continuity window in the phase detector test. The window now uses the fall index plus one.
+
+## Logic ports garbled through the Icarus bridge
+
+The first transistor loop deck passed the logic one 120-bit input vector and one 96-bit output vector, and the values arrived garbled. ngspice's Icarus bridge packs each Verilog port into 32 bits. The loop now instantiates the logic through a top (`loop_transistor`) that splits every bus into ports of at most 28 bits.
+
+## Behavioural settling run stopping in ngspice
+
+The first settling run modelled the DCO phase with a B-source integrator and the TDC with a track-and-hold of that phase, coded into bits by B-sources. Every form of it stopped with "Timestep too small" or overflowed: with ideal switches after the step at 1.88 us, with smooth switches at 80 ns, with switch hysteresis at 1.31 us, and with Gear integration at 100 ns. The sampling switches and the steep code functions stall the Newton iteration. The settling run now runs in Icarus with event-driven Verilog for the DCO, TDC, counter, retimer and dither path, and it takes about a second.
+
+## Behavioural DCO phase lag
+
+The B-source DCO's output edge lagged its phase by 155 ps, so the behavioural TDC and counter disagreed about CKV's state and PHE jumped by one cycle. The lag was measured and given to the TDC model. The Verilog settling run no longer has this lag.
+
+## Operating point of the top level
+
+The whole top level has 18,838 equations. Its operating point took 420 s with ngspice's default sparse solver and 57 s with KLU, so every loop deck sets `option klu`.
+
+## Flyback line dead after a start from zero
+
+A transient started with `uic` from all nodes at zero left the flyback line without current for tens of nanoseconds, because the bias (a few microamps) slowly pulls down the large gate load of the line's current sources. The loop decks start from an operating point instead.
+
+## Stepping function in B-sources
+
+In ngspice B-sources `u(0)` is 0.5, so a current that should be zero at time 0 was not, and the operating point diverged. Ternary expressions replaced the step function.
+
+## Plain TDC chain too slow
+
+A minimum inverter stage with its flip-flop load took about 30 ps at the fast corner, and about 17 ps even with large devices, against the 12 ps that the span needs. Each node now has a second, skip inverter driven from three nodes back, which brings the stage to 12.6 ps at fast but doubles the chain's power.
+
+## TSPC flip-flops skewing alternate TDC taps
+
+With TSPC flip-flops on the taps, taps that saw their data falling sampled 60 to 96 ps earlier than taps that saw it rising, because the first internal node rises through two series PMOS while the clock is already rising. That gave bubbles on alternate taps. The taps now use a transmission-gate master with aligned complementary clocks and a clocked-inverter slave, and the sampling offset is 0, -6 and +3 ps at typical, fast and slow in a 112-flop test bench.
+
+## Race at the FREF falling edge in the TDC
+
+With the slave on the master's clocks, the master opened before the slave closed at the FREF falling edge. The slave clocks are now taken one stage earlier in the clock tree.
+
+## First time point failing at the slow corner
+
+The tdc bench failed at its first time point at slow, only with signoff's start-up file (`ngbehavior=hsa`). `.option rshunt=1e12` in the TDC decks fixed it, and raising itl4 did not.
+
+## Uneven first TDC bins
+
+With 6 lead stages before tap 0, the first bins ranged from -0.8 to 33.8 ps because the feed-forward edge spacing had not settled. There are now 10 lead nodes, each loaded with a copy of the flip-flop.
+
+## TDC taps held between the rails (open)
+
+A flip-flop that samples its tap in the middle of a CKV edge can hold q between the rails, because the transmission-gate master has no regeneration. At slow, q27 read 0.39 V and q72 read 1.07 V 1.1 ns after capture, and a shortened decoder sweep at fast showed q29 to q32 as 1 0 1 0. A weak keeper on each slave output (about 340 more transistors) is the planned fix. It stands in `signoff/pending`.

@@ -1,0 +1,41 @@
+# Changes from the plan
+
+The build follows the architecture plan as revised after its design review, with the changes below. None of them eases a limit.
+
+## Logic
+
+The tracking word changes on the FREF falling edge after the rising edge on which PHE is formed, so the loop has 1.5 reference cycles of latency instead of one. The decoder, the normalisation, PHE and the filter in one half cycle looked too slow for the slow corner, and the later update also keeps word changes away from the TDC's sampling edge. The loop equations must use 1.5 cycles, which costs about 5° of phase margin at a 1.5 MHz bandwidth.
+
+Near the retimer's sampling edge the phase detector picks the count that is nearer an extrapolated PHE (twice the last value less the one before), not the previous PHE. With the previous PHE, a 50 MHz frequency error with FREF inside the window reads as no change, which is a false lock at (N+1) times FREF. The first two samples after a restart use the plain rule.
+
+PHE holds at its limits of ±32 cycles instead of wrapping, by slipping k·N to stay within 31 or 32 cycles of the variable phase. The lock detector's count check uses the variable phase, so the slip does not hide a frequency error from it.
+
+## TDC
+
+The TDC's flip-flops are a transmission-gate master with a clocked-inverter slave, not TSPC, because TSPC flip-flops sampled alternate taps up to 96 ps apart. Each chain node has a main inverter and a skip inverter from three nodes back to reach 12.6 ps a stage at the fast corner. The TDC draws 4.76 mW at typical against its 2.5 mW budget (tdc bench), which still leaves the analog total well inside the specification's 24 mW.
+
+## Co-simulation
+
+ngspice's Icarus bridge packs each Verilog port into 32 bits, so a single 120-bit input vector and 96-bit output vector arrive as garbage. The transistor loop therefore instantiates the logic through `loop_transistor` in `benches/behavioural/loop_tops.sv`, which splits every bus into ports of at most 28 bits.
+
+## Loop bench
+
+One corner of the whole transistor loop (settle, step, settle and a 0.5 us window) would take many hours, because a time step of the top level costs about 0.1 s of CPU with KLU. The loop bench therefore uses the specification's two-run form at every corner.
+
+| Run | Contents | Figures |
+|---|---|---|
+| characterisation | DCO frequency against coarse and tracking code, and the whole top level with static controls for the TDC stage and the dither delay, on transistors | presets and the behavioural fit |
+| settling run | the RTL in Icarus with a behavioural DCO, TDC, counter, retimer, divider, flyback delay and modulator fitted to the characterisation, started in lock from the presets, 60 cycles, a FREF step of 0.2 DCO cycle, 85 more cycles, and a 25-cycle window | settling_ns, peak_error_cycles, the lock flag |
+| transistor run | every analog block as transistors with the logic in d_cosim and the dither path running, 10 reference cycles started in lock from the presets | count, correction sign, window, spur, power |
+
+A behavioural front end in ngspice (a B-source DCO phase with a track-and-hold TDC) was tried first and stopped with "Timestep too small" after the phase step in every form tried, so the settling run moved to Icarus, where the same blocks are event-driven Verilog.
+
+The lock detector needs 32 cycles of small error, which a 10-cycle transistor run cannot show. The figure `locked` is 1 when the settling run sets its lock flag before the step and holds it to the end with no slip and a mean frequency within 100 ppm, and the transistor run keeps abs(PHE) within 1/2 cycle (the loss condition) with the right count every cycle, a correction of the right sign, no slip and a mean frequency within 100 ppm. The transistor run's window is its last 6 reference cycles. `make loop-whole CORNER=typical` runs the whole transistor loop (145 cycles with the step at cycle 60) outside CI and records its output in doc/runs/.
+
+## Supplies
+
+Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of MIM directly across it and 600 pF of MIM behind a poly resistor sized for about 1 Ohm. For ideal elements with the package's 1 nH and 0.5 Ohm, that damps the supply resonance to a peak of about 1.6 Ohm near 180 MHz, and the impedance stays near 1.5 Ohm through the 200 to 250 MHz dither band and under 0.6 Ohm at 0.8 to 1.0 GHz. That was computed by hand for ideal elements, and the kit's resistor value was not simulated on its own. The area is large (about 0.45 mm² a supply), and MOS decoupling can replace part of it at layout.
+
+## CPU time
+
+CI runs well over the plan's 150 CPU-minutes. The dco bench takes 11 to 16 minutes a corner against 4, and the loop bench about an hour a corner. CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine.
