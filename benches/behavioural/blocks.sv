@@ -1,4 +1,4 @@
-// Behavioural counter, retimer, dither path and TDC word
+// Behavioural counter, retimer and dither path
 
 `timescale 1ps / 1fs
 

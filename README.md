@@ -22,7 +22,7 @@ The DCO's tracking word has three fractional bits, which a first-order sigma-del
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), from runs of `signoff sim signoff/umaret.toml BENCH --corner CORNER` on the sources of this release. CI's `signoff run` repeats them and holds each against the specification's limit. Rows that are not met or not built yet stand in `signoff/pending`.
+Every figure below is from the schematic (transistors with estimated wire loads, no layout yet). The block rows come from one whole `signoff run signoff/umaret.toml` in a clean clone of these sources, before the last fix to the loop bench, which touched no block. The loop rows come from `signoff sim signoff/umaret.toml loop --corner typical` after that fix. CI repeats every run and holds each figure against the specification's limit. Rows that are not met or not built yet stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below is from the schematic (transistors with estimated wire loads,
 | Least adjacent coarse overlap | at least 20% | 200.6 | 175.9 | 257.6 | dco bench, schematic |
 | Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.634 | 0.905 | 0.473 | dco bench, schematic |
 | Tracking span in coarse steps (plan) | at least 2.5 | 2.92 | 2.68 | 3.52 | dco bench, schematic |
-| Output duty cycle, 3 mismatch samples | 45 to 55% | 48.6 to 51.2 | 48.9 to 52.2 | 51.1 to 52.2 | duty bench with `--samples 3`, schematic (CI runs 20) |
+| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.6 to 51.9 | 48.9 to 53.1 | 51.1 to 52.9 | duty bench, schematic |
 | TDC span | at least 1.25 ns | 1.797 | 2.394 | 1.410 | tdc bench, schematic |
 | TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | tdc bench, schematic |
 | Flyback line span | at least 5.0 ns | 7.011 | 9.061 | 5.481 | flyback bench, schematic |
@@ -54,6 +54,8 @@ make check
 ```
 
 `make check` builds the logic, runs the unit tests (`python3 -m pytest` and `tests/rtl/run.sh`), runs `signoff run signoff/umaret.toml`, and prints each bench's CPU time. CI runs `.ci/run`, which installs what it uses and then calls `make check`.
+
+Two longer runs stay outside CI, and their output is recorded in doc/runs/: `make loop-whole CORNER=typical` runs the whole transistor loop with the phase step, and `make tdc-sweep` runs the TDC decoder sweep at the fast corner.
 
 While working on one block, run one bench at one corner, for example `make sim BENCH=dco CORNER=typical`, which calls `signoff sim signoff/umaret.toml dco --corner typical`.
 

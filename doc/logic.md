@@ -51,6 +51,16 @@ While preset enable is set, the TDC fraction is normalised by the period preset.
 
 Lock is set when abs(PHE) stays below 1/8 cycle for 32 cycles and the CKV count over the last 16 reference cycles is within 2 of 16·N. It is cleared, and loss set, when abs(PHE) exceeds 1/2 cycle for 8 cycles or the count check fails. The filter moves to the tracking gains after lock, on the first cycle with abs(PHE) below 1/16, and returns to the acquisition gains when lock is cleared. At either change the step of the proportional term is added to the integrator, so the word does not jump.
 
+## Units still to come
+
+Band search, the sequencer and the flyback calibration are not built yet. They must follow these rules, which came out of the plan's second review.
+
+| Unit | Rule |
+|---|---|
+| flyback calibration | The modulo is the shortest repeat of the whole noise curve, taken from its autocorrelation and limited to the codes that one DCO period can span, never the spacing of the two largest readings, because noise can make those two periods apart. |
+| flyback calibration | The delay is parked half a modulo after the first maximum in the line, where the delay and its drift over supply and temperature are smallest. |
+| sequencer | When the tracking word comes within 4 units of an end in lock, the coarse code moves by one and the integrator is shifted by one coarse step in tracking units (from the c, c+1 and tracking-gain measurements), not re-centred, so the frequency does not jump. |
+
 ## Tests
 
 Run `tests/rtl/run.sh` from anywhere in the repository. It needs Icarus Verilog (`iverilog -g2012`, `vvp`) and Yosys with read_slang, and it exits non-zero if any testbench reports a failure or a tool fails.

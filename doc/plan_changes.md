@@ -32,10 +32,12 @@ A behavioural front end in ngspice (a B-source DCO phase with a track-and-hold T
 
 The lock detector needs 32 cycles of small error, which a 10-cycle transistor run cannot show. The figure `locked` is 1 when the settling run sets its lock flag before the step and holds it to the end with no slip and a mean frequency within 100 ppm, and the transistor run keeps abs(PHE) within 1/2 cycle (the loss condition) with the right count every cycle, a correction of the right sign, no slip and a mean frequency within 100 ppm. The transistor run's window is its last 6 reference cycles. `make loop-whole CORNER=typical` runs the whole transistor loop (145 cycles with the step at cycle 60) outside CI and records its output in doc/runs/.
 
+Two runs are still to come. A slow-corner configuration will put the extracted DCO into the dco, duty, model and loop benches under the same limits once the DCO is laid out. The transistor window will start from the model's state at the start of its worst 0.5 us window, and the loop bench will fail when the model's worst window exceeds 40 ps, once the model exists.
+
 ## Supplies
 
 Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of MIM directly across it and 600 pF of MIM behind a poly resistor sized for about 1 Ohm. For ideal elements with the package's 1 nH and 0.5 Ohm, that damps the supply resonance to a peak of about 1.6 Ohm near 180 MHz, and the impedance stays near 1.5 Ohm through the 200 to 250 MHz dither band and under 0.6 Ohm at 0.8 to 1.0 GHz. That was computed by hand for ideal elements, and the kit's resistor value was not simulated on its own. The area is large (about 0.45 mm² a supply), and MOS decoupling can replace part of it at layout.
 
 ## CPU time
 
-CI runs well over the plan's 150 CPU-minutes. The dco bench takes 11 to 16 minutes a corner against 4, and the loop bench about an hour a corner. CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine.
+CI runs well over the plan's 150 CPU-minutes. In one whole `signoff run` in a clean clone (in which the loop bench stopped at its first deck, before the fix to its netlist file), the other benches took 115 minutes summed over their runs: dco 48.6, tdc 21.7, duty 20.1 (60 samples), flyback 9.2, sdm 7.7, retimer 5.6, counter 2.2 and divider 0.2. The loop bench adds about an hour and a quarter a corner (see doc/runs/). CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine. `make check` prints these times after each run (`scripts/cpu_report.py`).
