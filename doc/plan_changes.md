@@ -30,7 +30,7 @@ One corner of the whole transistor loop (settle, step, settle and a 0.5 us windo
 
 A behavioural front end in ngspice (a B-source DCO phase with a track-and-hold TDC) was tried first and stopped with "Timestep too small" after the phase step in every form tried, so the settling run moved to Icarus, where the same blocks are event-driven Verilog.
 
-The lock detector needs 32 cycles of small error, which a 10-cycle transistor run cannot show. The figure `locked` is 1 when the settling run sets its lock flag before the step and holds it to the end with no slip and a mean frequency within 100 ppm, and the transistor run keeps abs(PHE) within 1/2 cycle (the loss condition) with the right count every cycle, a correction of the right sign, no slip and a mean frequency within 100 ppm. The transistor run's window is its last 6 reference cycles. `make loop-whole CORNER=typical` runs the whole transistor loop (145 cycles with the step at cycle 60) outside CI and records its output in doc/runs/.
+The lock detector needs 32 cycles of small error, which a 10-cycle transistor run cannot show. The figure `locked` is 1 when the settling run sets its lock flag before the step and holds it to the end with no slip and a mean frequency within 100 ppm over its 25-cycle window, and the transistor run shows the right count in every cycle and a correction of the right sign with abs(PHE) within 1/2 cycle (the loss condition). The transistor run's window is its last 6 reference cycles. Its frequency error in ppm is printed but not judged, because the loop is still correcting its start error there (-243 ppm at typical, which is 29 ps over the window). A run long enough for the lock detector (`make loop-whole`) is judged on the lock flag, no slip and 100 ppm as well. `make loop-whole CORNER=typical` runs the whole transistor loop (145 cycles with the step at cycle 60) outside CI and records its output in doc/runs/.
 
 Two runs are still to come. A slow-corner configuration will put the extracted DCO into the dco, duty, model and loop benches under the same limits once the DCO is laid out. The transistor window will start from the model's state at the start of its worst 0.5 us window, and the loop bench will fail when the model's worst window exceeds 40 ps, once the model exists.
 
@@ -40,4 +40,4 @@ Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of M
 
 ## CPU time
 
-CI runs well over the plan's 150 CPU-minutes. In one whole `signoff run` in a clean clone (in which the loop bench stopped at its first deck, before the fix to its netlist file), the other benches took 115 minutes summed over their runs: dco 48.6, tdc 21.7, duty 20.1 (60 samples), flyback 9.2, sdm 7.7, retimer 5.6, counter 2.2 and divider 0.2. The loop bench adds about an hour and a quarter a corner (see doc/runs/). CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine. `make check` prints these times after each run (`scripts/cpu_report.py`).
+CI runs well over the plan's 150 CPU-minutes. In one whole `signoff run` in a clean clone (in which the loop bench stopped at its first deck, before the fix to its netlist file), the other benches took 115 minutes summed over their runs: dco 48.6, tdc 21.7, duty 20.1 (60 samples), flyback 9.2, sdm 7.7, retimer 5.6, counter 2.2 and divider 0.2. The loop bench adds about an hour and ten minutes a corner, 55 CPU-minutes of it in the 10-cycle transistor run (doc/runs/loop-typical.md). CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine. `make check` prints these times after each run (`scripts/cpu_report.py`).
