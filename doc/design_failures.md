@@ -105,3 +105,7 @@ With 6 lead stages before tap 0, the first bins ranged from -0.8 to 33.8 ps beca
 ## TDC taps held between the rails (open)
 
 A flip-flop that samples its tap in the middle of a CKV edge can hold q between the rails, because the transmission-gate master has no regeneration. At slow, q27 read 0.39 V and q72 read 1.07 V 1.1 ns after capture, and a shortened decoder sweep at fast showed q29 to q32 as 1 0 1 0. A weak keeper on each slave output (about 340 more transistors) is the planned fix. It stands in `signoff/pending`.
+
+## Loop bench characterisation stopping at the fast corner (open)
+
+At the fast corner the loop bench stops in its top-level characterisation with "the TDC words hold fewer than two like edges". At N = 16 the DCO period is 1.25 ns and the TDC spans 1.41 ns, so a captured word holds only about 1.1 periods, and the period estimate needs two edges of the same kind in one word. The estimate must use the spacing of unlike edges (high and low times together, as the logic does) over many words. It stands in `signoff/pending` under lock_corners.
