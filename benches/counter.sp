@@ -27,15 +27,19 @@ cl5 q5 vss 8f
 set num_threads=1
 set count_ok = 0
 set fmax_ok = 0
-set q_delay_ps = -1
-set power_mw = -1
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vdd_pin) vsup#branch
 
 * run at 1.0 GHz and again at 1.25 GHz
 foreach freq 1e9 1.25e9
-  alterparam fck = $freq
-  reset
+
+  * Set the clock with alter rather than alterparam, which reloads the whole deck.
   let period = 1/$freq
-  let tstop = 84*period
+  let high = 0.5*period - 40p
+  let supply = @vsup[dc]
+  alter @vck[pulse] = [ 0 $&supply 200p 40p 40p $&high $&period ]
+
+  * stop just after the last sample, 80 cycles in
+  let tstop = 80.5*period
   echo "counter: transient at $freq Hz"
   tran 5p $&tstop 0 10p
   linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(vdd_pin) vsup#branch
@@ -45,21 +49,33 @@ foreach freq 1e9 1.25e9
   let half = 0.5*v(vdd_pin)[0]
   let edge20 = 220p + 20*period
   let edge21 = 220p + 21*period
+  let q_rise = -1
+  let q_fall = -1
   meas tran q_rise trig at=$&edge20 targ v(q0) val=$&half td=$&edge20 cross=1
   meas tran q_fall trig at=$&edge21 targ v(q0) val=$&half td=$&edge21 cross=1
+  let timed = 1
+  if q_rise < 0 | q_fall < 0
+    let timed = 0
+    echo "counter: q0 did not change after CKV edge 20 or 21"
+  end
   let change = max(q_rise, q_fall)
 
   * take the supply power over one full count cycle
   if $freq = 1e9
-    let delay = change*1e12
-    set q_delay_ps = "$&delay"
+    if timed = 1
+      let delay = change*1e12
+      set q_delay_ps = "$&delay"
+    end
+    let supply_current = 1
     meas tran supply_current avg vsup#branch from=10n to=74n
-    let power = -supply_current*2*half*1000
-    set power_mw = "$&power"
+    if supply_current < 0
+      let power = -supply_current*2*half*1000
+      set power_mw = "$&power"
+    end
   end
 
   * read the count half a period after every change, as the retimer does
-  let good = 1
+  let good = timed
   let wraps = 0
   let last = -1
   let k = 2
@@ -106,6 +122,10 @@ end
 
 echo "count_ok = $count_ok"
 echo "fmax_ok = $fmax_ok"
-echo "q_delay_ps = $q_delay_ps"
-echo "power_mw = $power_mw"
+if $?q_delay_ps
+  echo "q_delay_ps = $q_delay_ps"
+end
+if $?power_mw
+  echo "power_mw = $power_mw"
+end
 .endc

@@ -114,6 +114,7 @@ cckv ckv vss 40f
 
 .control
 set num_threads=1
+option noinit
 save v(ckv) vmeter_dco#branch vmeter_outbuf#branch
 
 let vsup = @vsupply[dc]
@@ -129,9 +130,17 @@ let ratio_code = 1.02
 let ratio_track = 1.06
 
 * find the top frequency roughly
+* The run pauses at 4 ns and resumes to 6 ns only when rise 5 is not in yet.
+stop when time > 4n
 tran 10p 6n 0 10p
 let span = -1
 meas tran span TRIG v(ckv) VAL=$&half RISE=2 TARG v(ckv) VAL=$&half RISE=5
+if span < 0
+  delete all
+  resume
+  meas tran span TRIG v(ckv) VAL=$&half RISE=2 TARG v(ckv) VAL=$&half RISE=5
+end
+delete all
 if span > 0
   let period = span/3
 else
@@ -140,7 +149,7 @@ end
 destroy all
 
 * run every coarse code at tracking 0 and 63
-* Each run lasts 9 predicted periods, and rises 2 to 6 are timed.
+* Each run lasts up to 9 predicted periods, and rises 2 to 6 are timed.
 let code = 0
 while code < codes
   alter vcoarse0 dc = vsup*(code - 2*floor(code/2))
@@ -159,13 +168,25 @@ while code < codes
     end
     let tstep = estimate/50
     let tstop = 9*estimate
+    let pause = 5.6*estimate
+
+    * pause after rise 6
+    * Pausing leaves every point before the pause exactly as a full run has it. The run resumes only when rise 6 is missing or within two steps of the pause.
+    stop when time > $&pause
     tran $&tstep $&tstop 0 $&tstep
+    let last = -1
+    meas tran last WHEN v(ckv)=$&half RISE=6
+    if last < 0 | last > pause - 2*tstep
+      delete all
+      resume
+      let last = -1
+      meas tran last WHEN v(ckv)=$&half RISE=6
+    end
+    delete all
 
     * time four periods
     let first = -1
-    let last = -1
     meas tran first WHEN v(ckv)=$&half RISE=2
-    meas tran last WHEN v(ckv)=$&half RISE=6
     if first > 0 & last > first
       let frequency = 4/(last - first)
       if track = 0

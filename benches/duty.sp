@@ -104,6 +104,7 @@ cckv ckv vss 40f
 
 .control
 set num_threads=1
+option noinit
 save v(clk_out)
 
 let vsup = @vsupply[dc]
@@ -113,9 +114,17 @@ let worst = 50
 let period = 1n
 
 * estimate the top frequency
+* The run pauses at 4 ns and resumes to 5 ns only when rise 5 is not in yet.
+stop when time > 4n
 tran 10p 5n 0 10p
 let span = -1
 meas tran span TRIG v(clk_out) VAL=$&half RISE=2 TARG v(clk_out) VAL=$&half RISE=5
+if span < 0
+  delete all
+  resume
+  meas tran span TRIG v(clk_out) VAL=$&half RISE=2 TARG v(clk_out) VAL=$&half RISE=5
+end
+delete all
 if span > 0
   let period = span/3
 else
@@ -125,6 +134,7 @@ destroy all
 
 * run coarse 0 at tracking 0, then coarse 127 at tracking 63
 * The bottom run is sized for a period up to 5 times the top one.
+* Each run pauses once rise 9 is normally in, after 9.2 top periods or 36 at the bottom, and resumes only when rise 9 is missing or within two steps of the pause.
 let setting = 0
 while setting < 2
   alter vcoarse dc = vsup*setting
@@ -132,7 +142,16 @@ while setting < 2
   let estimate = period*(1 + 4*setting)
   let tstep = estimate/100
   let tstop = 10.5*estimate
+  let pause = period*(9.2 + 26.8*setting)
+  stop when time > $&pause
   tran $&tstep $&tstop 0 $&tstep
+  let last = -1
+  meas tran last WHEN v(clk_out)=$&half RISE=9
+  if last < 0 | last > pause - 2*tstep
+    delete all
+    resume
+  end
+  delete all
 
   * average the high time over six cycles from rise 3
   let total = -1

@@ -1,8 +1,8 @@
 Flyback line bench
 .include spice/package.spice
 
-.param code=0
 .param period=4n
+.param code_step=6n
 
 * feed the supplies through the package
 vsup vdd_pin 0 {vdd}
@@ -18,19 +18,18 @@ vbias vddd vddd_bias 0
 vclk clk 0 pulse(0 {vdd} 0.3n 60p 60p {period/2-60p} {period})
 rclk clk a 200
 
+* Step the code from 0 to 63 after the code-0 edge, which comes at most 5.5 ns in at the
+* slow corner. The line runs the same at any code, so code 63 is still timed on the second
+* clock edge.
+vcode bits 0 pwl(0 0 {code_step-50p} 0 {code_step+50p} {vdd})
+
 * set the code through kit buffers
-vcode0 bit0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vcode1 bit1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 bit2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 bit3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode4 bit4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vcode5 bit5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-xbuffer0 bit0 vss vss vddd vddd code0 sky130_fd_sc_hd__buf_2
-xbuffer1 bit1 vss vss vddd vddd code1 sky130_fd_sc_hd__buf_2
-xbuffer2 bit2 vss vss vddd vddd code2 sky130_fd_sc_hd__buf_2
-xbuffer3 bit3 vss vss vddd vddd code3 sky130_fd_sc_hd__buf_2
-xbuffer4 bit4 vss vss vddd vddd code4 sky130_fd_sc_hd__buf_2
-xbuffer5 bit5 vss vss vddd vddd code5 sky130_fd_sc_hd__buf_2
+xbuffer0 bits vss vss vddd vddd code0 sky130_fd_sc_hd__buf_2
+xbuffer1 bits vss vss vddd vddd code1 sky130_fd_sc_hd__buf_2
+xbuffer2 bits vss vss vddd vddd code2 sky130_fd_sc_hd__buf_2
+xbuffer3 bits vss vss vddd vddd code3 sky130_fd_sc_hd__buf_2
+xbuffer4 bits vss vss vddd vddd code4 sky130_fd_sc_hd__buf_2
+xbuffer5 bits vss vss vddd vddd code5 sky130_fd_sc_hd__buf_2
 
 * place the line and its bias
 xbias pbias nbias vddd_bias vss bias
@@ -40,31 +39,48 @@ xline a code0 code1 code2 code3 code4 code5 pbias nbias y vddd_line vss flyback
 cload y vss 5f
 
 .control
-* measure code 0 on the second rising edge, after the bias has seen a full cycle
-echo "flyback: code 0 transient"
-tran 5p 6n 0 10p
-let half = 0.5*(v(vddd)[0]-v(vss)[0])
-meas tran first trig v(a) val=$&half rise=2 targ v(y) val=$&half rise=2
+set num_threads=1
+save v(a) v(y) v(xline.tap63) v(vddd) v(vss) vline#branch vbias#branch
 
-* measure code 63, its duty cycle and the power over one period of the filled line
-echo "flyback: code 63 transient"
-alterparam code=63
-reset
+* Stop after the power window, and run on to 20 ns only when the last code-63 edge
+* comes later, as it does at the slow corner.
+echo "flyback: transient at code 0, then code 63"
+stop when time > 16.4n
 tran 5p 20n 0 10p
 let half = 0.5*(v(vddd)[0]-v(vss)[0])
-meas tran last trig v(a) val=$&half rise=2 targ v(y) val=$&half rise=2
+meas tran probe_edge when v(xline.tap63)=$&half rise=2
+meas tran probe_rise when v(y)=$&half rise=1 td=$&probe_edge
+meas tran probe_period trig v(a) val=$&half rise=2 targ v(a) val=$&half rise=3
+let needed = probe_rise + probe_period + 0.2n
+if needed > time[length(time) - 1]
+  echo "flyback: running on to 20 ns"
+  delete all
+  resume
+end
+
+* time both codes on the second rising edge, after the bias has seen a full cycle
+meas tran first trig v(a) val=$&half rise=2 targ v(y) val=$&half rise=2
+
+* Pick the code-63 edge of y after the second rise at the last tap. Counting edges of y
+* would fail, because the step can hold y at its old level until the next clock edge.
+meas tran tap_edge when v(xline.tap63)=$&half rise=2
+meas tran last trig v(a) val=$&half rise=2 targ v(y) val=$&half rise=1 td=$&tap_edge
+
+* take the duty cycles and periods from the same edge
 meas tran high_in trig v(a) val=$&half rise=2 targ v(a) val=$&half fall=2
 meas tran period_in trig v(a) val=$&half rise=2 targ v(a) val=$&half rise=3
-meas tran high_out trig v(y) val=$&half rise=2 targ v(y) val=$&half fall=2
-meas tran period_out trig v(y) val=$&half rise=2 targ v(y) val=$&half rise=3
-let line_power = v(vddd)*i(vline)
-let bias_power = v(vddd)*i(vbias)
+meas tran high_out trig v(y) val=$&half rise=1 td=$&tap_edge targ v(y) val=$&half fall=1 td=$&tap_edge
+meas tran period_out trig v(y) val=$&half rise=1 td=$&tap_edge targ v(y) val=$&half rise=2 td=$&tap_edge
+
+* take the power over one period of the filled line
+let line_power = v(vddd)*vline#branch
+let bias_power = v(vddd)*vbias#branch
 meas tran line_avg avg line_power from=12.3n to=16.3n
 meas tran bias_avg avg bias_power from=12.3n to=16.3n
 
 * derive the figures
-let span_ns = (last - tran1.first)*1e9
-let delay0_ns = tran1.first*1e9
+let span_ns = (last - first)*1e9
+let delay0_ns = first*1e9
 let cell_ps = span_ns*1e3/63
 let duty_pct = 100*high_out/period_out
 let duty_in_pct = 100*high_in/period_in

@@ -11,6 +11,7 @@ import numpy as np
 from benches import loopdeck as deck
 from benches import measure
 from benches import settling
+from benches.loopfigures import PPM_LIMIT, WINDOW_CYCLES, window_figures
 from benches.loopdeck import REFERENCE, SimulationError, log
 
 
@@ -18,11 +19,14 @@ from benches.loopdeck import REFERENCE, SimulationError, log
 # Ten cycles of the whole transistor loop take about an hour of CPU, so the lock flag is shown by the settling run.
 TRANSISTOR_CYCLES = 10
 LOCK_CYCLES = 32
-WINDOW_CYCLES = 25
 WHOLE_CYCLES = 145
 
-PPM_LIMIT = 100.0
 TRACK_MID = 32
+# Phase error that the transistor run starts from, in DCO cycles, and the time it places FREF
+START_PHASE = 0.1
+START = 10e-9
+# Logic offset of PHE from the TDC fraction, in DCO cycles
+QUARTER = 0.25
 # Clock-to-output delay of the logic registers, given to d_cosim
 LOGIC_DELAY = 100e-12
 
@@ -83,27 +87,51 @@ def characterise_dco(corner):
     return fit
 
 
+def word_at(raw, when, threshold):
+    return np.array([np.interp(when, raw["time"], raw[f"v(q{i})"]) > threshold for i in range(deck.STAGES)])
+
+
 def tdc_period(raw, times, threshold):
-    """DCO period in TDC stages, from the spacing of like edges in each captured word."""
+    """DCO period in TDC stages, as the mean high run plus the mean low run of the captured words."""
     # Average over six taps first, because the words show runs of alternating bits at each edge.
-    spacings = []
+    # Runs between two edges are used rather than like-edge spacings, because at the fast corner
+    # a word spans little more than one DCO period and seldom holds two like edges.
+    runs = {True: [], False: []}
     for when in times:
-        word = np.array([np.interp(when, raw["time"], raw[f"v(q{i})"]) > threshold for i in range(deck.STAGES)], float)
-        smooth = np.convolve(word, np.ones(6) / 6, mode="valid") - 0.5
-        crossings = np.flatnonzero(np.sign(smooth[1:]) != np.sign(smooth[:-1]))
-        level = smooth[crossings]
-        rises = crossings[level > 0]
-        falls = crossings[level < 0]
-        spacings += list(np.diff(rises)) + list(np.diff(falls))
-    if len(spacings) < 2:
-        raise SimulationError("the TDC words hold fewer than two like edges, so the stage delay is unknown")
-    return float(np.mean(spacings)), len(spacings)
+        high = np.convolve(word_at(raw, when, threshold).astype(float), np.ones(6) / 6, mode="valid") > 0.5
+        crossings = np.flatnonzero(high[1:] != high[:-1])
+        for first, second in zip(crossings[:-1], crossings[1:]):
+            runs[bool(high[first + 1])].append(second - first)
+    if not runs[True] or not runs[False]:
+        raise SimulationError("the TDC words hold no whole high run or no whole low run, so the stage delay is unknown")
+    return float(np.mean(runs[True]) + np.mean(runs[False])), len(runs[True]) + len(runs[False])
+
+
+def tdc_offset(raw, references, read_times, rises, stages, frequency, threshold):
+    """Fraction of a period that the decoder reads, less the fraction seen on CKV itself, in cycles."""
+    # The decoder takes the lowest tap that reads 1 above a 0, as the logic does.
+    period = 1.0 / frequency
+    differences = []
+    for edge, when in zip(references, read_times):
+        word = word_at(raw, when, threshold)
+        taps = np.flatnonzero(word[:-1] & ~word[1:])
+        following = rises[rises > edge]
+        if len(taps) == 0 or len(following) == 0:
+            continue
+        read = 1.0 - (taps[0] + 0.5) / stages
+        seen = (following[0] - edge) / period
+        differences.append(read - seen)
+    if not differences:
+        raise SimulationError("no TDC word holds a rising edge, so the TDC offset is unknown")
+    mean = np.angle(np.mean(np.exp(2j * np.pi * np.array(differences)))) / (2 * np.pi)
+    return float(mean % 1.0), len(differences)
 
 
 def characterise_top(corner, fit, units, code):
     """Run the whole top level with static controls for its frequency, TDC stage and dither delay."""
-    period = 5.13e-9
-    cycles = 5
+    # Let FREF slip 0.37 of a DCO cycle a period, so the five words catch the clock at spread phases
+    period = 4.37 / corner.fnom
+    cycles = 6
     deck.run_spice(corner, "top_characterisation",
                    deck.top_characterisation_deck(corner, fit["coarse"], units, code, period, cycles), raw=True)
     return analyse_top(corner, fit, units, code, period)
@@ -120,8 +148,11 @@ def analyse_top(corner, fit, units, code, period):
 
     # TDC words half a reference period after each FREF edge
     references = measure.crossing_times(time, raw["v(fref)"], half)
-    stages, count = tdc_period(raw, references[1:] + period / 2 - 0.2e-9, half)
+    read_times = references[1:] + period / 2 - 0.2e-9
+    stages, count = tdc_period(raw, read_times, half)
     stage = 1.0 / (frequency * stages)
+    rises = measure.crossing_times(time, raw["v(xtop.ckv)"], half)
+    offset, words = tdc_offset(raw, references[1:], read_times, rises, stages, frequency, half)
 
     # Flyback delay from CKD0 to CKD on rising edges
     # Only the delay modulo the CKD period is found this way, which is all that the model needs.
@@ -133,7 +164,8 @@ def analyse_top(corner, fit, units, code, period):
     log(f"* top level at coarse {fit['coarse']}, {units} units: {frequency / 1e9:.5f} GHz, "
         f"{stages:.2f} stages a period from {count} spacings ({stage * 1e12:.2f} ps a stage), "
         f"CKD {np.mean(delays) * 1e9:.3f} ns after CKD0 at code {code}, modulo the CKD period")
-    return frequency, stage, float(np.mean(delays))
+    log(f"* TDC reads {offset:.3f} cycle more than CKV shows, from {words} words")
+    return {"frequency": frequency, "stage": stage, "flyback": float(np.mean(delays)), "offset": offset}
 
 
 def choose_presets(corner, fit):
@@ -172,35 +204,20 @@ def phe_sequence(raw, references, threshold):
     return np.where(value >= 32768, value - 65536, value) / 1024.0
 
 
-def per_cycle(clock, references, corner):
-    """Mean phase error of each reference cycle, with the median offset of CKV from FREF removed."""
-    period = 1.0 / corner.fnom
-    usable = references[references > clock[0] + period]
-    offsets = np.array([clock[clock >= edge][0] - edge for edge in usable[:-1]])
-    offsets = np.where(offsets > period / 2, offsets - period, offsets)
-    offset = float(np.median(offsets))
-    starts, errors = measure.phase_error_per_cycle(clock, usable + offset, corner.ratio, REFERENCE)
-    return starts - offset, errors
-
-
-def window_figures(corner, clock, begin, cycles):
-    stop = begin + cycles / REFERENCE
-    tie = measure.time_interval_error(clock, corner.fnom, begin, stop, PPM_LIMIT)
-    return {"tie": tie.peak_to_peak, "ppm": tie.frequency_error_ppm, "slip": tie.cycle_slip, "begin": begin, "stop": stop}
-
-
 def transistor_run(corner, fit, presets, cycles, name, step_cycle=None):
     """Closed loop on the RTL with every analog block as transistors, started in lock."""
     vvp = deck.compile_logic(corner, "loop_transistor", defines(corner, presets))
-    start = 10e-9
     step = settling.STEP_CYCLES / corner.fnom
-    text = deck.transistor_deck(corner, presets, vvp, cycles, start, 0.01 / corner.fnom, name, step_cycle, step)
+    seen = (QUARTER + START_PHASE - fit["offset"]) % 1.0
+    text = deck.transistor_deck(corner, presets, vvp, cycles, START, seen, 0.01 / corner.fnom, name, step_cycle, step)
     deck.run_spice(corner, name, text, raw=True)
     raw = deck.read_raw(corner.folder / f"{name}.raw")
     half = corner.vdd / 2
     time = raw["time"]
     clock = measure.crossing_times(time, raw["v(clk_out)"], half)
     references = measure.crossing_times(time, raw["v(fref)"], half)
+    log(f"* {name}: first FREF edge at {references[0] * 1e9:.4f} ns, {seen:.3f} of a period before a CKV rise, "
+        f"to start {START_PHASE} cycle from lock")
     samples = references + 0.25 / REFERENCE
     phe = phe_sequence(raw, references, half)
     word = np.interp(samples, time, raw["v(word)"])
@@ -267,14 +284,15 @@ def main():
         # Characterise the blocks on transistors
         fit = characterise_dco(corner)
         units = int(round(TRACK_MID + (fit["fmid_bank"] - corner.fnom) / fit["ktrack"]))
-        frequency, stage, flyback = characterise_top(corner, fit, units, 32)
-        fit["fmid"] = frequency + (units - TRACK_MID) * fit["ktrack"]
-        fit["stage"] = stage
-        fit["flyback_delay"] = flyback
+        top = characterise_top(corner, fit, units, 32)
+        fit["fmid"] = top["frequency"] + (units - TRACK_MID) * fit["ktrack"]
+        fit["stage"] = top["stage"]
+        fit["flyback_delay"] = top["flyback"]
+        fit["offset"] = top["offset"]
         presets = choose_presets(corner, fit)
 
         # Settling run on behavioural blocks fitted at this corner
-        settled = settling.settling_run(corner, fit, presets, defines(corner, presets), per_cycle, window_figures)
+        settled = settling.settling_run(corner, fit, presets, defines(corner, presets))
         log("* settling_ns and peak_error_cycles come from the settling run (RTL in Icarus with behavioural DCO, TDC, "
             "counter, retimer and dither path fitted to the transistor characterisation at this corner)")
         figure("settling_ns", settled["settling"] * 1e9, "settling run")

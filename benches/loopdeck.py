@@ -17,6 +17,12 @@ CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__i
 REFERENCE = 50e6
 STAGES = 112
 
+# Solver options of the top-level decks
+# At the slow corner the operating point needs several hundred Newton iterations from its first guess. With the
+# default limit of 100, gmin and source stepping both failed and ngspice fell back on a transient operating point,
+# which follows the ring for microseconds.
+TOP_OPTIONS = "option klu itl1=1000"
+
 # Log lines that void a run
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -167,21 +173,34 @@ def supplies(corner):
     ])
 
 
-def reference_source(corner, cycles, start, step_cycle=None, step=0.0, edge=30e-12):
-    """FREF as a PWL source through 50 Ohm, with an optional phase step in seconds."""
+def reference_points(cycles, step_cycle=None, step=0.0, edge=30e-12):
+    """FREF corners as (time from the first rising edge, high), with an optional phase step in seconds."""
     period = 1.0 / REFERENCE
-    points = ["0 0"]
+    points = []
     for k in range(cycles + 1):
         shift = step if step_cycle is not None and k >= step_cycle else 0.0
-        rise = start + k * period + shift
+        rise = k * period + shift
         fall = rise + period / 2
-        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {{vdd}}",
-                   f"{fall - edge / 2:.6e} {{vdd}}", f"{fall + edge / 2:.6e} 0"]
-    lines = ["* reference through a 50 Ohm source"]
-    body = " ".join(points)
-    lines.append(f"vreference fsource 0 pwl({body})")
-    lines.append("rreference fsource fref 50")
-    return "\n".join(lines)
+        points += [(rise - edge / 2, 0), (rise + edge / 2, 1), (fall - edge / 2, 1), (fall + edge / 2, 0)]
+    return points
+
+
+def aligned_reference(corner, points, pause, stop, seen):
+    """FREF held low until the pause, then placed so that the next CKV rise follows it by `seen` of a period."""
+    period = 1.0 / corner.fnom
+    idle = " ".join(f"{stop + 1e-9 * (k + 1):.6e} 0" for k in range(len(points)))
+    source = ["* reference through a 50 Ohm source, placed once the ring has run",
+              f"vreference fsource 0 pwl(0 0 {idle})", "rreference fsource fref 50"]
+    control = [f"meas tran ckv_last when v(xtop.ckv)={corner.vdd / 2:g} rise=last",
+               f"let first = ckv_last + {period * (1.0 - seen):.6e}",
+               f"while first < {pause + 0.1 * period:.6e}",
+               f"  let first = first + {period:.6e}",
+               "end",
+               "echo first FREF edge at $&first s"]
+    control += [f"let corner{k} = first + {when:.6e}" for k, (when, _) in enumerate(points)]
+    pairs = " ".join(f"$&corner{k} {corner.vdd * high:g}" for k, (_, high) in enumerate(points))
+    control.append(f"alter @vreference[pwl] = [ 0 0 {pairs} ]")
+    return "\n".join(source), control
 
 
 def bridge_models(vvp, delay):
@@ -288,22 +307,25 @@ def top_characterisation_deck(corner, coarse, units, code, period, cycles):
     if start:
         lines.append(start.format("xtop.xdco."))
     saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(xtop.ckd0)", "v(xtop.ckd)"] + [f"v({node})" for node in bus("q", STAGES) + bus("cv", 6)]
-    step = 0.01 / corner.fnom
+    step = 0.02 / corner.fnom
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
-              "option klu", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "write top_characterisation.raw", "rusage all",
+              TOP_OPTIONS, f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "write top_characterisation.raw", "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(corner, presets, vvp, cycles, start, maximum_step, name, step_cycle=None, step=0.0):
+def transistor_deck(corner, presets, vvp, cycles, pause, seen, maximum_step, name, step_cycle=None, step=0.0):
     """The closed loop on the RTL with every analog block as transistors."""
-    stop = start + (cycles + 0.5) / REFERENCE
+    # The run pauses once the ring has settled, reads the last CKV rise and only then places FREF, because the
+    # ring's phase at that time is known from no other run.
+    stop = pause + 1.0 / corner.fnom + (cycles + 0.5) / REFERENCE
+    source, placement = aligned_reference(corner, reference_points(cycles, step_cycle, step), pause, stop, seen)
     lines = [f"* Loop on transistors at {corner.name}", corner.includes(),
              f'.include "{ROOT / "spice" / "umaret.spice"}"', "",
              supplies(corner), "",
-             reference_source(corner, cycles, start, step_cycle, step), "",
+             source, "",
              "* reset released before the first reference edge",
-             f"vreset reset 0 pwl(0 0 {start / 2:.4e} 0 {start / 2 + 50e-12:.4e} {{vdd}})", "",
+             f"vreset reset 0 pwl(0 0 {pause / 2:.4e} 0 {pause / 2 + 50e-12:.4e} {{vdd}})", "",
              bridge_models(vvp, presets["logic_delay"]), ""]
 
     # Bridge the logic inputs
@@ -337,5 +359,6 @@ def transistor_deck(corner, presets, vvp, cycles, start, maximum_step, name, ste
     saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(lock)", "v(word)", "i(vsupplya)", "i(vsupplyd)", "v(pina)", "v(pind)"]
     saved += [f"v(phe{i})" for i in range(16)] + [f"v(cv{i})" for i in range(6)]
     lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
-              "option klu", f"tran 1p {stop:.6e} 0 {maximum_step:.4e}", f"write {name}.raw", "rusage all", ".endc", ".end"]
+              TOP_OPTIONS, f"stop when time > {pause:.6e}", f"tran 1p {stop:.6e} 0 {maximum_step:.4e}"]
+    lines += placement + ["delete all", "resume", f"write {name}.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

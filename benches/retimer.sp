@@ -35,12 +35,16 @@ cl5 cv5 vss 22f
 
 .control
 set num_threads=1
-echo "retimer: transient over 12 FREF cycles"
-tran 5p 232n 0 20p
+save v(fref) v(ckr) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cv0) v(cv1) v(cv2) v(cv3) v(cv4) v(cv5) v(vdd_pin) vsup#branch
+
+* stop at the end of the power window, 11 FREF cycles in
+echo "retimer: transient over 11 FREF cycles"
+tran 5p 226.2n 0 20p
 linearize v(fref) v(ckr) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cv0) v(cv1) v(cv2) v(cv3) v(cv4) v(cv5) v(vdd_pin) vsup#branch
 let half = 0.5*v(vdd_pin)[0]
 
 * take the retimer power over ten FREF cycles
+let supply_current = 1
 meas tran supply_current avg vsup#branch from=25.1n to=226.1n
 let power_mw = -supply_current*2*half*1000
 
@@ -51,12 +55,19 @@ let delay_max = 0
 let delay_min = 1
 let cv_delay_max = 0
 let margin_min = 1
+let timed = 1
 let last = -1
 let j = 2
 while j <= 11
   * find this cycle's ckr edge
   let fref_edge = 5n + 20p + (j - 1)*20.1n
+  let ckr_edge = -1
   meas tran ckr_edge when v(ckr)=$&half rise=1 td=$&fref_edge
+  if ckr_edge < 0
+    let timed = 0
+    let ckr_edge = fref_edge
+    echo "retimer: no ckr edge in cycle $&j"
+  end
   let delay = ckr_edge - fref_edge
   let delay_max = max(delay_max, delay)
   let delay_min = min(delay_min, delay)
@@ -67,8 +78,14 @@ while j <= 11
 
   * find the count changes on either side of the ckr edge
   let window_start = ckr_edge - 1.5n
+  let change_before = -1
+  let change_after = -1
   meas tran change_before when v(cnt0)=$&half cross=last from=$&window_start to=$&ckr_edge
   meas tran change_after when v(cnt0)=$&half cross=1 td=$&ckr_edge
+  if change_before < 0 | change_after < 0
+    let timed = 0
+    echo "retimer: no count change next to the ckr edge in cycle $&j"
+  end
   let margin_min = min(margin_min, min(ckr_edge - change_before, change_after - ckr_edge))
 
   * read cnt from 100 ps before to 100 ps after the ckr edge
@@ -118,7 +135,12 @@ while j <= 11
       let now = floor(value/weight) - 2*floor(value/(2*weight))
       let before = floor(last/weight) - 2*floor(last/(2*weight))
       if now <> before
+        let cv_change = -1
         meas tran cv_change when v(cv$bit)=$&half cross=1 td=$&ckr_edge
+        if cv_change < 0
+          let timed = 0
+          echo "retimer: cv$bit did not change in cycle $&j"
+        end
         let cv_delay_max = max(cv_delay_max, cv_change - fref_edge)
       end
       let weight = 2*weight
@@ -136,19 +158,25 @@ while j <= 11
   let j = j + 1
 end
 
-if cv_good = 1 & ckr_good = 1
+if cv_good = 1 & ckr_good = 1 & timed = 1
   let cv_ok = 1
 else
   let cv_ok = 0
 end
-let ckr_delay_ns = delay_max*1e9
-let ckr_delay_min_ns = delay_min*1e9
 echo "cv_ok = $&cv_ok"
-echo "ckr_delay_ns = $&ckr_delay_ns"
-echo "ckr_delay_min_ns = $&ckr_delay_min_ns"
-let cv_delay_ns = cv_delay_max*1e9
-echo "cv_delay_ns = $&cv_delay_ns"
-let capture_margin_ps = margin_min*1e12
-echo "capture_margin_ps = $&capture_margin_ps"
-echo "power_mw = $&power_mw"
+
+* print the timing figures only if every edge was found
+if timed = 1
+  let ckr_delay_ns = delay_max*1e9
+  let ckr_delay_min_ns = delay_min*1e9
+  let cv_delay_ns = cv_delay_max*1e9
+  let capture_margin_ps = margin_min*1e12
+  echo "ckr_delay_ns = $&ckr_delay_ns"
+  echo "ckr_delay_min_ns = $&ckr_delay_min_ns"
+  echo "cv_delay_ns = $&cv_delay_ns"
+  echo "capture_margin_ps = $&capture_margin_ps"
+end
+if supply_current < 0
+  echo "power_mw = $&power_mw"
+end
 .endc

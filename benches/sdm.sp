@@ -31,16 +31,26 @@ cld d vss 15f
 set num_threads=1
 set sdm_ok = 0
 set sdm_fast_ok = 0
-set power_mw = -1
 set d_mean_f1 = -1
 set d_mean_f3 = -1
 set d_mean_f7 = -1
+save v(d) v(vdd_pin) vsup#branch
 
 * run at 250 MHz and again at 300 MHz
 foreach freq 250e6 300e6
-  alterparam fckd = $freq
-  reset
+
+  * Set the clock and word steps with alter rather than alterparam, which reloads the whole deck.
   let period = 1/$freq
+  let high = 0.5*period - 40p
+  let supply = @vsup[dc]
+  let step1 = 200p + 71.75*period
+  let step1_end = step1 + 100p
+  let step2 = 200p + 143.75*period
+  let step2_end = step2 + 100p
+  alter @vck[pulse] = [ 0 $&supply 200p 40p 40p $&high $&period ]
+  alter @vf1[pwl] = [ 0 0 $&step1 0 $&step1_end $&supply ]
+  alter @vf2[pwl] = [ 0 0 $&step2 0 $&step2_end $&supply ]
+
   let tstop = 217*period
   echo "sdm: transient at $freq Hz"
   tran 10p $&tstop 0 40p
@@ -49,6 +59,7 @@ foreach freq 250e6 300e6
   let half = 0.5*v(vdd_pin)[0]
   let good = 1
   let segment_power = 0
+  let measured = 1
 
   * check 64 cycles of each word, 8 cycles after it is registered
   let segment = 0
@@ -89,15 +100,22 @@ foreach freq 250e6 300e6
       set d_mean_f$word = "$&mean"
       let window_start = 220p + first*period
       let window_end = 220p + (first + 64)*period
+      let supply_current = 1
       meas tran supply_current avg vsup#branch from=$&window_start to=$&window_end
-      let segment_power = max(segment_power, -supply_current*2*half*1000)
+      if supply_current < 0
+        let segment_power = max(segment_power, -supply_current*2*half*1000)
+      else
+        let measured = 0
+      end
     end
     let segment = segment + 1
   end
 
   if $freq = 250e6
     set sdm_ok = "$&good"
-    set power_mw = "$&segment_power"
+    if measured = 1
+      set power_mw = "$&segment_power"
+    end
   else
     set sdm_fast_ok = "$&good"
   end
@@ -108,5 +126,7 @@ echo "d_mean_f3 = $d_mean_f3"
 echo "d_mean_f7 = $d_mean_f7"
 echo "sdm_ok = $sdm_ok"
 echo "sdm_fast_ok = $sdm_fast_ok"
-echo "power_mw = $power_mw"
+if $?power_mw
+  echo "power_mw = $power_mw"
+end
 .endc

@@ -6,6 +6,7 @@ import numpy as np
 
 from benches import measure
 from benches.loopdeck import REFERENCE, SimulationError, compile_logic, log
+from benches.loopfigures import PPM_LIMIT, WINDOW_CYCLES, per_cycle, window_figures
 
 STEP_CYCLE = 60
 CYCLES = 145
@@ -33,7 +34,7 @@ def read_columns(path, width):
     return np.array(rows, dtype=float)
 
 
-def settling_run(corner, fit, presets, defines, per_cycle, window_figures):
+def settling_run(corner, fit, presets, defines):
     """Run the RTL around behavioural DCO, TDC, counter and dither path: settle, step FREF, settle, window."""
     vvp = compile_loop(corner, fit, presets, defines)
     done = subprocess.run(["vvp", "-n", vvp], cwd=corner.folder, capture_output=True, text=True)
@@ -62,9 +63,9 @@ def settling_run(corner, fit, presets, defines, per_cycle, window_figures):
     result = measure.step_response(times[recent], errors[recent], -STEP_CYCLES, step_time)
 
     # Window of whole reference cycles at the end
-    window = window_figures(corner, clock, references[-1] - 25 / REFERENCE, 25)
+    window = window_figures(corner, clock, references[-1] - WINDOW_CYCLES / REFERENCE, WINDOW_CYCLES)
     log(f"* settling run: lock set at cycle {acquired}, held {held}; window TIE {window['tie'] * 1e12:.2f} ps pp, "
         f"{window['ppm']:+.2f} ppm, slip {window['slip']}")
-    locked = held and not window["slip"] and abs(window["ppm"]) <= 100.0
+    locked = held and not window["slip"] and abs(window["ppm"]) <= PPM_LIMIT
     return {"settling": result.settling_time, "peak": result.peak_error * STEP_CYCLES, "window": window,
             "locked": locked, "acquired": acquired}

@@ -106,6 +106,14 @@ With 6 lead stages before tap 0, the first bins ranged from -0.8 to 33.8 ps beca
 
 A flip-flop that samples its tap in the middle of a CKV edge can hold q between the rails, because the transmission-gate master has no regeneration. At slow, q27 read 0.39 V and q72 read 1.07 V 1.1 ns after capture, and a shortened decoder sweep at fast showed q29 to q32 as 1 0 1 0. A weak keeper on each slave output (about 340 more transistors) is the planned fix. It stands in `signoff/pending`.
 
-## Loop bench characterisation stopping at the fast corner (open)
+## Loop bench characterisation stopping at the fast corner
 
-At the fast corner the loop bench stops in its top-level characterisation with "the TDC words hold fewer than two like edges". At N = 16 the DCO period is 1.25 ns and the TDC spans 1.41 ns, so a captured word holds only about 1.1 periods, and the period estimate needs two edges of the same kind in one word. The estimate must use the spacing of unlike edges (high and low times together, as the logic does) over many words. It stands in `signoff/pending` under lock_corners.
+At the fast corner the loop bench stopped in its top-level characterisation with "the TDC words hold fewer than two like edges". At N = 16 the DCO period is 1.25 ns and the TDC spans 1.41 ns, so a captured word holds only about 1.1 periods, and the period estimate needed two edges of the same kind in one word. The estimate now adds the mean high run to the mean low run over all words, and FREF in that run slips 0.37 of a DCO cycle a period, so its five words catch the clock at spread phases and hold runs of both levels. The fast corner then read 96.3 stages a period (13.0 ps a stage) from 7 runs.
+
+## Top-level operating point lost at the slow corner
+
+At the slow corner the top-level decks of the loop bench found no operating point. Direct Newton iteration stopped at its default limit of 100 iterations, and gmin stepping and source stepping both failed. ngspice then fell back on a transient operating point, which follows the running ring for a microsecond of simulated time and had not ended after 20 minutes. A CI run of the earlier release ran out of its time, and this is the likely cause. Direct iteration converges in about 700 iterations on the transistor deck, so both top-level decks now allow 1000 (`itl1`). The characterisation deck still needs dynamic gmin stepping after those iterations, and it converges there.
+
+## Transistor run starting far from lock at the fast corner
+
+The first transistor run at the fast corner started with PHE at +0.60 cycle. The logic seeds its reference from the first count after a restart, so its first PHE is the TDC fraction less a quarter cycle, and FREF fell at an arbitrary phase of the ring. The loop pulled that error in with the tracking word at its end stop, counted 17 in one cycle and slipped. Placing FREF from the characterisation's CKV edges did not help, because the ring starts up differently in the two decks (its first edges were 0.5 ns apart). The transistor run now pauses at 10 ns, reads the last CKV rise, and only then places FREF so that the logic starts 0.1 cycle from lock, using the TDC's offset from CKV that the characterisation measures.

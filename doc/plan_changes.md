@@ -26,7 +26,7 @@ One corner of the whole transistor loop (settle, step, settle and a 0.5 us windo
 |---|---|---|
 | characterisation | DCO frequency against coarse and tracking code, and the whole top level with static controls for the TDC stage and the dither delay, on transistors | presets and the behavioural fit |
 | settling run | the RTL in Icarus with a behavioural DCO, TDC, counter, retimer, divider, flyback delay and modulator fitted to the characterisation, started in lock from the presets, 60 cycles, a FREF step of 0.2 DCO cycle, 85 more cycles, and a 25-cycle window | settling_ns, peak_error_cycles, the lock flag |
-| transistor run | every analog block as transistors with the logic in d_cosim and the dither path running, 10 reference cycles started in lock from the presets | count, correction sign, window, spur, power |
+| transistor run | every analog block as transistors with the logic in d_cosim and the dither path running, 10 reference cycles started 0.1 cycle from lock from the presets, with FREF placed after a pause at 10 ns from the ring's last CKV rise | count, correction sign, window, spur, power |
 
 A behavioural front end in ngspice (a B-source DCO phase with a track-and-hold TDC) was tried first and stopped with "Timestep too small" after the phase step in every form tried, so the settling run moved to Icarus, where the same blocks are event-driven Verilog.
 
@@ -40,4 +40,4 @@ Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of M
 
 ## CPU time
 
-CI runs well over the plan's 150 CPU-minutes. In one whole `signoff run` in a clean clone (in which the loop bench stopped at its first deck, before the fix to its netlist file), the other benches took 115 minutes summed over their runs: dco 48.6, tdc 21.7, duty 20.1 (60 samples), flyback 9.2, sdm 7.7, retimer 5.6, counter 2.2 and divider 0.2. The loop bench adds about an hour and ten minutes a corner, 55 CPU-minutes of it in the 10-cycle transistor run (doc/runs/loop-typical.md). CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine. `make check` prints these times after each run (`scripts/cpu_report.py`).
+CI runs well over the plan's 150 CPU-minutes, at about 240. The loop bench takes 52 to 69 CPU-minutes a corner, 46 to 60 of them in the 10-cycle transistor run, because a time point of the top level costs about 0.1 s with KLU and the run needs about 150 points a nanosecond whatever the maximum step (doc/runs/loop-corners.md). The other benches take about 55 CPU-minutes over the three corners, measured with `signoff sim` one bench at a time. KLU, runs that pause after their last timed edge, and fewer reparsed decks brought them down from 115. CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine. `make check` prints the bench times after each run (`scripts/cpu_report.py`).

@@ -1,0 +1,31 @@
+# Loop bench at the three corners
+
+These runs were made with `signoff sim signoff/umaret.toml loop --corner C`, one corner at a time, in copies of the working tree of this release taken before the transistor run learned to place FREF from the ring's own phase. In them the first FREF edge fell at 10 ns, at whatever phase the ring had then. Everything else (characterisation, presets, settling run, transistor deck and judgement) is as released. Each run used one thread.
+
+## Figures
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| DCO fit: coarse code, tracking unit | 40, 0.630 MHz | 22, 0.922 MHz | 103, 0.304 MHz |
+| Top level: stages a period, stage | 61.23, 16.38 ps | 47.75, 21.02 ps | 96.33, 13.01 ps |
+| TDC fraction less the CKV fraction | 0.096 cycle | 0.169 cycle | 0.053 cycle |
+| Settling run: lock set at cycle | 42 | 38 | 37 |
+| settling_ns, peak_error_cycles | 605, 0.030 | 1623, 0.043 | 490, 0.029 |
+| Transistor run: first PHE | -0.093 | +0.130 | +0.600 |
+| Transistor run: count steps | all 20 | all 20 | 16 16 17 16 16 16 16 16 |
+| Transistor run: word against PHE | -22.8 units a cycle | -16.7 units a cycle | -49.4 units a cycle |
+| Transistor run: largest abs(PHE) | 0.126 | 0.206 | 0.600 |
+| locked | 1 | 1 | bench stopped |
+| djitter_pp_ps (last 6 cycles) | 97.5 at -870 ppm | 178.2 at +1393 ppm | |
+| ref_spur_dbc | -36.2 | -30.0 | |
+| power_mw | 12.10 | 10.74 | |
+| CPU seconds, whole bench | 3531 | 3103 | 4157 |
+| CPU seconds, transistor run | 3151 | 2757 | 3626 |
+
+The TDC fraction offset is printed by the release's characterisation code, which was run afterwards on the raw files of these characterisation runs.
+
+## Reading them
+
+At typical and slow the transistor run counts N in every cycle, corrects in the right direction and keeps abs(PHE) under a quarter cycle, so `locked` is 1. The tracking word still moves over the ten cycles, because the DCO on the whole top level runs 0.9 to 1.4 MHz away from the frequency that the presets expect. The last six cycles therefore carry a frequency error of hundreds of ppm, and the TIE and spur figures of that window measure the correction, not jitter in lock.
+
+At the fast corner the first FREF edge fell where the logic's first PHE was +0.60 cycle. The loop pulled that in with the tracking word at its lower end, counted 17 in one cycle, and the window check stopped the bench with a missing edge. The release's transistor run pauses at 10 ns, reads the last CKV rise, and places FREF so that the logic starts 0.1 cycle from lock. A 1-cycle check of that deck at typical placed FREF 0.251 cycle before a CKV rise against the 0.254 asked for.
