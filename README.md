@@ -22,13 +22,13 @@ The DCO's tracking word has three fractional bits, which a first-order sigma-del
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet). The block rows come from one whole `signoff run signoff/umaret.toml` in a clean clone of an earlier release with the same blocks. The benches of this release run faster and were run again at each corner with `signoff sim`, which gave the same dco and duty figures and a flyback span within 1 ps. The loop rows come from the runs recorded in doc/runs/loop-corners.md, made before the transistor run learned to place FREF from the ring's own phase. CI repeats every run and holds each figure against the specification's limit. Rows that are not met or not built yet stand in `signoff/pending`.
+Every figure below is from the schematic (transistors with estimated wire loads, no layout yet) and comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents, the list of open items and the loop bench's time-out. The loop runs are recorded in doc/runs/loop-corners.md. CI repeats every run and holds each figure against the specification's limit. Rows that are not met or not built yet stand in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, banks full | at most 0.8 GHz | 0.487 | 0.355 | 0.688 | dco bench, schematic |
 | Highest frequency, banks empty | at least 1.0 GHz | 1.779 | 1.429 | 2.231 | dco bench, schematic |
-| Least adjacent coarse overlap | at least 20% | 200.6 | 175.9 | 257.6 | dco bench, schematic |
+| Least adjacent coarse overlap | at least 20% | 200.6 | 174.1 | 257.6 | dco bench, schematic |
 | Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.634 | 0.905 | 0.473 | dco bench, schematic |
 | Tracking span in coarse steps (plan) | at least 2.5 | 2.92 | 2.68 | 3.52 | dco bench, schematic |
 | Output duty cycle, 20 mismatch samples | 45 to 55% | 48.6 to 51.9 | 48.9 to 53.1 | 51.1 to 52.9 | duty bench, schematic |
@@ -36,11 +36,11 @@ Every figure below is from the schematic (transistors with estimated wire loads,
 | TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | tdc bench, schematic |
 | Flyback line span | at least 5.0 ns | 7.011 | 9.061 | 5.481 | flyback bench, schematic |
 | Logic outputs unknown after reset | 0 | 0 | | | reset test in Icarus |
-| Closed loop locked | 1 | 1 | 1 | stopped | loop bench, settling run (lock flag) and 10-cycle transistor run (count and correction) |
+| Closed loop locked | 1 | 1 | 1 | 1 | loop bench, settling run (lock flag) and 10-cycle transistor run (count and correction) |
 | Lock time, bandwidth, phase margin, integrated jitter | | not built | | | loop model, not built yet |
-| Deterministic jitter, peak-to-peak | at most 40 ps | 97.5 | 178.2 | | loop bench, last 6 cycles of the 10-cycle transistor run, still correcting (-870 and +1393 ppm) |
-| Reference spur | at most -35 dBc | -36.2 | -30.0 | | loop bench, last 6 cycles of the 10-cycle transistor run, still correcting |
-| Supply power at 1.0 GHz | at most 24 mW | 12.10 | | | loop bench, 10-cycle transistor run |
+| Deterministic jitter, peak-to-peak | at most 40 ps | 40.3 | 106.1 | 81.4 | loop bench, last 6 cycles of the 10-cycle transistor run, still correcting (-90, +742 and +171 ppm) |
+| Reference spur | at most -35 dBc | -46.8 | -34.1 | -42.8 | loop bench, last 6 cycles of the 10-cycle transistor run, still correcting |
+| Supply power at 1.0 GHz | at most 24 mW | 12.09 | | | loop bench, 10-cycle transistor run |
 | Settling after a 0.2-cycle FREF step | | 605 ns | 1623 ns | 490 ns | loop bench, settling run (behavioural blocks) |
 
 Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 3.57 mW and output buffer 1.52 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).

@@ -40,4 +40,4 @@ Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of M
 
 ## CPU time
 
-CI runs well over the plan's 150 CPU-minutes, at about 240. The loop bench takes 52 to 69 CPU-minutes a corner, 46 to 60 of them in the 10-cycle transistor run, because a time point of the top level costs about 0.1 s with KLU and the run needs about 150 points a nanosecond whatever the maximum step (doc/runs/loop-corners.md). The other benches take about 55 CPU-minutes over the three corners, measured with `signoff sim` one bench at a time. KLU, runs that pause after their last timed edge, and fewer reparsed decks brought them down from 115. CI fits its time limit on an 8-core machine because signoff runs the corners in parallel, but not on a 2-core machine. `make check` prints the bench times after each run (`scripts/cpu_report.py`).
+CI runs well over the plan's 150 CPU-minutes, at about 270 in one whole `.ci/run` in a clean clone. The loop bench took 55 to 78 CPU-minutes a corner there, 49 to 67 of them in the 10-cycle transistor run, because a time point of the top level costs about 0.1 s with KLU and the run needs about 150 points a nanosecond whatever the maximum step (doc/runs/loop-corners.md). The other benches took 70 CPU-minutes over the three corners in that run, against 115 before KLU, runs that pause after their last timed edge, and fewer reparsed decks. CI fits its time limit on an 8-core machine, where that run took 85 minutes because signoff runs the corners side by side, but not on a 2-core machine. `make check` prints the bench times after each run (`scripts/cpu_report.py`).

@@ -1,8 +1,31 @@
 # Loop bench at the three corners
 
+## In CI, with FREF placed from the ring's phase
+
+From one whole run of `.ci/run` in a clean clone, on 8 cores, of this release before its last edits (which touched only documents, the list of open items and the loop bench's time-out). The three corners ran side by side. The whole CI run took 85 minutes, and the loop bench at fast took 78 minutes of it.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Top level: stages a period, stage | 61.23, 16.38 ps | 47.75, 21.02 ps | 96.33, 13.01 ps |
+| First FREF edge, before a CKV rise | 10.856 ns, 0.254 cycle | 11.082 ns, 0.181 cycle | 10.652 ns, 0.297 cycle |
+| Transistor run: PHE | +0.038 to -0.093 | +0.046 to -0.185 | +0.069 to -0.098 |
+| Transistor run: count steps | all 20 | all 20 | all 16 |
+| Window mean frequency error | -90 ppm | +742 ppm | +171 ppm |
+| locked | 1 | 1 | 1 |
+| djitter_pp_ps (last 6 cycles) | 40.3 | 106.1 | 81.4 |
+| ref_spur_dbc | -46.8 | -34.1 | -42.8 |
+| power_mw | 12.09 | 10.72 | 12.12 |
+| settling_ns, peak_error_cycles (settling run) | 605, 0.030 | 1623, 0.043 | 490, 0.029 |
+| CPU seconds, whole bench | 3837 | 3320 | 4654 |
+| CPU seconds, transistor run | 3429 | 2955 | 4035 |
+
+Each run starts within 0.07 cycle of lock and counts N in every cycle, so the right count and a correction of the right sign hold at every corner. PHE still walks by up to 0.2 cycle, because the whole top level runs away from the frequency that the presets expect, by amounts that the window means show. The jitter and spur of that window measure the correction, not jitter in lock.
+
+## Before FREF was placed
+
 These runs were made with `signoff sim signoff/umaret.toml loop --corner C`, one corner at a time, in copies of the working tree of this release taken before the transistor run learned to place FREF from the ring's own phase. In them the first FREF edge fell at 10 ns, at whatever phase the ring had then. Everything else (characterisation, presets, settling run, transistor deck and judgement) is as released. Each run used one thread.
 
-## Figures
+### Figures
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -24,7 +47,7 @@ These runs were made with `signoff sim signoff/umaret.toml loop --corner C`, one
 
 The TDC fraction offset is printed by the release's characterisation code, which was run afterwards on the raw files of these characterisation runs.
 
-## Reading them
+### Reading them
 
 At typical and slow the transistor run counts N in every cycle, corrects in the right direction and keeps abs(PHE) under a quarter cycle, so `locked` is 1. The tracking word still moves over the ten cycles, because the DCO on the whole top level runs 0.9 to 1.4 MHz away from the frequency that the presets expect. The last six cycles therefore carry a frequency error of hundreds of ppm, and the TIE and spur figures of that window measure the correction, not jitter in lock.
 

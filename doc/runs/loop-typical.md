@@ -1,5 +1,7 @@
 # Loop bench at the typical corner
 
+These runs are of an earlier release, whose transistor run placed the first FREF edge at 10 ns. The later runs at all three corners are in loop-corners.md beside this file.
+
 ## Settling run
 
 From `signoff sim signoff/umaret.toml loop --corner typical` in a clean clone of this release before its last two fixes (which touch only the transistor run's window and lock rule): the lock flag was set at reference cycle 42 and held through the 0.2-cycle FREF step at cycle 60 to the end of 145 cycles, the window of the last 25 cycles showed 8.68 ps of TIE peak-to-peak at -2.78 ppm with no slip, settling_ns = 344 and peak_error_cycles = 0.023. The settling run is the RTL in Icarus with behavioural blocks fitted to the transistor characterisation, and it takes about a second.
