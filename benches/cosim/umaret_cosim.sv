@@ -5,11 +5,20 @@
 `ifndef PRESET_RATIO
 `define PRESET_RATIO 20
 `endif
-`ifndef PRESET_ALPHA
-`define PRESET_ALPHA 8'hCD
+`ifndef PRESET_ALPHA_ACQ
+`define PRESET_ALPHA_ACQ 52
 `endif
-`ifndef PRESET_RHO
-`define PRESET_RHO 8'h79
+`ifndef PRESET_ALPHA_TRK
+`define PRESET_ALPHA_TRK 32
+`endif
+`ifndef PRESET_RHO_ACQ
+`define PRESET_RHO_ACQ 32
+`endif
+`ifndef PRESET_RHO_TRK
+`define PRESET_RHO_TRK 8
+`endif
+`ifndef PRESET_CONTROL
+`define PRESET_CONTROL 4'b1001
 `endif
 `ifndef PRESET_DELAY
 `define PRESET_DELAY 32
@@ -23,6 +32,12 @@
 `ifndef PRESET_PERIOD
 `define PRESET_PERIOD 12'h500
 `endif
+`ifndef PRESET_GAIN
+`define PRESET_GAIN 82
+`endif
+`ifndef PRESET_WINDOW
+`define PRESET_WINDOW 8'h46
+`endif
 `ifndef PRESET_ENABLE
 `define PRESET_ENABLE 0
 `endif
@@ -32,17 +47,32 @@ module umaret_cosim (
   output [95:0]  dout
 );
 
+  // Refuse the gain codes of the first logic
+  // Their meaning changed, so a bench that still sets them would run with
+  // the wrong loop gains and no warning.
+`ifdef PRESET_ALPHA
+  initial $fatal(1, "PRESET_ALPHA is no longer read, set PRESET_ALPHA_ACQ and PRESET_ALPHA_TRK");
+`endif
+`ifdef PRESET_RHO
+  initial $fatal(1, "PRESET_RHO is no longer read, set PRESET_RHO_ACQ and PRESET_RHO_TRK");
+`endif
+
   logic [7:0] rdata;
 
   umaret_logic #(
-    .RATIO_RESET  (`PRESET_RATIO),
-    .ALPHA_RESET  (`PRESET_ALPHA),
-    .RHO_RESET    (`PRESET_RHO),
-    .DELAY_RESET  (`PRESET_DELAY),
-    .COARSE_RESET (`PRESET_COARSE),
-    .INTEG_RESET  (`PRESET_INTEG),
-    .PERIOD_RESET (`PRESET_PERIOD),
-    .ENABLE_RESET (`PRESET_ENABLE)
+    .RATIO_RESET     (`PRESET_RATIO),
+    .ALPHA_ACQ_RESET (`PRESET_ALPHA_ACQ),
+    .ALPHA_TRK_RESET (`PRESET_ALPHA_TRK),
+    .RHO_ACQ_RESET   (`PRESET_RHO_ACQ),
+    .RHO_TRK_RESET   (`PRESET_RHO_TRK),
+    .CONTROL_RESET   (`PRESET_CONTROL),
+    .DELAY_RESET     (`PRESET_DELAY),
+    .COARSE_RESET    (`PRESET_COARSE),
+    .INTEG_RESET     (`PRESET_INTEG),
+    .PERIOD_RESET    (`PRESET_PERIOD),
+    .GAIN_RESET      (`PRESET_GAIN),
+    .WINDOW_RESET    (`PRESET_WINDOW),
+    .ENABLE_RESET    (`PRESET_ENABLE)
   ) logic_top (
     .fref  (din[0]),
     .rst_n (din[119]),

@@ -26,6 +26,7 @@ module capture_tb;
   logic signed [15:0] phe [3];
   logic               phe_valid [3];
   logic [15:0]        r_v [3];
+  logic signed [12:0] eps [3];
   logic [11:0]        period [3];
   logic signed [15:0] sequence_of [3][CYCLES];
   int                 count_of [3];
@@ -54,21 +55,27 @@ module capture_tb;
     .fref (fref), .rst_n (rst_n), .restart (1'b0),
     .q (q_steady), .cv (cv_steady),
     .ratio (5'd20), .period_preset (12'd1280), .preset_enable (1'b1), .lock (1'b0),
-    .phe (phe[0]), .phe_valid (phe_valid[0]), .r_v (r_v[0]), .period (period[0])
+    .window_position (5'sd2), .window_half_width (3'd2),
+    .phe (phe[0]), .phe_valid (phe_valid[0]), .r_v (r_v[0]), .eps (eps[0]),
+    .period (period[0])
   );
 
   phase_detector moving (
     .fref (fref), .rst_n (rst_n), .restart (1'b0),
     .q (q_moving), .cv (cv_moving),
     .ratio (5'd20), .period_preset (12'd1280), .preset_enable (1'b1), .lock (1'b0),
-    .phe (phe[1]), .phe_valid (phe_valid[1]), .r_v (r_v[1]), .period (period[1])
+    .window_position (5'sd2), .window_half_width (3'd2),
+    .phe (phe[1]), .phe_valid (phe_valid[1]), .r_v (r_v[1]), .eps (eps[1]),
+    .period (period[1])
   );
 
   phase_detector delayed (
     .fref (fref_late), .rst_n (rst_n), .restart (1'b0),
     .q (q_moving), .cv (cv_moving),
     .ratio (5'd20), .period_preset (12'd1280), .preset_enable (1'b1), .lock (1'b0),
-    .phe (phe[2]), .phe_valid (phe_valid[2]), .r_v (r_v[2]), .period (period[2])
+    .window_position (5'sd2), .window_half_width (3'd2),
+    .phe (phe[2]), .phe_valid (phe_valid[2]), .r_v (r_v[2]), .eps (eps[2]),
+    .period (period[2])
   );
 
   // Record every valid PHE

@@ -21,6 +21,14 @@ module reset_tb;
   logic               lock;
   logic               loss;
   logic signed [15:0] phe;
+  logic [7:0]         preset_rdata;
+  logic [6:0]         preset_c;
+  logic [62:0]        preset_t;
+  logic [2:0]         preset_f;
+  logic [5:0]         preset_delay;
+  logic               preset_lock;
+  logic               preset_loss;
+  logic signed [15:0] preset_phe;
 
   int seed = 11;
   int samples = 0;
@@ -32,6 +40,14 @@ module reset_tb;
     .fref (fref), .rst_n (rst_n), .q (q), .cv (cv),
     .addr (addr), .wdata (wdata), .we (we), .rdata (rdata),
     .c (c), .t (t), .f (f), .delay (delay), .lock (lock), .loss (loss), .phe (phe)
+  );
+
+  // Leave reset with the presets loaded in a second copy
+  umaret_logic #(.ENABLE_RESET (1'b1)) dut_preset (
+    .fref (fref), .rst_n (rst_n), .q (q), .cv (cv),
+    .addr (addr), .wdata (wdata), .we (we), .rdata (preset_rdata),
+    .c (preset_c), .t (preset_t), .f (preset_f), .delay (preset_delay), .lock (preset_lock),
+    .loss (preset_loss), .phe (preset_phe)
   );
 
   always #(FREF_PERIOD / 2) fref = !fref;
@@ -46,10 +62,11 @@ module reset_tb;
     we = ($random(seed) & 7) == 0 && rst_n;
   end
 
-  // Count unknown bits on every output, four times a cycle
+  // Count unknown bits on every output of both copies, four times a cycle
   task automatic sample_outputs;
-    logic [159:0] outputs;
-    outputs = {rdata, c, t, f, delay, lock, loss, phe};
+    logic [319:0] outputs;
+    outputs = {rdata, c, t, f, delay, lock, loss, phe,
+               preset_rdata, preset_c, preset_t, preset_f, preset_delay, preset_lock, preset_loss, preset_phe};
     samples = samples + 1;
     for (int i = 0; i < $bits(outputs); i++)
       if ($isunknown(outputs[i]))

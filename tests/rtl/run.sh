@@ -25,16 +25,21 @@ run_bench() {
   fi
 }
 
+run_bench tdc_decoder tests/rtl/tdc_decoder_tb.sv rtl/tdc_decoder.sv
 run_bench phase_detector tests/rtl/phase_detector_tb.sv rtl/phase_detector.sv rtl/tdc_decoder.sv
 run_bench capture tests/rtl/capture_tb.sv rtl/phase_detector.sv rtl/tdc_decoder.sv
 run_bench loop_filter tests/rtl/loop_filter_tb.sv rtl/loop_filter.sv rtl/lock_detect.sv
 run_bench lock_detect tests/rtl/lock_detect_tb.sv rtl/lock_detect.sv
+run_bench flyback_calibration tests/rtl/flyback_calibration_tb.sv rtl/flyback_calibration.sv
+run_bench band_search tests/rtl/band_search_tb.sv rtl/band_search.sv
+run_bench gain_normaliser tests/rtl/gain_normaliser_tb.sv rtl/gain_normaliser.sv
+run_bench sequencer tests/rtl/sequencer_tb.sv rtl/sequencer.sv
 run_bench reset tests/rtl/reset_tb.sv rtl/*.sv
 run_bench top_loop tests/rtl/top_loop_tb.sv rtl/*.sv
 
-# Synthesise the top to check that Yosys reads every unit
+# Synthesise the top, with no latch
 echo "== yosys"
-if yosys -q -l "$work/yosys.log" -p "read_slang rtl/*.sv --top umaret_logic; synth -top umaret_logic; check -assert; tee -o $work/stat.txt stat" >/dev/null; then
+if yosys -q -l "$work/yosys.log" -p "read_slang rtl/*.sv --top umaret_logic; synth -top umaret_logic; check -assert; select -assert-none t:\$_DLATCH* t:\$dlatch t:\$adlatch t:\$_SR_* t:\$sr; tee -o $work/stat.txt stat" >/dev/null; then
   echo "   synthesised: $(grep -E '^ +[0-9]+ +cells$' "$work/stat.txt" | head -1 | xargs)"
 else
   echo "   yosys failed"
