@@ -1,5 +1,6 @@
 DCO frequency against coarse and tracking code
 .include spice/package.spice
+.include spice/dco_load.spice
 
 * feed the supplies through the package
 vsupply supply 0 {vdd}
@@ -103,11 +104,8 @@ xdco c0 c1 c2 c3 c4 c5 c6
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62
 + d ckv vdda_dco vss dco
 
-* load ckv with the output buffer and its pad
-xoutbuf ckv clk_out vdda_outbuf vss outbuf
-cpad clk_out vss 200f
-* add the TDC chain input, nine TSPC clock inputs and 100 um of route
-cckv ckv vss 40f
+* load ckv as the top level does, the output buffer on its own meter
+xload ckv clk_out vdda_outbuf vss dco_load
 
 * Hold one ring node low in the operating point so that every transient starts oscillating at once.
 .ic v(xdco.ring1)=0

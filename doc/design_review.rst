@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. Each finding below was shown with a worked case. The plan was then changed as listed, and no limit was eased. The last column names the test or run that covers each finding in this build, or says plainly that the part is not built yet. Parts not built yet are listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. The first closed loop on transistors was then reviewed in the same way from its netlists, benches, logic and recorded runs, with a few block benches run at extra corners and the top-level deck timed in variants. A second reading of the plan at that point gave C1 to C5, and a last reading of the revised plan gave P1 to P5. Each finding was shown with a worked case, the plan was changed as listed, and no limit was eased.
+
+The last column names the test or run that covers each finding in this build, or says plainly that its part is not built yet or comes later. Testbenches under ``tests/rtl`` run in Icarus through ``tests/rtl/run.sh``. The logic bench (``benches/logic.py``) closes the logic around the edge model, and it runs its cases only from the per-corner parameter files in ``tests/cases``. Those files come from the model's characterisation (``model/characterise.py``), which is not built yet, so the logic bench cannot run its cases and the model bench (``benches/model.py``) stops before its first figure. Open items are listed in ``signoff/pending``.
 
 First review
 ------------
@@ -18,23 +20,23 @@ First review
    * - R1
      - The phase detector dropped every whole-cycle jump, so a frequency error was seen modulo 50 MHz. A ratio write from 16 to 20 while locked left the lock flag set at 800 MHz, and a 30 MHz band-search residue settled as a false lock at (N-1) times FREF.
      - blocks
-     - Full-width variable phase unwrapped from the 6-bit count difference and seeded after every restart, a fixed integer correction from the TDC, continuity only within two stages of the retimer's sampling edge, a ratio write restarts band search, and lock also needs the 16-cycle count within 2 of 16N.
-     - ``tests/rtl/phase_detector_tb.sv`` (whole-cycle errors without wrapping, count unwrap, seeding after restart, continuity near the retimer edge). The relock after a ratio write and the starts 30 and 50 MHz off need band search and the sequencer, which are not built yet.
+     - Full-width variable phase unwrapped from the 6-bit count difference and seeded after every restart, a fixed integer correction from the TDC, continuity only near the retimer's sampling edge, a ratio write restarts band search, and lock also needs the 16-cycle count within 2 of 16N.
+     - ``phase_detector_tb``: N+1 and N-1 cycles a reference cycle step PHE by exactly one cycle and hold it at the limit, and the count unwraps over 600-cycle drifts. ``lock_detect_tb``: the count window of ±2 over 16 cycles, and no lock with the count one high every cycle. ``top_loop_tb``: ratio 16 to 20 while locked (lock falls, loss is set, relock at 1.0 GHz inside 20 us), a preset start 50 MHz off, and a DCO stuck at N+1 that never shows the lock flag. ``sequencer_tb``: a ratio write restarts band search. The logic bench's cases "ratio 16 to 20" and "starts 30 and 50 MHz off" wait for the parameter files.
    * - R2
      - The loop bench's phase step read as 5 ns is a whole number of DCO cycles, which the remover erased, and read as a quarter cycle it sat on the loss threshold.
      - blocks
-     - The step is 0.2 DCO cycle, loss of lock is abs(PHE) > 1/2 cycle for 8 cycles, and settling is judged on the phase error from edge times averaged over each reference cycle.
-     - ``tests/test_measure.py`` checks the settling and peak measures on a known second-order response for both signs of step. The loop bench's settling run applies the step at each corner and counts the loop as locked only if the lock flag holds through it. The model's step is not built yet.
+     - The step is well inside the loss threshold (0.4 DCO cycle since F14), loss of lock is abs(PHE) > 1/2 cycle for 8 cycles, and settling is judged on the phase error from edge times averaged over each reference cycle.
+     - ``lock_detect_tb`` keeps lock through 7 samples above 1/2 cycle and drops it on the 8th. ``tests/test_measure.py`` checks the settling and peak measures on a known second-order response for both signs of step. The model bench applies the 0.4-cycle step at each corner and fails if the lock flag falls after it, once the characterisation is built. The loop bench in the tree still applies the older 0.2-cycle step in its settling run.
    * - R3
      - The filter output rescaled the whole integral at the gear shift, which kicked the word by 14 MHz and fired loss of lock after every search.
      - blocks
      - The integrator accumulates rho times PHE, and the shift waits for abs(PHE) < 1/16 and adds the change of the proportional term to the integrator.
-     - ``tests/rtl/loop_filter_tb.sv`` and ``tests/rtl/top_loop_tb.sv`` (gear shift with the integral preset to plus and minus 2, 8 and 14 units).
+     - ``loop_filter_tb``: gear shift only below 1/16, and closed-loop gear shifts with the integral preset to ±2, ±8 and ±14 units (no loss, abs(PHE) < 1/4, word within 1 unit across the shift). ``top_loop_tb`` passes its gear shift after a cold start with lock held. The logic bench's "gear shift" case waits for the parameter files.
    * - R4
      - An MSB-first band search can end one coarse step plus two counts off on one side, beyond a tracking span of 1.5 steps, and the repeated search picked the same code forever.
      - blocks
      - Tracking span at least 2.5 of the largest coarse step at every corner after mismatch, c and c+1 measured after the search and the nearer kept, and a word within 4 units of either end moves the coarse code.
-     - The dco bench prints the tracking span in coarse steps at each corner. Band search and the model's cold start are not built yet.
+     - The dco bench prints the tracking span in coarse steps at each corner. ``band_search_tb``: six DCO curves and 16 target positions across one coarse step give the best code, the nearer of c and c+1, K and the coarse step within 3% and the start word within a unit. ``top_loop_tb``: cold start to lock inside 20 us with the word at least 4 units from either end. The logic bench's "target across a coarse step, count errors" case (16 positions at each corner with the retimer's ±1 count injected) waits for the parameter files.
    * - R5
      - A binary bank of single MIM squares follows the kit's area law with its edge term, so the step from code 63 to 64 was 1.91 LSB at the fast corner and the overlap went negative.
      - blocks
@@ -44,22 +46,22 @@ First review
      - With a 30 ps TDC bin and a 2.5 MHz unit, a noiseless run of the loop at the slow corner gave up to 51 ps peak-to-peak in a 0.5 us window before any aggressor.
      - blocks
      - TDC stage at most 23 ps at the slow corner, tracking unit at most 1 MHz at the slow corner, and a written jitter budget of 40 ps.
-     - The tdc bench prints the stage delay and the dco bench the tracking unit at each corner. The model's median and worst window are not built yet.
+     - The tdc bench prints the stage delay and the dco bench the tracking unit at each corner. The model bench prints the median and worst window over 20 us in tracking (djitter_median_ps, djitter_worst_ps) once the characterisation is built. The transistor window that must lie in that range comes with the reworked loop bench, which is not built yet.
    * - R7
      - At the fast corner with N = 16 a 64-cell line spans only 1.01 dither periods, so two maxima of a noise meter that repeats with the dither period appear only by chance, and single-inverter cells invert every other tap.
      - blocks if the meter repeats with the dither period
      - Non-inverting cells of two current-starved inverters. The meter is expected to repeat with the DCO period, and the line grows to 128 cells if the model shows fewer than two maxima.
-     - The flyback bench holds the span at every corner. The calibration and the model's disturbance curve are not built yet.
+     - The flyback bench holds the span at every corner. ``flyback_calibration_tb``: a 62.5-code period with the worst code at 20 flags failure and keeps the default code, as do a 20-code period, a flat curve and a silent PHE. The logic bench's "calibration with a 62.5-code period" waits for the parameter files. The model bench prints disturbance_maxima and calibration_failed at each corner, fast with N = 16 included, once the characterisation is built.
    * - R8
      - The logic sampled the TDC word on the FREF edge that overwrites it, paired with a count one cycle old, and the flow never saw it because q was unconstrained.
      - loses margin
      - The logic captures q and cv on the FREF falling edge, and the flow gives q and cv input delays from the tdc and retimer benches.
-     - ``tests/rtl/capture_tb.sv`` (q and cv changing after FREF rises, and the logic's FREF delayed by 0.5 ns, give the same PHE sequence). The flow is not built yet.
+     - ``capture_tb`` (q and cv changing after FREF rises, and the logic's FREF delayed by 0.5 ns, give the same PHE sequence). The flow is not built yet.
    * - R9
      - Lock drove the TDC fraction to its wrap point, and with a 47% duty cycle the half-period normalisation left a 0.06-cycle step in PHE.
      - loses margin
      - PHE carries a quarter-cycle offset, and the normalisation averages high and low times while the fraction sweeps and is held in lock.
-     - ``benches/tdc_sweep.py`` with ``tests/rtl/tdc_sweep_tb.sv`` (``make tdc-sweep``). The full sweep takes about 80 CPU-minutes at the fast corner and has not been run in full. A shortened run at fast showed a bubble in the TDC word, and both stand in ``signoff/pending``.
+     - ``benches/tdc_sweep.py`` with ``tests/rtl/tdc_sweep_tb.sv`` (``make tdc-sweep``). The full sweep takes about 80 CPU-minutes at the fast corner and has not been run in full. A shortened run at fast showed a bubble in the TDC word, and both stand in ``signoff/pending``. ``phase_detector_tb`` checks the offset, the averaging and drifts at 45% and 55% duty in the logic alone.
    * - R10
      - The whole transistor loop at the lowest loop gain would take over 50 minutes a corner, and the benches summed to more than a 2-core machine can run in its time limit.
      - blocks landing
@@ -71,36 +73,155 @@ First review
      - 112 stages spanning at least 1.3 ns at the fast corner, and the unit budget is stated at the slow corner.
      - The tdc_span row at every corner, and the dco bench's unit step at each corner.
 
-Second review
--------------
+Review of the first closed loop
+-------------------------------
 
-These cases were found by reading the plan and were not simulated by the reviewer. Each held for the plan as written.
+F6 to F12 and C3 concern circuits and the layout, which come later, and they stay open until those parts land.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 30 30
+   :widths: 5 30 9 28 28
 
    * - ID
      - Failing case
-     - Rule now in the plan
-     - Status
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The jitter and spur figures measured the loop's start transient. Perfect edges 742 ppm off gave 88 ps and -36.5 dBc through the project's own measures, and the characterisation ran at a 20 ps step against the loop run's 10 ps, which alone moves the ring by about 650 ppm.
+     - wrong figure
+     - Every transistor run starts in lock from the model's state, characterisation decks use the loop run's maximum step, a window more than 100 ppm from the model's frequency fails (P4), and the spur is taken after the window's mean frequency is removed.
+     - Not built yet, because it comes with the reworked loop bench. ``test_tie_flags_a_frequency_error`` in ``tests/test_measure.py`` refuses a window 200 ppm off its target and passes one 50 ppm off, against N times FREF rather than the model.
+   * - F2
+     - The correction check regressed the word on the PHE before it, both logic outputs, so its slope is -alpha whatever the DCO does and a tracking bank wired with the wrong sense passes.
+     - wrong figure
+     - The correction is the CKV frequency per reference cycle, from clk_out edges, against the word.
+     - Not built yet. The loop bench in the tree still regresses the word on the PHE.
+   * - F3
+     - The retimer sees CKV 5 to 8 TDC stages after the TDC does, but the continuity window covered 2 stages. At the slow corner with FREF 4 stages before the TDC's falling edge, a true PHE of +0.33 read -0.67.
+     - wrong behaviour
+     - The window's position and half width come from register 13, set from the lag measured at each corner.
+     - ``phase_detector_tb``: lags of -8 to +8 stages with the window at the lag, swept and held at 13 places across it, a 48-stage period with the retimer 6 stages late (the window left at 0 shows the one-cycle error, the window at 6 is clean), and 30 to 70 MHz errors with 5.6 to 7.6 stages of lag. The logic bench's "retimer lags -8 to +8" waits for the parameter files, and the measured lag waits for the characterisation.
+   * - F4
+     - After a restart the first PHE was eps - 1/4, anywhere in [-1/4, 3/4). At eps = 0.9 it read +0.65, the acquisition gain threw the word to its end, and the count slipped.
+     - wrong behaviour
+     - The reference is seeded so that the first PHE lies in [-1/2, 1/2).
+     - ``phase_detector_tb``: restarts at eps 0 to 0.95 with the retimer 0.3 and 6.3 stages late (first PHE at eps 0.9 is -0.35 and every first PHE in range), the first of them right after the period moved from 48 to 80 stages, and restarts where the register's lag gives the wrong count. The logic bench's "restart at eps 0.9" at each corner waits for the parameter files.
+   * - F5
+     - The TDC flip-flops have no regeneration, so a tap caught on an edge stays between the rails (q27 at 0.39 V at the slow corner), and the decoder took the first 1-to-0 it saw. One bubble moved the edge by two stages (43 ps at slow).
+     - blocks the jitter row
+     - Regenerating flip-flops with static outputs, and a decoder that tolerates a bubble beside an edge (the three-tap majority of P2).
+     - Decoder: ``tdc_decoder_tb`` and the drifts with a bubble beside an edge in every word in ``phase_detector_tb``. The logic bench's "bubble beside an edge" waits for the parameter files. The regenerating flip-flops come later. The tdc bench counts every q more than 20% from a rail after capture, and the taps held between the rails stand in ``signoff/pending``.
+   * - F6
+     - The chain paired low-threshold NMOS with standard PMOS, so bins alternated (18.2 and 25.4 ps at slow) while the row judged the 21.6 ps mean.
+     - loses margin
+     - Equal rise and fall propagation, the largest bin at slow at most 23 ps as the project's own row, and a longer lead-in.
+     - Comes later with the TDC's equal edges.
+   * - F7
+     - Both supply domains returned through one vss pin, and the damping resistor was a bare poly sheet of about 3.7 Ohm with its contact heads, about 2.3 Ohm in the 200 to 250 MHz dither band. The network was never simulated.
+     - loses margin
+     - Separate vssa and vssd pins, MOS and MIM decoupling, damping from the kit's high-resistance poly, and a supply bench.
+     - Comes later. No supply bench is in the tree.
+   * - F8
+     - The flyback bias current was (vddd - VGS)/R, so the line span moved 9.9% for a 5% supply drop and a delay parked near 4 ns moved about a sixth of a DCO period toward the worst code.
+     - loses margin
+     - A supply-independent bias (now P1), parking half a modulo after the first maximum, and a flyback bench over every code and both supply ends.
+     - The park rule is in ``flyback_calibration_tb`` (see C5). The bias and the flyback bench at the supply ends come later.
+   * - F9
+     - The coarse switches were 0.42/0.15 um, so switched-in plates swung about ±0.24 V at typical and every ring node carried a lossy, noisy RC that moves with corner.
+     - loses margin
+     - Wider switches, a switched-in plate within about 0.1 V of ground, and switch noise in the noise estimate.
+     - Comes later with the DCO rework.
+   * - F10
+     - The dco bench timed rises 2 to 6 after start, while the ring was still 310 ppm slow of its value at 300 ns.
+     - loses margin
+     - Time the frequency after the plates settle.
+     - Comes later with the DCO rework.
+   * - F11
+     - f[2:0] was sampled by three unrelated CKD flip-flops, so a change from 3 to 4 could read 7 or 0 for one dither cycle, and t and d changed 4 to 8 ns apart.
+     - loses margin
+     - f enters the CKD domain as one word, and the t-to-d skew is in the model.
+     - Comes later with the modulator rework and the characterisation.
+   * - F12
+     - The varactors' p+ regions sit on vddd-driven lines inside the vdda n-well, so if vddd leads vdda at power-up, 64 junctions conduct.
+     - loses margin
+     - The controls are driven from vdda-domain buffers or an equivalent arrangement.
+     - Comes later with a power-up run.
+   * - F13
+     - A ten-cycle top-level run cost 50 to 67 CPU-minutes, because every one of 3,400 MOSFETs is evaluated at every iteration and the XSPICE bridges added about 40% more points through rejected steps.
+     - blocks landing
+     - Remove the rejections' cause, test device bypass against the figures, run the loop bench's two runs side by side, and keep the other benches under 50 CPU-minutes.
+     - Not built yet, because it comes with the reworked loop bench. ``scripts/cpu_report.py`` prints each bench's CPU time after ``make check``.
+   * - F14
+     - The model-against-transistor comparison could not be made, because the transistor run had no step and ten cycles in the tracking gear cannot show settling (1.6 us at slow).
+     - blocks a row
+     - A lock run with a 0.4-cycle step at the comparison gains (P3), compared with the model started from the same state.
+     - The model bench's step runs apply the 0.4-cycle step at the comparison gains and take settling and undershoot from the edges, once the characterisation is built. The transistor lock run and the model_settling and model_peak rows come with the reworked loop bench, which is not built yet.
+   * - F15
+     - The behavioural blocks were not fitted to the transistors: no TDC offset, no TDC-to-retimer lag, a dither unit taken equal to a tracking unit, and no dither disturbance, because every characterisation held f at 0.
+     - loses margin
+     - The model characterises each of these from transistors at its corner.
+     - Not built yet. The model bench logs every field of the record (tdc_offset, retimer_lag, k_dither, disturbance and the rest), and ``tests/test_model_bench.py`` checks that log on a known record, but the characterisation that fills the record is not in the tree.
    * - C1
-     - At the slow corner the noise meter repeats every 6.7 codes and shows about nine maxima of similar height. When the two largest are two periods apart, the modulo is taken as two periods and the park lands on the next maximum, with no failure flagged.
-     - The modulo is the shortest repeat of the whole noise curve (its autocorrelation peak), limited to the codes that one DCO period can span. The logic bench gets a case whose two largest maxima are not adjacent.
-     - Not built yet. The calibration comes with the sequencer.
+     - At the slow corner with N = 20 the noise curve repeats every 6.7 codes with about nine similar maxima. If the two largest are 13 codes apart, a modulo taken from their spacing parks on the next maximum with no failure flagged.
+     - blocks the jitter row
+     - The modulo is the shortest repeat of the whole curve, from its autocorrelation, limited to 16 codes.
+     - ``flyback_calibration_tb``: "two largest maxima not adjacent" (6.7-code period, the two largest maxima two periods apart) parks half a period after the first maximum, as do three more 6.7-code curves. The logic bench's "calibration with non-adjacent largest maxima" waits for the parameter files.
    * - C2
-     - A tracking word that drifts to within 4 units of an end moves the coarse code and re-centres the integrator, a jump of about 15 MHz that fires loss of lock while the link runs.
-     - The integrator is shifted by one coarse step expressed in tracking units, from the c, c+1 and tracking-gain measurements, not re-centred. The logic bench gets a slow-drift case.
-     - Not built yet. The sequencer comes later.
+     - A coarse move in lock that re-centres the integrator leaves up to 15 MHz of frequency jump, so PHE passes 1/2 in two cycles and loss of lock fires while the link runs.
+     - blocks a mode
+     - The integrator shifts by one coarse step in tracking units, measured in band search, on the edge where the code moves.
+     - ``loop_filter_tb``: a compensated coarse move in lock leaves abs(PHE) under 0.05 cycle, and an uncompensated one moves it past 1/8. ``sequencer_tb``: moves at both ends with the measured step, and none when disabled, unmeasured or too large. ``band_search_tb``: the coarse step within 3%. ``top_loop_tb``: a slow drift through the top tracking end holds lock with a frequency jump under 20% of a coarse step. The logic bench's "slow drift through a tracking end" waits for the parameter files.
    * - C3
-     - No run holds the rows with the extracted DCO in the loop, so layout coupling could add jitter that every planned run misses.
-     - A slow-corner configuration puts the extracted DCO into the dco, duty, model and loop benches under the same limits, and its CPU time is in the budget.
-     - Not built yet. The DCO layout comes later.
+     - No planned run held the rows with the extracted DCO in the loop.
+     - blocks a row
+     - Once drawn, the DCO's layout key in ``signoff/umaret.toml`` puts the extracted DCO into every bench at every corner.
+     - Comes later with the drawn DCO.
    * - C4
-     - The deterministic jitter row judges one quiet 0.5 us transistor window, which can pass while the model's worst window over 20 us misses 40 ps.
-     - The transistor window starts from the model's state at the start of its worst window, and the loop bench fails if the model's worst window exceeds 40 ps.
-     - Not built yet. The model comes later.
+     - A quiet transistor window can pass while the model's worst window misses 40 ps.
+     - wrong figure
+     - The window run starts from the model's worst window, and the bench fails when the model's worst window exceeds 40 ps.
+     - The model bench prints the median and worst 0.5 us window (``model/windows.py``, tested in ``tests/test_edge.py`` with the worst window in both orders) once the characterisation is built. The window run that starts there and the 40 ps check come with the reworked loop bench, which is not built yet.
    * - C5
-     - A delay parked near code 47 (about 7 ns) moves by about 8% over the supply range, which is more than the half DCO period between the good and the worst point, so jitter returns to its uncalibrated value without loss of lock.
-     - The delay is parked half a modulo after the first maximum in the line, where the delay and its drift are smallest, and the model checks that the code still holds after supply and temperature change.
-     - Not built yet. The flyback bench prints the line's delay at each corner.
+     - A delay parked at about 7 ns drifts by about 8% over the supply range, half a DCO period, onto the worst phase.
+     - loses margin
+     - Park half a modulo after the first maximum, with a supply-independent bias.
+     - ``flyback_calibration_tb`` parks within an eighth of a period (plus half a code) of half a period after the first maximum, and at least a quarter period from every maximum, in every periodic case. The logic bench's "parked code at the supply ends" needs the flyback delay's supply sensitivity in the record, which the characterisation is to give, and it covers the supply ends, not temperature. The bias comes later (P1).
+
+Last reading of the revised plan
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A constant-gm flyback bias gives a current as 1/(μR²), so the line is 34% faster at 125 C and 47% slower at -40 C than at 27 C. A park made at 27 C moves 0.17 to 0.51 DCO period when hot, and the slow corner's span falls under 5 ns.
+     - blocks a row
+     - The reference current is proportional to vddd through the poly resistor, so a cell's delay follows R·C.
+     - Comes later with the bias rework and a flyback bench at -40, 27 and 125 C and both supply ends.
+   * - P2
+     - A decoder that needs two like bits on each side of an edge rejects the bubbles that occur. A rising edge at taps 40/41 with tap 42 bubbled reads 0 0 1 0 1 1, neither transition qualifies, and the next edge, a whole cycle away, is taken.
+     - blocks the jitter row
+     - Edges are found in a three-tap majority of the polarity-corrected word, which moves an edge by at most one stage.
+     - ``tdc_decoder_tb``: that exact word, and one bubble on each tap beside every rising and falling edge for 6 periods and 3 duty cycles (no move of more than one stage). The logic bench's "bubble beside an edge" waits for the parameter files.
+   * - P3
+     - Settling within 10% of a 0.4-cycle step in six cycles needs a loop gain between about 0.22 and 0.29. At 0.29 the loop settles in 4.5 cycles and at 0.30 in 8.0, so a 3% gain error is a 78% settling error.
+     - blocks a row
+     - The lock run uses comparison gains set through the registers where settling moves smoothly with gain, the proportional path alone at about 0.36 (register 1 at 92, rho 0, gear hold).
+     - ``test_comparison_gain_settles_smoothly`` in ``tests/test_equations.py`` (7 to 10 cycles and 15 to 25% undershoot at 0.36, under 10% spread for a gain 5% either way). The model bench prints settling at the comparison gains and with the DCO gain 5% above and below, once the characterisation is built. The lock run on transistors comes with the reworked loop bench, which is not built yet.
+   * - P4
+     - Over an eight-cycle window 100 ppm is 16 ps, less than one slow TDC bin (21 to 23 ps), so a locked window that meets 40 ps can fail a 100 ppm test against N times FREF.
+     - blocks a row
+     - The window's mean frequency is held within 100 ppm of the model's over the same cycles from the same state, and the run starts two cycles before the model's worst eight-cycle span.
+     - Not built yet, because it comes with the reworked loop bench.
+   * - P5
+     - A coarse move across 63 and 64 changes seven bits. Bit 6 drives 64 switches and bit 0 one, so a 30 ps lag of bit 6 runs the ring at code 0 meanwhile, about 37 ps of phase at 0.8 GHz.
+     - loses the jitter row at every coarse move
+     - c[6:0] is retimed inside the DCO on one CKV-derived edge, with each bit's driver scaled to its load.
+     - Comes later with the DCO rework.

@@ -202,7 +202,7 @@ module phase_detector #(
   // Pick the integer correction
   // The count follows the phase that the retimer saw. Only near its sampling
   // edge, where one stage of error decides, is the candidate nearer the
-  // extrapolated phase error taken, once two errors are known.
+  // predicted phase error taken, once an error is known.
   logic [15:0]        reference;
   logic signed [17:0] phe_last;
   logic signed [17:0] phe_before;
@@ -215,8 +215,11 @@ module phase_detector #(
   logic [15:0]        r_v_next;
   logic signed [15:0] diff;
 
-  assign predicted = 19'(phe_last) + 19'(phe_last) - 19'(phe_before);
-  assign extrapolate = near_edge && history == 2'd2;
+  // Judge the second sample after a seed against the first error alone,
+  // because the plain rule can take the wrong count inside the window.
+  assign predicted = (history == 2'd2) ? 19'(phe_last) + 19'(phe_last) - 19'(phe_before)
+                                       : 19'(phe_last);
+  assign extrapolate = near_edge && history != 2'd0;
   assign reference_next = reference + 16'(ratio);
 
   always_comb begin

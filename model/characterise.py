@@ -1,0 +1,492 @@
+"""Block characterisation on transistors"""
+
+import importlib
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from benches import loopdeck
+from benches.loopdeck import STAGES, Corner, SimulationError, log
+from model import decks, extract
+from model.record import Characterisation
+
+TRACK_MID = 32
+SCAN_CODES = (0, 32, 64, 96, 127)
+FLYBACK_CODE = 32
+
+# Expected period of each sweep point against the one before, with margin
+SCAN_GROWTH = 1.5
+NEAR_GROWTH = 1.06
+
+# Every deck runs at the loop run's maximum step, a hundredth of a DCO period, because the ring's
+# frequency moves by hundreds of ppm between a 10 ps and a 20 ps step.
+STEP_FRACTION = 0.01
+
+# Top level run, in DCO periods: FREF high for 1.2 periods and low for long enough that an edge crosses
+# the whole TDC chain at the slow corner, slipping 0.37 of a period each time, each word read in the low
+# phase that follows it
+TOP_SETTLE = 5
+TOP_REFERENCE = 4.37
+TOP_HIGH = 1.2
+TOP_WORDS = 3
+TOP_READ = 0.65
+
+# Dither weight run: d low, high, low, each window timed after two periods of settling
+DITHER_WINDOW = 8
+DITHER_SETTLE = 2
+
+# Disturbance run: CKD edges placed at chosen phases of the ring's cycle, three periods apart
+DISTURBANCE_PAUSE = 10
+DISTURBANCE_GAP = 3
+CLOCK_ONLY = 5
+SPARE = 2
+PAIRS = 10
+WORD_STEP = 4
+MODULATOR_LATENCY = 2
+
+# Retimer run: FREF edges around a CKV falling edge, then again inside the bracket found
+RETIMER_SPAN = 0.35
+RETIMER_COARSE = 12
+RETIMER_FINE = 8
+RETIMER_PERIODS = 5
+
+def figure(name, value):
+    """Print one characterised value as a figure."""
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def maximum_step(corner):
+    return STEP_FRACTION / corner.fnom
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is unset")
+    return value
+
+
+# DCO
+
+def sweep(corner, text, points, name, estimate, growth):
+    """DCO frequency at each (coarse, units) point."""
+    deck = decks.dco_sweep_deck(corner, text, points, maximum_step(corner), estimate, growth)
+    log_text = loopdeck.run_spice(corner, name, deck)
+    found = {}
+    for match in re.finditer(r"^point (\d+) coarse (\d+) units (\d+) span (\S+)", log_text, re.M):
+        span = float(match[4])
+        if span > 0:
+            found[int(match[1])] = 6.0 / span
+    if sorted(found) != list(range(len(points))):
+        raise SimulationError(f"{name} timed {len(found)} of {len(points)} points")
+    return [found[k] for k in range(len(points))]
+
+
+def characterise_dco(corner, text):
+    """Coarse code nearest the target at mid tracking, with the coarse step and tracking unit around it."""
+    scan = [(code, TRACK_MID) for code in SCAN_CODES]
+    frequencies = sweep(corner, text, scan, "dco_coarse", 1.0 / corner.fnom, SCAN_GROWTH)
+    for code, frequency in zip(SCAN_CODES, frequencies):
+        log(f"* DCO at coarse {code}, {TRACK_MID} units: {frequency / 1e9:.5f} GHz")
+    if not min(frequencies) < corner.fnom < max(frequencies):
+        raise SimulationError(f"{corner.fnom / 1e9:.3f} GHz lies outside the DCO range at mid tracking")
+
+    # Interpolate the code in 1/f, which is close to linear in the load
+    estimate = float(np.interp(1.0 / corner.fnom, 1.0 / np.array(frequencies), SCAN_CODES))
+    centre = min(max(int(round(estimate)), 1), 126)
+    near = [centre - 1, centre, centre + 1]
+    points = [(code, TRACK_MID) for code in near] + [(centre, 16), (centre, 48)]
+    found = sweep(corner, text, points, "dco_fine", NEAR_GROWTH / corner.fnom, NEAR_GROWTH)
+    for (code, units), frequency in zip(points, found):
+        log(f"* DCO at coarse {code}, {units} units: {frequency / 1e9:.5f} GHz")
+
+    # Keep the code whose mid-range frequency is nearest the target
+    mids = dict(zip(near, found[:3]))
+    coarse = min(near, key=lambda code: abs(mids[code] - corner.fnom))
+    if coarse != centre:
+        points = [(coarse, 16), (coarse, 48)]
+        low, high = sweep(corner, text, points, "dco_gain", NEAR_GROWTH / corner.fnom, NEAR_GROWTH)
+    else:
+        low, high = found[3], found[4]
+    table = dict(zip(SCAN_CODES, frequencies))
+    table.update(mids)
+    result = {
+        "codes": sorted(table),
+        "frequencies": [table[code] for code in sorted(table)],
+        "coarse": coarse,
+        "bank": mids[coarse],
+        "k_coarse": (mids[centre - 1] - mids[centre + 1]) / 2,
+        "k_track": (low - high) / 32,
+    }
+    if result["k_track"] <= 0 or result["k_coarse"] <= 0 or np.any(np.diff(result["frequencies"]) >= 0):
+        raise SimulationError("the DCO frequency does not fall as the codes rise")
+    figure("coarse_code", coarse)
+    figure("k_coarse_mhz", result["k_coarse"] / 1e6)
+    figure("k_track_mhz", result["k_track"] / 1e6)
+    return result
+
+
+def characterise_dither(corner, text, coarse, frequency):
+    """Weight of the dither unit, from d stepped low, high and low in one run."""
+    period = 1.0 / frequency
+    block = DITHER_SETTLE + DITHER_WINDOW
+    switches = [block * period * k + 0.5 * period for k in (1, 2)]
+    windows = [(block * k * period + DITHER_SETTLE * period, block * (k + 1) * period) for k in range(3)]
+    stop = 3 * block * period + 0.5 * period
+    deck = decks.dither_deck(corner, text, coarse, TRACK_MID, maximum_step(corner), {"switches": switches, "stop": stop})
+    loopdeck.run_spice(corner, "dco_dither", deck, raw=True)
+    raw = loopdeck.read_raw(corner.folder / "dco_dither.raw")
+    rises = extract.edges(raw["time"], raw["v(ckv)"], corner.vdd / 2)
+    low, weight, drift = extract.dither_weight(rises, windows)
+    log(f"* dither run at coarse {coarse}: {low / 1e9:.5f} GHz with d low, the two low windows "
+        f"{drift / 1e3:.1f} kHz apart")
+    if weight <= 0:
+        raise SimulationError(f"the DCO runs {-weight / 1e3:.1f} kHz faster with d high")
+    figure("k_dither_mhz", weight / 1e6)
+    return weight, low
+
+
+# Top level
+
+def tap_nodes(text, name, count):
+    """Tap nodes tap0 to tap(count - 1) of a block, which must exist in its subcircuit."""
+    body = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise SimulationError(f"no subcircuit {name} in the netlist")
+    nodes = [f"tap{i}" for i in range(count)]
+    missing = [node for node in nodes if not re.search(rf"\b{node}\b", body[1])]
+    if missing:
+        raise SimulationError(f"{name} has no node {missing[0]}, so its taps cannot be timed")
+    return nodes
+
+
+def characterise_top(corner, text, coarse, units, frequency):
+    """The whole top level with static controls: frequency, TDC, divider and flyback line."""
+    period = 1.0 / frequency
+    reference = TOP_REFERENCE * period
+    start = TOP_SETTLE * period
+    stop = start + (TOP_WORDS - 1 + TOP_READ) * reference
+    taps = tap_nodes(text, "tdc", STAGES)
+    lines = tap_nodes(text, "flyback", decks.CODES)
+    deck = decks.top_deck(corner, text, coarse, units, FLYBACK_CODE, reference, TOP_HIGH * period, start, stop,
+                          maximum_step(corner), taps, lines)
+    loopdeck.run_spice(corner, "top_characterisation", deck, raw=True)
+    return analyse_top(corner, corner.folder / "top_characterisation.raw", coarse, units, reference)
+
+
+def analyse_top(corner, path, coarse, units, reference):
+    """Figures of the top level run, read from its raw file."""
+    raw = loopdeck.read_raw(path)
+    half = corner.vdd / 2
+    time = raw["time"]
+    ckv = raw["v(xtop.ckv)"]
+    rises = extract.edges(time, ckv, half)
+    references = extract.edges(time, raw["v(fref)"], half)
+    if references.size < 3:
+        raise SimulationError(f"the top level run holds {references.size} FREF edges")
+
+    # Frequency from the first FREF edge on
+    frequency = float(extract.window_frequencies(rises, [(references[0], time[-1])])[0])
+    period = 1.0 / frequency
+
+    # TDC chain, timed tap by tap
+    # The flip-flops capture on the FREF rise, so the chain is timed while FREF is low
+    taps = [raw[f"v(xtop.xtdc.tap{i})"] for i in range(STAGES)]
+    chain = extract.tdc_bins(time, ckv, taps, half, 2 * period, raw["v(fref)"])
+    bins = chain["rising"]
+    stage = float(np.mean(np.concatenate((chain["rising"], chain["falling"]))))
+    largest = float(max(chain["rising"].max(), chain["falling"].max()))
+
+    # Words read in the low phase after each capture
+    read_times = references + TOP_READ * reference
+    words = [extract.word_at(raw, when, half, STAGES) for when in read_times]
+    stages, runs = extract.tdc_period(words)
+    offset, counted = extract.tdc_offset(words, references, rises, stages, period)
+    falls = extract.edges(time, ckv, half, "falling")
+    falling_offset, _ = extract.tdc_offset(words, references, falls, stages, period, "falling")
+
+    # Divider and flyback line
+    divided = extract.edges(time, raw["v(xtop.ckd0)"], half, "rising", 2 * period)
+    divider = extract.divider_delay(rises, divided)
+    line = [raw[f"v(xtop.xfly.tap{k})"] for k in range(decks.CODES)]
+    tap_delays, mux, launched = extract.flyback_timing(time, raw["v(xtop.ckd0)"], line, raw["v(xtop.ckd)"],
+                                                       FLYBACK_CODE, half, 2 * period)
+    flyback = tap_delays + mux
+
+    # CKV edge speed for the retimer deck, and the top level's own bounds on the retimer's sampling point
+    transition = extract.transition_time(time, ckv, corner.vdd, rises)
+    sampling = extract.retimer_bracket(references, extract.edges(time, raw["v(ckr)"], half), falls)
+
+    log(f"* top level at coarse {coarse}, {units} units: {frequency / 1e9:.5f} GHz, TDC chain timed with FREF low on "
+        f"{chain['rising_edges']} rising and {chain['falling_edges']} falling CKV edges, "
+        f"{stages:.2f} stages a period from {runs} runs in {len(words)} words")
+    log("* TDC bins for a CKV rising edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in chain["rising"]))
+    log("* TDC bins for a CKV falling edge (ps): " + " ".join(f"{value * 1e12:.1f}" for value in chain["falling"]))
+    log(f"* TDC stage from the words: {1e12 / (frequency * stages):.2f} ps; TDC offset from {counted} words")
+    log(f"* flyback line timed on {launched} CKD0 edges, tap {FLYBACK_CODE} to CKD {mux * 1e12:.1f} ps; "
+        "delay by code (ns): " + " ".join(f"{value * 1e9:.3f}" for value in flyback))
+    log(f"* CKV 20 to 80% transition {transition * 1e12:.1f} ps")
+    log(f"* TDC reads {offset:.4f} cycle more than CKV shows on a rising edge and {falling_offset:.4f} "
+        "on a falling edge")
+    log(f"* retimer on the top level samples between {sampling[0] * 1e12:.1f} and {sampling[1] * 1e12:.1f} ps "
+        f"after a CKV fall ({sampling[2]} FREF edges)")
+    return {"frequency": frequency, "stage": stage, "bins": bins, "largest_bin": largest, "offset": offset,
+            "falling_offset": falling_offset, "sampling": sampling[:2],
+            "flyback": flyback, "divider": divider, "transition": transition, "period_stages": stages}
+
+
+# Retimer
+
+def retimer_pass(corner, text, name, period, transition, offsets):
+    """FREF rising edges at the given offsets from CKV falling edges, and the bracket they give."""
+    references = []
+    for k, offset in enumerate(offsets):
+        fall = (2 + RETIMER_PERIODS * k + 0.5) * period
+        rise = fall + offset * period
+        references.append((rise, rise + 0.55 * RETIMER_PERIODS * period))
+    stop = references[-1][1] + 3 * period
+    edge = transition / 0.6
+    deck = decks.retimer_deck(corner, text, period, edge, references, stop, maximum_step(corner))
+    loopdeck.run_spice(corner, name, deck.replace("retimer.raw", f"{name}.raw"), raw=True)
+    raw = loopdeck.read_raw(corner.folder / f"{name}.raw")
+    half = corner.vdd / 2
+    time = raw["time"]
+    falls = extract.edges(time, raw["v(ckv)"], half, "falling")
+    placed = extract.edges(time, raw["v(fref)"], half)
+    captures = extract.edges(time, raw["v(ckr)"], half)
+    if placed.size != len(offsets):
+        raise SimulationError(f"{name} holds {placed.size} FREF edges, {len(offsets)} placed")
+
+    # The sources' edges and loads move both crossings, so the offsets are read back
+    nearest = [falls[np.argmin(np.abs(falls - when))] for when in placed]
+    shift = float(np.mean((placed - nearest) - np.asarray(offsets) * period))
+    return extract.retimer_bracket(placed, captures, falls) + (shift,)
+
+
+def characterise_retimer(corner, text, period, transition):
+    """Offset from a CKV falling edge at which FREF moves the retimer to the next falling edge."""
+    offsets = np.linspace(-RETIMER_SPAN, RETIMER_SPAN, RETIMER_COARSE)
+    low, high, used, shift = retimer_pass(corner, text, "retimer_coarse", period, transition, offsets)
+    log(f"* retimer samples between {low * 1e12:.1f} and {high * 1e12:.1f} ps after a CKV fall ({used} FREF edges, "
+        f"FREF placed {shift * 1e12:+.1f} ps from where it was asked)")
+    low = max(low, -RETIMER_SPAN * period)
+    high = min(high, RETIMER_SPAN * period)
+    offsets = (np.linspace(low, high, RETIMER_FINE + 2)[1:-1] - shift) / period
+    fine_low, fine_high, used, shift = retimer_pass(corner, text, "retimer_fine", period, transition, offsets)
+    low, high = max(low, fine_low), min(high, fine_high)
+    if not low < high:
+        raise SimulationError("the two retimer runs disagree about its sampling point")
+    log(f"* retimer samples between {low * 1e12:.1f} and {high * 1e12:.1f} ps after a CKV fall ({used} FREF edges)")
+    return 0.5 * (low + high), high - low
+
+
+# Dither disturbance
+
+def disturbance_plan():
+    """CKD rising edges in DCO periods from the last CKV rise before the pause, and the word change."""
+    # One edge clears the modulator's input register and the clock-only edges follow. The word then
+    # changes, and two more edges let it through the modulator's pipeline before the pairs of updates,
+    # each pair at one phase, in a scattered order so that the ring's slow drift does not line up with phase.
+    order = [(k * 3) % PAIRS for k in range(PAIRS)]
+    wanted = [0.5] + [k / CLOCK_ONLY for k in range(CLOCK_ONLY)] + [(k + 0.5) / CLOCK_ONLY for k in range(SPARE)]
+    wanted += [phase for k in order for phase in ((k + 0.5) / PAIRS,) * 2]
+    offsets = [1.0 + wanted[0]]
+    for phase in wanted[1:]:
+        earliest = offsets[-1] + DISTURBANCE_GAP
+        offsets.append(earliest + (phase - earliest) % 1.0)
+    switch = 0.5 * (offsets[CLOCK_ONLY] + offsets[CLOCK_ONLY + 1])
+    return np.array(offsets), switch
+
+
+def characterise_disturbance(corner, text, coarse, units, frequency, k_dither):
+    """Phase step of CKV at each dither update against where in the ring's cycle it lands."""
+    period = 1.0 / frequency
+    offsets, switch = disturbance_plan()
+    pause = DISTURBANCE_PAUSE * period
+    stop = pause + (offsets[-1] + DISTURBANCE_GAP) * period
+    deck = decks.disturbance_deck(corner, text, coarse, units, maximum_step(corner), pause, DISTURBANCE_PAUSE - 1,
+                                  offsets, switch, WORD_STEP, stop)
+    loopdeck.run_spice(corner, "dco_disturbance", deck, raw=True)
+    raw = loopdeck.read_raw(corner.folder / "dco_disturbance.raw")
+    return analyse_disturbance(corner, raw, period, k_dither)
+
+
+def analyse_disturbance(corner, raw, period, k_dither):
+    half = corner.vdd / 2
+    time = raw["time"]
+    rises = extract.edges(time, raw["v(ckv)"], half, "rising")
+    rises = extract.precise_edges(time, raw["v(ckv)"], half, rises)
+    clocks = extract.edges(time, raw["v(ckd)"], half, "rising", DISTURBANCE_PAUSE * period)
+    placed = len(disturbance_plan()[0])
+    if clocks.size != placed:
+        raise SimulationError(f"the disturbance run holds {clocks.size} CKD edges, {placed} placed")
+    levels = extract.levels_after(time, raw["v(d)"], half, clocks)
+    word = extract.edges(time, raw["v(f2)"], half, "rising")
+    changes = np.sort(np.concatenate((extract.edges(time, raw["v(d)"], half, "rising", clocks[0]),
+                                      extract.edges(time, raw["v(d)"], half, "falling", clocks[0]))))
+
+    # Steps at every edge after the first, which clears the modulator's input register
+    steps = extract.local_steps(rises, clocks, levels, 0.5 * period, k_dither * period**2)
+    phases = extract.landing_phases(rises, clocks)
+    before = np.concatenate(([0], levels[:-1]))
+    kinds = np.where(levels > before, "rise", np.where(levels < before, "fall", "none"))
+    valid = ~np.isnan(steps)
+    valid[0] = False
+    log("* CKD edge, landing phase, d, step (ps): " + "; ".join(
+        f"{phase:.3f} {kind} {step * 1e12:+.3f}" for phase, kind, step, ok in zip(phases, kinds, steps, valid) if ok))
+
+    # The clock-only edges give the step that every CKD edge carries
+    # The spare edges are left out of it, because the modulator's input register takes the new word on them.
+    quiet = valid & (kinds == "none") & (np.arange(clocks.size) <= CLOCK_ONLY)
+    if np.count_nonzero(quiet) < 3:
+        raise SimulationError(f"{np.count_nonzero(quiet)} clock-only CKD edges, at least 3 needed")
+    order = np.argsort(phases[quiet])
+    clock_phase, clock_step = phases[quiet][order], steps[quiet][order]
+    own = extract.first_harmonic(clock_phase, clock_step, phases)
+
+    curves = {}
+    for kind in ("rise", "fall"):
+        chosen = valid & (kinds == kind)
+        if np.count_nonzero(chosen) < 4:
+            raise SimulationError(f"{np.count_nonzero(chosen)} CKD edges with d {kind}, at least 4 needed")
+        order = np.argsort(phases[chosen])
+        curves[kind] = (phases[chosen][order], (steps - own)[chosen][order])
+    grid = curves["rise"][0]
+    rise = curves["rise"][1]
+    fall = np.interp(grid, curves["fall"][0], curves["fall"][1], period=1.0)
+
+    # Clock to d and the word's latency
+    delays = []
+    for clock in clocks:
+        later = changes[changes > clock]
+        if later.size and later[0] - clock < DISTURBANCE_GAP * period / 2:
+            delays.append(later[0] - clock)
+    if not delays or word.size == 0:
+        raise SimulationError("no d change follows a CKD edge in the disturbance run")
+    clock_to_d = float(np.mean(delays))
+    first = changes[changes > word[0]]
+    if first.size == 0:
+        raise SimulationError("d never changes after the word does")
+
+    # The word is registered on one CKD edge and summed on the next, and the first carry comes on that
+    # edge or the one after, as the accumulator stood, so d first moves two or three edges after it
+    latency = int(np.count_nonzero((clocks > word[0]) & (clocks < first[0])))
+    if latency not in (MODULATOR_LATENCY, MODULATOR_LATENCY + 1):
+        raise SimulationError(f"d first moves {latency} CKD edges after the word, not {MODULATOR_LATENCY} or "
+                              f"{MODULATOR_LATENCY + 1}")
+    skew = (MODULATOR_LATENCY - 0.5) * 4 * period + clock_to_d
+
+    log("* clock-only step (ps) at phases " + " ".join(f"{p:.3f}:{s * 1e12:+.3f}" for p, s in zip(clock_phase, clock_step)))
+    log("* dither disturbance, phase: rise, fall (ps): " + "; ".join(
+        f"{p:.3f}: {r * 1e12:+.3f} {f * 1e12:+.3f}" for p, r, f in zip(grid, rise, fall)))
+    log(f"* d first moves on the CKD edge {latency} after the word change, and {clock_to_d * 1e12:.1f} ps after a CKD edge")
+    clock = extract.first_harmonic(clock_phase, clock_step, grid)
+    return {"phase": grid, "rise": rise, "fall": fall, "clock": clock, "clock_to_d": clock_to_d, "latency": latency,
+            "skew": skew}
+
+
+# Phase noise, from its own module when present
+
+def dco_noise(corner, record):
+    try:
+        module = importlib.import_module("model.phase_noise")
+    except ModuleNotFoundError as error:
+        if error.name != "model.phase_noise":
+            raise
+        log("* model.phase_noise is not present, so dco_noise stays empty")
+        return {}
+    return module.dco_noise(corner, record)
+
+
+def characterise(corner, noise=True):
+    """Characterise every block at the corner, write characterisation.json and return the record.
+
+    With noise false the DCO phase noise estimate is left out and dco_noise stays empty.
+    """
+    text = corner.netlist.read_text()
+    process, temperature = environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_TEMP"))
+    log(f"* characterisation at {corner.name}: {process}, {corner.vdd:g} V, {temperature:g} C, N = {corner.ratio}, "
+        f"maximum step {maximum_step(corner) * 1e12:.2f} ps")
+
+    dco = characterise_dco(corner, text)
+    coarse = dco["coarse"]
+    k_dither, bank = characterise_dither(corner, text, coarse, dco["bank"])
+    units = int(round(TRACK_MID + (bank - corner.fnom) / dco["k_track"]))
+    if not 0 <= units <= 63:
+        raise SimulationError(f"the target needs {units} tracking units at coarse {coarse}")
+
+    top = characterise_top(corner, text, coarse, units, bank + (TRACK_MID - units) * dco["k_track"])
+    f_mid = top["frequency"] + (units - TRACK_MID) * dco["k_track"]
+    figure("f_mid_ghz", f_mid / 1e9)
+    figure("top_frequency_ghz", top["frequency"] / 1e9)
+    figure("tdc_stage_ps", top["stage"] * 1e12)
+    figure("tdc_largest_bin_ps", top["largest_bin"] * 1e12)
+    figure("tdc_offset_cycles", top["offset"])
+    figure("divider_delay_ps", top["divider"] * 1e12)
+    figure("flyback_code0_ns", top["flyback"][0] * 1e9)
+    figure("flyback_code63_ns", top["flyback"][-1] * 1e9)
+
+    # Lag of the TDC's view of CKV behind the retimer's, in stages
+    sampling, width = characterise_retimer(corner, text, 1.0 / top["frequency"], top["transition"])
+    low, high = top["sampling"]
+    if not low < sampling <= high:
+        raise SimulationError(f"the retimer deck puts the sampling point at {sampling * 1e12:.1f} ps, outside the "
+                              f"{low * 1e12:.1f} to {high * 1e12:.1f} ps that the top level allows")
+    # The window is set about the CKV falling edge, so the TDC's delay is read on falling edges
+    tdc_delay = ((top["falling_offset"] + 0.5) % 1.0 - 0.5) / top["frequency"]
+    lag = (tdc_delay - sampling) / top["stage"]
+    figure("retimer_sampling_ps", sampling * 1e12)
+    figure("retimer_lag_stages", lag)
+    log(f"* retimer sampling point known within {width * 1e12:.1f} ps, TDC delay {tdc_delay * 1e12:.1f} ps")
+
+    disturbance = characterise_disturbance(corner, text, coarse, units, top["frequency"], k_dither)
+    figure("disturbance_rise_max_ps", float(np.max(np.abs(disturbance["rise"]))) * 1e12)
+    figure("disturbance_fall_max_ps", float(np.max(np.abs(disturbance["fall"]))) * 1e12)
+    figure("clock_to_d_ps", disturbance["clock_to_d"] * 1e12)
+    figure("skew_t_d_ns", disturbance["skew"] * 1e9)
+
+    record = Characterisation(
+        corner=corner.name, process=process, vdd=corner.vdd, temp=temperature, ratio=corner.ratio,
+        fnom=corner.fnom, max_step=maximum_step(corner),
+        coarse_codes=[int(code) for code in dco["codes"]], coarse_frequencies=[float(f) for f in dco["frequencies"]],
+        coarse=int(coarse), f_mid=float(f_mid), k_coarse=float(dco["k_coarse"]), k_track=float(dco["k_track"]),
+        k_dither=float(k_dither), stage=top["stage"], bins=[float(value) for value in top["bins"]],
+        largest_bin=top["largest_bin"], tdc_offset=top["offset"], retimer_lag=float(lag),
+        flyback_delays=[float(value) for value in top["flyback"]],
+        disturbance_phase=[float(value) for value in disturbance["phase"]],
+        disturbance=[float(value) for value in disturbance["rise"]],
+        disturbance_falling=[float(value) for value in disturbance["fall"]],
+        disturbance_clock=[float(value) for value in disturbance["clock"]],
+        skew_t_d=float(disturbance["skew"]), divider_delay=top["divider"], clock_to_d=disturbance["clock_to_d"],
+        dco_noise={}, cpu={})
+    if noise:
+        record.dco_noise = dco_noise(corner, record)
+    else:
+        log("* phase noise left out at the caller's request, so dco_noise stays empty")
+    record.cpu = dict(corner.cpu)
+    record.save(corner.folder / "characterisation.json")
+    total = sum(corner.cpu.values())
+    log("* characterisation CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items())
+        + f", total {total:.0f} s")
+    figure("characterisation_cpu_s", total)
+    log(f"* record written to {corner.folder / 'characterisation.json'}")
+    return record
+
+
+def main():
+    try:
+        corner = Corner()
+        characterise(corner)
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,306 @@
+"""Characterisation measurement tests"""
+
+import numpy as np
+import pytest
+
+from model import characterise, decks, extract
+
+
+def square(time, period, delay=0.0, duty=0.5, edge=20e-12, vdd=1.8):
+    """A clock with straight edges, rising at delay + k period."""
+    phase = ((time - delay) % period) / period
+    rising = np.clip(phase * period / edge, 0.0, 1.0)
+    falling = np.clip(1.0 - (phase - duty) * period / edge, 0.0, 1.0)
+    return vdd * np.where(phase < duty, rising, falling)
+
+
+def word(stages, offset, period_stages, duty=0.5):
+    """A TDC word that holds a clock with its rising edge `offset` stages in, q[i] = CKV(t - x_i)."""
+    taps = np.arange(stages)
+    return ((offset - taps) % period_stages) < duty * period_stages
+
+
+# DCO
+
+def test_window_frequencies_reads_each_window():
+    print("frequency of three windows of edges with known periods")
+    edges = np.concatenate((np.arange(10) * 1.0e-9, 9e-9 + np.arange(1, 11) * 1.001e-9))
+    low, high = extract.window_frequencies(edges, [(0.0, 9.5e-9), (9.5e-9, 20e-9)])
+    assert low == pytest.approx(1.0e9, rel=1e-9)
+    assert high == pytest.approx(1e9 / 1.001, rel=1e-9)
+
+
+def test_dither_weight_is_positive_when_d_slows_the_ring_and_cancels_drift():
+    print("dither weight from low, high and low windows with a linear drift")
+    times, now, edges = [0.0], 0.0, []
+    for window, period in enumerate((1.0e-9, 1.0006e-9, 1.0e-9)):
+        for k in range(12):
+            now += period * (1 + 2e-6 * len(edges))
+            edges.append(now)
+    edges = np.array(edges)
+    windows = [(edges[12 * k] - 1e-12, edges[12 * k + 11] + 1e-12) for k in range(3)]
+    low, weight, drift = extract.dither_weight(edges, windows)
+    assert weight == pytest.approx(0.6e6, rel=0.05)
+    reversed_weight = extract.dither_weight(edges, windows[::-1])[1]
+    assert reversed_weight == pytest.approx(weight, rel=1e-9)
+
+
+def test_window_frequencies_refuses_an_empty_window():
+    with pytest.raises(extract.MeasurementError):
+        extract.window_frequencies(np.arange(10) * 1e-9, [(20e-9, 30e-9)])
+
+
+# TDC
+
+@pytest.mark.parametrize("stages", [48, 61, 96])
+def test_tdc_period_reads_the_runs(stages):
+    words = [word(112, offset, stages) for offset in (5, 17, 30)]
+    period, runs = extract.tdc_period(words)
+    assert period == pytest.approx(stages, abs=1.0)
+    assert runs >= 3
+
+
+def test_tdc_period_refuses_a_word_without_edges():
+    with pytest.raises(extract.MeasurementError):
+        extract.tdc_period([np.ones(112, dtype=bool)])
+
+
+def test_majority_moves_an_edge_by_one_stage_at_most():
+    clean = word(112, 40, 60)
+    assert extract.first_edge(clean) == 40
+    for tap, moved in ((42, 41), (43, 40), (39, 39), (37, 40)):
+        bubbled = clean.copy()
+        bubbled[tap] = not bubbled[tap]
+        assert extract.first_edge(bubbled) == moved
+
+
+@pytest.mark.parametrize("delay", [0.1, 0.3])
+@pytest.mark.parametrize("direction", ["rising", "falling"])
+def test_tdc_offset_reads_the_tdc_delay_with_its_sign(delay, direction):
+    print(f"TDC words that see CKV {delay} of a period late, read on {direction} edges")
+    period, stage = 1e-9, 1e-9 / 60
+
+    # CKV high for 0.45 of each period from 0.2 ns, sampled at tap i as CKV(t - delay - i stage)
+    def level(t):
+        return ((t - 0.2e-9) % period) < 0.45 * period
+
+    rises = 0.2e-9 + np.arange(40) * period
+    falls = rises + 0.45 * period
+    references = np.array([3.2e-9, 7.57e-9, 11.94e-9, 16.31e-9])
+    words = [level(reference - delay * period - np.arange(112) * stage) for reference in references]
+    edges = rises if direction == "rising" else falls
+    offset, used = extract.tdc_offset(words, references, edges, 60.0, period, direction)
+    assert used == 4
+    assert offset == pytest.approx(delay, abs=1.0 / 60)
+
+
+def test_chain_bins_time_each_tap():
+    print("bins of a chain of inverters with alternating delays")
+    time = np.arange(0, 12e-9, 1e-12)
+    ckv = square(time, 1e-9, 0.2e-9)
+    delays = np.cumsum([150e-12] + [15e-12 if i % 2 else 21e-12 for i in range(19)])
+    taps = [square(time, 1e-9, 0.2e-9 + delay) if i % 2 == 0 else 1.8 - square(time, 1e-9, 0.2e-9 + delay)
+            for i, delay in enumerate(delays)]
+    result = extract.tdc_bins(time, ckv, taps, 0.9, 2e-9)
+    assert result["rising"][0] == pytest.approx(21e-12, abs=0.5e-12)
+    assert result["rising"][1] == pytest.approx(15e-12, abs=0.5e-12)
+
+
+def test_chain_bins_keep_only_edges_that_cross_while_the_reference_is_low():
+    time = np.arange(0, 12e-9, 1e-12)
+    ckv = square(time, 1e-9, 0.2e-9)
+    taps = [square(time, 1e-9, 0.35e-9 + 20e-12 * i) for i in range(10)]
+    low = np.zeros_like(time)
+    part = np.where((time > 5e-9) & (time < 8e-9), 1.8, 0.0)
+    everything = extract.tdc_bins(time, ckv, taps, 0.9, 2e-9, low)
+    some = extract.tdc_bins(time, ckv, taps, 0.9, 2e-9, part)
+    assert some["rising_edges"] < everything["rising_edges"]
+    assert some["rising"] == pytest.approx(np.full(9, 20e-12), abs=0.5e-12)
+    with pytest.raises(extract.MeasurementError):
+        extract.tdc_bins(time, ckv, taps, 0.9, 2e-9, np.full_like(time, 1.8))
+
+
+def test_chain_bins_fail_on_a_tap_that_never_switches():
+    time = np.arange(0, 6e-9, 1e-12)
+    ckv = square(time, 1e-9, 0.2e-9)
+    taps = [square(time, 1e-9, 0.3e-9), np.zeros_like(time)]
+    with pytest.raises(extract.MeasurementError):
+        extract.tdc_bins(time, ckv, taps, 0.9, 1e-9)
+
+
+# Dither path
+
+def test_flyback_timing_adds_the_mux_delay_to_each_tap():
+    print("a line of 64 cells of 100 ps, the mux 200 ps at code 32")
+    time = np.arange(0, 24e-9, 2e-12)
+    ckd0 = square(time, 4e-9, 1e-9, edge=40e-12)
+    taps = [square(time, 4e-9, 1e-9 + 0.5e-9 + 0.1e-9 * k, edge=40e-12) for k in range(64)]
+    ckd = square(time, 4e-9, 1e-9 + 0.5e-9 + 3.2e-9 + 0.2e-9, edge=40e-12)
+    delays, mux, launched = extract.flyback_timing(time, ckd0, taps, ckd, 32, 0.9, 0.5e-9)
+    assert mux == pytest.approx(0.2e-9, abs=2e-12)
+    assert delays[0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert delays[63] == pytest.approx(0.5e-9 + 6.3e-9, abs=2e-12)
+    assert launched >= 2
+
+
+def test_divider_delay_is_from_the_rise_before():
+    rises = np.arange(20) * 1e-9
+    divided = rises[2::4] + 80e-12
+    assert extract.divider_delay(rises, divided) == pytest.approx(80e-12)
+
+
+def ring_with_steps(clocks, levels, steps, period=1e-9, dither=0.6e-12, count=120):
+    """CKV rises of a ring whose edges move by steps[j] after clock j and slow while d is high."""
+    rises, now, level, j = [], 0.3e-9, 0, 0
+    for _ in range(count):
+        length = period + level * dither
+        while j < len(clocks) and clocks[j] < now + length:
+            # Split the cycle at the clock edge, then move the remaining edges
+            done = (clocks[j] - now) / length
+            level = levels[j]
+            length = done * length + (1 - done) * (period + level * dither)
+            now += steps[j]
+            j += 1
+        now += length
+        rises.append(now)
+    return np.array(rises)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_local_steps_recover_known_steps_and_their_sign(sign):
+    print(f"steps of {sign * 0.5} and {sign * 0.2} ps against the dither frequency change")
+    clocks = 5.1e-9 + np.arange(20) * 3.3e-9
+    levels = np.array([0, 0, 0, 0] + [1, 0] * 8)
+    steps = sign * np.array([0.0, 0.0, 0.0, 0.0] + [-0.5e-12, 0.2e-12] * 8)
+    rises = ring_with_steps(clocks, levels, steps)
+    found = extract.local_steps(rises, clocks, levels, 0.5e-9, 0.6e-12)
+    assert np.isnan(found[0]) and np.isnan(found[-1])
+    assert found[1:-1] == pytest.approx(steps[1:-1], abs=0.02e-12)
+
+
+def test_local_steps_need_the_dither_weight():
+    clocks = 5.1e-9 + np.arange(20) * 3.3e-9
+    levels = np.array([0, 0, 0, 0] + [1, 0] * 8)
+    rises = ring_with_steps(clocks, levels, np.zeros(20), dither=2e-12)
+    right = extract.local_steps(rises, clocks, levels, 0.5e-9, 2e-12)
+    wrong = extract.local_steps(rises, clocks, levels, 0.5e-9, 0.0)
+    assert np.nanmax(np.abs(right)) < 0.02e-12
+    assert np.nanmax(np.abs(wrong)) > 0.5e-12
+
+
+def test_landing_phases_are_fractions_of_the_period():
+    rises = np.arange(10) * 1e-9
+    assert extract.landing_phases(rises, np.array([2.25e-9, 5.9e-9])) == pytest.approx([0.25, 0.9])
+    with pytest.raises(extract.MeasurementError):
+        extract.landing_phases(rises, np.array([12e-9]))
+
+
+def test_precise_edges_beat_a_straight_line_on_a_curved_edge():
+    time = np.arange(0, 2e-9, 10e-12)
+    value = 0.9 + 0.9 * np.tanh((time - 1.0037e-9) / 60e-12)
+    rough = extract.edges(time, value, 0.9)
+    fine = extract.precise_edges(time, value, 0.9, rough)
+    assert abs(fine[0] - 1.0037e-9) < abs(rough[0] - 1.0037e-9)
+    assert fine[0] == pytest.approx(1.0037e-9, abs=0.05e-12)
+
+
+def test_first_harmonic_recovers_a_shifted_cosine():
+    phases = np.array([0.0, 0.2, 0.4, 0.6, 0.8])
+    values = 0.1e-12 + 0.3e-12 * np.cos(2 * np.pi * (phases - 0.25))
+    at = np.array([0.25, 0.75, 0.5])
+    assert extract.first_harmonic(phases, values, at) == pytest.approx([0.4e-12, -0.2e-12, 0.1e-12], abs=1e-18)
+    with pytest.raises(extract.MeasurementError):
+        extract.first_harmonic(phases[:2], values[:2], at)
+
+
+def test_levels_after_read_between_clock_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time > 3.2e-9) & (time < 6.2e-9), 1.8, 0.0)
+    clocks = np.array([1e-9, 3e-9, 6e-9, 8e-9])
+    assert list(extract.levels_after(time, value, 0.9, clocks)) == [0, 1, 0, 0]
+
+
+# Retimer
+
+@pytest.mark.parametrize("sampling", [-40e-12, 30e-12])
+def test_retimer_bracket_holds_the_sampling_point(sampling):
+    print(f"a retimer that samples {sampling * 1e12:.0f} ps after each CKV fall")
+    period = 1e-9
+    falls = 0.5e-9 + np.arange(200) * period
+    references, captures = [], []
+    for k, offset in enumerate(np.linspace(-0.3, 0.3, 13)):
+        reference = falls[5 + 6 * k] + offset * period
+        first = falls[falls + sampling >= reference][0]
+        references.append(reference)
+        captures.append(first + period + 60e-12)
+    low, high, used = extract.retimer_bracket(np.array(references), np.array(captures), falls)
+    assert used == 13
+    assert low < sampling <= high
+    assert high - low <= 0.05 * period + 1e-15
+
+
+def test_retimer_bracket_fails_on_captures_that_disagree():
+    period = 1e-9
+    falls = 0.5e-9 + np.arange(50) * period
+    references = np.array([falls[5] - 0.1e-9, falls[11] + 0.1e-9])
+    captures = np.array([falls[7] + 60e-12, falls[12] + 60e-12])
+    with pytest.raises(extract.MeasurementError):
+        extract.retimer_bracket(references, captures, falls)
+
+
+# Plan and decks
+
+def test_disturbance_plan_lands_each_pair_at_one_phase():
+    offsets, switch = characterise.disturbance_plan()
+    assert len(offsets) == 1 + characterise.CLOCK_ONLY + characterise.SPARE + 2 * characterise.PAIRS
+    assert np.all(np.diff(offsets) >= characterise.DISTURBANCE_GAP - 1e-9)
+    pairs = offsets[1 + characterise.CLOCK_ONLY + characterise.SPARE:]
+    assert np.allclose(pairs[0::2] % 1.0, pairs[1::2] % 1.0)
+    assert sorted(np.round(pairs[0::2] % 1.0, 6)) == pytest.approx((np.arange(characterise.PAIRS) + 0.5) / characterise.PAIRS)
+    assert offsets[characterise.CLOCK_ONLY] < switch < offsets[characterise.CLOCK_ONLY + 1]
+
+
+def test_subckt_ports_read_continuation_lines():
+    text = ".subckt umaret fref c0\n+ c1 ckv vdda\n+ vss\nx1 a b c\n.ends umaret\n"
+    assert decks.subckt_ports(text, "umaret") == ["fref", "c0", "c1", "ckv", "vdda", "vss"]
+    with pytest.raises(Exception):
+        decks.subckt_ports(text, "nokit_block")
+
+
+def test_supplies_give_each_ground_its_own_pin():
+    text = decks.supplies({"vdda", "vssa", "vddd", "vssd"})
+    assert "xpackage_vssa 0 vssa package" in text and "xpackage_vssd 0 vssd package" in text
+    assert "vss " not in text.replace("vssa", "").replace("vssd", "")
+
+
+# Runs
+
+class FakeCorner:
+    name, vdd, fnom, ratio = "typical", 1.8, 1e9, 20
+    cpu = {}
+
+
+def test_sweep_reads_each_point(monkeypatch):
+    text = "point 0 coarse 39 units 32 span 5.95e-09\npoint 1 coarse 40 units 32 span 6.0e-09\n"
+    monkeypatch.setattr(characterise.loopdeck, "run_spice", lambda corner, name, deck: text)
+    monkeypatch.setattr(characterise.decks, "dco_sweep_deck", lambda *arguments: "")
+    frequencies = characterise.sweep(FakeCorner(), "", [(39, 32), (40, 32)], "dco_fine", 1e-9, 1.06)
+    assert frequencies == pytest.approx([6 / 5.95e-9, 1e9])
+
+
+@pytest.mark.parametrize("text", [
+    "point 0 coarse 39 units 32 span 5.95e-09\n",
+    "point 0 coarse 39 units 32 span 5.95e-09\npoint 1 coarse 40 units 32 span -1\n",
+    "point 0 coarse 39 units 32 span garbled\npoint 1 coarse 40 units 32 span 6e-9\n",
+])
+def test_sweep_fails_on_a_missing_or_garbled_point(monkeypatch, text):
+    monkeypatch.setattr(characterise.loopdeck, "run_spice", lambda corner, name, deck: text)
+    monkeypatch.setattr(characterise.decks, "dco_sweep_deck", lambda *arguments: "")
+    with pytest.raises((characterise.SimulationError, ValueError)):
+        characterise.sweep(FakeCorner(), "", [(39, 32), (40, 32)], "dco_fine", 1e-9, 1.06)
+
+
+def test_the_command_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert characterise.main() == 1

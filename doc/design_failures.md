@@ -117,3 +117,35 @@ At the slow corner the top-level decks of the loop bench found no operating poin
 ## Transistor run starting far from lock at the fast corner
 
 The first transistor run at the fast corner started with PHE at +0.60 cycle. The logic seeds its reference from the first count after a restart, so its first PHE is the TDC fraction less a quarter cycle, and FREF fell at an arbitrary phase of the ring. The loop pulled that error in with the tracking word at its end stop, counted 17 in one cycle and slipped. Placing FREF from the characterisation's CKV edges did not help, because the ring starts up differently in the two decks (its first edges were 0.5 ns apart). The transistor run now pauses at 10 ns, reads the last CKV rise, and only then places FREF so that the logic starts 0.1 cycle from lock, using the TDC's offset from CKV that the characterisation measures.
+
+## Stale reciprocal after a restart
+
+In the phase detector testbench (Icarus), a restart right after the period moved from 48 to 80 stages scaled eps by the reciprocal of the old period, because the divider takes up to 15 cycles to follow a new period. The first PHE read -0.905 instead of -0.248. The seed now waits, for up to 24 cycles, until the divider has caught up whenever the period has moved by more than a stage since its last result.
+
+## Extrapolation lost across a reference slip
+
+With PHE held at its limit, the reference slips every cycle to stay within 32 cycles of the variable phase, but the older of the two errors that the extrapolation uses stayed on the old reference. In the phase detector testbench at 70 MHz off, r_v was then one count off on 8 samples inside the retimer window. The older error now moves by the same slip as the reference.
+
+## Seed inside the retimer window
+
+In the phase detector testbench, a restart 0.2 stage past the retimer's sampling edge, with register 13 set 0.4 stage off the true lag, seeded on the wrong count, and PHE stepped by a whole cycle once FREF left the window. Moving the reference by a whole cycle at that step was tried first, but it also hid whole-cycle frequency errors, which PHE must show. The seed now waits up to 8 samples for FREF to leave the window. A frequency error under about 0.3 MHz can keep FREF near the edge for longer, as the changes from the plan note.
+
+## Band search one code past the best
+
+In the top-level testbench (Icarus), band search ended one code past the best code, outside the pair c and c + 1 that the select stage compares. Each step counted whole CKV edges over 16 cycles, which leaves about 3 MHz of doubt. Each step now counts the DCO phase r_v − eps, so the TDC fraction counts as well.
+
+## One count lost at a measurement end
+
+In 1 of 24 top-level testbench runs at a retimer lag of 5.5 stages, a band-search measurement lost one count at its end. The phase detector was restarted at every code change, so each measurement began and ended on samples taken soon after a restart, where the count near the retimer's edge is not yet decided by extrapolation. Band search no longer restarts the phase detector, and each count starts 2.5 cycles after the change, so both samples that the extrapolation uses follow it. A sweep of 48 top-level runs at lags of 4.3 to 7.9 stages (not kept as a testbench) then ended every search on the best code, with K and the coarse step within 3%.
+
+## Loss flag one cycle late
+
+In a testbench run of the logic (Icarus) the loss flag rose one reference cycle after lock fell. It is now formed from lock itself, set while lock is low once lock has been set since reset, so it follows lock in the same cycle.
+
+## Repeating stimulus in the calibration testbench
+
+The calibration testbench drew its PHE noise from `$random`, whose low bits repeat every 65,536 draws, about 60 codes of the sweep. The repeat put a false pattern on the noise curve, and the calibration parked on the wrong code in some cases. The testbench now draws from a 64-bit mixing generator.
+
+## Kick too large for the phase-noise estimate
+
+In the phase-noise kick deck at typical, a 20 fC kick on a ring node was outside the linear range, because a doubled kick moved the ring 1.74 times as far. The kick is now 8 fC, and every run fails when the doubled kick moves the ring by more than 10% away from twice the single one.

@@ -10,6 +10,18 @@ Near the retimer's sampling edge the phase detector picks the count that is near
 
 PHE holds at its limits of ±32 cycles instead of wrapping, by slipping k·N to stay within 31 or 32 cycles of the variable phase. The lock detector's count check uses the variable phase, so the slip does not hide a frequency error from it.
 
+Each band-search step counts the DCO phase r_v − eps over 16 cycles rather than whole CKV edges. One whole edge over 16 cycles is about 3 MHz, and with whole edges alone the search ended one code past the best in the top-level testbench, outside the pair that the select stage compares.
+
+Each band-search measurement starts its count 2.5 cycles after the code or word changes, and the phase detector is not restarted at a change. With a restart at every code change, one count was lost at the end of a measurement in 1 of 24 top-level runs. Without restarts, the extrapolation near the retimer's edge needs two samples after the change, which the extra cycle allows for. A search step therefore takes 21 cycles and each 64-cycle measurement 69, so band search takes 460 cycles (9.2 us). The top-level testbench (Icarus, with a behavioural DCO) locks 498 cycles after reset is released.
+
+An acquisition that has not locked 1024 cycles after its release returns to band search and clears preset enable, because presets that do not lock in that time do not fit the DCO, and a later loss of lock would otherwise return to them. A write of the ratio also clears preset enable, so the band search that follows uses its own measured gain and period.
+
+The loss flag is set while lock is low once lock has been set since reset. It therefore follows lock in the same cycle and shows every drop of lock, including one caused by a ratio write or a preset load. The plan's loss conditions (abs(PHE) > 1/2 cycle for 8 cycles, or a failed count check) clear lock in the lock detector.
+
+The plan leaves the flyback calibration's repeat test and its failure threshold open, and this build chooses them. The modulo is the first local maximum of the autocorrelation of the mean-removed noise curve, at a lag of at least 4 codes, that reaches half the zero-lag value after a lag where the autocorrelation fell below zero. A parabola through that peak and its neighbours refines it to 1/16 code. The fall below zero keeps the slow decline of a long period from passing as a repeat. Failure is flagged when no lag up to 16 codes qualifies, or when the readings at the maxima average less than 1.25 times the mean reading. That threshold lies between the testbench's exact curves at 1.15 (flagged) and 1.4 (parked), and it has not been set against a noise curve from the model.
+
+After a restart the seed waits up to 8 samples for FREF to leave the retimer window, because a count taken inside it can be one off and would later show as a whole-cycle step in PHE. It also waits up to 24 cycles for the reciprocal of the period when the period has just moved by more than a stage. If FREF stays within about a stage of the retimer's true edge for longer, which needs a frequency error under about 0.3 MHz, the seed can still be one count off, and PHE then steps by one cycle when FREF leaves the window.
+
 ## TDC
 
 The TDC's flip-flops are a transmission-gate master with a clocked-inverter slave, not TSPC, because TSPC flip-flops sampled alternate taps up to 96 ps apart. Each chain node has a main inverter and a skip inverter from three nodes back to reach 12.6 ps a stage at the fast corner. The TDC draws 4.76 mW at typical against its 2.5 mW budget (tdc bench), which still leaves the analog total well inside the specification's 24 mW.
