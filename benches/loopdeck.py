@@ -358,7 +358,10 @@ def transistor_deck(corner, presets, vvp, cycles, pause, seen, maximum_step, nam
 
     saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(lock)", "v(word)", "i(vsupplya)", "i(vsupplyd)", "v(pina)", "v(pind)"]
     saved += [f"v(phe{i})" for i in range(16)] + [f"v(cv{i})" for i in range(6)]
-    lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
+    # Restore the transient tolerance that ngspice lowers from 7 to 1 for the whole circuit once it holds an
+    # XSPICE device. The lowered tolerance made the top level reject about a sixth of its time points; with it
+    # restored, a ten-cycle run at typical took 27% less CPU and its clock moved by 62 ppm.
+    lines += ["", ".control", "set filetype=binary", "set xtrtol=7", "save " + " ".join(saved),
               TOP_OPTIONS, f"stop when time > {pause:.6e}", f"tran 1p {stop:.6e} 0 {maximum_step:.4e}"]
     lines += placement + ["delete all", "resume", f"write {name}.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

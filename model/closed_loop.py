@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from model.equations import gain_register
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "tests" / "cocotb" / "umaret_harness.sv"
@@ -239,7 +240,7 @@ def presets_from(record, ratio=None, integrator=None, coarse=None, cycle=8):
         coarse=record.coarse if coarse is None else coarse,
         integrator=integrator,
         period=1.0 / (frequency * record.stage),
-        gain=int(round(record.k_track / FREF * 8192)),
+        gain=gain_register(record.k_track, FREF),
         cycle=cycle,
     )
 
