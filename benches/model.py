@@ -225,12 +225,50 @@ def lock_held(result, step_cycle):
         raise SimulationError(f"the lock flag fell at cycle {step_cycle + int(np.argmin(lock[step_cycle:]))} after the step")
 
 
+def step_runs(corner, record, setup, code):
+    """Settling after a FREF step at the comparison gains, and with the DCO gain 5% off."""
+    from model.closed_loop import Settings, presets_from, run_jobs, simulate
+
+    started = cpu_seconds()
+    comparison = equations.applied_gains(equations.ALPHA_COMPARISON, equations.RHO_COMPARISON, record.k_track)
+    predicted, undershoot = equations.settling(comparison, STEP)
+    log(f"* comparison gains: a = {comparison.proportional:.4f}; the loop equations give {predicted * 1e9:.1f} ns "
+        f"and {undershoot * 100:.1f}% undershoot")
+    integrator = 32.0 + (record.f_mid - corner.fnom) / record.k_track
+    reset = dict(setup, ALPHA_ACQ_RESET=equations.ALPHA_COMPARISON, ALPHA_TRK_RESET=equations.ALPHA_COMPARISON,
+                 RHO_ACQ_RESET=equations.RHO_COMPARISON, RHO_TRK_RESET=equations.RHO_COMPARISON,
+                 CONTROL_RESET=CONTROL_HOLD, DELAY_RESET=code)
+    presets = presets_from(record, integrator=integrator)
+    plain = simulate(record, Settings(cycles=STEP_CYCLE + 1, reset=reset, presets=presets), folder=corner.folder / "cosim")
+    before = before_rise(plain.edges, plain.time[STEP_CYCLE])
+    step = step_sign(before, STEP)
+    log(f"* step runs: FREF sits {before:.3f} of a period before a CKV rise at cycle {STEP_CYCLE}, "
+        f"so the step moves it {'later' if step > 0 else 'earlier'}")
+    jobs = [(scaled(record, scale), Settings(cycles=STEP_RUN_CYCLES, reset=reset, presets=presets,
+                                             phase_steps=[(STEP_CYCLE, step)]))
+            for scale in GAIN_VARIANTS.values()]
+    runs = run_jobs(corner.folder / "cosim", jobs, workers=2)
+    log(f"* step runs: {len(jobs)} runs of {STEP_RUN_CYCLES} cycles, {cpu_seconds() - started:.0f} s CPU")
+    times = {}
+    for (name, scale), run in zip(GAIN_VARIANTS.items(), runs):
+        if not hasattr(run, "edges"):
+            raise SimulationError(f"the step run with the DCO gain at {scale:.2f} failed: {run}")
+        lock_held(run, STEP_CYCLE)
+        times[name], peak = settling_from_edges(run, corner, step, STEP_CYCLE)
+        log(f"* step run, DCO gain x{scale:.2f}: settling {times[name] * 1e9:.1f} ns, undershoot {peak * 100:.1f}%")
+        figure(name, times[name] * 1e9, f"step run with the DCO gain x{scale:.2f} (RTL in Icarus around the edge "
+               f"model, comparison gains, {STEP} DCO cycle FREF step)")
+    spread = (max(times.values()) - min(times.values())) / times["settling_ns"] * 100
+    log(f"* settling moves by {spread:.1f}% over a 5% change of loop gain either way")
+
+
 def main():
     # Import the parts here, so a missing one fails the bench and names itself
     try:
         from model import phase_noise
         from model.characterise import characterise
-        from model.closed_loop import Settings, presets_from, run_jobs, simulate
+        from model import closed_loop
+        from model.closed_loop import Settings, presets_from, simulate
     except ImportError as error:
         print(f"model bench failed: a part of the model is missing ({error})", file=sys.stderr, flush=True)
         return 1
@@ -304,38 +342,12 @@ def main():
         figure("djitter_median_ps", result.median * 1e12, "jitter run (20 us in tracking with the parked code)")
         figure("djitter_worst_ps", result.worst * 1e12, "jitter run (20 us in tracking with the parked code)")
 
-        # Settling after a FREF step at the comparison gains, and with the DCO gain 5% off
-        started = cpu_seconds()
-        comparison = equations.applied_gains(equations.ALPHA_COMPARISON, equations.RHO_COMPARISON, record.k_track)
-        predicted, undershoot = equations.settling(comparison, STEP)
-        log(f"* comparison gains: a = {comparison.proportional:.4f}; the loop equations give {predicted * 1e9:.1f} ns "
-            f"and {undershoot * 100:.1f}% undershoot")
-        integrator = 32.0 + (record.f_mid - corner.fnom) / record.k_track
-        reset = dict(setup, ALPHA_ACQ_RESET=equations.ALPHA_COMPARISON, ALPHA_TRK_RESET=equations.ALPHA_COMPARISON,
-                     RHO_ACQ_RESET=equations.RHO_COMPARISON, RHO_TRK_RESET=equations.RHO_COMPARISON,
-                     CONTROL_RESET=CONTROL_HOLD, DELAY_RESET=code)
-        presets = presets_from(record, integrator=integrator)
-        plain = simulate(record, Settings(cycles=STEP_CYCLE + 1, reset=reset, presets=presets), folder=corner.folder / "cosim")
-        before = before_rise(plain.edges, plain.time[STEP_CYCLE])
-        step = step_sign(before, STEP)
-        log(f"* step runs: FREF sits {before:.3f} of a period before a CKV rise at cycle {STEP_CYCLE}, "
-            f"so the step moves it {'later' if step > 0 else 'earlier'}")
-        jobs = [(scaled(record, scale), Settings(cycles=STEP_RUN_CYCLES, reset=reset, presets=presets,
-                                                 phase_steps=[(STEP_CYCLE, step)]))
-                for scale in GAIN_VARIANTS.values()]
-        runs = run_jobs(corner.folder / "cosim", jobs, workers=2)
-        log(f"* step runs: {len(jobs)} runs of {STEP_RUN_CYCLES} cycles, {cpu_seconds() - started:.0f} s CPU")
-        times = {}
-        for (name, scale), run in zip(GAIN_VARIANTS.items(), runs):
-            if not hasattr(run, "edges"):
-                raise SimulationError(f"the step run with the DCO gain at {scale:.2f} failed: {run}")
-            lock_held(run, STEP_CYCLE)
-            times[name], peak = settling_from_edges(run, corner, step, STEP_CYCLE)
-            log(f"* step run, DCO gain x{scale:.2f}: settling {times[name] * 1e9:.1f} ns, undershoot {peak * 100:.1f}%")
-            figure(name, times[name] * 1e9, f"step run with the DCO gain x{scale:.2f} (RTL in Icarus around the edge "
-                   f"model, comparison gains, {STEP} DCO cycle FREF step)")
-        spread = (max(times.values()) - min(times.values())) / times["settling_ns"] * 100
-        log(f"* settling moves by {spread:.1f}% over a 5% change of loop gain either way")
+        # Log the step runs' failure rather than stop the bench, because no row judges them and a loop
+        # that rings at the comparison gains must not hide the rows above
+        try:
+            step_runs(corner, record, setup, code)
+        except (SimulationError, closed_loop.SimulationError, ValueError) as error:
+            log(f"* step runs at the comparison gains not measured: {error}")
 
         log(f"* cpu_seconds = {cpu_seconds():.0f}")
     except Exception as error:
