@@ -51,7 +51,7 @@ First review
      - At the fast corner with N = 16 a 64-cell line spans only 1.01 dither periods, so two maxima of a noise meter that repeats with the dither period appear only by chance, and single-inverter cells invert every other tap.
      - blocks if the meter repeats with the dither period
      - Non-inverting cells of two current-starved inverters. The meter is expected to repeat with the DCO period, and the line grows to 128 cells if the model shows fewer than two maxima.
-     - The flyback bench holds the span at every corner. ``flyback_calibration_tb``: a 62.5-code period with the worst code at 20 flags failure and keeps the default code, as do a 20-code period, a flat curve and a silent PHE. The logic bench's "calibration with a 62.5-code period" waits for the parameter files. The model bench prints disturbance_maxima and calibration_failed at each corner, fast with N = 16 included, once the characterisation is built.
+     - The flyback bench holds the span at every corner. ``flyback_calibration_tb``: a 62.5-code period with the worst code at 20 flags failure and keeps the default code, as do a 20-code period, a flat curve and a silent PHE. The logic bench's "calibration with a 62.5-code period" case (failure flagged, default code kept). The model bench prints disturbance_maxima and calibration_failed at each corner: the transistor disturbance shows 6 to 10 maxima inside the line, but the calibration flags failure because the disturbance is far below the TDC's noise floor: at typical and slow in every run, and at fast with N = 16 in the CI run, where one earlier run parked code 16 (``calibration-model`` in ``signoff/pending``).
    * - R8
      - The logic sampled the TDC word on the FREF edge that overwrites it, paired with a count one cycle old, and the flow never saw it because q was unconstrained.
      - loses margin
@@ -91,7 +91,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The jitter and spur figures measured the loop's start transient. Perfect edges 742 ppm off gave 88 ps and -36.5 dBc through the project's own measures, and the characterisation ran at a 20 ps step against the loop run's 10 ps, which alone moves the ring by about 650 ppm.
      - wrong figure
      - Every transistor run starts in lock from the model's state, characterisation decks use the loop run's maximum step, a window more than 100 ppm from the model's frequency fails (P4), and the spur is taken after the window's mean frequency is removed.
-     - Not built yet, because it comes with the reworked loop bench. ``test_tie_flags_a_frequency_error`` in ``tests/test_measure.py`` refuses a window 200 ppm off its target and passes one 50 ppm off, against N times FREF rather than the model.
+     - The model's characterisation decks use the loop run's maximum step (0.01 of a DCO period). The loop bench's ten-cycle run from presets now logs its window without judging it, and the deterministic jitter and reference spur rows wait for the window run from the model's state, which is not built yet; the loop bench's own characterisation still runs at 0.02 of a period. ``test_tie_flags_a_frequency_error`` in ``tests/test_measure.py`` refuses a window 200 ppm off its target and passes one 50 ppm off, against N times FREF rather than the model.
    * - F2
      - The correction check regressed the word on the PHE before it, both logic outputs, so its slope is -alpha whatever the DCO does and a tracking bank wired with the wrong sense passes.
      - wrong figure
@@ -151,17 +151,17 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - A ten-cycle top-level run cost 50 to 67 CPU-minutes, because every one of 3,400 MOSFETs is evaluated at every iteration and the XSPICE bridges added about 40% more points through rejected steps.
      - blocks landing
      - Remove the rejections' cause, test device bypass against the figures, run the loop bench's two runs side by side, and keep the other benches under 50 CPU-minutes.
-     - Not built yet, because it comes with the reworked loop bench. ``scripts/cpu_report.py`` prints each bench's CPU time after ``make check``.
+     - The cause was found: ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device. The transistor deck sets ``xtrtol`` to 7, which cut a ten-cycle run from 31,856 to 22,748 time points and 27% of its CPU; device bypass moved the ring by 875 ppm and saved nothing, so it is off (doc/runs/loop-cpu.md). A run still costs about 50 CPU-minutes, over the 35 that two side-by-side runs need, so the second run is not added (``cpu-budget`` in ``signoff/pending``). ``scripts/cpu_report.py`` prints each bench's CPU time after ``make check``.
    * - F14
      - The model-against-transistor comparison could not be made, because the transistor run had no step and ten cycles in the tracking gear cannot show settling (1.6 us at slow).
      - blocks a row
      - A lock run with a 0.4-cycle step at the comparison gains (P3), compared with the model started from the same state.
-     - The model bench's step runs apply the 0.4-cycle step at the comparison gains and take settling and undershoot from the edges, once the characterisation is built. The transistor lock run and the model_settling and model_peak rows come with the reworked loop bench, which is not built yet.
+     - The model bench's step runs apply the 0.4-cycle step at the comparison gains and take settling and undershoot from the edges. The transistor lock run and the model_settling and model_peak rows come with the reworked loop bench, which is not built yet; its first development run is recorded in doc/attempts.md.
    * - F15
      - The behavioural blocks were not fitted to the transistors: no TDC offset, no TDC-to-retimer lag, a dither unit taken equal to a tracking unit, and no dither disturbance, because every characterisation held f at 0.
      - loses margin
      - The model characterises each of these from transistors at its corner.
-     - Not built yet. The model bench logs every field of the record (tdc_offset, retimer_lag, k_dither, disturbance and the rest), and ``tests/test_model_bench.py`` checks that log on a known record, but the characterisation that fills the record is not in the tree.
+     - ``model/characterise.py`` measures each of them on transistors at the corner (the retimer lag at -1.0, +0.3 and -2.1 stages, k_dither 1.04 to 1.42 times k_track, the disturbance of a d change at 0.4 to 1.2 ps), and the model bench prints every value. ``tests/test_characterise.py`` tests the measures on signals with known answers.
    * - C1
      - At the slow corner with N = 20 the noise curve repeats every 6.7 codes with about nine similar maxima. If the two largest are 13 codes apart, a modulo taken from their spacing parks on the next maximum with no failure flagged.
      - blocks the jitter row
@@ -181,7 +181,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - A quiet transistor window can pass while the model's worst window misses 40 ps.
      - wrong figure
      - The window run starts from the model's worst window, and the bench fails when the model's worst window exceeds 40 ps.
-     - The model bench prints the median and worst 0.5 us window (``model/windows.py``, tested in ``tests/test_edge.py`` with the worst window in both orders) once the characterisation is built. The window run that starts there and the 40 ps check come with the reworked loop bench, which is not built yet.
+     - The model bench prints the median and worst 0.5 us window (``model/windows.py``, tested in ``tests/test_edge.py`` with the worst window in both orders). The window run that starts there and the 40 ps check come with the reworked loop bench, which is not built yet (``review-c4`` in ``signoff/pending``).
    * - C5
      - A delay parked at about 7 ns drifts by about 8% over the supply range, half a DCO period, onto the worst phase.
      - loses margin
@@ -214,7 +214,7 @@ Last reading of the revised plan
      - Settling within 10% of a 0.4-cycle step in six cycles needs a loop gain between about 0.22 and 0.29. At 0.29 the loop settles in 4.5 cycles and at 0.30 in 8.0, so a 3% gain error is a 78% settling error.
      - blocks a row
      - The lock run uses comparison gains set through the registers where settling moves smoothly with gain, the proportional path alone at about 0.36 (register 1 at 92, rho 0, gear hold).
-     - ``test_comparison_gain_settles_smoothly`` in ``tests/test_equations.py`` (7 to 10 cycles and 15 to 25% undershoot at 0.36, under 10% spread for a gain 5% either way). The model bench prints settling at the comparison gains and with the DCO gain 5% above and below, once the characterisation is built. The lock run on transistors comes with the reworked loop bench, which is not built yet.
+     - ``test_comparison_gain_settles_smoothly`` in ``tests/test_equations.py`` (7 to 10 cycles and 15 to 25% undershoot at 0.36, under 10% spread for a gain 5% either way). The model bench prints settling at the comparison gains and with the DCO gain 5% above and below (165.3, 165.1 and 166.1 ns at typical in one model bench run). The lock run on transistors comes with the reworked loop bench, which is not built yet.
    * - P4
      - Over an eight-cycle window 100 ppm is 16 ps, less than one slow TDC bin (21 to 23 ps), so a locked window that meets 40 ps can fail a 100 ppm test against N times FREF.
      - blocks a row

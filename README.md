@@ -2,7 +2,9 @@
 
 Umaret is an all-digital PLL for SKY130 that clocks the transmitter of a 1.6 to 2.0 Gb/s half-rate serial link. It multiplies a 50 MHz reference by an integer ratio N of 16 to 20 and gives a 0.8 to 1.0 GHz clock from a three-stage ring DCO, steered by a time-to-digital converter (TDC), a variable-phase counter and SystemVerilog logic that runs at the reference rate. Supply is 1.8 V ±5% and temperature -40 to 125 °C.
 
-The DCO's tracking word has three fractional bits, which a first-order sigma-delta modulator dithers onto one extra tracking unit. The modulator runs on CKV/4 delayed by a flyback line of current-starved cells with a 64:1 tap multiplexer. Dither-clock phase calibration steps that delay after lock, reads the rms phase error as a noise meter, and parks the delay half a modulo away from the noisiest code. In this release the dither path runs in the closed loop at a fixed delay code; the calibration logic is not built yet.
+The DCO's tracking word has three fractional bits, which a first-order sigma-delta modulator dithers onto one extra tracking unit. The modulator runs on CKV/4 delayed by a flyback line of current-starved cells with a 64:1 tap multiplexer. Dither-clock phase calibration steps that delay after lock, reads the rms phase error as a noise meter, and parks the delay half a modulo after the first maximum of the noise curve, where the modulo is the curve's shortest repeat. From a cold start the logic runs a binary band search of the coarse code, measures the tracking gain and normalises its loop gains by it, acquires phase, shifts to the narrower tracking gains, calibrates the delay and tracks, moving the coarse code without a frequency jump when the tracking word nears an end. doc/logic.md is the guide to the logic and its registers.
+
+An edge-by-edge model in Python (model/) takes its parameters from transistor simulations at each corner and closes the loop around the logic through cocotb. It gives the loop's lock time, bandwidth, phase margin, integrated jitter and deterministic jitter, and the logic bench runs its cases around it.
 
 ```
             +--------------------------------------------------------------+
@@ -22,32 +24,40 @@ The DCO's tracking word has three fractional bits, which a first-order sigma-del
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet) and comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents, the list of open items and the loop bench's time-out. The loop runs are recorded in doc/runs/loop-corners.md. CI repeats every run and holds each figure against the specification's limit. Rows that are not met or not built yet stand in `signoff/pending`.
+Every figure below comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents and the reasons in the list of open items. Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against the specification's limit. A row that is open stands in `signoff/pending` under the key given.
 
-| Row | Limit | Typical | Slow | Fast | Run |
-|---|---|---|---|---|---|
-| Lowest frequency, banks full | at most 0.8 GHz | 0.487 | 0.355 | 0.688 | dco bench, schematic |
-| Highest frequency, banks empty | at least 1.0 GHz | 1.779 | 1.429 | 2.231 | dco bench, schematic |
-| Least adjacent coarse overlap | at least 20% | 200.6 | 174.1 | 257.6 | dco bench, schematic |
-| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.634 | 0.905 | 0.473 | dco bench, schematic |
-| Tracking span in coarse steps (plan) | at least 2.5 | 2.92 | 2.68 | 3.52 | dco bench, schematic |
-| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.6 to 51.9 | 48.9 to 53.1 | 51.1 to 52.9 | duty bench, schematic |
-| TDC span | at least 1.25 ns | 1.797 | 2.394 | 1.410 | tdc bench, schematic |
-| TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | tdc bench, schematic |
-| Flyback line span | at least 5.0 ns | 7.011 | 9.061 | 5.481 | flyback bench, schematic |
-| Logic outputs unknown after reset | 0 | 0 | | | reset test in Icarus |
-| Closed loop locked | 1 | 1 | 1 | 1 | loop bench, settling run (lock flag) and 10-cycle transistor run (count and correction) |
-| Lock time, bandwidth, phase margin, integrated jitter | | not built | | | loop model, not built yet |
-| Deterministic jitter, peak-to-peak | at most 40 ps | 40.3 | 106.1 | 81.4 | loop bench, last 6 cycles of the 10-cycle transistor run, still correcting (-90, +742 and +171 ppm) |
-| Reference spur | at most -35 dBc | -46.8 | -34.1 | -42.8 | loop bench, last 6 cycles of the 10-cycle transistor run, still correcting |
-| Supply power at 1.0 GHz | at most 24 mW | 12.09 | | | loop bench, 10-cycle transistor run |
-| Settling after a 0.2-cycle FREF step | | 605 ns | 1623 ns | 490 ns | loop bench, settling run (behavioural blocks) |
+| Row | Limit | Typical | Slow | Fast | Status | Run |
+|---|---|---|---|---|---|---|
+| Lowest frequency, banks full | at most 0.8 GHz | 0.487 | 0.355 | 0.688 | met | dco bench, schematic |
+| Highest frequency, banks empty | at least 1.0 GHz | 1.779 | 1.429 | 2.231 | met | dco bench, schematic |
+| Least adjacent coarse overlap | at least 20% | 200.6 | 174.1 | 257.6 | met | dco bench, schematic |
+| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.634 | 0.905 | 0.473 | met | dco bench, schematic |
+| Tracking span in coarse steps (plan) | at least 2.5 | 2.92 | 2.68 | 3.52 | met | dco bench, schematic |
+| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.6 to 51.9 | 48.9 to 53.1 | 51.1 to 52.9 | met | duty bench, schematic |
+| TDC span | at least 1.25 ns | 1.797 | 2.394 | 1.410 | met | tdc bench, schematic |
+| TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | met | tdc bench, schematic |
+| Flyback line span | at least 5.0 ns | 7.012 | 9.062 | 5.482 | met | flyback bench, schematic |
+| Lock from cold start | at most 20 us | 10.04 | 9.96 | 10.06 | met | model bench, model: RTL in Icarus around the edge model, reset release to lock flag |
+| Bandwidth | 0.8 to 4 MHz | 1.542 | 1.454 | 1.479 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
+| Phase margin | at least 45° | 68.5 | 68.8 | 68.7 | met | model bench, model: loop equations |
+| Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.84 | 5.28 | 3.21 | met | model bench, model: estimate from device noise and simulated sensitivities |
+| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench: settling run (lock flag) and ten-cycle transistor run (count and correction sign) |
+| Deterministic jitter, peak-to-peak | at most 40 ps | | | | open, `umaret:spec:deterministic_jitter` | window run not built; the model's worst 0.5 us window over 20 us is 12.7, 24.9 and 8.0 ps (model bench, model) |
+| Reference spur | at most -35 dBc | | | | open, `umaret:spec:reference_spur` | window run not built |
+| Supply power at 1.0 GHz | at most 24 mW | 12.12 | | | met | loop bench, ten-cycle transistor run |
+| Model against transistors, settling and peak error | at most 20% each | | | | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | lock run not built |
+| Logic bench, failed checks | 0 | 2 of 22 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical and the parked code at the supply ends fail |
+| Logic bench, cases | at least 8 | 22 | | | met | logic bench |
+| Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
+| Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |
+
+The model's flyback calibration flagged failure at every corner in this run and kept the default code, because a dither update moves CKV by only 0.4 to 1.2 ps on transistors against TDC bins of 13 to 22 ps, so the noise meter reads a nearly flat curve (`calibration-model` in `signoff/pending`). An earlier model bench run at fast parked code 16. The model's deterministic jitter figures are for that default code.
 
 Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 3.57 mW and output buffer 1.52 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
 
 ## Running it
 
-You need the tools of a SKY130 analog and digital flow on the PATH: ngspice 45 with XSPICE and the Icarus d_cosim bridge, Icarus Verilog, Yosys with read_slang, and the kit under `$PDK_ROOT/sky130A`. The project also needs `signoff`, the sign-off command installed on this machine, which runs every bench at each corner and judges each figure against the locked limits. Only a final line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+You need the tools of a SKY130 analog and digital flow on the PATH: ngspice 45 with XSPICE and the Icarus d_cosim bridge, Icarus Verilog, Yosys with read_slang, and the kit under `$PDK_ROOT/sky130A`. The Python packages (NumPy, pytest and cocotb) are pinned in requirements.txt. The project also needs `signoff`, the sign-off command installed on this machine, which runs every bench at each corner and judges each figure against the locked limits. Only a final line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 On a fresh machine, set up and then run the tests and the whole sign-off:
 
@@ -68,7 +78,8 @@ While working on one block, run one bench at one corner, for example `make sim B
 |---|---|
 | spice/ | one block a file, the top-level netlist `umaret.spice`, the package and decoupling |
 | rtl/ | the logic, one unit a file |
-| benches/ | ngspice decks, the loop bench and the measurement code |
-| tests/ | unit tests of the measurement code, Icarus tests of the logic |
+| model/ | the loop model: characterisation on transistors, loop equations, phase noise, edge-by-edge model, cocotb closed loop |
+| benches/ | ngspice decks, the model, loop and logic benches, and the measurement code |
+| tests/ | unit tests of the measurement code and the model, Icarus tests of the logic, the cocotb harness, the corner parameter files of the logic bench (cases/) and the planted faults (faults/) |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the open items |
-| doc/ | design review, logic guide, design failure notes and recorded runs |
+| doc/ | design review, logic guide, design failure notes, changes from the plan, attempts at missed rows and recorded runs |

@@ -8,7 +8,7 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 |---|---|---|---|
 | 1 | First closed loop: ten reference cycles on transistors from presets, judged over the last six cycles | 40.3, 106.1, 81.4 ps; -46.8, -34.1, -42.8 dBc | loop bench in one whole `.ci/run` of the first loop (schematic), recorded in doc/runs/loop-corners.md |
 
-That window fell while the loop still corrected the frequency by which the whole top level missed its presets (-90, +742 and +171 ppm), so it measured the start transient. The ten-cycle run now logs the window's TIE and spur without judging them, and both rows wait for the window run, which starts from the model's state in the tracking gear. No transistor window run has been made yet. The model's worst 0.5 us window over 20 us is 12.9 ps at typical, 28.4 ps at slow and 5.5 ps at fast (model bench, schematic characterisation, one run at each corner with `signoff sim signoff/umaret.toml model`).
+That window fell while the loop still corrected the frequency by which the whole top level missed its presets (-90, +742 and +171 ppm), so it measured the start transient. The ten-cycle run now logs the window's TIE and spur without judging them, and both rows wait for the window run, which starts from the model's state in the tracking gear. No transistor window run has been made yet. The model's worst 0.5 us window over 20 us is 12.7 ps at typical, 24.9 ps at slow and 8.0 ps at fast (model bench in one whole `.ci/run`, schematic characterisation).
 
 ## Model against transistors (settling and peak phase error)
 

@@ -149,3 +149,27 @@ The calibration testbench drew its PHE noise from `$random`, whose low bits repe
 ## Kick too large for the phase-noise estimate
 
 In the phase-noise kick deck at typical, a 20 fC kick on a ring node was outside the linear range, because a doubled kick moved the ring 1.74 times as far. The kick is now 8 fC, and every run fails when the doubled kick moves the ring by more than 10% away from twice the single one.
+
+## Transient tolerance lowered by the logic's bridges
+
+The top-level transistor run rejected about one time point in six, and neither trtol nor abstol changed it. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, and an `option trtol` line cannot undo that. The transistor deck now sets the shell variable `xtrtol` to 7, which cut a ten-cycle run at typical from 31,856 to 22,748 time points and from 4,201 to 3,053 s of CPU (doc/runs/loop-cpu.md).
+
+## Noise meter blind to the dither disturbance
+
+The model's flyback calibration flagged failure at typical and slow and kept the default code. On transistors a dither update moves CKV by at most 0.6 ps at typical and 1.2 ps at slow, while the TDC's bins are 16 and 22 ps, so PHE² over 256 cycles reads the same at every code (largest reading 1.02 times the mean at typical). The logic does what it must with such a curve. The fix belongs to the analog side (a larger disturbance to measure, or finer TDC bins) and is not made yet. At fast, with 0.4 ps kicks against 13 ps bins, one model bench run parked code 16 and the model bench in CI flagged failure, so the meter sits at the edge of what it can see there.
+
+## Settling run not settled at the step
+
+With the tracking gear's gains (alpha 32, rho 8) the behavioural settling run at fast still carried a phase error of -0.021 cycle when FREF stepped, 14 cycles after lock, so its settling measure never found the error inside its band and the loop bench stopped. The loop bench now gives both gears the acquisition gains (alpha 52, rho 32), and the settling run then settled at every corner (1.14, 1.57 and 0.95 us at typical, slow and fast, from a script that ran the settling run on the corner records).
+
+## Gain register overflow in the model
+
+With the tracking varactors four times as long, the slow corner's unit is 3.2 MHz, which needs a gain register value of 529. Band search saturates at 255, but the model raised an error and stopped the model bench. The model now saturates the register as the logic does.
+
+## TDC timed while FREF switched
+
+The characterisation first timed the TDC chain's taps over the whole run and found 14.8 ps a stage at typical, against 16.1 ps from the captured words. The chain runs about 8% faster while the flip-flops are closed, so it is now timed only while FREF is low, the phase before every capture.
+
+## Lock-run step on the retimer's edge
+
+From the lock point FREF sits about 0.15 of a period before a CKV rise, so a 0.4-cycle step that crosses no rise lands FREF on the CKV falling edge, where the retimer samples. In a development run of the lock run at typical with the retimer window set 7 stages from the measured lag, the logic took a count a whole cycle off (PHE +1.31) and threw the word to its end. The window must be set from the characterised lag before that run can serve.

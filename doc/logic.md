@@ -120,7 +120,7 @@ While preset enable is set, the phase detector normalises the TDC fraction by th
 
 The decoder finds edges in a three-tap majority of the TDC word, so a tap caught on an edge and resolved the wrong way moves that edge by at most one stage. The end taps count themselves twice, which leaves every clean word decoded exactly as a plain scan would.
 
-The retimer sees FREF a few stages later than the TDC does, so near a CKV falling edge the two can disagree on the CKV phase, and the count is then one off. Set register 13 to the measured lag (position, in whole stages) and a half width of 2 stages. Outside that window around the retimer's sampling edge, the detector reads the phase that the retimer saw from the TDC word at the lag. Inside it, the detector takes the count that brings PHE nearer the value extrapolated from the last two samples, which assumes a steady frequency. A half width of 0 turns the extrapolation off.
+The retimer sees FREF a few stages later than the TDC does, so near a CKV falling edge the two can disagree on the CKV phase, and the count is then one off. Set register 13 to the measured lag (position, in whole stages) and a half width of 2 stages. Outside that window around the retimer's sampling edge, the detector reads the phase that the retimer saw from the TDC word at the lag. Inside it, the detector takes the count that brings PHE nearer the value extrapolated from the last two samples, which assumes a steady frequency. On the second sample after a seed only one error is known, and the count nearer that error is taken. A half width of 0 turns the extrapolation off. The characterisation measures the lag at -1.0, +0.3 and -2.1 stages at typical, slow and fast (schematic), so the reset value of 8'h46 must be overwritten with the corner's own lag.
 
 After every restart the reference is seeded so that the first PHE lies in [−1/2, 1/2), so when eps is 3/4 or more the reference is set one cycle back. The seed waits for a sample outside the window (at most eight samples), because there a wrong count would later show as a whole-cycle step, and it waits for the reciprocal of the period when the period has just jumped by more than a stage. phe_valid stays low meanwhile, so units that use PHE, r_v or eps must wait for phe_valid rather than count cycles. r_v − eps is the DCO phase at FREF in cycles.
 

@@ -44,7 +44,24 @@ A behavioural front end in ngspice (a B-source DCO phase with a track-and-hold T
 
 The lock detector needs 32 cycles of small error, which a 10-cycle transistor run cannot show. The figure `locked` is 1 when the settling run sets its lock flag before the step and holds it to the end with no slip and a mean frequency within 100 ppm over its 25-cycle window, and the transistor run shows the right count in every cycle and a correction of the right sign with abs(PHE) within 1/2 cycle (the loss condition). The transistor run's window is its last 6 reference cycles. Its frequency error in ppm is printed but not judged, because the loop is still correcting its start error there (-243 ppm at typical, which is 29 ps over the window). A run long enough for the lock detector (`make loop-whole`) is judged on the lock flag, no slip and 100 ppm as well. `make loop-whole CORNER=typical` runs the whole transistor loop (145 cycles with the step at cycle 60) outside CI and records its output in doc/runs/.
 
-Two runs are still to come. A slow-corner configuration will put the extracted DCO into the dco, duty, model and loop benches under the same limits once the DCO is laid out. The transistor window will start from the model's state at the start of its worst 0.5 us window, and the loop bench will fail when the model's worst window exceeds 40 ps, once the model exists.
+The plan's loop bench (a lock run from the model's state with a 0.4-cycle step compared with the model, and a window run in the tracking gear with the calibrated code, side by side) is not in this release. Until it is, the bench keeps the two-run form above, with these changes:
+
+- The presets go through the new registers. Both gears get the acquisition gains (alpha 52, rho 32), because with the tracking gear's slower integrator the settling run at fast had not settled when the step came 14 cycles after lock. Calibration, coarse moves and gear hold are off, and the retimer window sits at position 0 with a half width of 2 stages, where the characterisation finds the retimer at every corner.
+- The transistor deck sets `xtrtol` to 7 (doc/runs/loop-cpu.md), which restores ngspice's default transient tolerance and cuts a ten-cycle run's CPU by 27%.
+- The window of the ten-cycle run is logged and not judged, because a window that starts from presets measures the loop's start transient (finding F1). The deterministic jitter and reference spur rows wait for the window run.
+
+A slow-corner configuration will put the extracted DCO into the dco, duty, model and loop benches under the same limits once the DCO is laid out.
+
+## Model
+
+The model follows the plan's Model section with these changes.
+
+- The characterisation takes 12.5 to 16 CPU-minutes a corner with the phase-noise estimate (model bench, schematic), against the plan's 8, because the whole top level must run for the TDC, its offset and the flyback taps (280 to 414 s alone).
+- The flyback delay of every code comes from timing each tap of the line in that top-level run, plus the multiplexer's delay measured there, because stepping all 64 codes through the line at a 10 ps maximum step would cost about 15 CPU-minutes.
+- The record carries four values that the plan does not list, because the edge model needs them: the divider's delay from CKV to CKD0, the step when d falls (it is not the negative of the step when d rises), the step that every CKD edge causes with no change of d, and the modulator's clock-to-d delay.
+- The gain register holds 1 to 255, and band search saturates its measurement there. The model does the same, so a tracking unit above about 1.56 MHz gives the loop gain that the logic would really apply.
+- The model bench logs its step runs at the comparison gains when they cannot be measured (a loop that rings at those gains), rather than stopping, because no row judges them.
+- The flyback calibration cannot see the dither disturbance at typical and slow, and at fast it sits at the edge of what the meter can see. A dither update moves CKV by 0.6 to 1.2 ps there, against TDC bins of 16 to 22 ps, so the noise meter reads a flat curve, failure is flagged and the default code is kept. The model's deterministic jitter with that code is still under 40 ps at every corner.
 
 ## Supplies
 
@@ -52,4 +69,4 @@ Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of M
 
 ## CPU time
 
-CI runs well over the plan's 150 CPU-minutes, at about 270 in one whole `.ci/run` in a clean clone. The loop bench took 55 to 78 CPU-minutes a corner there, 49 to 67 of them in the 10-cycle transistor run, because a time point of the top level costs about 0.1 s with KLU and the run needs about 150 points a nanosecond whatever the maximum step (doc/runs/loop-corners.md). The other benches took 70 CPU-minutes over the three corners in that run, against 115 before KLU, runs that pause after their last timed edge, and fewer reparsed decks. CI fits its time limit on an 8-core machine, where that run took 85 minutes because signoff runs the corners side by side, but not on a 2-core machine. `make check` prints the bench times after each run (`scripts/cpu_report.py`).
+CI runs far over the plan's 150 CPU-minutes. In one whole `.ci/run` of this release in a clean clone, on 8 cores, the benches took 353 CPU-minutes and the run 92 minutes: the loop bench 182 (55 to 62 a corner, about 48 of them in the ten-cycle transistor run), the model bench 52 (15 to 17 a corner, most of it the characterisation), the dco bench 54, the duty bench 25 and the rest 41, and the two planted faults 12 more. The loop bench alone runs about 60 minutes of wall time a corner, because signoff starts it after the block and model benches. The transient tolerance that the transistor deck restores (doc/runs/loop-cpu.md) saved about 27% of the transistor run, but a time point of the top level still costs about 0.1 s and the run needs about 100 points a nanosecond. CI fits its time limit on an 8-core machine, but not on a 2-core machine. `make check` prints the bench times after each run (`scripts/cpu_report.py`).

@@ -1,5 +1,23 @@
 # Loop bench at the three corners
 
+## In CI, with the new registers
+
+From one whole run of `.ci/run` in a clean clone, on 8 cores, of this release before its last edits (which touched only documents and the reasons in the list of open items). The logic now holds band search, the sequencer and the calibration, and the loop bench drives it through the register presets (gains 52 and 32 in both gears, calibration, coarse moves and gear hold off, retimer window at position 0). The transistor deck restores ngspice's transient tolerance (doc/runs/loop-cpu.md), and the ten-cycle window is logged, not judged.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Settling run: settling_ns, peak_error_cycles | 1129.5, 0.049 | 1349.5, 0.049 | 977.2, 0.044 |
+| Transistor run: count steps | all 20 | all 20 | all 16 |
+| Transistor run: PHE | +0.038 to -0.126 | +0.067 to -0.260 | +0.069 to -0.076 |
+| Transistor run: window mean frequency error | +829 ppm | +1219 ppm | +816 ppm |
+| locked | 1 | 1 | 1 |
+| Window TIE and spur, logged only | 98.2 ps, -34.2 dBc | 149.5 ps, -31.2 dBc | 98.2 ps, -36.7 dBc |
+| power_mw | 12.12 | 10.73 | 12.15 |
+| CPU seconds, transistor run | 2959 | 2896 | 2868 |
+| CPU seconds, whole bench | 3549 | 3443 | 3696 |
+
+The transistor runs still start several hundred ppm away from the frequency that the presets expect, and with the lower normalised gains the loop takes longer to pull that in, so the logged window carries more of the start transient than before.
+
 ## In CI, with FREF placed from the ring's phase
 
 From one whole run of `.ci/run` in a clean clone, on 8 cores, of this release before its last edits (which touched only documents, the list of open items and the loop bench's time-out). The three corners ran side by side. The whole CI run took 85 minutes, and the loop bench at fast took 78 minutes of it.
