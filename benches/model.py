@@ -234,11 +234,10 @@ def step_runs(corner, record, setup, code):
     predicted, undershoot = equations.settling(comparison, STEP)
     log(f"* comparison gains: a = {comparison.proportional:.4f}; the loop equations give {predicted * 1e9:.1f} ns "
         f"and {undershoot * 100:.1f}% undershoot")
-    integrator = 32.0 + (record.f_mid - corner.fnom) / record.k_track
     reset = dict(setup, ALPHA_ACQ_RESET=equations.ALPHA_COMPARISON, ALPHA_TRK_RESET=equations.ALPHA_COMPARISON,
                  RHO_ACQ_RESET=equations.RHO_COMPARISON, RHO_TRK_RESET=equations.RHO_COMPARISON,
                  CONTROL_RESET=CONTROL_HOLD, DELAY_RESET=code)
-    presets = presets_from(record, integrator=integrator)
+    presets = presets_from(record)
     plain = simulate(record, Settings(cycles=STEP_CYCLE + 1, reset=reset, presets=presets), folder=corner.folder / "cosim")
     before = before_rise(plain.edges, plain.time[STEP_CYCLE])
     step = step_sign(before, STEP)

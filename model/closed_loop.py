@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
 from model.equations import gain_register
 
 ROOT = Path(__file__).resolve().parent.parent
