@@ -27,7 +27,11 @@ HELD = 64                  # cycles of lock that end a run early
 CALIBRATION = 64 * 272     # calibration sweep, reference cycles
 PRESET_CYCLE = 12          # cycle of the preset enable write, after writes on cycles 2 to 6
 LATENCY = 1                # PHE during cycle i measures FREF edge i - LATENCY
-SUPPLY_SPAN = 0.05         # supply ends, relative to nominal
+QUARTER = 0.25             # least distance in periods of the parked code from the noisiest code
+
+# Flyback delay over its nominal value at the supply and temperature ends, as the record holds it
+FLYBACK_ENDS = (("1.71 V", "flyback_supply_low"), ("1.89 V", "flyback_supply_high"), ("-40 C", "flyback_cold"),
+                ("125 C", "flyback_hot"))
 
 # Registers, control and status bits, sequencer states
 RATIO, ALPHA_ACQ, ALPHA_TRK, RHO_ACQ, RHO_TRK, CONTROL, DELAY = 0, 1, 2, 3, 4, 5, 6
@@ -430,31 +434,46 @@ def drift(record):
     return Case("slow drift through a tracking end", jobs, check)
 
 
-def supply_ends(record, cold_case):
-    frequency = record.ratio * FREF
-    sensitivity, source = supply_sensitivity(record)
+# Flyback delays at nominal and at each end
+def end_tables(record):
+    delays = np.asarray(record.flyback_delays, dtype=float)
+    missing = [name for _, name in FLYBACK_ENDS if len(getattr(record, name, None) or []) != delays.size]
+    require(not missing, "the record holds no flyback delay ratios " + ", ".join(missing))
+    tables = [("nominal", delays)]
+    return tables + [(label, delays * np.asarray(getattr(record, name), dtype=float)) for label, name in FLYBACK_ENDS]
 
-    # Fail the case, not the bench, when the record has no supply sensitivity
+
+# Distance in periods from the parked code's landing phase to the noisiest code's, at nominal and at
+# each end. The noisiest phase belongs to the ring, not the line, so it is taken at the nominal delays.
+def end_distances(record, parked, worst):
+    frequency = record.ratio * FREF
+    tables = end_tables(record)
+    worst_phase = landing_phases(record.divider_delay, tables[0][1], frequency)[worst]
+    distances = {}
+    for label, table in tables:
+        phase = landing_phases(record.divider_delay, table, frequency)[parked]
+        distances[label] = float(circular_distance(phase, worst_phase))
+    return distances
+
+
+def supply_temperature_ends(record, cold_case):
     def check(results):
-        require(sensitivity is not None, "the record holds no supply sensitivity of the flyback delay")
+        end_tables(record)
         result = cold_case.results[0] if cold_case.results else None
         require(isinstance(result, closed_loop.Result), "the typical cold start did not run")
         require(result.status[-1] & DONE and not result.status[-1] & FAILED,
                 "the typical calibration did not park")
         parked = int(result.delay[-1])
         worst = int(np.argmax(noise_by_code(result)))
-        worst_phase = landing_phases(record.divider_delay, record.flyback_delays, frequency)[worst]
-        distances = []
-        for supply in (-SUPPLY_SPAN, 0.0, SUPPLY_SPAN):
-            delays = np.asarray(record.flyback_delays) * (1 + sensitivity * supply)
-            phase = landing_phases(record.divider_delay, delays, frequency)[parked]
-            distances.append(float(circular_distance(phase, worst_phase)))
-        require(min(distances) >= 0.25,
-                f"parked code {parked} comes {min(distances):.2f} period from the noisiest code {worst}")
-        return (f"code {parked}: {distances[0]:.2f}, {distances[1]:.2f}, {distances[2]:.2f} period from the "
-                f"noisiest code {worst} at -5%, 0, +5% supply (sensitivity {sensitivity:g} from {source})")
+        distances = end_distances(record, parked, worst)
+        nearest = min(distances, key=distances.get)
+        text = ", ".join(f"{label} {distance:.3f}" for label, distance in distances.items())
+        require(distances[nearest] >= QUARTER,
+                f"parked code {parked} comes {distances[nearest]:.3f} period from the noisiest code {worst} "
+                f"at {nearest} ({text})")
+        return f"code {parked} from the noisiest code {worst}, in periods: {text}"
 
-    return Case("parked code at the supply ends", [], check)
+    return Case("parked code at the supply and temperature ends", [], check)
 
 
 def lags(record, defaults):
@@ -582,14 +601,6 @@ def read_defaults(folder, record):
     return {address: result.reads[(cycle, address)] for cycle, address in reads}
 
 
-# Flyback delay change for a relative supply change
-def supply_sensitivity(record):
-    value = getattr(record, "flyback_supply_sensitivity", None)
-    if value is not None:
-        return float(value), "the characterisation record"
-    return None, None
-
-
 def reset_test(folder):
     say("case Icarus reset test")
     image = Path(folder) / "reset.vvp"
@@ -713,7 +724,7 @@ def build_cases(records, defaults):
         "calibration with a 62.5-code period", typical, long_period_jitter())
     add("calibration with non-adjacent largest maxima", non_adjacent_maxima, typical)
     add("slow drift through a tracking end", drift, typical)
-    add("parked code at the supply ends", supply_ends, typical, cold_typical)
+    add("parked code at the supply and temperature ends", supply_temperature_ends, typical, cold_typical)
     add("retimer lags -8 to +8", lags, typical, defaults)
     for corner in CORNERS:
         if corner in records:

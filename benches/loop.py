@@ -1,287 +1,318 @@
 """Closed-loop bench"""
 
-import argparse
 import math
 import os
-import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from benches import loopdeck as deck
 from benches import measure
-from benches import settling
-from benches.loopfigures import PPM_LIMIT, WINDOW_CYCLES, window_figures
-from benches.loopdeck import REFERENCE, SimulationError, log
+from benches import model as model_bench
+from benches.loopdeck import REFERENCE, STAGES, SimulationError, log
+from benches.loopfigures import per_cycle
+from model import equations, windows
 
-
-# Transistor run, in reference cycles
-# Ten cycles of the whole transistor loop take about an hour of CPU, so the lock flag is shown by the settling run.
-TRANSISTOR_CYCLES = 10
-LOCK_CYCLES = 32
-WHOLE_CYCLES = 145
-
-TRACK_MID = 32
-# Phase error that the transistor run starts from, in DCO cycles, and the time it places FREF
-START_PHASE = 0.1
-START = 10e-9
-# Logic offset of PHE from the TDC fraction, in DCO cycles
-QUARTER = 0.25
-# Clock-to-output delay of the logic registers, given to d_cosim
+# Lock run, in reference cycles
+# The model runs MODEL_LEAD cycles from its preset load before the cycle that the transistor run starts from,
+# which is long enough for it to settle and short of the lock flag, so both runs hold the same logic state.
+LOCK_CYCLES = 13
+WHOLE_CYCLES = 48
+STEP_CYCLE = 2
+MODEL_LEAD = 24
+STEP = 0.4
+STEP_MARGIN = 0.05
+PAUSE = 10e-9
 LOGIC_DELAY = 100e-12
-# Register gains (loop gain a = value / 256, r = value / 4096) and the retimer window, position 0, half width 2
-# Both gears get the acquisition gains, because the tracking gear's slow integrator is still settling when
-# the settling run steps FREF 14 cycles after lock.
-ALPHA_ACQUISITION, ALPHA_TRACKING, RHO_ACQUISITION, RHO_TRACKING = 52, 52, 32, 32
-WINDOW = (2 << 5) | 0
+
+# Comparison gains: the proportional path alone, with gear hold and the delay code from its register
+CONTROL_HOLD = 0b0110
+WINDOW_HALF_WIDTH = 2
+
+# Window run: two cycles of lead into the eight-cycle window
+WINDOW_LEAD = 2
+WINDOW_SPAN = 8
+WINDOW_PPM = 100.0
+SLIP_PPM = 2000.0
+MODEL_WINDOW_LIMIT = 40e-12
+
+# Correction check
+# The frequency of each word interval is read from 1 ns after the word changes, once the banks have moved.
+# The slope must lie within a factor of two of the characterised tracking unit, with the right sign.
+WORD_SETTLE = 1e-9
+CORRECTION_SPAN = 2.0
+CORRECTION_RANGE = (0.5, 2.0)
+
+# Taps between 10% and 90% of the supply at capture count as off the rails
+RAIL_MARGIN = 0.1
+
+POWER_CYCLES = 8
 
 
 def figure(name, value, run):
+    """Print one figure after a log line that names its run."""
     if not math.isfinite(value):
         raise SimulationError(f"{name} from the {run} is not a number")
+    log(f"* {name} comes from the {run}")
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def sweep(corner, points, name):
-    """Return the DCO frequency at each (coarse, units) point."""
-    text = deck.run_spice(corner, name, deck.dco_sweep_deck(corner, points, name))
-    found = {}
-    for match in re.finditer(r"^point (\d+) coarse (\d+) units (\d+) span (\S+)", text, re.M):
-        found[int(match[1])] = 6.0 / float(match[4])
-    if sorted(found) != list(range(len(points))):
-        raise SimulationError(f"{name} measured {len(found)} of {len(points)} points")
-    return [found[k] for k in range(len(points))]
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def characterise_dco(corner):
-    """Pick the coarse code nearest the target at mid tracking, and fit the banks around it."""
-    codes = [0, 32, 64, 96, 127]
-    frequencies = sweep(corner, [(code, TRACK_MID) for code in codes], "dco_coarse")
-    for code, frequency in zip(codes, frequencies):
-        log(f"* dco coarse {code}: {frequency / 1e9:.4f} GHz at {TRACK_MID} units")
-    if not min(frequencies) < corner.fnom < max(frequencies):
-        raise SimulationError(f"{corner.fnom / 1e9:.3f} GHz lies outside the DCO range at mid tracking")
+def reset_values(record, corner, alpha, rho, delay, integrator=None, coarse=None):
+    """Reset values of the logic: presets from the record or the model, one gain pair for both gears, gear hold."""
+    units = 32.0 + (record.f_mid - corner.fnom) / record.k_track if integrator is None else integrator
+    if not 4.0 <= units <= 59.0:
+        raise SimulationError(f"the run starts {units:.2f} tracking units into the bank, too near an end")
+    period = int(round(16.0 / (corner.fnom * record.stage)))
+    if not 0 < period < 4096:
+        raise SimulationError(f"a DCO period of {period / 16:.1f} stages is outside the normalisation register")
 
-    # Interpolate the code in 1/f, which is close to linear in the load
-    estimate = float(np.interp(1.0 / corner.fnom, 1.0 / np.array(frequencies), codes))
-    centre = min(max(int(round(estimate)), 1), 126)
-    near = [centre - 1, centre, centre + 1]
-    points = [(code, TRACK_MID) for code in near] + [(centre, 16), (centre, 48)]
-    found = sweep(corner, points, "dco_fine")
-    for (code, units), frequency in zip(points, found):
-        log(f"* dco coarse {code} at {units} units: {frequency / 1e9:.5f} GHz")
-
-    # Keep the code whose mid-range frequency is nearest the target
-    mids = dict(zip(near, found[:3]))
-    coarse = min(near, key=lambda code: abs(mids[code] - corner.fnom))
-    if coarse != centre:
-        low, high = sweep(corner, [(coarse, 16), (coarse, 48)], "dco_gain")
-    else:
-        low, high = found[3], found[4]
-    fit = {
-        "coarse": coarse,
-        "fmid_bank": mids[coarse],
-        "kcoarse": (mids[centre - 1] - mids[centre + 1]) / 2,
-        "ktrack": (low - high) / 32,
-        "tmid": TRACK_MID,
+    # Refuse a tracking unit that the gain register would saturate at, rather than run at another gain
+    exact = record.k_track / REFERENCE * equations.GAIN_SCALE
+    if not 0.5 <= exact < 255.5:
+        raise SimulationError(f"a tracking gain of {record.k_track / 1e6:.3f} MHz a unit is outside the gain register")
+    lag = int(round(record.retimer_lag))
+    if not -16 <= lag <= 15:
+        raise SimulationError(f"a retimer lag of {record.retimer_lag} stages is outside the window register")
+    return {
+        "RATIO_RESET": corner.ratio, "ALPHA_ACQ_RESET": alpha, "ALPHA_TRK_RESET": alpha,
+        "RHO_ACQ_RESET": rho, "RHO_TRK_RESET": rho, "CONTROL_RESET": CONTROL_HOLD,
+        "DELAY_RESET": int(delay), "COARSE_RESET": record.coarse if coarse is None else int(coarse),
+        "INTEG_RESET": int(round(units * 1024)), "PERIOD_RESET": period,
+        "GAIN_RESET": equations.gain_register(record.k_track, REFERENCE),
+        "WINDOW_RESET": (WINDOW_HALF_WIDTH << 5) | (lag & 0x1F), "ENABLE_RESET": 1,
     }
-    if fit["ktrack"] <= 0 or fit["kcoarse"] <= 0:
-        raise SimulationError("the DCO frequency does not fall with code")
-    log(f"* dco fit: coarse {coarse}, {fit['fmid_bank'] / 1e9:.5f} GHz at mid, coarse step {fit['kcoarse'] / 1e6:.3f} MHz, "
-        f"tracking unit {fit['ktrack'] / 1e6:.4f} MHz")
-    return fit
 
 
-def word_at(raw, when, threshold):
-    return np.array([np.interp(when, raw["time"], raw[f"v(q{i})"]) > threshold for i in range(deck.STAGES)])
+def defines(reset):
+    """Defines of the co-simulation wrapper that carry the same reset values."""
+    return {f"PRESET_{name[:-len('_RESET')]}": int(value) for name, value in reset.items()}
 
 
-def tdc_period(raw, times, threshold):
-    """DCO period in TDC stages, as the mean high run plus the mean low run of the captured words."""
-    # Average over six taps first, because the words show runs of alternating bits at each edge.
-    # Runs between two edges are used rather than like-edge spacings, because at the fast corner
-    # a word spans little more than one DCO period and seldom holds two like edges.
-    runs = {True: [], False: []}
-    for when in times:
-        high = np.convolve(word_at(raw, when, threshold).astype(float), np.ones(6) / 6, mode="valid") > 0.5
-        crossings = np.flatnonzero(high[1:] != high[:-1])
-        for first, second in zip(crossings[:-1], crossings[1:]):
-            runs[bool(high[first + 1])].append(second - first)
-    if not runs[True] or not runs[False]:
-        raise SimulationError("the TDC words hold no whole high run or no whole low run, so the stage delay is unknown")
-    return float(np.mean(runs[True]) + np.mean(runs[False])), len(runs[True]) + len(runs[False])
+def phase_before_rise(edges, time):
+    """Fraction of a DCO period from a FREF edge to the next CKV rise."""
+    edges = np.asarray(edges, dtype=float)
+    following = np.searchsorted(edges, time, side="right")
+    if following < 4 or following >= edges.size:
+        raise SimulationError(f"no CKV rises on both sides of the FREF edge at {time * 1e9:.3f} ns")
+    period = float(np.mean(np.diff(edges[following - 4:following + 1])))
+    return (edges[following] - time) / period
 
 
-def tdc_offset(raw, references, read_times, rises, stages, frequency, threshold):
-    """Fraction of a period that the decoder reads, less the fraction seen on CKV itself, in cycles."""
-    # The decoder takes the lowest tap that reads 1 above a 0, as the logic does.
-    period = 1.0 / frequency
-    differences = []
-    for edge, when in zip(references, read_times):
-        word = word_at(raw, when, threshold)
-        taps = np.flatnonzero(word[:-1] & ~word[1:])
-        following = rises[rises > edge]
-        if len(taps) == 0 or len(following) == 0:
-            continue
-        read = 1.0 - (taps[0] + 0.5) / stages
-        seen = (following[0] - edge) / period
-        differences.append(read - seen)
-    if not differences:
-        raise SimulationError("no TDC word holds a rising edge, so the TDC offset is unknown")
-    mean = np.angle(np.mean(np.exp(2j * np.pi * np.array(differences)))) / (2 * np.pi)
-    return float(mean % 1.0), len(differences)
+def step_direction(before_rise, size, margin):
+    """Signed step, positive for FREF later, that keeps FREF inside the same CKV cycle."""
+    if before_rise + size < 1.0 - margin:
+        return -size
+    if before_rise - size > margin:
+        return size
+    raise SimulationError(f"FREF sits {before_rise:.3f} of a period before a CKV rise, so a {size} cycle step "
+                          "crosses a rise either way")
 
 
-def characterise_top(corner, fit, units, code):
-    """Run the whole top level with static controls for its frequency, TDC stage and dither delay."""
-    # Let FREF slip 0.37 of a DCO cycle a period, so the five words catch the clock at spread phases
-    period = 4.37 / corner.fnom
-    cycles = 6
-    deck.run_spice(corner, "top_characterisation",
-                   deck.top_characterisation_deck(corner, fit["coarse"], units, code, period, cycles), raw=True)
-    return analyse_top(corner, fit, units, code, period)
+def correction(clock, falls, words, k_track):
+    """Slope of the CKV frequency against the tracking word over each word interval, and whether it corrects."""
+    starts = falls[:-1] + WORD_SETTLE
+    frequencies = measure.interval_frequencies(clock, starts, falls[1:])
+    slope = measure.correction_slope(frequencies, words, CORRECTION_SPAN)
+    share = -slope / k_track
+    return slope, CORRECTION_RANGE[0] < share < CORRECTION_RANGE[1]
 
 
-def analyse_top(corner, fit, units, code, period):
-    raw = deck.read_raw(corner.folder / "top_characterisation.raw")
-    half = corner.vdd / 2
-    time = raw["time"]
+def model_lock_run(record, corner, reset, cycles, folder):
+    """The model from its preset load, and again with the FREF step, as the transistor run will see them."""
+    from model.closed_loop import Settings, simulate
 
-    # Frequency over the second half of the run
-    edges = measure.crossing_times(time, raw["v(xtop.ckv)"], half)
-    frequency = measure.mean_frequency(edges, time[-1] / 2, time[-1])
+    # Phase of FREF in lock, where the transistor run starts and where the step lands
+    step_at = MODEL_LEAD + STEP_CYCLE
+    plain = simulate(record, Settings(cycles=step_at + 1, reset=reset), folder=folder)
+    seen = phase_before_rise(plain.edges, plain.time[MODEL_LEAD])
+    step = step_direction(phase_before_rise(plain.edges, plain.time[step_at]), STEP, STEP_MARGIN)
+    log(f"* model lock run: FREF {seen:.3f} of a period before a CKV rise at cycle {MODEL_LEAD}, "
+        f"PHE {plain.phe[MODEL_LEAD]:+.4f}; the step moves FREF {'later' if step > 0 else 'earlier'}")
 
-    # TDC words half a reference period after each FREF edge
-    references = measure.crossing_times(time, raw["v(fref)"], half)
-    read_times = references[1:] + period / 2 - 0.2e-9
-    stages, count = tdc_period(raw, read_times, half)
-    stage = 1.0 / (frequency * stages)
-    rises = measure.crossing_times(time, raw["v(xtop.ckv)"], half)
-    offset, words = tdc_offset(raw, references[1:], read_times, rises, stages, frequency, half)
-
-    # Flyback delay from CKD0 to CKD on rising edges
-    # Only the delay modulo the CKD period is found this way, which is all that the model needs.
-    divided = measure.crossing_times(time, raw["v(xtop.ckd0)"], half)[1:]
-    delayed = measure.crossing_times(time, raw["v(xtop.ckd)"], half)
-    delays = [delayed[delayed > edge][0] - edge for edge in divided if np.any(delayed > edge)]
-    if not delays:
-        raise SimulationError("no CKD edge follows CKD0 in the top level run")
-    log(f"* top level at coarse {fit['coarse']}, {units} units: {frequency / 1e9:.5f} GHz, "
-        f"{stages:.2f} stages a period from {count} spacings ({stage * 1e12:.2f} ps a stage), "
-        f"CKD {np.mean(delays) * 1e9:.3f} ns after CKD0 at code {code}, modulo the CKD period")
-    log(f"* TDC reads {offset:.3f} cycle more than CKV shows, from {words} words")
-    return {"frequency": frequency, "stage": stage, "flyback": float(np.mean(delays)), "offset": offset}
+    stepped = simulate(record, Settings(cycles=MODEL_LEAD + cycles + 1, reset=reset,
+                                        phase_steps=[(step_at, step)]), folder=folder)
+    return seen, step, stepped
 
 
-def choose_presets(corner, fit):
-    """Presets that start the logic in lock, from the characterisation."""
-    units = TRACK_MID + (fit["fmid"] - corner.fnom) / fit["ktrack"]
-    if not 4 <= units <= 59:
-        raise SimulationError(f"the target needs {units:.1f} tracking units, too near an end")
-    integrator = int(round(units * 1024))
-    period = int(round(16.0 / (corner.fnom * fit["stage"])))
-    if period >= 4096:
-        raise SimulationError("the DCO period exceeds the normalisation register")
+def settling(clock, references, corner, step, step_time, run):
+    """Settling time and undershoot after the FREF step, from the phase error of each reference cycle."""
+    times, errors = per_cycle(clock, references, corner, before=step_time)
+    log(f"* {run} phase error per cycle: " + " ".join(f"{value:+.4f}" for value in errors))
 
-    # Preset the gain register, so the logic normalises its register gains by the measured unit
-    gain = int(round(fit["ktrack"] / REFERENCE * 8192))
-    if not 1 <= gain <= 255:
-        raise SimulationError(f"a tracking unit of {fit['ktrack'] / 1e6:.3f} MHz is outside the gain register")
-    presets = {"coarse": fit["coarse"], "units": units, "integrator": integrator, "period": period,
-               "gain": gain, "delay": 32, "logic_delay": LOGIC_DELAY, "phase0": 0.1}
-    log(f"* presets: ratio {corner.ratio}, coarse {fit['coarse']}, integrator {units:.3f} units (0x{integrator:04x}), "
-        f"period {period / 16:.2f} stages (0x{period:03x}), gain {gain}, register gains "
-        f"{ALPHA_ACQUISITION}/{ALPHA_TRACKING}/{RHO_ACQUISITION}/{RHO_TRACKING}")
-    return presets
+    # A FREF edge moved later shows CKV early against it until the loop catches up
+    response = measure.step_response(times, errors, -step, step_time)
+    log(f"* {run}: settling {response.settling_time * 1e9:.1f} ns, undershoot {response.peak_error * 100:.1f}% of the step")
+    return response
 
 
-def defines(corner, presets):
-    # Calibration, coarse moves and gear hold stay off, and the retimer window sits on the TDC's view of the
-    # CKV falling edge, where the characterisation finds the retimer within about two stages at every corner.
-    return {"PRESET_RATIO": corner.ratio, "PRESET_ALPHA_ACQ": ALPHA_ACQUISITION, "PRESET_ALPHA_TRK": ALPHA_TRACKING,
-            "PRESET_RHO_ACQ": RHO_ACQUISITION, "PRESET_RHO_TRK": RHO_TRACKING, "PRESET_CONTROL": 0,
-            "PRESET_DELAY": presets["delay"], "PRESET_COARSE": presets["coarse"],
-            "PRESET_INTEG": f"16'h{presets['integrator']:04x}", "PRESET_PERIOD": f"12'h{presets['period']:03x}",
-            "PRESET_GAIN": presets["gain"], "PRESET_WINDOW": f"8'h{WINDOW:02x}", "PRESET_ENABLE": 1}
+def model_window_source(record, corner, folder):
+    """Cold start through calibration in the model, its 0.5 us windows and the state before its worst span."""
+    from model.closed_loop import Settings, simulate
+
+    started = cpu_seconds()
+    cold = simulate(record, Settings(cycles=model_bench.COLD_CYCLES, reset=model_bench.corner_reset(record, corner.ratio)),
+                    folder=folder)
+    code, failed, tracking_from = model_bench.calibration(cold)
+    log(f"* model cold start: {model_bench.COLD_CYCLES} cycles, calibration {'failed' if failed else 'done'}, "
+        f"delay code {code}, {cpu_seconds() - started:.0f} s CPU")
+
+    # Windows of the tracking run with the parked code
+    begin = tracking_from + model_bench.SETTLE_CYCLES
+    end = begin + model_bench.JITTER_CYCLES
+    if end >= len(cold.time):
+        raise SimulationError(f"only {len(cold.time) - begin} tracking cycles follow calibration in the model")
+    start, stop = cold.time[begin], cold.time[end]
+    halves = windows.jitter_windows(cold.edges, corner.ratio, start, stop)
+    spans = windows.jitter_windows(cold.edges, corner.ratio, start, stop, window=WINDOW_SPAN / REFERENCE)
+
+    # Take the integrator and coarse code two cycles before the worst eight-cycle span
+    worst = int(np.argmin(np.abs(cold.time - spans.worst_start)))
+    first = worst - WINDOW_LEAD
+    log(f"* model tracking run: worst 0.5 us window {halves.worst * 1e12:.2f} ps at {halves.worst_start * 1e6:.2f} us, "
+        f"worst {WINDOW_SPAN}-cycle span {spans.worst * 1e12:.2f} ps at cycle {worst}; word {cold.word[first]:.3f}, "
+        f"coarse {cold.coarse[first]} two cycles before it")
+    return {"code": code, "failed": failed, "median": halves.median, "worst": halves.worst,
+            "span_worst": spans.worst, "integrator": float(cold.word[first]), "coarse": int(cold.coarse[first])}
 
 
-def phe_sequence(raw, references, threshold):
-    """PHE as the logic reports it, read in the middle of each reference cycle."""
-    value = deck.decode_bus(raw, deck.bus("phe", 16), references + 0.25 / REFERENCE, threshold)
-    return np.where(value >= 32768, value - 65536, value) / 1024.0
+def model_window_run(record, corner, reset, cycles, folder):
+    """The model from the window run's presets, and the FREF phase where the transistor run starts."""
+    from model.closed_loop import Settings, simulate
+
+    run = simulate(record, Settings(cycles=MODEL_LEAD + cycles + 1, reset=reset), folder=folder)
+    seen = phase_before_rise(run.edges, run.time[MODEL_LEAD])
+    log(f"* model window run: FREF {seen:.3f} of a period before a CKV rise at cycle {MODEL_LEAD}, "
+        f"PHE {run.phe[MODEL_LEAD]:+.4f}")
+    return seen, run
 
 
-def transistor_run(corner, fit, presets, cycles, name, step_cycle=None):
-    """Closed loop on the RTL with every analog block as transistors, started in lock."""
-    vvp = deck.compile_logic(corner, "loop_transistor", defines(corner, presets))
-    step = settling.STEP_CYCLES / corner.fnom
-    seen = (QUARTER + START_PHASE - fit["offset"]) % 1.0
-    text = deck.transistor_deck(corner, presets, vvp, cycles, START, seen, 0.01 / corner.fnom, name, step_cycle, step)
-    deck.run_spice(corner, name, text, raw=True)
-    raw = deck.read_raw(corner.folder / f"{name}.raw")
+def transistor_run(corner, record, reset, cycles, seen, name, step=0.0):
+    """One transistor run from the model's phase, with an optional FREF step at STEP_CYCLE."""
+    vvp = deck.compile_logic(corner, "loop_transistor", defines(reset), name)
+    text = deck.transistor_deck(corner, vvp, cycles, PAUSE, seen, record.max_step, name,
+                                STEP_CYCLE if step else None, step / corner.fnom, LOGIC_DELAY)
+    deck.run_spice(corner, name, text, raw=True, span=deck.transistor_stop(corner, PAUSE, cycles))
+    return deck.read_raw(corner.folder / f"{name}.raw")
+
+
+def supply_power(raw, begin, end):
+    power = 0.0
+    for pin, source in (("v(pina)", "i(vsupplya)"), ("v(pind)", "i(vsupplyd)")):
+        power += measure.mean_power(raw["time"], raw[pin], -raw[source], begin, end)
+    return power
+
+
+def window_figures(clock, begin, cycles, carrier, model_frequency):
+    """Deterministic jitter and reference spur of a window, refused when it is off the model's frequency."""
+    end = begin + cycles / REFERENCE
+    tie = measure.time_interval_error(clock, carrier, begin, end, SLIP_PPM)
+    if tie.cycle_slip:
+        raise SimulationError(f"the window holds {tie.edge_count} edges against {tie.expected_count:.1f}, a slip")
+    offset = (tie.fitted_frequency / model_frequency - 1.0) * 1e6
+    levels = measure.spur_levels_from_edges(clock, carrier, REFERENCE, begin, cycles, remove_frequency=True)
+    spur = measure.reference_spur(levels)
+
+    # Give the refused window's figures in the message, so the log keeps them
+    if abs(offset) > WINDOW_PPM:
+        raise SimulationError(f"the window runs {offset:+.1f} ppm from the model's frequency over the same cycles, "
+                              f"beyond {WINDOW_PPM:g} ppm (not judged: TIE {tie.peak_to_peak * 1e12:.1f} ps pp, "
+                              f"{tie.frequency_error_ppm:+.1f} ppm from N x FREF, spur {spur:.1f} dBc)")
+    return {"tie": tie.peak_to_peak, "ppm": tie.frequency_error_ppm, "offset": offset, "spur": spur}
+
+
+def analyse_window_run(raw, corner, cycles, model_run):
+    """Deterministic jitter, reference spur and power over the window run's last eight cycles."""
     half = corner.vdd / 2
     time = raw["time"]
     clock = measure.crossing_times(time, raw["v(clk_out)"], half)
     references = measure.crossing_times(time, raw["v(fref)"], half)
-    log(f"* {name}: first FREF edge at {references[0] * 1e9:.4f} ns, {seen:.3f} of a period before a CKV rise, "
-        f"to start {START_PHASE} cycle from lock")
-    samples = references + 0.25 / REFERENCE
-    phe = phe_sequence(raw, references, half)
-    word = np.interp(samples, time, raw["v(word)"])
-    lock = np.interp(samples, time, raw["v(lock)"]) > half
-    log(f"* {name} PHE: " + " ".join(f"{value:+.3f}" for value in phe))
-    log(f"* {name} word: " + " ".join(f"{value:.3f}" for value in word))
-    log(f"* {name} lock: " + "".join("1" if flag else "0" for flag in lock))
+    if references.size != cycles + 1:
+        raise SimulationError(f"the window run holds {references.size} FREF rises, {cycles + 1} expected")
+    counts = measure.edges_per_cycle(clock, references)
+    log("* window run clk_out edges a cycle: " + " ".join(str(value) for value in counts))
+    phe = deck.decode_bus(raw, deck.bus("phe", 16), references + 0.25 / REFERENCE, half)
+    phe = np.where(phe >= 32768, phe - 65536, phe) / 1024.0
+    log("* window run PHE from the logic: " + " ".join(f"{value:+.3f}" for value in phe))
 
-    # Count the CKV cycles between captures
-    counts = deck.decode_bus(raw, deck.bus("cv", 6), references + 0.5 / REFERENCE, half)
-    steps = np.mod(np.diff(counts[2:]), 64)
-    count_ok = bool(np.all(steps == corner.ratio % 64))
-    log(f"* {name} count steps: " + " ".join(str(value) for value in steps))
+    # Model frequency over the same cycles from the same state
+    begin, end = references[WINDOW_LEAD], references[-1]
+    span = model_run.time[MODEL_LEAD + WINDOW_LEAD], model_run.time[MODEL_LEAD + cycles]
+    model_frequency = measure.time_interval_error(model_run.edges, corner.fnom, *span, SLIP_PPM).fitted_frequency
+    power = supply_power(raw, begin, end)
+    result = window_figures(clock, begin, WINDOW_SPAN, corner.fnom, model_frequency)
+    log(f"* window run: TIE {result['tie'] * 1e12:.2f} ps pp, {result['ppm']:+.1f} ppm from N x FREF and "
+        f"{result['offset']:+.1f} ppm from the model, reference spur {result['spur']:.1f} dBc, power {power * 1e3:.2f} mW")
+    return dict(result, power=power)
 
-    # Correction sign from the proportional path
-    # The word read in cycle k was set from the PHE of cycle k - 1, and follows -alpha times it.
-    settled = slice(3, None)
-    slope = float(np.polyfit(phe[:-1][settled], word[1:][settled], 1)[0])
-    correction_ok = slope < 0
-    log(f"* {name} tracking word against the PHE before it: {slope:+.2f} units a cycle (negative corrects)")
 
-    # Window of whole reference cycles at the end, shorter in a short run
-    length = min(WINDOW_CYCLES, len(references) - 5)
-    if length < 4:
-        raise SimulationError(f"{name} is too short for a window")
-    if length < WINDOW_CYCLES:
-        log(f"* {name}: the window is cut to {length} reference cycles")
-    begin = references[-1] - length / REFERENCE
-    window = window_figures(corner, clock, begin, length)
-    levels = measure.spur_levels_from_edges(clock, corner.fnom, REFERENCE, begin, length)
-    spur = measure.reference_spur(levels)
+def analyse_lock_run(raw, corner, record, cycles, whole):
+    """Count, correction, taps off the rails and power of the transistor lock run."""
+    half = corner.vdd / 2
+    time = raw["time"]
+    clock = measure.crossing_times(time, raw["v(clk_out)"], half)
+    references = measure.crossing_times(time, raw["v(fref)"], half)
+    falls = measure.crossing_times(time, raw["v(fref)"], half, "falling")
+    if references.size != cycles + 1:
+        raise SimulationError(f"the lock run holds {references.size} FREF rises, {cycles + 1} expected")
+    falls = falls[(falls > references[0]) & (falls < references[-1])]
+    ckv = measure.crossing_times(time, raw["v(xtop.ckv)"], half)
+    log(f"* lock run: first FREF edge at {references[0] * 1e9:.4f} ns; FREF before a CKV rise in each cycle: "
+        + " ".join(f"{phase_before_rise(ckv, edge):.3f}" for edge in references[:-1]))
 
-    # Supply power over the window
-    power = 0.0
-    for pin, source in (("v(pina)", "i(vsupplya)"), ("v(pind)", "i(vsupplyd)")):
-        power += measure.mean_power(time, raw[pin], -raw[source], begin, window["stop"])
+    # Count CKV at clk_out
+    # The retimed count is logged but not judged: with FREF near a CKV falling edge the retimer takes the next
+    # edge and reads one count less, which the phase detector resolves from the TDC word.
+    counts = measure.edges_per_cycle(clock, references)
+    count_ok = bool(np.all(counts == corner.ratio))
+    retimed = deck.decode_bus(raw, deck.bus("cv", 6), references + 0.5 / REFERENCE, half)
+    log("* lock run clk_out edges a cycle: " + " ".join(str(value) for value in counts))
+    log("* lock run retimed count steps: " + " ".join(str(value) for value in np.mod(np.diff(retimed), 64)))
 
-    # A run long enough for the lock detector is judged on its flag and window, as the whole loop is
-    # The ten-cycle run shows the right count every cycle and a correction of the right sign within the loss
-    # condition. Its short window is printed but not judged in ppm, because the loop is still correcting its
-    # start error there.
-    held = bool(np.all(np.abs(phe[2:]) <= 0.5))
-    if len(references) > LOCK_CYCLES + 4:
-        locked = bool(lock[-1] and held and not window["slip"] and abs(window["ppm"]) <= PPM_LIMIT and count_ok)
-    else:
-        locked = bool(held and count_ok)
-    log(f"* {name}: lock flag {int(lock[-1])}, abs(PHE) within 1/2 cycle {held}, window slip flag {window['slip']}, "
-        f"{window['ppm']:+.2f} ppm, count {'right' if count_ok else 'wrong'}, correction {'right' if correction_ok else 'wrong'}")
-    return {"locked": locked, "tie": window["tie"], "spur": spur, "power": power, "correction": correction_ok}
+    # Frequency against the tracking word as the banks receive it
+    words = deck.tracking_word(raw, 0.5 * (falls[:-1] + falls[1:]), half)
+    slope, correction_ok = correction(clock, falls, words, record.k_track)
+    log("* lock run tracking word: " + " ".join(f"{value:.3f}" for value in words))
+    log(f"* lock run: CKV frequency against the word {slope / 1e6:+.4f} MHz a unit, characterised "
+        f"{-record.k_track / 1e6:+.4f} MHz a unit")
+
+    # Taps between the rails when the logic captures the word
+    levels = np.array([np.interp(falls, time, raw[f"v(q{tap})"]) for tap in range(STAGES)]).T
+    off = measure.off_rail_counts(levels, RAIL_MARGIN * corner.vdd, (1 - RAIL_MARGIN) * corner.vdd)
+    log("* lock run taps off the rails at capture: " + " ".join(str(value) for value in off))
+    phe = deck.decode_bus(raw, deck.bus("phe", 16), references + 0.25 / REFERENCE, half)
+    phe = np.where(phe >= 32768, phe - 65536, phe) / 1024.0
+    log("* lock run PHE from the logic: " + " ".join(f"{value:+.3f}" for value in phe))
+
+    # Supply power over the last cycles
+    power = supply_power(raw, references[-1 - POWER_CYCLES], references[-1])
+
+    locked = count_ok and correction_ok
+    log(f"* lock run: count {'right' if count_ok else 'wrong'}, correction {'right' if correction_ok else 'wrong'}")
+
+    # A whole run must also set the logic's lock flag and hold it
+    if whole:
+        flag = np.interp(references + 0.25 / REFERENCE, time, raw["v(lock)"]) > half
+        log("* lock run lock flag: " + "".join("1" if value else "0" for value in flag))
+        held = bool(flag.any() and flag[int(np.argmax(flag)):].all())
+        locked = locked and held
+    return {"clock": clock, "references": references, "locked": locked, "power": power}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed-loop bench")
-    parser.add_argument("--whole", action="store_true", help="run the whole transistor loop with the phase step")
-    parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES, help="reference cycles of the transistor run")
-    arguments = parser.parse_args()
-    whole = arguments.whole or os.environ.get("UMARET_LOOP") == "whole"
+    try:
+        from model.characterise import characterise
+        import model.closed_loop  # noqa: F401
+    except ImportError as error:
+        print(f"loop bench failed: a part of the model is missing ({error})", file=sys.stderr, flush=True)
+        return 1
 
     try:
         corner = deck.Corner()
@@ -289,43 +320,90 @@ def main():
         log(f"* loop bench at {corner.name}: N = {corner.ratio}, target {corner.fnom / 1e9:.3f} GHz, run folder {corner.folder}")
 
         # Characterise the blocks on transistors
-        fit = characterise_dco(corner)
-        units = int(round(TRACK_MID + (fit["fmid_bank"] - corner.fnom) / fit["ktrack"]))
-        top = characterise_top(corner, fit, units, 32)
-        fit["fmid"] = top["frequency"] + (units - TRACK_MID) * fit["ktrack"]
-        fit["stage"] = top["stage"]
-        fit["flyback_delay"] = top["flyback"]
-        fit["offset"] = top["offset"]
-        presets = choose_presets(corner, fit)
+        started = cpu_seconds()
+        record = characterise(corner, noise=False)
+        record.save(corner.folder / "record.json")
+        log(f"* characterisation: {cpu_seconds() - started:.0f} s CPU")
+        if record.ratio != corner.ratio:
+            raise SimulationError(f"the record is for N = {record.ratio}, the corner for N = {corner.ratio}")
 
-        # Settling run on behavioural blocks fitted at this corner
-        settled = settling.settling_run(corner, fit, presets, defines(corner, presets))
-        log("* settling_ns and peak_error_cycles come from the settling run (RTL in Icarus with behavioural DCO, TDC, "
-            "counter, retimer and dither path fitted to the transistor characterisation at this corner)")
-        figure("settling_ns", settled["settling"] * 1e9, "settling run")
-        figure("peak_error_cycles", settled["peak"], "settling run")
+        # Model cold start, calibration and windows
+        folder = corner.folder / "cosim"
+        source = model_window_source(record, corner, folder)
+        run = f"model's tracking run ({model_bench.JITTER_CYCLES} cycles after calibration, delay code {source['code']})"
+        figure("model_djitter_median_ps", source["median"] * 1e12, run)
+        figure("model_djitter_worst_ps", source["worst"] * 1e12, run)
+        if source["worst"] > MODEL_WINDOW_LIMIT:
+            raise SimulationError(f"the model's worst 0.5 us window is {source['worst'] * 1e12:.1f} ps, over "
+                                  f"{MODEL_WINDOW_LIMIT * 1e12:.0f} ps")
 
-        # Transistor run
-        if whole:
-            result = transistor_run(corner, fit, presets, WHOLE_CYCLES, "loop_whole", settling.STEP_CYCLE)
-            run = "whole transistor run"
+        # Model runs from the states that the transistor runs start from
+        whole = os.environ.get("UMARET_LOOP") == "whole"
+        cycles = WHOLE_CYCLES if whole else LOCK_CYCLES
+        window_cycles = WINDOW_LEAD + WINDOW_SPAN
+        lock_reset = reset_values(record, corner, equations.ALPHA_COMPARISON, equations.RHO_COMPARISON, source["code"])
+        window_reset = reset_values(record, corner, equations.ALPHA_TRACKING, equations.RHO_TRACKING, source["code"],
+                                    source["integrator"], source["coarse"])
+        log("* lock run reset values: " + ", ".join(f"{name} {value}" for name, value in lock_reset.items()))
+        log("* window run reset values: " + ", ".join(f"{name} {value}" for name, value in window_reset.items()))
+        seen, step, model_run = model_lock_run(record, corner, lock_reset, cycles, folder)
+        window_seen, model_window = model_window_run(record, corner, window_reset, window_cycles, folder)
+
+        # Transistor lock and window runs side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            lock_job = pool.submit(transistor_run, corner, record, lock_reset, cycles, seen, "lock_run", step)
+            window_job = pool.submit(transistor_run, corner, record, window_reset, window_cycles, window_seen,
+                                     "window_run")
+            lock_raw = lock_job.result()
+            try:
+                window_raw, window_error = window_job.result(), None
+            except (SimulationError, ValueError, OSError) as error:
+                window_raw, window_error = None, error
+
+        result = analyse_lock_run(lock_raw, corner, record, cycles, whole)
+        flag = ", and the logic's lock flag set and held" if whole else ""
+        figure("locked", 1.0 if result["locked"] else 0.0,
+               f"lock run ({cycles} reference cycles on transistors from the model's state: N clk_out edges in every "
+               f"cycle, and the CKV frequency against the tracking word{flag})")
+
+        # Window figures, or the lock run's power when the window run cannot give them
+        window = None
+        if window_error is None:
+            try:
+                window = analyse_window_run(window_raw, corner, window_cycles, model_window)
+            except (SimulationError, ValueError) as error:
+                window_error = error
+        if window is None:
+            log(f"* window run not measured: {window_error}")
+            figure("power_mw", result["power"] * 1e3, f"lock run (supply power over its last {POWER_CYCLES} cycles)")
         else:
-            result = transistor_run(corner, fit, presets, arguments.cycles, "loop_transistor")
-            run = f"transistor run ({arguments.cycles} reference cycles started in lock from the presets)"
-        log(f"* locked is 1 when the settling run set its lock flag before the step and held it to the end with no slip "
-            f"and a mean frequency within {PPM_LIMIT:g} ppm over its window, and the {run} showed the right count every "
-            f"cycle and a correction of the right sign with abs(PHE) within 1/2 cycle")
-        log(f"* power_mw comes from the {run}")
-        figure("locked", 1.0 if settled["locked"] and result["locked"] and result["correction"] else 0.0, "both runs")
-        # Log the window's TIE and spur without judging them, because a window that starts from presets
-        # measures the loop's start transient, not jitter in lock.
-        log(f"* {run}, last window, not judged: TIE {result['tie'] * 1e12:.1f} ps pp, spur {result['spur']:.1f} dBc")
-        figure("power_mw", result["power"] * 1e3, run)
-        log("* CPU time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items())
-            + f", total {sum(corner.cpu.values()):.0f} s")
-        log(f"* cpu_seconds = {sum(corner.cpu.values()):.0f}")
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
+            run = (f"window run ({WINDOW_SPAN} cycles on transistors in the tracking gear with delay code "
+                   f"{source['code']}, from the model's state two cycles before its worst span)")
+            figure("djitter_pp_ps", window["tie"] * 1e12, run)
+            figure("ref_spur_dbc", window["spur"], run)
+            figure("power_mw", window["power"] * 1e3, run)
+
+        # Step response against the model from the same state
+        # A response that cannot be measured is logged and leaves its two figures out, so those rows fail
+        # while the figures above still stand.
+        references = result["references"]
+        span = model_run.time[MODEL_LEAD:MODEL_LEAD + cycles + 1]
+        edges = model_run.edges[(model_run.edges > span[0] - 2 / corner.fnom) & (model_run.edges < span[-1] + 2 / corner.fnom)]
+        try:
+            model = settling(edges, span, corner, step, span[STEP_CYCLE], "model lock run")
+            transistor = settling(result["clock"], references, corner, step, references[STEP_CYCLE], "lock run")
+        except (SimulationError, ValueError) as error:
+            log(f"* step response not measured: {error}")
+        else:
+            source_text = f"lock run against the model lock run ({STEP} DCO cycle FREF step, from the same state)"
+            figure("settling_error_pct", measure.percent_difference(transistor.settling_time, model.settling_time),
+                   source_text)
+            figure("peak_error_pct", measure.percent_difference(transistor.peak_error, model.peak_error), source_text)
+
+        log("* CPU time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
+        log(f"* cpu_seconds = {cpu_seconds():.0f}")
+    except Exception as error:
+        print(f"loop bench failed: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
         return 1
     return 0
 

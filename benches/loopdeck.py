@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -23,12 +22,21 @@ STAGES = 112
 # which follows the ring for microseconds.
 TOP_OPTIONS = "option klu itl1=1000"
 
+# Keep the default truncation tolerance with the logic in the deck
+# ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, which cost the
+# loop run about 40% more time points, a fifth of them rejected, and ran the ring under another step control
+# than its characterisation. Device bypass stays off, because it moved the ring by about 900 ppm.
+LOGIC_TOLERANCE = "set xtrtol=7"
+
 # Log lines that void a run
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
                    r"^Too (few|many) parameters for subcircuit|Cannot open|time reversal")
 FAILED_MEASURE = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+REDUCED_TOLERANCE = "Reducing trtol"
+STATISTICS = {"points": "Transient timepoints", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+              "iterations": "Transient iterations"}
 
 
 class SimulationError(RuntimeError):
@@ -62,6 +70,7 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.fnom = self.ratio * REFERENCE
         self.cpu = {}
+        self.points = {}
 
     def includes(self, netlist=True):
         lines = [f'.include "{self.header}"', f'.include "{ROOT / "spice" / "package.spice"}"']
@@ -83,40 +92,68 @@ def write_cells(folder):
     (folder / "kit_cells.spice").write_text("* Kit cells\n" + "\n\n".join(found) + "\n")
 
 
-def run_spice(corner, name, text, raw=False):
-    """Run one deck in the run folder and return its log, raising on any failure."""
+def statistics(text):
+    """Time point and iteration counts from the last rusage report of a log."""
+    found = {}
+    for key, label in STATISTICS.items():
+        values = re.findall(rf"^{label}\s*=\s*(\d+)\s*$", text, re.M)
+        if not values:
+            raise SimulationError(f"the log holds no '{label}' line")
+        found[key] = int(values[-1])
+    if found["accepted"] + found["rejected"] != found["points"]:
+        raise SimulationError(f"the log's time point counts do not add up: {found}")
+    return found
+
+
+def run_spice(corner, name, text, raw=False, span=None):
+    """Run one deck in the run folder and return its log, raising on any failure.
+
+    With span (the simulated time in seconds) the deck must end in rusage all, and its time points are logged.
+    """
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)
     logfile = corner.folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Take the CPU time from this child alone, because two runs may go side by side
     with open(logfile, "w") as out:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
-                              stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     corner.cpu[name] = cpu
     text = logfile.read_text(errors="replace")
     errors = [line.strip()[:200] for line in text.split("\n") if ERROR.search(line) and not FAILED_MEASURE.match(line)]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"{name} failed (exit {done.returncode}): " + "; ".join(errors[:3]) + f"; see {logfile}")
+    if returncode != 0 or errors:
+        raise SimulationError(f"{name} failed (exit {returncode}): " + "; ".join(errors[:3]) + f"; see {logfile}")
     if raw and not (corner.folder / f"{name}.raw").is_file():
         raise SimulationError(f"{name} wrote no waveforms; see {logfile}")
-    log(f"* run {name}: {cpu:.1f} s CPU")
+    if REDUCED_TOLERANCE in text:
+        raise SimulationError(f"{name} ran with trtol lowered for its XSPICE devices; see {logfile}")
+    if span is None:
+        log(f"* run {name}: {cpu:.1f} s CPU")
+        return text
+
+    # Time points of a long run
+    counts = statistics(text)
+    corner.points[name] = counts
+    log(f"* run {name}: {cpu:.1f} s CPU, {counts['points']} time points over {span * 1e9:.1f} ns "
+        f"({counts['points'] / (span * 1e9):.1f} a ns), {counts['rejected']} rejected, "
+        f"{counts['iterations'] / counts['points']:.2f} iterations a point, {cpu / counts['points'] * 1e3:.1f} ms CPU a point")
     return text
 
 
-def compile_logic(corner, top, defines, parameters=()):
-    """Compile the logic and the co-simulation top with Icarus into the run folder."""
+def compile_logic(corner, top, defines, name=None):
+    """Compile the logic and the co-simulation top with Icarus into the run folder, as NAME.vvp when named."""
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     wrapper = ROOT / "benches" / "cosim" / "umaret_cosim.sv"
     if not sources or not wrapper.is_file():
         raise SimulationError("the logic (rtl/*.sv and benches/cosim/umaret_cosim.sv) is missing")
-    output = corner.folder / f"{top}.vvp"
+    output = corner.folder / f"{name or top}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
     command += [f"-D{key}={value}" for key, value in defines.items()]
-    command += [f"-P{top}.{key}={value}" for key, value in parameters]
     command += [str(path) for path in sources]
-    command += [str(wrapper)] + [str(BEHAVIOURAL / name) for name in ("blocks.sv", "loop_tops.sv", "settling.sv")]
+    command += [str(wrapper), str(BEHAVIOURAL / "loop_tops.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"iverilog failed: {done.stderr.strip()[:600]}")
@@ -158,6 +195,13 @@ def decode_bus(raw, names, times, threshold):
         level = np.interp(times, time, raw[f"v({name})"])
         value |= (level > threshold).astype(np.int64) << bit
     return value
+
+
+def tracking_word(raw, times, threshold):
+    """Tracking word at the bank inputs, from the thermometer and fraction nodes read as bits."""
+    time = raw["time"]
+    units = sum((np.interp(times, time, raw[f"v(t{i})"]) > threshold).astype(float) for i in range(63))
+    return units + decode_bus(raw, bus("f", 3), times, threshold) / 8.0
 
 
 def supplies(corner):
@@ -229,48 +273,10 @@ def t_ports(prefix):
     return [[f"{prefix}{21 * port + bit}" for bit in range(21)] for port in range(3)]
 
 
-def levels(coarse, units):
-    """Control levels of a coarse code and a number of tracking units, c first."""
-    return [(coarse >> i) & 1 for i in range(7)] + [1 if i < units else 0 for i in range(63)]
-
-
 def ring_start(corner):
     """Hold one ring node low in the operating point, so every transient starts at once."""
     text = (ROOT / "spice" / "dco.spice").read_text()
     return ".ic v({}ring1)=0" if re.search(r"\bring1\b", text) else ""
-
-
-def dco_sweep_deck(corner, points, name):
-    """The DCO with its loads at each (coarse, units) point, one short transient each."""
-    period = 1.0 / corner.fnom
-    lines = [f"* DCO characterisation at {corner.name}", corner.includes(), "", supplies(corner),
-             "xdecapa vdda vss decap", ""]
-    lines.append("* controls through 1 kOhm, like a kit buffer output")
-    for node in bus("c", 7) + bus("t", 63):
-        lines += [f"vdrive_{node} drive_{node} 0 0", f"rdrive_{node} drive_{node} {node} 1k"]
-    lines.append("rdither d 0 1k")
-    lines.append(f"xdco {' '.join(bus('c', 7) + bus('t', 63))} d ckv vdda vss dco")
-    lines += ["xoutbuf ckv clk_out vdda vss outbuf", "* output pad", "cpad clk_out vss 200f",
-              "* CKV spine with the TDC, counter, retimer and divider inputs", "cckv ckv vss 40f"]
-    start = ring_start(corner)
-    if start:
-        lines.append(start.format("xdco."))
-    lines += ["", ".control", "save v(ckv)", f"let stop = {12 * period:.4e}", f"let step = {period / 50:.4e}"]
-    for k, (coarse, units) in enumerate(points):
-        for node, level in zip(bus("c", 7) + bus("t", 63), levels(coarse, units)):
-            lines.append(f"alter vdrive_{node} dc = {corner.vdd * level:g}")
-
-        # Time rises 4 to 10, after the floating plates of the banks have settled
-        lines.append("tran $&step $&stop 0 $&step")
-        lines.append(f"meas tran span{k} trig v(ckv) val={corner.vdd / 2:g} rise=4 targ v(ckv) val={corner.vdd / 2:g} rise=10")
-        lines.append(f"echo point {k} coarse {coarse} units {units} span $&span{k}")
-
-        # Allow the next point to run up to twice as slow
-        lines.append(f"let stop = span{k} * 12 / 6 * 2")
-        lines.append(f"let step = span{k} / 6 / 50")
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def top_instance(control):
@@ -288,37 +294,17 @@ def loads():
     return lines
 
 
-def top_characterisation_deck(corner, coarse, units, code, period, cycles):
-    """The whole top level with static controls, FREF fast enough to give several TDC words."""
-    stop = 10e-9 + cycles * period
-    lines = [f"* Top level characterisation at {corner.name}", corner.includes(),
-             f'.include "{ROOT / "spice" / "umaret.spice"}"', "", supplies(corner), ""]
-    lines.append("* controls through 1 kOhm, like a kit buffer output")
-    control = {"c": bus("c", 7), "t": bus("t", 63), "f": bus("f", 3), "code": bus("code", 6)}
-    values = levels(coarse, units) + [0, 0, 0] + [(code >> i) & 1 for i in range(6)]
-    for node, level in zip(control["c"] + control["t"] + control["f"] + control["code"], values):
-        lines += [f"vdrive_{node} drive_{node} 0 {'{vdd}' if level else 0}", f"rdrive_{node} drive_{node} {node} 1k"]
-    lines += ["* fast reference through 50 Ohm",
-              f"vreference fsource 0 pulse(0 {{vdd}} 10n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})",
-              "rreference fsource fref 50", ""]
-    lines.append(top_instance(control))
-    lines += loads()
-    start = ring_start(corner)
-    if start:
-        lines.append(start.format("xtop.xdco."))
-    saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(xtop.ckd0)", "v(xtop.ckd)"] + [f"v({node})" for node in bus("q", STAGES) + bus("cv", 6)]
-    step = 0.02 / corner.fnom
-    lines += ["", ".control", "set filetype=binary", "save " + " ".join(saved),
-              TOP_OPTIONS, f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "write top_characterisation.raw", "rusage all",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def transistor_stop(corner, pause, cycles):
+    """End of a transistor loop run, half a reference cycle after its last counted FREF edge."""
+    return pause + 1.0 / corner.fnom + (cycles + 0.5) / REFERENCE
 
 
-def transistor_deck(corner, presets, vvp, cycles, pause, seen, maximum_step, name, step_cycle=None, step=0.0):
+def transistor_deck(corner, vvp, cycles, pause, seen, maximum_step, name, step_cycle=None, step=0.0,
+                    logic_delay=100e-12):
     """The closed loop on the RTL with every analog block as transistors."""
     # The run pauses once the ring has settled, reads the last CKV rise and only then places FREF, because the
     # ring's phase at that time is known from no other run.
-    stop = pause + 1.0 / corner.fnom + (cycles + 0.5) / REFERENCE
+    stop = transistor_stop(corner, pause, cycles)
     source, placement = aligned_reference(corner, reference_points(cycles, step_cycle, step), pause, stop, seen)
     lines = [f"* Loop on transistors at {corner.name}", corner.includes(),
              f'.include "{ROOT / "spice" / "umaret.spice"}"', "",
@@ -326,11 +312,11 @@ def transistor_deck(corner, presets, vvp, cycles, pause, seen, maximum_step, nam
              source, "",
              "* reset released before the first reference edge",
              f"vreset reset 0 pwl(0 0 {pause / 2:.4e} 0 {pause / 2 + 50e-12:.4e} {{vdd}})", "",
-             bridge_models(vvp, presets["logic_delay"]), ""]
+             bridge_models(vvp, logic_delay), ""]
 
     # Bridge the logic inputs
     analog_in = ["fref", "reset"] + bus("cv", 6) + bus("q", STAGES)
-    digital_in = ["d" + name for name in analog_in]
+    digital_in = ["d" + node for node in analog_in]
     lines.append(f"ainputs [{' '.join(analog_in)}] [{' '.join(digital_in)}] tologic")
     inputs = vector_nodes([["dfref"], ["dreset"], bus("dcv", 6)] + q_ports("dq"))
     outputs = vector_nodes([bus("dc", 7)] + t_ports("dt") + [bus("df", 3), bus("dcode", 6), ["dlock"], bus("dphe", 16)])
@@ -344,11 +330,6 @@ def transistor_deck(corner, presets, vvp, cycles, pause, seen, maximum_step, nam
     lines += buffered(bus("lc", 7) + bus("lt", 63) + bus("lf", 3) + bus("lcode", 6), driven)
     lines.append("")
 
-    # Tracking word as a probe, outside the loop
-    terms = " + ".join(f"v(lt{i})" for i in range(63))
-    lines.append(f"bword word 0 v = ({terms} + (v(lf0) + 2 * v(lf1) + 4 * v(lf2)) / 8) / {corner.vdd:g}")
-    lines.append("")
-
     control = {"c": bus("c", 7), "t": bus("t", 63), "f": bus("f", 3), "code": bus("code", 6)}
     lines.append(top_instance(control))
     lines += loads()
@@ -356,12 +337,9 @@ def transistor_deck(corner, presets, vvp, cycles, pause, seen, maximum_step, nam
     if start_line:
         lines.append(start_line.format("xtop.xdco."))
 
-    saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(lock)", "v(word)", "i(vsupplya)", "i(vsupplyd)", "v(pina)", "v(pind)"]
-    saved += [f"v(phe{i})" for i in range(16)] + [f"v(cv{i})" for i in range(6)]
-    # Restore the transient tolerance that ngspice lowers from 7 to 1 for the whole circuit once it holds an
-    # XSPICE device. The lowered tolerance made the top level reject about a sixth of its time points; with it
-    # restored, a ten-cycle run at typical took 27% less CPU and its clock moved by 62 ppm.
-    lines += ["", ".control", "set filetype=binary", "set xtrtol=7", "save " + " ".join(saved),
+    saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(lock)", "i(vsupplya)", "i(vsupplyd)", "v(pina)", "v(pind)"]
+    saved += [f"v({node})" for node in bus("phe", 16) + bus("cv", 6) + bus("q", STAGES) + bus("t", 63) + bus("f", 3)]
+    lines += ["", ".control", "set filetype=binary", LOGIC_TOLERANCE, "save " + " ".join(saved),
               TOP_OPTIONS, f"stop when time > {pause:.6e}", f"tran 1p {stop:.6e} 0 {maximum_step:.4e}"]
     lines += placement + ["delete all", "resume", f"write {name}.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

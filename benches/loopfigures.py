@@ -1,28 +1,27 @@
-"""Loop bench phase and window figures"""
+"""Loop bench phase figures"""
 
 import numpy as np
 
 from benches import measure
 from benches.loopdeck import REFERENCE
 
-# Window judged for lock, in reference cycles, and its frequency limit
-WINDOW_CYCLES = 25
-PPM_LIMIT = 100.0
 
+def per_cycle(clock, references, corner, before=None):
+    """Mean phase error of each reference cycle, with the offset of CKV from FREF removed.
 
-def per_cycle(clock, references, corner):
-    """Mean phase error of each reference cycle, with the median offset of CKV from FREF removed."""
+    The offset is the median over the cycles that start before `before`, or over every cycle without it. A step
+    of 0.4 cycle with its undershoot spans about half a cycle, so an offset taken after the step would put the
+    cycles before it half a cycle away, where a slip is called.
+    """
     period = 1.0 / corner.fnom
     usable = references[references > clock[0] + period]
     offsets = np.array([clock[clock >= edge][0] - edge for edge in usable[:-1]])
     offsets = np.where(offsets > period / 2, offsets - period, offsets)
-    offset = float(np.median(offsets))
-    starts, errors = measure.phase_error_per_cycle(clock, usable + offset, corner.ratio, REFERENCE)
-    return starts - offset, errors
+    chosen = offsets if before is None else offsets[usable[:-1] < before]
+    if chosen.size == 0:
+        raise ValueError("no reference cycle starts before the step")
+    offset = float(np.median(chosen))
+    _, errors = measure.phase_error_per_cycle(clock, usable + offset, corner.ratio, REFERENCE)
 
-
-def window_figures(corner, clock, begin, cycles):
-    """TIE, mean frequency error and slip flag over whole reference cycles from begin."""
-    stop = begin + cycles / REFERENCE
-    tie = measure.time_interval_error(clock, corner.fnom, begin, stop, PPM_LIMIT)
-    return {"tie": tie.peak_to_peak, "ppm": tie.frequency_error_ppm, "slip": tie.cycle_slip, "begin": begin, "stop": stop}
+    # Return the reference edges themselves, so a cycle that starts on the step is never taken as before it
+    return usable[:-1], errors

@@ -228,8 +228,12 @@ def _spur_level(spur, carrier):
     return 20.0 * math.log10(max(spur / carrier, SPUR_FLOOR_RATIO))
 
 
-def spur_levels_from_edges(edges, carrier, reference, start, cycles, harmonics=3):
-    """Return the spur level in dBc at each offset k*reference from the edge phase."""
+def spur_levels_from_edges(edges, carrier, reference, start, cycles, harmonics=3, remove_frequency=False):
+    """Return the spur level in dBc at each offset k*reference from the edge phase.
+
+    With remove_frequency the window's mean frequency is fitted and taken out first, because a frequency
+    offset left in is a phase ramp whose harmonics would read as spurs.
+    """
     carrier = _positive("carrier", carrier)
     reference = _positive("reference", reference)
     cycles = _count("cycles", cycles)
@@ -245,6 +249,8 @@ def spur_levels_from_edges(edges, carrier, reference, start, cycles, harmonics=3
     index, errors = _ideal_index(selected, carrier)
     if np.any(index != np.arange(length)):
         raise ValueError("an edge is missing or extra in the window")
+    if remove_frequency:
+        errors = errors - np.polyval(np.polyfit(index, errors, 1), index)
 
     # Take the phase at the reference harmonics without a window
     if 2 * harmonics >= ratio:
@@ -403,6 +409,56 @@ def percent_difference(value, reference):
     if reference == 0.0:
         raise ValueError("reference is zero")
     return abs(value - reference) / abs(reference) * 100.0
+
+
+def edges_per_cycle(edges, references):
+    """Return the number of rising edges between each reference edge and the next."""
+    edges = _edges("edges", edges, 1)
+    references = _edges("references", references, 2)
+    return np.diff(np.searchsorted(edges, references, side="left"))
+
+
+def interval_frequencies(edges, starts, stops):
+    """Return the mean frequency of the rising edges inside each interval [start, stop)."""
+    edges = _edges("edges", edges, 2)
+    starts = _series("starts", starts, 1)
+    stops = _series("stops", stops, 1)
+    if starts.size != stops.size:
+        raise ValueError(f"{starts.size} interval starts but {stops.size} stops")
+    return np.array([mean_frequency(edges, start, stop) for start, stop in zip(starts, stops)])
+
+
+def correction_slope(frequencies, words, minimum_span):
+    """Return the least-squares slope of frequency against tracking word, in Hz a unit."""
+    frequencies = _series("frequencies", frequencies, 3)
+    words = _series("words", words, 3)
+    if frequencies.size != words.size:
+        raise ValueError(f"{frequencies.size} frequencies but {words.size} words")
+    minimum_span = _positive("minimum_span", minimum_span)
+
+    # Judge nothing from a word that barely moved
+    span = float(words.max() - words.min())
+    if span < minimum_span:
+        raise ValueError(f"the word spans {span:.3g} units, at least {minimum_span:g} needed")
+    return float(np.polyfit(words, frequencies, 1)[0])
+
+
+def off_rail_counts(levels, low, high):
+    """Return how many levels of each row lie strictly between low and high."""
+    if levels is None or isinstance(levels, (str, bytes)):
+        raise ValueError("levels are missing or text")
+    try:
+        table = np.asarray(levels, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("levels hold a value that is not a number") from error
+    if table.ndim != 2 or table.size == 0:
+        raise ValueError(f"levels must be a non-empty table of rows, not of shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("levels hold NaN or infinite values")
+    low, high = _number("low", low), _number("high", high)
+    if high <= low:
+        raise ValueError(f"high {high} is not above low {low}")
+    return np.count_nonzero((table > low) & (table < high), axis=1)
 
 
 def mean_power(time, voltage, current, start=None, stop=None):

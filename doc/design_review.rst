@@ -91,12 +91,12 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The jitter and spur figures measured the loop's start transient. Perfect edges 742 ppm off gave 88 ps and -36.5 dBc through the project's own measures, and the characterisation ran at a 20 ps step against the loop run's 10 ps, which alone moves the ring by about 650 ppm.
      - wrong figure
      - Every transistor run starts in lock from the model's state, characterisation decks use the loop run's maximum step, a window more than 100 ppm from the model's frequency fails (P4), and the spur is taken after the window's mean frequency is removed.
-     - The model's characterisation decks use the loop run's maximum step (0.01 of a DCO period). The loop bench's ten-cycle run from presets now logs its window without judging it, and the deterministic jitter and reference spur rows wait for the window run from the model's state, which is not built yet; the loop bench's own characterisation still runs at 0.02 of a period. ``test_tie_flags_a_frequency_error`` in ``tests/test_measure.py`` refuses a window 200 ppm off its target and passes one 50 ppm off, against N times FREF rather than the model.
+     - The characterisation decks, which the loop bench now shares with the model, use the loop run's maximum step. Both transistor runs start from the model's state. The window run refuses a window more than 100 ppm from the model run from the same presets, and takes the spur with the window's mean frequency removed (``test_window_figures_refuse_a_window_off_the_model`` and ``test_window_figures_remove_a_frequency_offset_that_the_model_shares`` in ``tests/test_loop_measures.py``, ``test_spur_of_a_pure_frequency_offset_is_removed_with_its_mean`` in ``tests/test_measure.py``). In the first window runs the transistors ran 404 to 977 ppm from the model, so every window was refused. The cause is the record's frequency, taken early in a run with FREF at 229 MHz (doc/attempts.md).
    * - F2
      - The correction check regressed the word on the PHE before it, both logic outputs, so its slope is -alpha whatever the DCO does and a tracking bank wired with the wrong sense passes.
      - wrong figure
      - The correction is the CKV frequency per reference cycle, from clk_out edges, against the word.
-     - Not built yet. The loop bench in the tree still regresses the word on the PHE.
+     - The lock run fits the CKV frequency over each interval between word changes, from clk_out edges, against the word at the bank inputs, and requires -0.5 to -2 times the characterised tracking unit. ``test_lock_run_of_the_wrong_sense_is_not_locked`` and ``test_correction_fails_a_bank_of_the_wrong_sense_size_or_none`` fail a bank of the wrong sense. In the lock runs the slope was -0.626, -0.869 and -0.303 MHz a unit against -0.630, -0.927 and -0.305 characterised (typical, slow, fast).
    * - F3
      - The retimer sees CKV 5 to 8 TDC stages after the TDC does, but the continuity window covered 2 stages. At the slow corner with FREF 4 stages before the TDC's falling edge, a true PHE of +0.33 read -0.67.
      - wrong behaviour
@@ -151,12 +151,12 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - A ten-cycle top-level run cost 50 to 67 CPU-minutes, because every one of 3,400 MOSFETs is evaluated at every iteration and the XSPICE bridges added about 40% more points through rejected steps.
      - blocks landing
      - Remove the rejections' cause, test device bypass against the figures, run the loop bench's two runs side by side, and keep the other benches under 50 CPU-minutes.
-     - The cause was found: ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device. The transistor deck sets ``xtrtol`` to 7, which cut a ten-cycle run from 31,856 to 22,748 time points and 27% of its CPU; device bypass moved the ring by 875 ppm and saved nothing, so it is off (doc/runs/loop-cpu.md). A run still costs about 50 CPU-minutes, over the 35 that two side-by-side runs need, so the second run is not added (``cpu-budget`` in ``signoff/pending``). ``scripts/cpu_report.py`` prints each bench's CPU time after ``make check``.
+     - The cause was found: ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device. The transistor deck sets ``xtrtol`` to 7, which cut a ten-cycle run from 31,856 to 22,748 time points and 27% of its CPU; device bypass moved the ring by 875 ppm and saved nothing, so it is off (doc/runs/loop-cpu.md). A ten-cycle run still costs about 45 CPU-minutes and the 13-cycle lock run about 54, over the 35 planned. The loop bench runs the two side by side, each in its own ngspice process (``cpu-budget`` in ``signoff/pending``). ``scripts/cpu_report.py`` prints each bench's CPU time after ``make check``.
    * - F14
      - The model-against-transistor comparison could not be made, because the transistor run had no step and ten cycles in the tracking gear cannot show settling (1.6 us at slow).
      - blocks a row
      - A lock run with a 0.4-cycle step at the comparison gains (P3), compared with the model started from the same state.
-     - The model bench's step runs apply the 0.4-cycle step at the comparison gains and take settling and undershoot from the edges. The transistor lock run and the model_settling and model_peak rows come with the reworked loop bench, which is not built yet; its first development run is recorded in doc/attempts.md.
+     - The loop bench's lock run applies the 0.4-cycle step at the comparison gains on transistors and in the model from the same presets and FREF phase. At fast the settling time is within 5.7% and the undershoot within 16.0% of the model. At typical and slow the transistor phase error has not settled within 13 cycles, because of the same frequency offset as in F1 (doc/attempts.md).
    * - F15
      - The behavioural blocks were not fitted to the transistors: no TDC offset, no TDC-to-retimer lag, a dither unit taken equal to a tracking unit, and no dither disturbance, because every characterisation held f at 0.
      - loses margin
@@ -181,12 +181,12 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - A quiet transistor window can pass while the model's worst window misses 40 ps.
      - wrong figure
      - The window run starts from the model's worst window, and the bench fails when the model's worst window exceeds 40 ps.
-     - The model bench prints the median and worst 0.5 us window (``model/windows.py``, tested in ``tests/test_edge.py`` with the worst window in both orders). The window run that starts there and the 40 ps check come with the reworked loop bench, which is not built yet (``review-c4`` in ``signoff/pending``).
+     - The loop bench runs the model's cold start through calibration, prints the median and worst 0.5 us window (``model/windows.py``, tested in ``tests/test_edge.py`` with the worst window in both orders), and stops with a failure before its transistor runs when the worst exceeds 40 ps. The window run starts from the integrator and coarse code that the model held two cycles before its worst eight-cycle span. The model's worst window is 12.7, 24.9 and 8.0 ps (typical, slow, fast).
    * - C5
      - A delay parked at about 7 ns drifts by about 8% over the supply range, half a DCO period, onto the worst phase.
      - loses margin
      - Park half a modulo after the first maximum, with a supply-independent bias.
-     - ``flyback_calibration_tb`` parks within an eighth of a period (plus half a code) of half a period after the first maximum, and at least a quarter period from every maximum, in every periodic case. The logic bench's "parked code at the supply ends" needs the flyback delay's supply sensitivity in the record, which the characterisation is to give, and it covers the supply ends, not temperature. The bias comes later (P1).
+     - ``flyback_calibration_tb`` parks within an eighth of a period (plus half a code) of half a period after the first maximum, and at least a quarter period from every maximum, in every periodic case. The characterisation times the flyback line at 1.71 V, 1.89 V, -40 C and 125 C, and the logic bench's "parked code at the supply and temperature ends" checks the park against those tables. It fails while the model's calibration does not park (R7). With the present bias the line moves a park by up to 0.23 DCO period over the supply at typical and about 0.4 at slow and fast, so the supply-independent bias (P1) is still needed.
 
 Last reading of the revised plan
 --------------------------------

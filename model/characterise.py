@@ -53,6 +53,20 @@ RETIMER_COARSE = 12
 RETIMER_FINE = 8
 RETIMER_PERIODS = 5
 
+# Flyback line at the supply and temperature ends, the specification's 1.8 V +-5% and -40 to 125 C
+LOW_SUPPLY = 1.71
+HIGH_SUPPLY = 1.89
+COLD = -40.0
+HOT = 125.0
+FLYBACK_ENDS = ("supply_low", "supply_high", "cold", "hot")
+FLYBACK_EDGE = 60e-12
+FLYBACK_LENGTH = 1.6   # longest run, in top-level delays of the last timed code
+FLYBACK_REACH = 2      # DCO periods into the line within which the calibration can park
+FLYBACK_TIMED = 3      # DCO periods into the line that the deck times
+FLYBACK_MUX_CODE = 0   # code of the flyback deck, whose CKD edge comes long before the last timed tap
+SUPPLY_TOLERANCE = 0.02
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
 def figure(name, value):
     """Print one characterised value as a figure."""
     if not math.isfinite(value):
@@ -238,6 +252,84 @@ def analyse_top(corner, path, coarse, units, reference):
     return {"frequency": frequency, "stage": stage, "bins": bins, "largest_bin": largest, "offset": offset,
             "falling_offset": falling_offset, "sampling": sampling[:2],
             "flyback": flyback, "divider": divider, "transition": transition, "period_stages": stages}
+
+
+# Flyback line over supply and temperature
+
+def flyback_conditions(corner, temperature):
+    """Runs of the flyback deck, nominal first, and the ends that are the nominal condition itself."""
+    ends = {"supply_low": (LOW_SUPPLY, temperature), "supply_high": (HIGH_SUPPLY, temperature),
+            "cold": (corner.vdd, COLD), "hot": (corner.vdd, HOT)}
+    runs = [("nominal", corner.vdd, temperature)]
+    same = []
+    for name in FLYBACK_ENDS:
+        supply, degrees = ends[name]
+        if abs(supply - corner.vdd) < 1e-3 and abs(degrees - temperature) < 0.01:
+            same.append(name)
+        else:
+            runs.append((name, supply, degrees))
+    return runs, same
+
+
+def run_temperatures(log_text):
+    """Temperature of each analysis in a log, in C."""
+    return [float(value) for value in TEMPERATURE.findall(log_text)]
+
+
+def characterise_flyback_ends(corner, text, temperature, frequency, delays):
+    """Delay of every flyback code at the supply and temperature ends over its delay at nominal, in one deck."""
+    # Time one CKD0 edge from the operating point, and only a period past the codes where the calibration
+    # parks, to keep the deck near 2 CPU-minutes. Each table is carried on along its own cell delay. At
+    # typical, later edges gave the same ratios within 0.05%, and a timed code 63 matched the carried one
+    # within 0.02%.
+    period = 4.0 / frequency
+    runs, same = flyback_conditions(corner, temperature)
+    last = int(extract.parking_codes(delays, frequency, FLYBACK_TIMED)[-1])
+    stop = decks.FLYBACK_START + FLYBACK_LENGTH * delays[last]
+    deck = decks.flyback_deck(corner, text, runs, FLYBACK_MUX_CODE, last, period, FLYBACK_EDGE, stop,
+                              maximum_step(corner))
+    log_text = loopdeck.run_spice(corner, "flyback_ends", deck)
+
+    # Check that each run had its own temperature
+    found = run_temperatures(log_text)
+    wanted = [degrees for _, _, degrees in runs]
+    if len(found) != len(wanted) or any(abs(a - b) > 0.01 for a, b in zip(found, wanted)):
+        raise SimulationError(f"the flyback deck ran at {found} C, not {wanted} C")
+
+    tables = {}
+    for name, supply, degrees in runs:
+        raw = loopdeck.read_raw(corner.folder / f"flyback_{name}.raw")
+        time = raw["time"]
+        level = float(np.median(raw["v(vddd)"]))
+        if abs(level / supply - 1) > SUPPLY_TOLERANCE:
+            raise SimulationError(f"the flyback run {name} held vddd at {level:.3f} V, not {supply:g} V")
+        taps = [raw[f"v(xfly.tap{k})"] for k in range(last + 1)]
+        tap_delays, mux, _ = extract.flyback_timing(time, raw["v(ckd0)"], taps, raw["v(ckd)"], FLYBACK_MUX_CODE,
+                                                    level / 2, 0.0, period / 2)
+        tables[name] = extract.extend_line(tap_delays + mux, decks.CODES)
+        log(f"* flyback deck at {supply:g} V and {degrees:g} C ({name}): code 0 {tables[name][0] * 1e9:.3f} ns, "
+            f"code {last} {tables[name][last] * 1e9:.3f} ns, vddd {level:.3f} V")
+
+    # Ratios to the deck's own nominal table, so its bias against the top level cancels
+    nominal = tables["nominal"]
+    log(f"* flyback deck timed codes 0 to {last} and carried on to 63; against the top level at code 0, {last} "
+        f"and 63: {nominal[0] / delays[0]:.4f}, {nominal[last] / delays[last]:.4f}, {nominal[-1] / delays[-1]:.4f}")
+    codes = extract.parking_codes(delays, frequency, FLYBACK_REACH)
+    ratios = {}
+    for name in FLYBACK_ENDS:
+        if name in same:
+            ratios[name] = np.ones(decks.CODES)
+            log(f"* flyback {name} is the corner's own supply and temperature, so its ratios are 1")
+        else:
+            ratios[name] = extract.delay_ratios(tables[name], nominal)
+        change, code = extract.largest_change(ratios[name], codes)
+        shifts = (ratios[name][codes] - 1) * np.asarray(delays)[codes] * frequency
+        farthest = int(np.argmax(np.abs(shifts)))
+        log(f"* flyback {name}: largest delay change {100 * change:+.2f}% at code {code} among codes 0 to "
+            f"{codes[-1]} ({FLYBACK_REACH} DCO periods), largest shift {shifts[farthest]:+.3f} DCO period at code "
+            f"{codes[farthest]}")
+        figure(f"flyback_{name}_change_pct", 100 * change)
+    return ratios
 
 
 # Retimer
@@ -430,6 +522,7 @@ def characterise(corner, noise=True):
     figure("divider_delay_ps", top["divider"] * 1e12)
     figure("flyback_code0_ns", top["flyback"][0] * 1e9)
     figure("flyback_code63_ns", top["flyback"][-1] * 1e9)
+    flyback_ends = characterise_flyback_ends(corner, text, temperature, top["frequency"], top["flyback"])
 
     # Lag of the TDC's view of CKV behind the retimer's, in stages
     sampling, width = characterise_retimer(corner, text, 1.0 / top["frequency"], top["transition"])
@@ -458,6 +551,10 @@ def characterise(corner, noise=True):
         k_dither=float(k_dither), stage=top["stage"], bins=[float(value) for value in top["bins"]],
         largest_bin=top["largest_bin"], tdc_offset=top["offset"], retimer_lag=float(lag),
         flyback_delays=[float(value) for value in top["flyback"]],
+        flyback_supply_low=[float(value) for value in flyback_ends["supply_low"]],
+        flyback_supply_high=[float(value) for value in flyback_ends["supply_high"]],
+        flyback_cold=[float(value) for value in flyback_ends["cold"]],
+        flyback_hot=[float(value) for value in flyback_ends["hot"]],
         disturbance_phase=[float(value) for value in disturbance["phase"]],
         disturbance=[float(value) for value in disturbance["rise"]],
         disturbance_falling=[float(value) for value in disturbance["fall"]],

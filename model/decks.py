@@ -10,6 +10,7 @@ TOP = ROOT / "spice" / "umaret.spice"
 CODES = 64
 GROUNDS = ("vss", "vssa", "vssd")
 SUPPLIES = {"vdda": "a", "vddd": "d"}
+FLYBACK_START = 100e-12
 
 
 def subckt_ports(text, name):
@@ -232,4 +233,42 @@ def top_deck(corner, netlist_text, coarse, units, code, reference_period, high, 
         lines.append("save " + " ".join(saved[k:k + 40]))
     lines += [TOP_OPTIONS, f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "write top_characterisation.raw", "rusage all",
               ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flyback_deck(corner, netlist_text, conditions, code, last, period, edge, stop, step):
+    """The flyback line at one code, its bias and the modulator's clock input, one transient for each condition.
+
+    conditions: (name, supply in V, temperature in C). Each run ends once the first CKD0 edge has
+    reached tap `last`, or at `stop`, and writes flyback_NAME.raw with taps 0 to `last`.
+    """
+    ports = subckt_ports(netlist_text, "flyback")
+    ground = ground_of(ports, "d")
+    lines = [f"* Flyback line at supply and temperature ends at {corner.name}", includes(corner), "",
+             supplies({"vddd", ground}), "", decap("d", "vddd", ground)]
+    lines += driven(bus("code", 6), [(code >> i) & 1 for i in range(6)]) + driven(bus("f", 3), [0, 0, 0])
+
+    def clock(supply):
+        return f"0 {supply} {FLYBACK_START:.3e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e}"
+
+    lines += ["* CKD0 through 200 Ohm like the divider's output", f"vclock clock_source 0 pulse({clock('{vdd}')})",
+              "rclock clock_source ckd0 200", f"xbias pbias nbias vddd {ground} bias",
+              instance("fly", "flyback", ports, {"a": "ckd0", "y": "ckd"}),
+              "* the modulator as the line's load", f"xsdm ckd f0 f1 f2 d vddd {ground} sdm"]
+    saved = ["v(ckd0)", "v(ckd)", "v(vddd)"] + [f"v(xfly.tap{k})" for k in range(last + 1)]
+    # The raised iteration limit lets the operating point converge without gmin stepping, which took about
+    # 20 s a run at typical
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary", TOP_OPTIONS]
+    for k in range(0, len(saved), 40):
+        lines.append("save " + " ".join(saved[k:k + 40]))
+
+    # Supply and temperature of each run
+    high = [f"drive_code{i}" for i in range(6) if (code >> i) & 1]
+    for name, supply, temperature in conditions:
+        lines += [f"echo flyback run {name} at {supply:g} V and {temperature:g} C", f"alter vsupplyd dc = {supply:g}"]
+        lines += [f"alter v{node} dc = {supply:g}" for node in high]
+        lines += [f"alter @vclock[pulse] = [ {clock(f'{supply:g}')} ]", f"option temp={temperature:g}",
+                  f"stop when v(xfly.tap{last}) > {0.9 * supply:g}",
+                  f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"write flyback_{name}.raw", "delete all", "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

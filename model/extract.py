@@ -150,11 +150,15 @@ def tdc_bins(time, ckv, taps, threshold, start, reference=None):
 
 # Dither path
 
-def flyback_timing(time, ckd0, taps, ckd, code, threshold, start):
-    """CKD0 rise to each tap's rise, and the tap-to-CKD delay at the code in use."""
+def flyback_timing(time, ckd0, taps, ckd, code, threshold, start, limit=None):
+    """CKD0 rise to each tap's rise, and the tap-to-CKD delay at the code in use.
+
+    limit: longest step from one tap to the next, half the CKD0 period unless given.
+    """
     launches = edges(time, ckd0, threshold, "rising", start)
     crossings = [edges(time, value, threshold, "rising") for value in taps]
-    limit = 0.5 * float(np.median(np.diff(launches)))
+    if limit is None:
+        limit = 0.5 * float(np.median(np.diff(launches)))
     tracks = chain_timing(launches, crossings, limit)
     if tracks.size == 0:
         raise MeasurementError("no CKD0 edge runs the whole flyback line")
@@ -170,6 +174,53 @@ def flyback_timing(time, ckd0, taps, ckd, code, threshold, start):
     if not mux:
         raise MeasurementError(f"no CKD edge follows tap {code}")
     return delays.mean(axis=0), float(np.mean(mux)), len(tracks)
+
+
+# Flyback line over supply and temperature
+
+def delay_ratios(delays, nominal):
+    """Each code's delay over its delay in the same deck at the nominal supply and temperature."""
+    delays = np.asarray(delays, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or delays.shape != nominal.shape:
+        raise MeasurementError(f"{delays.size} delays cannot be set against {nominal.size} nominal delays")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(nominal))) or np.any(delays <= 0) or np.any(nominal <= 0):
+        raise MeasurementError("a flyback delay is not a positive number")
+    return delays / nominal
+
+
+def extend_line(delays, count):
+    """Delays of the first codes of a line, carried on to `count` codes along a straight line.
+
+    The line is fitted to the later half of the codes given, where every cell is alike.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 4 or delays.size > count:
+        raise MeasurementError(f"{delays.size} timed codes cannot be carried on to {count}")
+    codes = np.arange(delays.size)
+    later = codes >= delays.size // 2
+    slope, origin = np.polyfit(codes[later], delays[later], 1)
+    if not slope > 0:
+        raise MeasurementError("the timed flyback delays do not rise with code")
+    return np.concatenate((delays, origin + slope * np.arange(delays.size, count)))
+
+
+def parking_codes(delays, frequency, reach):
+    """Codes whose delay lies within `reach` DCO periods of code 0's, where the calibration can park."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0 or not frequency > 0:
+        raise MeasurementError("no flyback delays or no DCO frequency")
+    return np.flatnonzero(delays - delays[0] <= reach / frequency)
+
+
+def largest_change(ratios, codes):
+    """Relative delay change of largest size among the codes, signed, and the code where it is."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        raise MeasurementError("no code to judge")
+    changes = np.asarray(ratios, dtype=float)[codes] - 1.0
+    worst = int(np.argmax(np.abs(changes)))
+    return float(changes[worst]), int(codes[worst])
 
 
 def divider_delay(rises, divided):

@@ -37,6 +37,10 @@ class Characterisation:
     clock_to_d: float = 0.0
     disturbance_falling: list = field(default_factory=list)
     disturbance_clock: list = field(default_factory=list)
+    flyback_supply_low: list = field(default_factory=list)
+    flyback_supply_high: list = field(default_factory=list)
+    flyback_cold: list = field(default_factory=list)
+    flyback_hot: list = field(default_factory=list)
     dco_noise: dict = field(default_factory=dict)
     cpu: dict = field(default_factory=dict)
 
@@ -53,7 +57,7 @@ class Characterisation:
         if not isinstance(data, dict):
             raise ValueError(f"{path} does not hold one record")
         names = [item.name for item in fields(cls)]
-        missing = [name for name in names if name not in data]
+        missing = [name for name in names if name not in data and name not in OPTIONAL]
         unknown = [name for name in data if name not in names]
         if missing or unknown:
             raise ValueError(f"{path}: " + "; ".join(filter(None, [
@@ -70,8 +74,12 @@ WHOLE = ("ratio", "coarse")
 NUMBERS = ("vdd", "temp", "fnom", "max_step", "f_mid", "k_coarse", "k_track", "k_dither", "stage", "largest_bin",
            "tdc_offset", "retimer_lag", "skew_t_d", "divider_delay", "clock_to_d")
 POSITIVE = ("vdd", "fnom", "max_step", "f_mid", "k_coarse", "k_track", "k_dither", "stage", "largest_bin")
+FLYBACK_ENDS = ("flyback_supply_low", "flyback_supply_high", "flyback_cold", "flyback_hot")
 SERIES = ("coarse_frequencies", "bins", "flyback_delays", "disturbance_phase", "disturbance", "disturbance_falling",
-          "disturbance_clock")
+          "disturbance_clock") + FLYBACK_ENDS
+
+# Fields that older records lack
+OPTIONAL = FLYBACK_ENDS
 
 
 def _finite(name, value):
@@ -117,6 +125,10 @@ def check(record):
         raise ValueError("record bins and flyback delays must be positive")
     if len(record.flyback_delays) != 64:
         raise ValueError(f"record holds {len(record.flyback_delays)} flyback delays, 64 needed")
+    for name in FLYBACK_ENDS:
+        ratios = getattr(record, name)
+        if ratios and (len(ratios) != 64 or any(value <= 0 for value in ratios)):
+            raise ValueError(f"record field {name} must hold 64 positive delay ratios, or none")
     if len(record.disturbance) != len(record.disturbance_phase) or not record.disturbance:
         raise ValueError("record disturbance and disturbance_phase must hold the same number of points, at least 1")
     for name in ("disturbance_falling", "disturbance_clock"):

@@ -143,6 +143,123 @@ def test_flyback_timing_adds_the_mux_delay_to_each_tap():
     assert launched >= 2
 
 
+
+def test_flyback_timing_takes_a_single_edge_with_a_given_limit():
+    print("one CKD0 edge through 20 cells of 110 ps, the mux 600 ps at code 0")
+    time = np.arange(0, 4e-9, 2e-12)
+    ckd0 = square(time, 8e-9, 0.1e-9, edge=40e-12)
+    taps = [square(time, 8e-9, 0.1e-9 + 0.2e-9 + 0.11e-9 * k, edge=40e-12) for k in range(20)]
+    ckd = square(time, 8e-9, 0.1e-9 + 0.2e-9 + 0.6e-9, edge=40e-12)
+    delays, mux, launched = extract.flyback_timing(time, ckd0, taps, ckd, 0, 0.9, 0.0, 2e-9)
+    assert launched == 1
+    assert mux == pytest.approx(0.6e-9, abs=2e-12)
+    assert delays[19] == pytest.approx(0.2e-9 + 19 * 0.11e-9, abs=2e-12)
+
+
+def test_flyback_timing_fails_when_the_edge_stops_inside_the_line():
+    time = np.arange(0, 4e-9, 2e-12)
+    ckd0 = square(time, 8e-9, 0.1e-9, edge=40e-12)
+    taps = [square(time, 8e-9, 0.3e-9 + 0.11e-9 * k, edge=40e-12) for k in range(5)] + [np.zeros_like(time)]
+    with pytest.raises(extract.MeasurementError):
+        extract.flyback_timing(time, ckd0, taps, taps[0], 0, 0.9, 0.0, 2e-9)
+
+
+# Flyback line over supply and temperature
+
+def test_delay_ratios_divide_each_code_by_its_nominal_delay():
+    nominal = 0.8e-9 + 0.11e-9 * np.arange(64)
+    slow = 1.1 * nominal
+    slow[0] = 0.9e-9
+    ratios = extract.delay_ratios(slow, nominal)
+    assert ratios[0] == pytest.approx(0.9 / 0.8)
+    assert ratios[10] == pytest.approx(1.1)
+    assert extract.delay_ratios(nominal, slow)[10] == pytest.approx(1 / 1.1)
+
+
+@pytest.mark.parametrize("delays", [[1e-9] * 63, [1e-9] * 63 + [0.0], [1e-9] * 63 + [float("nan")], []])
+def test_delay_ratios_refuse_a_short_or_garbled_table(delays):
+    with pytest.raises(extract.MeasurementError):
+        extract.delay_ratios(delays, [1e-9] * 64)
+
+
+def test_parking_codes_reach_a_number_of_dco_periods():
+    print("cells of 100 ps from 0.8 ns, DCO at 1 GHz")
+    delays = 0.8e-9 + 0.1e-9 * np.arange(64)
+    assert extract.parking_codes(delays, 1e9, 2).tolist() == list(range(21))
+    assert extract.parking_codes(delays, 0.5e9, 2)[-1] == 40
+    with pytest.raises(extract.MeasurementError):
+        extract.parking_codes([], 1e9, 2)
+
+
+@pytest.mark.parametrize("low, high, expected", [(0.95, 1.03, (-0.05, 2)), (0.97, 1.06, (0.06, 5))])
+def test_largest_change_keeps_the_sign_of_the_larger_in_either_order(low, high, expected):
+    ratios = np.ones(64)
+    ratios[2], ratios[5], ratios[40] = low, high, 1.5
+    change, code = extract.largest_change(ratios, np.arange(10))
+    assert change == pytest.approx(expected[0])
+    assert code == expected[1]
+    with pytest.raises(extract.MeasurementError):
+        extract.largest_change(ratios, [])
+
+
+def test_extend_line_carries_the_later_cells_on():
+    print("a line whose first cells are slow, timed to code 26")
+    delays = 0.8e-9 + 0.11e-9 * np.arange(64)
+    delays[:3] += np.array([0.05e-9, 0.03e-9, 0.01e-9])
+    extended = extract.extend_line(delays[:27], 64)
+    assert extended.size == 64
+    assert extended[:27] == pytest.approx(delays[:27])
+    assert extended[63] == pytest.approx(delays[63], rel=1e-9)
+
+
+@pytest.mark.parametrize("delays", [[1e-9, 2e-9, 3e-9], np.linspace(5e-9, 1e-9, 20), np.linspace(1e-9, 7e-9, 70)])
+def test_extend_line_refuses_too_few_falling_or_too_many_codes(delays):
+    with pytest.raises(extract.MeasurementError):
+        extract.extend_line(delays, 64)
+
+
+class Supply:
+    name = "typical"
+    vdd = 1.8
+
+
+@pytest.mark.parametrize("vdd, temperature, same", [(1.8, 27.0, []), (1.71, 125.0, ["supply_low", "hot"]),
+                                                     (1.89, -40.0, ["supply_high", "cold"])])
+def test_flyback_conditions_leave_out_the_ends_that_are_the_corner_itself(vdd, temperature, same):
+    corner = Supply()
+    corner.vdd = vdd
+    runs, found = characterise.flyback_conditions(corner, temperature)
+    assert found == same
+    assert runs[0] == ("nominal", vdd, temperature)
+    assert len(runs) == 5 - len(same)
+    table = {name: (supply, heat) for name, supply, heat in runs}
+    if "supply_low" in table:
+        assert table["supply_low"] == (1.71, temperature)
+    if "cold" in table:
+        assert table["cold"] == (vdd, -40.0)
+
+
+def test_run_temperatures_read_each_analysis():
+    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nx\nDoing analysis at TEMP = -40.000000 and TNOM"
+    assert characterise.run_temperatures(text) == [27.0, -40.0]
+    assert characterise.run_temperatures("no analysis") == []
+
+
+def test_flyback_deck_sets_each_run_and_stops_at_the_last_tap(tmp_path):
+    corner = Supply()
+    corner.header, corner.netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = ".subckt flyback a code0 code1 code2 code3 code4 code5 pbias nbias y vddd vss\n.ends\n"
+    runs = [("nominal", 1.8, 27.0), ("supply_low", 1.71, 27.0), ("cold", 1.8, -40.0)]
+    deck = decks.flyback_deck(corner, text, runs, 0, 26, 4e-9, 60e-12, 6e-9, 1e-11)
+    assert deck.count("\ntran ") == 3
+    assert "alter vsupplyd dc = 1.71" in deck
+    assert "option temp=-40" in deck
+    assert "stop when v(xfly.tap26) > 1.539" in deck
+    assert "v(xfly.tap26)" in deck and "v(xfly.tap27)" not in deck
+    assert "xfly ckd0 code0" in deck and " ckd vddd vss flyback" in deck
+    with pytest.raises(decks.SimulationError):
+        decks.flyback_deck(corner, text.replace("flyback", "nokit_line"), runs, 0, 26, 4e-9, 60e-12, 6e-9, 1e-11)
+
 def test_divider_delay_is_from_the_rise_before():
     rises = np.arange(20) * 1e-9
     divided = rises[2::4] + 80e-12

@@ -5,14 +5,14 @@ import types
 import numpy as np
 import pytest
 
-from benches import loop, loopfigures
+from benches import loop, loopdeck, loopfigures
 from benches.loopdeck import SimulationError
 
 REFERENCE = 50e6
 
 
 def corner():
-    return types.SimpleNamespace(fnom=1e9, ratio=20)
+    return types.SimpleNamespace(fnom=1e9, ratio=20, vdd=1.8)
 
 
 def clock_edges(cycles, offset, step_cycle, step):
@@ -23,6 +23,8 @@ def clock_edges(cycles, offset, step_cycle, step):
         edges += [10e-9 + cycle / REFERENCE + k * 1e-9 + offset + shift for k in range(20)]
     return np.array(edges)
 
+
+# Phase error per reference cycle
 
 @pytest.mark.parametrize("step", [0.1e-9, -0.15e-9])
 def test_per_cycle_shows_a_phase_step_with_its_sign(step):
@@ -35,91 +37,282 @@ def test_per_cycle_shows_a_phase_step_with_its_sign(step):
     assert np.allclose(after, step * 1e9, atol=1e-6)
 
 
+def test_per_cycle_takes_the_offset_before_a_step_with_undershoot():
+    references = 10e-9 + np.arange(30) / REFERENCE
+    clock = clock_edges(30, 0.3e-9, 2, 0.4e-9)
+    late = clock >= references[6]
+    clock[late] -= 0.55e-9
+    with pytest.raises(ValueError):
+        loopfigures.per_cycle(clock, references, corner())
+    times, errors = loopfigures.per_cycle(clock, references, corner(), before=references[2])
+    cycle = np.rint((times - references[0]) * REFERENCE)
+    assert np.allclose(errors[cycle < 2], 0.0, atol=1e-6)
+    assert np.allclose(errors[(cycle >= 2) & (cycle < 6)], 0.4, atol=1e-6)
+    assert np.allclose(errors[cycle >= 6], -0.15, atol=1e-6)
+
+
+def test_per_cycle_counts_the_cycle_of_the_step_after_it():
+    references = 10.0137e-9 + np.arange(12) / REFERENCE + np.where(np.arange(12) >= 2, -0.4e-9, 0.0)
+    clock = clock_edges(12, 0.3137e-9, 2, -0.4e-9)
+    times, errors = loopfigures.per_cycle(clock, references, corner(), before=references[2])
+    assert times[1] == references[2]
+    assert np.count_nonzero(times < references[2]) == 1
+
+
+def test_per_cycle_refuses_a_step_before_every_cycle():
+    references = 10e-9 + np.arange(10) / REFERENCE
+    with pytest.raises(ValueError):
+        loopfigures.per_cycle(clock_edges(10, 0.3e-9, 2, 0.1e-9), references, corner(), before=5e-9)
+
+
 def test_per_cycle_refuses_a_record_without_edges():
     with pytest.raises((ValueError, IndexError, SimulationError)):
         loopfigures.per_cycle(np.array([]), 10e-9 + np.arange(5) / REFERENCE, corner())
 
 
-def word_record(stages, high=0.5, offsets=(0, 0)):
-    """A raw record of two TDC words that hold a clock of the given period in stages and duty."""
-    taps = np.arange(112)
-    raw = {"time": np.array([0.0, 1e-9])}
-    for tap in taps:
-        raw[f"v(q{tap})"] = np.array([1.8 if ((tap + offset) % stages) < stages * high else 0.0 for offset in offsets])
+# Correction of the DCO against the tracking word
+
+def word_clock(words, sense, k_track=0.63e6, centre=1e9):
+    """clk_out edges whose frequency follows the word held between FREF falling edges."""
+    falls = 20e-9 + np.arange(len(words) + 1) / REFERENCE
+    edges, time = [], falls[0]
+    for k, word in enumerate(words):
+        frequency = centre + sense * k_track * (word - 24.0)
+        while time < falls[k + 1]:
+            edges.append(time)
+            time += 1.0 / frequency
+    return np.array(edges), falls
+
+
+WORDS = [24.0, 24.0, 35.4, 31.2, 22.6, 25.9, 24.4, 23.6, 24.2, 24.0]
+
+
+def test_correction_passes_a_bank_of_the_right_sense():
+    clock, falls = word_clock(WORDS, -1.0)
+    slope, right = loop.correction(clock, falls, np.array(WORDS), 0.63e6)
+    assert right
+    assert slope == pytest.approx(-0.63e6, rel=0.02)
+
+
+@pytest.mark.parametrize("sense", [1.0, 0.0, -3.0, -0.3])
+def test_correction_fails_a_bank_of_the_wrong_sense_size_or_none(sense):
+    clock, falls = word_clock(WORDS, sense)
+    _, right = loop.correction(clock, falls, np.array(WORDS), 0.63e6)
+    assert not right
+
+
+def test_correction_refuses_a_word_that_never_moved():
+    clock, falls = word_clock([24.0] * 10, -1.0)
+    with pytest.raises(ValueError):
+        loop.correction(clock, falls, np.full(10, 24.0), 0.63e6)
+
+
+def test_correction_refuses_a_word_list_of_the_wrong_length():
+    clock, falls = word_clock(WORDS, -1.0)
+    with pytest.raises(ValueError):
+        loop.correction(clock, falls, np.array(WORDS[:-1]), 0.63e6)
+
+
+# Judgement of a whole lock run
+
+RUN_WORDS = [24.0, 24.0, 35.0, 30.0, 20.0, 18.0, 22.0, 26.0, 27.0, 25.0, 24.0, 23.0, 24.0]
+
+
+def pwl_levels(time, changes, initial):
+    """Levels on a time axis that step, with 20 ps ramps, at each (time, level) change."""
+    corners, levels, level = [0.0], [initial], initial
+    for when, value in changes:
+        corners += [when - 10e-12, when + 10e-12]
+        levels += [level, value]
+        level = value
+    return np.interp(time, corners + [1.0], levels + [level])
+
+
+def synthetic_run(sense, cycles=13, k_track=0.63e6, vdd=1.8):
+    """A raw record of a lock run whose DCO follows the word with the given sense."""
+    rises = 11e-9 + np.arange(cycles + 1) / REFERENCE
+    falls = rises + 0.5 / REFERENCE
+    edges, when = [], rises[0] + 0.5e-9 - 10e-9
+    while when < rises[-1] + 5e-9:
+        held = np.searchsorted(falls, when) - 1
+        word = RUN_WORDS[min(max(held, 0), cycles - 1)] if held >= 0 else 24.0
+        edges.append(when)
+        when += 1.0 / (1e9 + sense * k_track * (word - 24.0))
+    edges = np.array(edges)
+
+    corners = np.concatenate([edges, edges + 0.5e-9, rises, falls, falls[:-1] + 10e-12])
+    time = np.unique(np.concatenate([[0.0, rises[-1] + 6e-9], corners - 10e-12, corners + 10e-12]))
+    clock = pwl_levels(time, [(t, level) for edge in edges for t, level in ((edge, vdd), (edge + 0.5e-9, 0.0))], 0.0)
+    fref = pwl_levels(time, [(t, level) for rise, fall in zip(rises, falls) for t, level in ((rise, vdd), (fall, 0.0))], 0.0)
+    raw = {"time": time, "v(clk_out)": clock, "v(xtop.ckv)": clock, "v(fref)": fref, "v(lock)": np.zeros(time.size),
+           "v(pina)": np.full(time.size, vdd), "v(pind)": np.full(time.size, vdd),
+           "i(vsupplya)": np.full(time.size, -3.3e-3), "i(vsupplyd)": np.full(time.size, -3.3e-3)}
+    for name in [f"phe{i}" for i in range(16)] + [f"cv{i}" for i in range(6)] + [f"q{i}" for i in range(112)]:
+        raw[f"v({name})"] = np.zeros(time.size)
+    raw["v(q7)"] = np.full(time.size, 0.9)
+    for i in range(63):
+        raw[f"v(t{i})"] = pwl_levels(time, [(fall, vdd * (word > i)) for fall, word in zip(falls, RUN_WORDS)], vdd * (i < 24))
+    for i in range(3):
+        raw[f"v(f{i})"] = np.zeros(time.size)
     return raw
 
 
-@pytest.mark.parametrize("stages", [40, 64])
-def test_tdc_period_reads_the_runs_between_edges(stages):
-    period, count = loop.tdc_period(word_record(stages), [0.0, 1e-9], 0.9)
-    assert period == pytest.approx(stages, abs=0.5)
-    assert count >= 2
+def test_lock_run_of_the_right_sense_is_locked():
+    record = types.SimpleNamespace(k_track=0.63e6)
+    result = loop.analyse_lock_run(synthetic_run(-1.0), corner(), record, 13, False)
+    assert result["locked"]
+    assert result["power"] == pytest.approx(2 * 1.8 * 3.3e-3, rel=1e-6)
+    assert len(result["references"]) == 14
 
 
-@pytest.mark.parametrize("high", [0.4, 0.6])
-def test_tdc_period_holds_at_an_unequal_duty(high):
-    period, _ = loop.tdc_period(word_record(64, high), [0.0, 1e-9], 0.9)
-    assert period == pytest.approx(64, abs=0.5)
+def test_lock_run_of_the_wrong_sense_is_not_locked():
+    record = types.SimpleNamespace(k_track=0.63e6)
+    assert not loop.analyse_lock_run(synthetic_run(1.0), corner(), record, 13, False)["locked"]
 
 
-def test_tdc_period_reads_words_of_little_more_than_one_period():
-    # Each word holds a single whole run, one high and one low, as at the fast corner
-    raw = word_record(100, 0.5, offsets=(30, 80))
-    period, count = loop.tdc_period(raw, [0.0, 1e-9], 0.9)
-    assert period == pytest.approx(100, abs=0.5)
-    assert count == 2
-
-
-def test_tdc_period_refuses_words_with_runs_of_one_level_only():
-    raw = word_record(100, 0.5, offsets=(30, 30))
+def test_lock_run_with_a_missing_reference_edge_fails():
+    record = types.SimpleNamespace(k_track=0.63e6)
     with pytest.raises(SimulationError):
-        loop.tdc_period(raw, [0.0, 1e-9], 0.9)
+        loop.analyse_lock_run(synthetic_run(-1.0), corner(), record, 14, False)
 
 
-def test_tdc_period_refuses_a_word_without_two_edges():
+def test_whole_lock_run_needs_the_lock_flag():
+    record = types.SimpleNamespace(k_track=0.63e6)
+    assert not loop.analyse_lock_run(synthetic_run(-1.0), corner(), record, 13, True)["locked"]
+
+
+def test_tracking_word_reads_the_bank_nodes_as_bits():
     raw = {"time": np.array([0.0, 1e-9])}
-    for tap in range(112):
-        raw[f"v(q{tap})"] = np.array([1.8, 1.8])
+    for i in range(63):
+        raw[f"v(t{i})"] = np.array([1.78 if i < 23 else 0.02, 1.75 if i < 30 else 0.06])
+    for i, bit in enumerate([1, 0, 1]):
+        raw[f"v(f{i})"] = np.array([1.8 * bit, 0.0])
+    assert list(loopdeck.tracking_word(raw, np.array([0.0, 1e-9]), 0.9)) == [23.625, 30.0]
+    del raw["v(f2)"]
+    with pytest.raises(KeyError):
+        loopdeck.tracking_word(raw, np.array([0.0]), 0.9)
+
+
+# Start phase and step direction
+
+@pytest.mark.parametrize("seen", [0.15, 0.72])
+def test_phase_before_rise_of_a_known_clock(seen):
+    edges = 0.5e-9 + np.arange(40) * 1.002e-9
+    fref = edges[20] - seen * 1.002e-9
+    assert loop.phase_before_rise(edges, fref) == pytest.approx(seen, abs=1e-9)
+
+
+def test_phase_before_rise_refuses_an_edge_past_the_record():
+    edges = np.arange(10) * 1e-9
     with pytest.raises(SimulationError):
-        loop.tdc_period(raw, [0.5e-9], 0.9)
+        loop.phase_before_rise(edges, 20e-9)
 
 
-@pytest.mark.parametrize("text", ["", "1.0 2.0\n3.0\n", "1.0 x 2.0\n"])
-def test_settling_records_refuse_garbled_files(tmp_path, text):
-    from benches import settling
-    path = tmp_path / "cycles.txt"
-    path.write_text(text)
+@pytest.mark.parametrize("before_rise, expected", [(0.15, -0.4), (0.5, -0.4), (0.62, 0.4), (0.9, 0.4)])
+def test_step_direction_keeps_fref_inside_its_ckv_cycle(before_rise, expected):
+    step = loop.step_direction(before_rise, 0.4, 0.05)
+    assert step == expected
+    after = before_rise - step
+    assert 0.0 < after < 1.0
+
+
+def test_step_direction_refuses_a_step_that_crosses_a_rise_either_way():
+    with pytest.raises(SimulationError):
+        loop.step_direction(0.5, 0.6, 0.05)
+
+
+# Reset values of the logic
+
+def record(**changes):
+    values = dict(f_mid=1.0089e9, k_track=0.63e6, stage=16.4e-12, coarse=40, retimer_lag=6.4)
+    values.update(changes)
+    return types.SimpleNamespace(**values)
+
+
+def comparison(values):
+    return loop.reset_values(values, corner(), 92, 0, 32)
+
+
+def test_reset_values_start_the_logic_at_the_target():
+    reset = comparison(record())
+    assert reset["INTEG_RESET"] == round((32 + 8.9e6 / 0.63e6) * 1024)
+    assert reset["PERIOD_RESET"] == round(16 / 16.4e-3)
+    assert reset["GAIN_RESET"] == round(0.63e6 / REFERENCE * 8192)
+    assert reset["WINDOW_RESET"] == (2 << 5) | 6
+    assert reset["ALPHA_ACQ_RESET"] == 92 and reset["RHO_ACQ_RESET"] == 0
+    assert reset["CONTROL_RESET"] & 0b0100
+
+
+def test_reset_values_take_the_model_state_when_given():
+    reset = loop.reset_values(record(), corner(), 32, 8, 17, integrator=30.375, coarse=41)
+    assert reset["INTEG_RESET"] == round(30.375 * 1024)
+    assert reset["COARSE_RESET"] == 41 and reset["DELAY_RESET"] == 17
+    assert reset["ALPHA_TRK_RESET"] == 32 and reset["RHO_TRK_RESET"] == 8
+
+
+def test_reset_values_refuse_a_model_state_near_a_bank_end():
+    with pytest.raises(SimulationError):
+        loop.reset_values(record(), corner(), 32, 8, 17, integrator=2.0, coarse=41)
+
+
+def test_reset_values_take_a_negative_lag_in_five_bits():
+    assert comparison(record(retimer_lag=-3.0))["WINDOW_RESET"] == (2 << 5) | 29
+
+
+@pytest.mark.parametrize("changes", [{"f_mid": 1.03e9}, {"f_mid": 0.97e9}, {"stage": 1e-13}, {"k_track": 2e6},
+                                     {"retimer_lag": 17.0}])
+def test_reset_values_refuse_presets_outside_their_registers(changes):
+    with pytest.raises(SimulationError):
+        comparison(record(**changes))
+
+
+def test_defines_carry_every_reset_value():
+    reset = comparison(record())
+    found = loop.defines(reset)
+    assert found["PRESET_ALPHA_ACQ"] == 92
+    assert found["PRESET_ENABLE"] == 1
+    assert len(found) == len(reset)
+    assert not any(name in found for name in ("PRESET_ALPHA", "PRESET_RHO"))
+
+
+# Window figures
+
+def window_edges(ppm=0.0, depth=0.0, count=400):
+    """clk_out edges at 1 GHz shifted by ppm, with a sinusoidal phase modulation at FREF of the given depth."""
+    ideal = np.arange(count) / 1e9
+    return 5e-9 + ideal / (1 + ppm * 1e-6) + depth / (2 * np.pi * 1e9) * np.sin(2 * np.pi * REFERENCE * ideal)
+
+
+def test_window_figures_of_a_modulated_clock():
+    edges = window_edges(depth=0.05)
+    figures = loop.window_figures(edges, 20e-9, 8, 1e9, 1e9)
+    assert figures["tie"] == pytest.approx(2 * 0.05 / (2 * np.pi * 1e9), rel=0.02)
+    assert figures["spur"] == pytest.approx(20 * np.log10(0.05 / 2), abs=0.1)
+
+
+def test_window_figures_remove_a_frequency_offset_that_the_model_shares():
+    edges = window_edges(ppm=300.0)
+    figures = loop.window_figures(edges, 20e-9, 8, 1e9, 1e9 * (1 + 250e-6))
+    assert figures["ppm"] == pytest.approx(300.0, abs=1.0)
+    assert figures["offset"] == pytest.approx(50.0, abs=1.0)
+    assert figures["spur"] < -100.0
+
+
+@pytest.mark.parametrize("model_ppm", [-110.0, 110.0])
+def test_window_figures_refuse_a_window_off_the_model(model_ppm):
+    with pytest.raises(SimulationError):
+        loop.window_figures(window_edges(), 20e-9, 8, 1e9, 1e9 * (1 + model_ppm * 1e-6))
+
+
+def test_window_figures_refuse_a_missing_edge():
+    edges = np.delete(window_edges(), 100)
     with pytest.raises((SimulationError, ValueError)):
-        settling.read_columns(path, 3 if "x" in text else 2)
+        loop.window_figures(edges, 20e-9, 8, 1e9, 1e9)
 
 
-def offset_record(rise_tap, stages=64):
-    """One TDC word, read at 15 ns, whose last CKV rise lies rise_tap stages back."""
-    raw = {"time": np.array([0.0, 20e-9])}
-    for tap in range(112):
-        level = 1.8 if ((tap - rise_tap - 1) % stages) >= stages / 2 else 0.0
-        raw[f"v(q{tap})"] = np.array([level, level])
-    return raw
-
-
-@pytest.mark.parametrize("rise_tap, seen, expected", [(31, 0.3, 0.2078), (3, 0.9, 0.0453)])
-def test_tdc_offset_compares_the_decoded_fraction_with_ckv(rise_tap, seen, expected):
-    rises = np.array([10e-9 + seen * 1e-9, 11e-9 + seen * 1e-9])
-    offset, words = loop.tdc_offset(offset_record(rise_tap), np.array([10e-9]), np.array([15e-9]), rises, 64, 1e9, 0.9)
-    assert offset == pytest.approx(expected, abs=1e-3)
-    assert words == 1
-
-
-def test_tdc_offset_refuses_words_without_a_rising_edge():
-    raw = {"time": np.array([0.0, 20e-9])}
-    for tap in range(112):
-        raw[f"v(q{tap})"] = np.array([0.0, 0.0])
-    with pytest.raises(SimulationError):
-        loop.tdc_offset(raw, np.array([10e-9]), np.array([15e-9]), np.array([10.3e-9]), 64, 1e9, 0.9)
-
+# Deck and log plumbing
 
 def test_aligned_reference_keeps_the_point_count_of_its_placeholder():
-    from benches import loopdeck
     corner_at = types.SimpleNamespace(fnom=1e9, vdd=1.8)
     points = loopdeck.reference_points(3)
     source, control = loopdeck.aligned_reference(corner_at, points, 10e-9, 100e-9, 0.35)
@@ -127,3 +320,30 @@ def test_aligned_reference_keeps_the_point_count_of_its_placeholder():
     altered = control[-1].split("= [")[1].split("]")[0].split()
     assert len(placeholder) == len(altered) == 2 * (len(points) + 1)
     assert "let first = ckv_last + 6.500000e-10" in control
+
+
+@pytest.mark.parametrize("step", [0.4e-9, -0.4e-9])
+def test_reference_points_move_every_edge_from_the_step_on(step):
+    points = loopdeck.reference_points(4, step_cycle=2, step=step)
+    rises = [time for time, high in points[1::4]]
+    assert np.diff(rises) == pytest.approx([20e-9, 20e-9 + step, 20e-9, 20e-9])
+
+
+RUSAGE = """Total iterations = 90461
+Transient iterations = 90190
+Transient timepoints = 22410
+Accepted timepoints = 22331
+Rejected timepoints = 79
+"""
+
+
+def test_statistics_read_the_last_rusage_report():
+    found = loopdeck.statistics("Transient timepoints = 5\nAccepted timepoints = 5\nRejected timepoints = 0\n" + RUSAGE)
+    assert found == {"points": 22410, "accepted": 22331, "rejected": 79, "iterations": 90190}
+
+
+@pytest.mark.parametrize("text", ["", RUSAGE.replace("Rejected timepoints = 79\n", ""),
+                                  RUSAGE.replace("= 79", "= 80"), RUSAGE.replace("= 79", "= many")])
+def test_statistics_refuse_a_missing_or_garbled_report(text):
+    with pytest.raises(SimulationError):
+        loopdeck.statistics(text)

@@ -192,6 +192,21 @@ def test_spur_of_phase_modulated_edges():
     assert levels[2] < -100.0
 
 
+def test_spur_of_a_pure_frequency_offset_is_removed_with_its_mean():
+    edges = np.arange(RATIO * CYCLES + 10) / (CARRIER * (1 + 500e-6))
+    kept = measure.spur_levels_from_edges(edges, CARRIER, REFERENCE, 2.5e-9, CYCLES)
+    removed = measure.spur_levels_from_edges(edges, CARRIER, REFERENCE, 2.5e-9, CYCLES, remove_frequency=True)
+    assert measure.reference_spur(kept) > -60.0
+    assert measure.reference_spur(removed) < -100.0
+
+
+def test_spur_with_the_mean_frequency_removed_keeps_a_modulation():
+    depth = 0.02
+    edges = modulated_edges(RATIO * CYCLES + 10, {1: depth}) / (1 + 300e-6)
+    levels = measure.spur_levels_from_edges(edges, CARRIER, REFERENCE, 2.5e-9, CYCLES, remove_frequency=True)
+    assert levels[1] == pytest.approx(20 * math.log10(depth / 2), abs=0.3)
+
+
 def test_spur_picks_the_larger_of_two_harmonics_in_either_order():
     count = RATIO * CYCLES + 10
     for strong, weak in ((1, 2), (2, 1)):
@@ -362,6 +377,54 @@ def test_worst_slack_is_the_smallest(values):
     assert measure.worst(values, largest=False) == -0.1
 
 
+# Loop run measures
+
+def stepped_clock(frequencies, cycle=20e-9, start=1e-9):
+    """Return rising edges whose frequency holds frequencies[k] through reference cycle k."""
+    edges, time = [], start
+    for k, frequency in enumerate(frequencies):
+        stop = start + (k + 1) * cycle
+        while time < stop:
+            edges.append(time)
+            time += 1.0 / frequency
+    return np.array(edges)
+
+
+def test_edges_per_cycle_counts_twenty_and_a_missing_edge():
+    edges = 0.5e-9 + np.arange(100) / CARRIER
+    references = np.arange(6) / REFERENCE
+    assert list(measure.edges_per_cycle(edges, references)) == [20] * 5
+    assert list(measure.edges_per_cycle(np.delete(edges, 45), references)) == [20, 20, 19, 20, 20]
+
+
+@pytest.mark.parametrize("frequencies", [[1.001e9, 0.998e9], [0.998e9, 1.001e9]])
+def test_interval_frequencies_follow_each_cycle(frequencies):
+    edges = stepped_clock(frequencies)
+    starts = 1e-9 + np.arange(2) * 20e-9
+    found = measure.interval_frequencies(edges, starts, starts + 20e-9)
+    assert found == pytest.approx(frequencies, rel=1e-9)
+
+
+@pytest.mark.parametrize("sense", [-1.0, 1.0])
+def test_correction_slope_has_the_size_and_sign_of_the_bank(sense):
+    words = np.array([24.0, 30.5, 27.25, 22.0, 25.125])
+    frequencies = 1e9 + sense * 0.63e6 * (words - 24.0)
+    assert measure.correction_slope(frequencies, words, 2.0) == pytest.approx(sense * 0.63e6, rel=1e-9)
+
+
+def test_correction_slope_refuses_a_word_that_barely_moved():
+    words = np.array([24.0, 24.5, 24.25])
+    with pytest.raises(ValueError, match="spans"):
+        measure.correction_slope(1e9 - 0.63e6 * words, words, 2.0)
+
+
+@pytest.mark.parametrize("rows, expected", [([[0.0, 0.9, 1.8], [0.3, 0.05, 1.75]], [1, 1]),
+                                            ([[0.3, 0.05, 1.75], [0.0, 0.9, 1.8]], [1, 1]),
+                                            ([[0.5, 1.2, 0.0], [1.8, 1.8, 0.0]], [2, 0])])
+def test_off_rail_counts_of_each_capture(rows, expected):
+    assert list(measure.off_rail_counts(rows, 0.18, 1.62)) == expected
+
+
 # Missing or garbled input
 
 LOG_LINE = "duty_pct = failed"
@@ -409,6 +472,18 @@ GARBLED = {
     "power lengths": lambda: measure.mean_power(TIME, WAVE, WAVE[:-1]),
     "power NaN": lambda: measure.mean_power(TIME, WAVE, np.full(TIME.size, np.nan)),
     "power text": lambda: measure.mean_power(TIME, WAVE, LOG_LINE),
+    "cycle counts one reference": lambda: measure.edges_per_cycle(EDGES, [1e-9]),
+    "cycle counts unsorted": lambda: measure.edges_per_cycle(EDGES[::-1], [0.0, 20e-9]),
+    "intervals lengths": lambda: measure.interval_frequencies(EDGES, [0.0, 20e-9], [10e-9]),
+    "intervals empty window": lambda: measure.interval_frequencies(EDGES, [100e-9], [120e-9]),
+    "slope lengths": lambda: measure.correction_slope([1e9, 1e9, 1e9], [1.0, 5.0], 2.0),
+    "slope text": lambda: measure.correction_slope(LOG_LINE, [1.0, 3.0, 5.0], 2.0),
+    "slope NaN": lambda: measure.correction_slope([1e9, math.nan, 1e9], [1.0, 3.0, 5.0], 2.0),
+    "slope span zero": lambda: measure.correction_slope([1e9, 1e9, 1e9], [1.0, 3.0, 5.0], 0.0),
+    "off rail text": lambda: measure.off_rail_counts(LOG_LINE, 0.18, 1.62),
+    "off rail flat": lambda: measure.off_rail_counts([0.0, 0.9], 0.18, 1.62),
+    "off rail NaN": lambda: measure.off_rail_counts([[0.0, math.nan]], 0.18, 1.62),
+    "off rail reversed": lambda: measure.off_rail_counts([[0.0, 0.9]], 1.62, 0.18),
     "worst empty": lambda: measure.worst([]),
     "worst NaN": lambda: measure.worst([47.0, math.nan]),
     "worst nested": lambda: measure.worst([[47.0, 53.0]]),

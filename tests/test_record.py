@@ -90,3 +90,38 @@ def test_an_invalid_record_is_not_saved(tmp_path):
     with pytest.raises(ValueError):
         example(k_dither=0.0).save(tmp_path / "record.json")
     assert not (tmp_path / "record.json").exists()
+
+
+# Flyback delay ratios at the supply and temperature ends
+
+ENDS = ("flyback_supply_low", "flyback_supply_high", "flyback_cold", "flyback_hot")
+
+
+def test_a_record_without_the_flyback_ends_still_loads(tmp_path):
+    print("loading a record written before the flyback ends were characterised")
+    example().save(tmp_path / "record.json")
+    data = json.loads((tmp_path / "record.json").read_text())
+    for name in ENDS:
+        del data[name]
+    (tmp_path / "record.json").write_text(json.dumps(data))
+    record = Characterisation.load(tmp_path / "record.json")
+    assert all(getattr(record, name) == [] for name in ENDS)
+
+
+def test_the_flyback_ends_survive_a_round_trip(tmp_path):
+    ends = {name: [1.0 + 0.01 * k + 0.001 * code for code in range(64)] for k, name in enumerate(ENDS)}
+    example(**ends).save(tmp_path / "record.json")
+    again = Characterisation.load(tmp_path / "record.json")
+    assert again.flyback_cold[10] == pytest.approx(1.03)
+    assert again.flyback_supply_low[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("value", [[1.1] * 63, [1.1] * 63 + [-1.0], [1.1] * 63 + ["x"], 1.1])
+@pytest.mark.parametrize("name", ENDS)
+def test_a_garbled_flyback_end_fails(tmp_path, name, value):
+    example().save(tmp_path / "record.json")
+    data = json.loads((tmp_path / "record.json").read_text())
+    data[name] = value
+    (tmp_path / "record.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=name):
+        Characterisation.load(tmp_path / "record.json")

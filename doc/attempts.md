@@ -7,16 +7,20 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 | Attempt | Change | Figures (typical, slow, fast) | Run |
 |---|---|---|---|
 | 1 | First closed loop: ten reference cycles on transistors from presets, judged over the last six cycles | 40.3, 106.1, 81.4 ps; -46.8, -34.1, -42.8 dBc | loop bench in one whole `.ci/run` of the first loop (schematic), recorded in doc/runs/loop-corners.md |
+| 2 | Window run: ten cycles on transistors in the tracking gear with the calibrated code (32, calibration failed), from the integrator and coarse code that the model's cold start held two cycles before its worst eight-cycle span, judged over the last eight cycles against the model run from the same presets | refused at every corner: +746, +977 and +404 ppm from the model; not judged, 119.9, 154.9 and 64.9 ps and -49.2, -49.3 and -50.8 dBc | `signoff sim signoff/umaret.toml loop --corner C` at each corner on the loop bench of this release (schematic), its window waveforms analysed again by the released analysis code (doc/runs/loop-corners.md) |
 
-That window fell while the loop still corrected the frequency by which the whole top level missed its presets (-90, +742 and +171 ppm), so it measured the start transient. The ten-cycle run now logs the window's TIE and spur without judging them, and both rows wait for the window run, which starts from the model's state in the tracking gear. No transistor window run has been made yet. The model's worst 0.5 us window over 20 us is 12.7 ps at typical, 24.9 ps at slow and 8.0 ps at fast (model bench in one whole `.ci/run`, schematic characterisation).
+Attempt 1 measured the start transient from presets (finding F1). In attempt 2 the window is refused because the transistors run several hundred ppm faster than the model at the same word, so the TIE is mostly a frequency ramp (746 ppm is 119 ps over 160 ns). The model's worst 0.5 us window over 20 us is 12.7 ps at typical, 24.9 ps at slow and 8.0 ps at fast.
+
+The offset comes from the characterisation, not the loop. The record takes the DCO's frequency from 5 to 16 ns into the top-level run, with FREF at 229 MHz so that the TDC words come quickly. The same deck run to 60 ns at typical gave 0.99738 GHz over 5 to 16 ns and 0.99760 GHz over 45 to 60 ns, and with FREF at 50 MHz it gave 0.99806 GHz over 45 to 60 ns, which is 571 ppm above the record's 0.99749 GHz (two ngspice runs of 732 s each, outside signoff). FREF's rate matters because vdda and vddd share one vss package pin, so the flip-flops' current moves the DCO's ground (vss rose 3.66 mV at 229 MHz and 3.33 mV at 50 MHz). The next attempt takes the record's frequency over whole FREF cycles at 50 MHz once the supplies have settled. About 175 ppm at typical is still unexplained by these two runs.
 
 ## Model against transistors (settling and peak phase error)
 
 | Attempt | Change | Result | Run |
 |---|---|---|---|
 | 1 | Lock run of 13 reference cycles on transistors from the model's state, comparison gains (proportional path alone, a = 0.36), FREF stepped 0.4 DCO cycle earlier | no figure: the run was judged unlocked | a development copy of the loop bench at typical (schematic), 3,898 s of CPU, with a draft characterisation record whose retimer lag had been set to 6 stages |
+| 2 | The same lock run with the final records (retimer window at the measured lag), and the per-cycle phase error referred to the cycles before the step | fast: settling 175.2 ns against the model's 165.8 ns (5.7%), undershoot 28.1% against 24.2% (16.0%); typical and slow: not settled within 13 cycles, the model settling in 166.5 and 174.0 ns | `signoff sim signoff/umaret.toml loop --corner C` at each corner on the loop bench of this release (schematic); the typical and slow lock runs analysed again by the released code, because the bench's first analysis took its offset after the step and called a slip |
 
-From the lock point FREF sits about 0.15 of a period before a CKV rise, so a 0.4-cycle step that crosses no rise moves FREF onto the CKV falling edge, where the retimer samples. The retimer then read one count low, as it must, and with the retimer window set 7 stages away from the measured lag the logic took the count a whole cycle off (PHE +1.31) and threw the word to its end. The final characterisation puts the lag at -1.0, +0.3 and -2.1 stages, and the run has to be repeated with it. clk_out counted 20 edges in every cycle, and the CKV frequency against the word gave -0.629 MHz a unit against the characterised 0.630.
+In attempt 1 the retimer window was set 7 stages away from the measured lag, and the logic took the count a whole cycle off when the step moved FREF onto the CKV falling edge. In attempt 2 the response's shape follows the model at every corner, but at typical and slow the transistors run about 750 and 980 ppm faster than the model at the same word, and the proportional loop needs a static phase error for that. The transistor phase error therefore ends 0.06 and 0.10 cycle from the model's, outside the 10% band. The cause is the characterisation's frequency (see the deterministic jitter section above).
 
 ## Logic bench
 
@@ -25,4 +29,4 @@ From the lock point FREF sits about 0.15 of a period before a CKV rise, so a 0.4
 | 1 | First logic bench around the model, with the corner records of the characterisation | 3: retimer lags, cold-start calibration at typical, parked code at the supply ends | `signoff sim signoff/umaret.toml logic` on the schematic records |
 | 2 | The phase detector judges the second sample after a seed against the first error, where it used the plain rule inside the retimer window | the retimer-lag case passes (17 lags, PHE within 0.024 cycle of the true phase) | `python3 -m benches.logic --only lags` |
 
-The two cases that still fail come from the design, not the logic. A dither update moves CKV by at most 0.6 ps at typical, far below the 16 ps TDC bins, so the noise meter reads a flat curve (largest reading 1.02 times the mean) and the calibration flags failure and keeps its default code, as it must. The supply-end check needs a parked code and the flyback delay's supply sensitivity, which the characterisation does not give yet.
+The two cases that still fail come from the design, not the logic. A dither update moves CKV by at most 0.6 ps at typical, far below the 16 ps TDC bins, so the noise meter reads a flat curve (largest reading 1.22 times the mean in the last logic bench run) and the calibration flags failure and keeps its default code, as it must. The check of the parked code at the supply and temperature ends now has the flyback delay at 1.71 V, 1.89 V, -40 C and 125 C in the record, but it needs a parked code.

@@ -173,3 +173,15 @@ The characterisation first timed the TDC chain's taps over the whole run and fou
 ## Lock-run step on the retimer's edge
 
 From the lock point FREF sits about 0.15 of a period before a CKV rise, so a 0.4-cycle step that crosses no rise lands FREF on the CKV falling edge, where the retimer samples. In a development run of the lock run at typical with the retimer window set 7 stages from the measured lag, the logic took a count a whole cycle off (PHE +1.31) and threw the word to its end. The window must be set from the characterised lag before that run can serve.
+
+## Lock run's step taken for a slip
+
+The loop bench first took CKV's offset from FREF as the median over every cycle of the lock run. A 0.4-cycle step with its undershoot spans about half a cycle, so at typical and slow that offset put the cycles before the step half a cycle away, and the phase measure called a slip and stopped the bench. The offset is now taken over the cycles before the step. The per-cycle times are also the reference edges themselves, because a time rebuilt by adding and removing the offset could fall a rounding error before the step and count the stepped cycle as before it.
+
+## Record's frequency off the loop's (open)
+
+In the lock and window runs the transistors ran 404 to 977 ppm faster than the model at the same word. The record takes the DCO's frequency from 5 to 16 ns into the top-level run with FREF at 229 MHz. At typical the same deck gave 110 ppm more once settled (45 to 60 ns), and 571 ppm more with FREF at 50 MHz, because vdda and vddd share the vss package pin and the flip-flops' current lifts the DCO's ground. The characterisation must take the frequency over whole 50 MHz FREF cycles once the supplies have settled, and separate grounds will cut the coupling.
+
+## Flyback line following the supply (open)
+
+The flyback bias current follows (vddd - VGS)/R, so the line's delay follows the supply. The flyback deck of the characterisation measured the delay of the codes up to two DCO periods 10.9% longer at 1.71 V and 8.7% shorter at 1.89 V than at 1.8 V at typical, and 16.4% and 22.3% across the supply at slow and fast. A park half a period from the noisiest phase then moves up to 0.23 DCO period at typical and about 0.4 at slow and fast, past the quarter period that the park rule keeps. Temperature moves it far less (up to 0.13 period at fast). A supply-independent bias is the fix.

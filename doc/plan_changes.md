@@ -32,23 +32,22 @@ ngspice's Icarus bridge packs each Verilog port into 32 bits, so a single 120-bi
 
 ## Loop bench
 
-One corner of the whole transistor loop (settle, step, settle and a 0.5 us window) would take many hours, because a time step of the top level costs about 0.1 s of CPU with KLU. The loop bench therefore uses the specification's two-run form at every corner.
+The loop bench has the plan's form. It characterises the blocks as the model bench does, without the phase-noise decks, runs the model's cold start through calibration, and then runs two transistor runs side by side, each started from the model's state.
 
 | Run | Contents | Figures |
 |---|---|---|
-| characterisation | DCO frequency against coarse and tracking code, and the whole top level with static controls for the TDC stage and the dither delay, on transistors | presets and the behavioural fit |
-| settling run | the RTL in Icarus with a behavioural DCO, TDC, counter, retimer, divider, flyback delay and modulator fitted to the characterisation, started in lock from the presets, 60 cycles, a FREF step of 0.2 DCO cycle, 85 more cycles, and a 25-cycle window | settling_ns, peak_error_cycles, the lock flag |
-| transistor run | every analog block as transistors with the logic in d_cosim and the dither path running, 10 reference cycles started 0.1 cycle from lock from the presets, with FREF placed after a pause at 10 ns from the ring's last CKV rise | count, correction sign, window, spur, power |
+| characterisation | the model bench's characterisation on transistors, without phase noise | the record |
+| model cold start | the RTL in Icarus around the edge model, 21,000 cycles through band search, lock and calibration, then 1,000 cycles of tracking with the parked code | model_djitter_median_ps, model_djitter_worst_ps |
+| lock run | 13 reference cycles on transistors at the comparison gains (proportional path alone, alpha 92, gear hold), with a 0.4 DCO-cycle FREF step at cycle 2 | locked, settling_error_pct, peak_error_pct |
+| window run | 10 reference cycles on transistors in the tracking gear with the calibrated delay code | djitter_pp_ps, ref_spur_dbc and power_mw over the last 8 cycles |
 
-A behavioural front end in ngspice (a B-source DCO phase with a track-and-hold TDC) was tried first and stopped with "Timestep too small" after the phase step in every form tried, so the settling run moved to Icarus, where the same blocks are event-driven Verilog.
+The bench stops with a failure when the model's worst 0.5 us window exceeds 40 ps, before either transistor run starts.
 
-The lock detector needs 32 cycles of small error, which a 10-cycle transistor run cannot show. The figure `locked` is 1 when the settling run sets its lock flag before the step and holds it to the end with no slip and a mean frequency within 100 ppm over its 25-cycle window, and the transistor run shows the right count in every cycle and a correction of the right sign with abs(PHE) within 1/2 cycle (the loss condition). The transistor run's window is its last 6 reference cycles. Its frequency error in ppm is printed but not judged, because the loop is still correcting its start error there (-243 ppm at typical, which is 29 ps over the window). A run long enough for the lock detector (`make loop-whole`) is judged on the lock flag, no slip and 100 ppm as well. `make loop-whole CORNER=typical` runs the whole transistor loop (145 cycles with the step at cycle 60) outside CI and records its output in doc/runs/.
+The co-simulated logic starts from its reset values, so a transistor run cannot take the modulator's accumulator or the filter's history from the model. Each run therefore starts from reset values (presets and the gains of that run), with FREF placed at the phase that the model reaches 24 cycles after it loads the same values, and it is compared with that model run. For the window run the integrator preset is the tracking word that the model's cold start held two cycles before its worst eight-cycle span (to 1/8 unit), with the coarse code it held there. The window is refused when its mean frequency is more than 100 ppm from the model's over the same cycles.
 
-The plan's loop bench (a lock run from the model's state with a 0.4-cycle step compared with the model, and a window run in the tracking gear with the calibrated code, side by side) is not in this release. Until it is, the bench keeps the two-run form above, with these changes:
+`locked` is 1 when clk_out shows N rising edges in every reference cycle of the lock run, and the CKV frequency over each interval between tracking-word changes, read from clk_out edges, falls with the word at 0.5 to 2 times the characterised tracking unit. The retimed count is logged but not judged, because the step moves FREF onto the CKV falling edge at every corner (the model's FREF sits 0.12 to 0.20 of a period before a CKV rise, and a 0.4-cycle step later would cross it), where the retimer takes the next edge and reads one count less, and the phase detector resolves that from the TDC word. The lock detector needs 32 cycles, so its flag is judged only in the whole transistor loop (`make loop-whole`, 48 cycles).
 
-- The presets go through the new registers. Both gears get the acquisition gains (alpha 52, rho 32), because with the tracking gear's slower integrator the settling run at fast had not settled when the step came 14 cycles after lock. Calibration, coarse moves and gear hold are off, and the retimer window sits at position 0 with a half width of 2 stages, where the characterisation finds the retimer at every corner.
-- The transistor deck sets `xtrtol` to 7 (doc/runs/loop-cpu.md), which restores ngspice's default transient tolerance and cuts a ten-cycle run's CPU by 27%.
-- The window of the ten-cycle run is logged and not judged, because a window that starts from presets measures the loop's start transient (finding F1). The deterministic jitter and reference spur rows wait for the window run.
+When the window run cannot be measured, the bench logs why and takes power_mw from the lock run's last 8 cycles. ngspice's CPU time is taken for each run from its own process, because the two runs share the bench's process.
 
 A slow-corner configuration will put the extracted DCO into the dco, duty, model and loop benches under the same limits once the DCO is laid out.
 

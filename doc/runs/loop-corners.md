@@ -1,5 +1,28 @@
 # Loop bench at the three corners
 
+## Lock and window runs from the model's state
+
+From `signoff sim signoff/umaret.toml loop --corner C` at each corner, the three corners side by side, on the loop bench of this release (schematic). The bench characterised the blocks, ran the model's cold start through calibration (failed at every corner, delay code 32), and ran the lock run (13 cycles, comparison gains, 0.4-cycle FREF step at cycle 2) and the window run (10 cycles, tracking gear) side by side. At typical and slow the bench then stopped in its first settling analysis, which called the step a slip (doc/design_failures.md). The typical and slow lock runs and all three window runs were analysed again from their waveforms by the released analysis code, and those figures are marked below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Model: median and worst 0.5 us window | 10.6, 12.7 ps | 19.0, 24.9 ps | 7.6, 8.0 ps |
+| Lock run: FREF before a CKV rise, first edge | 0.180 | 0.122 | 0.202 |
+| Lock run: clk_out edges in every cycle | 20 | 20 | 16 |
+| Lock run: retimed count steps | 19 at the step and 21 after it, else 20 | 19 at the step and 21 after it, else 20 | 15 at the step and 17 after it, else 16 |
+| Lock run: CKV frequency against the word, characterised unit | -0.626, -0.630 MHz | -0.869, -0.927 MHz | -0.303, -0.305 MHz |
+| locked | 1 | 1 | 1 |
+| Lock run: settling, transistors and model | not settled, 166.5 ns (again) | not settled, 174.0 ns (again) | 175.2, 165.8 ns |
+| Lock run: undershoot, transistors and model | 37%, 23.6% of the step (again) | 49%, 26.4% (again) | 28.1%, 24.2% |
+| settling_error_pct, peak_error_pct | | | 5.72, 15.95 |
+| Window run: frequency from the model over the same cycles | +746 ppm (again) | +977 ppm (again) | +404 ppm (again) |
+| Window run, refused and not judged: TIE, spur | 119.9 ps, -49.2 dBc (again) | 154.9 ps, -49.3 dBc (again) | 64.9 ps, -50.8 dBc (again) |
+| Supply power, last 8 cycles of the lock and window runs | 12.10, 12.11 mW (again) | 10.74, 10.72 mW (again) | 12.16, 12.14 mW |
+| CPU seconds: characterisation, window run, lock run | 426, 2734, 3324 | 398, 2624, 3221 | 458, 2766, 3251 |
+| Wall time of the bench | 65.5 min | 63.3 min | 64.8 min |
+
+The transistors run faster than the model at the same word at every corner, which refuses each window and, at typical and slow, leaves the proportional loop with a static phase error outside the settling band. doc/attempts.md gives the cause found so far.
+
 ## In CI, with the new registers
 
 From one whole run of `.ci/run` in a clean clone, on 8 cores, of this release before its last edits (which touched only documents and the reasons in the list of open items). The logic now holds band search, the sequencer and the calibration, and the loop bench drives it through the register presets (gains 52 and 32 in both gears, calibration, coarse moves and gear hold off, retimer window at position 0). The transistor deck restores ngspice's transient tolerance (doc/runs/loop-cpu.md), and the ten-cycle window is logged, not judged.
