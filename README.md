@@ -24,7 +24,7 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents and the reasons in the list of open items. Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against the specification's limit. A row that is open stands in `signoff/pending` under the key given.
+Every figure below comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents, the reasons in the list of open items and the bench time report that `make check` prints after the sign-off. Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against the specification's limit. A row that is open stands in `signoff/pending` under the key given.
 
 | Row | Limit | Typical | Slow | Fast | Status | Run |
 |---|---|---|---|---|---|---|
@@ -41,17 +41,19 @@ Every figure below comes from one whole run of `.ci/run` (so `signoff run signof
 | Bandwidth | 0.8 to 4 MHz | 1.542 | 1.454 | 1.479 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
 | Phase margin | at least 45° | 68.5 | 68.8 | 68.7 | met | model bench, model: loop equations |
 | Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.84 | 5.28 | 3.21 | met | model bench, model: estimate from device noise and simulated sensitivities |
-| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench: settling run (lock flag) and ten-cycle transistor run (count and correction sign) |
-| Deterministic jitter, peak-to-peak | at most 40 ps | | | | open, `umaret:spec:deterministic_jitter` | window run not built; the model's worst 0.5 us window over 20 us is 12.7, 24.9 and 8.0 ps (model bench, model) |
-| Reference spur | at most -35 dBc | | | | open, `umaret:spec:reference_spur` | window run not built |
-| Supply power at 1.0 GHz | at most 24 mW | 12.12 | | | met | loop bench, ten-cycle transistor run |
-| Model against transistors, settling and peak error | at most 20% each | | | | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | lock run not built |
-| Logic bench, failed checks | 0 | 2 of 22 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical and the parked code at the supply ends fail |
+| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word |
+| Deterministic jitter, peak-to-peak | at most 40 ps | | | | open, `umaret:spec:deterministic_jitter` | loop bench, window run refused at every corner: the transistors ran +746, +977 and +404 ppm from the model started from the same state (unjudged TIE 119.9, 154.9 and 64.9 ps, mostly that ramp); the model's worst 0.5 us window over 20 us is 12.7, 24.9 and 8.0 ps (loop and model benches, model) |
+| Reference spur | at most -35 dBc | | | | open, `umaret:spec:reference_spur` | loop bench, window run refused for the same offset (unjudged -49.2, -49.3 and -50.8 dBc with the mean frequency removed) |
+| Supply power at 1.0 GHz | at most 24 mW | 12.10 | | | met | loop bench, last 8 cycles of the lock run, because the window run was refused |
+| Model against transistors, settling and peak error | at most 20% each | not settled | not settled | 5.72, 15.95 | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state; at typical and slow the same frequency offset leaves the transistor phase error outside the 10% band at the end of the run |
+| Logic bench, failed checks | 0 | 2 of 22 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical and the parked code at the supply and temperature ends fail |
 | Logic bench, cases | at least 8 | 22 | | | met | logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
 | Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |
 
 The model's flyback calibration flagged failure at every corner in this run and kept the default code, because a dither update moves CKV by only 0.4 to 1.2 ps on transistors against TDC bins of 13 to 22 ps, so the noise meter reads a nearly flat curve (`calibration-model` in `signoff/pending`). An earlier model bench run at fast parked code 16. The model's deterministic jitter figures are for that default code.
+
+The transistors run 400 to 1000 ppm faster than the model at the same word, so the window run's figures are refused and the lock run does not settle at typical and slow. The record takes the DCO's frequency early in a top-level run with FREF at 229 MHz and ideal control drive, while the loop runs with FREF at 50 MHz and drives the banks through kit buffers from vddd. doc/attempts.md gives the runs that found this.
 
 Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 3.57 mW and output buffer 1.52 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
 
@@ -68,7 +70,7 @@ make check
 
 `make check` builds the logic, runs the unit tests (`python3 -m pytest` and `tests/rtl/run.sh`), runs `signoff run signoff/umaret.toml`, and prints each bench's CPU time. CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
-Two longer runs stay outside CI, and their output is recorded in doc/runs/: `make loop-whole CORNER=typical` runs the whole transistor loop with the phase step, and `make tdc-sweep` runs the TDC decoder sweep at the fast corner.
+Two longer runs stay outside CI, and their output is recorded in doc/runs/: `make loop-whole CORNER=typical` runs the loop bench with a 48-cycle lock run, long enough to judge the lock flag as well, and `make tdc-sweep` runs the TDC decoder sweep at the fast corner.
 
 While working on one block, run one bench at one corner, for example `make sim BENCH=dco CORNER=typical`, which calls `signoff sim signoff/umaret.toml dco --corner typical`.
 

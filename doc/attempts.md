@@ -11,7 +11,16 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 
 Attempt 1 measured the start transient from presets (finding F1). In attempt 2 the window is refused because the transistors run several hundred ppm faster than the model at the same word, so the TIE is mostly a frequency ramp (746 ppm is 119 ps over 160 ns). The model's worst 0.5 us window over 20 us is 12.7 ps at typical, 24.9 ps at slow and 8.0 ps at fast.
 
-The offset comes from the characterisation, not the loop. The record takes the DCO's frequency from 5 to 16 ns into the top-level run, with FREF at 229 MHz so that the TDC words come quickly. The same deck run to 60 ns at typical gave 0.99738 GHz over 5 to 16 ns and 0.99760 GHz over 45 to 60 ns, and with FREF at 50 MHz it gave 0.99806 GHz over 45 to 60 ns, which is 571 ppm above the record's 0.99749 GHz (two ngspice runs of 732 s each, outside signoff). FREF's rate matters because vdda and vddd share one vss package pin, so the flip-flops' current moves the DCO's ground (vss rose 3.66 mV at 229 MHz and 3.33 mV at 50 MHz). The next attempt takes the record's frequency over whole FREF cycles at 50 MHz once the supplies have settled. About 175 ppm at typical is still unexplained by these two runs.
+The offset comes from the characterisation, not the loop. The record takes the DCO's frequency from 5 to 16 ns into a top-level run with FREF at 229 MHz, so that the TDC words come quickly, and with the controls driven from ideal 1.8 V sources through 1 kOhm. Variants of that deck at typical and coarse 40 were run to 60 ns outside signoff (one ngspice run each, 732 to 1048 s of CPU).
+
+| Deck | 5 to 16 ns | 45 to 60 ns |
+|---|---|---|
+| as characterised, 27 units | 0.99738 GHz | 0.99760 GHz |
+| FREF at 50 MHz | 0.99796 GHz | 0.99806 GHz |
+| FREF at 50 MHz, 23 units | 1.00048 GHz | 1.00060 GHz |
+| FREF at 50 MHz, 23 units, controls through the loop's kit buffers from vddd | 1.00073 GHz | 1.00089 GHz |
+
+The record predicts 1.00000 GHz at 23 units, the lock run's preset. Against it, the supplies' settling adds about 110 ppm and FREF at 50 MHz about 460 ppm, because vdda and vddd share one vss package pin and the flip-flops' current lifts the DCO's ground (vss sat at 3.66 mV with FREF at 229 MHz and 3.33 mV at 50 MHz). The buffers add about 290 ppm, since their high level is vddd rather than 1.8 V. That is +890 ppm at coarse 40 once settled, and +730 ppm averaged from 5 to 60 ns, where the lock run drifted at +730 ppm before its step. The window run sat at coarse 39, where the record's coarse step (11.39 MHz, the mean of the steps on both sides of code 40) is also 137 ppm larger than the step from 40 to 39 (11.25 MHz in the DCO deck), which leaves about +750 ppm against the +746 measured. The next attempt characterises the frequency as the loop runs: controls through the same buffers, FREF at 50 MHz, whole FREF cycles once the supplies have settled, and the coarse step on each side of the code.
 
 ## Model against transistors (settling and peak phase error)
 

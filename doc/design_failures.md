@@ -180,7 +180,7 @@ The loop bench first took CKV's offset from FREF as the median over every cycle 
 
 ## Record's frequency off the loop's (open)
 
-In the lock and window runs the transistors ran 404 to 977 ppm faster than the model at the same word. The record takes the DCO's frequency from 5 to 16 ns into the top-level run with FREF at 229 MHz. At typical the same deck gave 110 ppm more once settled (45 to 60 ns), and 571 ppm more with FREF at 50 MHz, because vdda and vddd share the vss package pin and the flip-flops' current lifts the DCO's ground. The characterisation must take the frequency over whole 50 MHz FREF cycles once the supplies have settled, and separate grounds will cut the coupling.
+In the lock and window runs the transistors ran 404 to 977 ppm faster than the model at the same word. The record takes the DCO's frequency from 5 to 16 ns into the top-level run, with FREF at 229 MHz and the controls driven from ideal 1.8 V sources. At typical, variants of that deck put the loop's conditions at +890 ppm once settled: about 110 ppm from the supplies' settling, 460 ppm from FREF at 50 MHz (vdda and vddd share the vss package pin, so the flip-flops' current lifts the DCO's ground), and 290 ppm from driving the banks through kit buffers whose high level is vddd. The record's coarse step, the mean of the steps on both sides of the code, was also 137 ppm too large for a move to code 39. The characterisation must take the frequency as the loop runs (buffered controls, 50 MHz FREF, whole cycles after settling) and the coarse step on each side, and separate grounds will cut the coupling (doc/attempts.md).
 
 ## Flyback line following the supply (open)
 

@@ -144,7 +144,7 @@ Failure is flagged and the default code (register 6) is kept when no lag up to 1
 
 The top drives delay from register 6 when the delay is overridden, from the calibration unit while it is busy or has parked successfully, and from register 6 otherwise.
 
-The calibration runs only once a lock, so the parked delay must hold as the supply and temperature move. The logic bench case "parked code at the supply and temperature ends" scales the record's flyback delays by their characterised ratios at 1.71 V, 1.89 V, -40 C and 125 C, and requires the parked code to land at least a quarter DCO period from where the noisiest code lands at nominal. It prints the distance at each end, and it fails when the record holds no such ratios.
+The calibration runs once after lock, so the parked delay must hold as the supply and temperature move. The logic bench case "parked code at the supply and temperature ends" scales the record's flyback delays by their characterised ratios at 1.71 V, 1.89 V, -40 C and 125 C, and requires the parked code to land at least a quarter DCO period from where the noisiest code lands at nominal. It prints the distance at each end, and it fails when the record holds no such ratios.
 
 ## Tests
 

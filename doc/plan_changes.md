@@ -68,4 +68,4 @@ Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of M
 
 ## CPU time
 
-CI runs far over the plan's 150 CPU-minutes. In one whole `.ci/run` of this release in a clean clone, on 8 cores, the benches took 353 CPU-minutes and the run 92 minutes: the loop bench 182 (55 to 62 a corner, about 48 of them in the ten-cycle transistor run), the model bench 52 (15 to 17 a corner, most of it the characterisation), the dco bench 54, the duty bench 25 and the rest 41, and the two planted faults 12 more. The loop bench alone runs about 60 minutes of wall time a corner, because signoff starts it after the block and model benches. The transient tolerance that the transistor deck restores (doc/runs/loop-cpu.md) saved about 27% of the transistor run, but a time point of the top level still costs about 0.1 s and the run needs about 100 points a nanosecond. CI fits its time limit on an 8-core machine, but not on a 2-core machine. `make check` prints the bench times after each run (`scripts/cpu_report.py`).
+CI runs far over the plan's 150 CPU-minutes. In one whole `.ci/run` of this release in a clean clone, on 8 cores, the benches took 455 CPU-minutes and the run 93 minutes: the loop bench 334 (108 to 115 a corner, of which the window run took 43 to 46 and the lock run 54 to 56, side by side), the model bench 41, the dco bench 36, the duty bench 16 and the rest 28, and the two planted faults 13 more. The loop bench took about 67 minutes of wall time a corner, and signoff started it after the block and model benches. A time point of the top level still costs about 0.12 s, and a run needs about 100 points a nanosecond. CI fits its time limit on an 8-core machine, but not on a 2-core machine. `make check` prints each bench's CPU time after the sign-off (`scripts/cpu_report.py`), taking the CPU time that the loop and model benches print, because the loop bench runs two simulations at once.
