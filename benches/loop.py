@@ -27,7 +27,7 @@ STEP_MARGIN = 0.05
 PAUSE = 10e-9
 LOGIC_DELAY = 100e-12
 
-# Comparison gains: the proportional path alone, with gear hold and the delay code from its register
+# Gear hold and the delay code from its register, in both runs
 CONTROL_HOLD = 0b0110
 WINDOW_HALF_WIDTH = 2
 
