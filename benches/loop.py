@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,6 +12,7 @@ from benches import measure
 from benches import model as model_bench
 from benches.loopdeck import REFERENCE, STAGES, SimulationError, log
 from benches.loopfigures import per_cycle
+from benches.model import cpu_seconds
 from model import equations, windows
 
 # Lock run, in reference cycles
@@ -57,12 +57,6 @@ def figure(name, value, run):
         raise SimulationError(f"{name} from the {run} is not a number")
     log(f"* {name} comes from the {run}")
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def reset_values(record, corner, alpha, rho, delay, integrator=None, coarse=None):
@@ -165,11 +159,7 @@ def model_window_source(record, corner, folder):
         f"delay code {code}, {cpu_seconds() - started:.0f} s CPU")
 
     # Windows of the tracking run with the parked code
-    begin = tracking_from + model_bench.SETTLE_CYCLES
-    end = begin + model_bench.JITTER_CYCLES
-    if end >= len(cold.time):
-        raise SimulationError(f"only {len(cold.time) - begin} tracking cycles follow calibration in the model")
-    start, stop = cold.time[begin], cold.time[end]
+    start, stop = model_bench.jitter_span(cold, tracking_from)
     halves = windows.jitter_windows(cold.edges, corner.ratio, start, stop)
     spans = windows.jitter_windows(cold.edges, corner.ratio, start, stop, window=WINDOW_SPAN / REFERENCE)
 
@@ -201,6 +191,12 @@ def transistor_run(corner, record, reset, cycles, seen, name, step=0.0):
                                 STEP_CYCLE if step else None, step / corner.fnom, LOGIC_DELAY)
     deck.run_spice(corner, name, text, raw=True, span=deck.transistor_stop(corner, PAUSE, cycles))
     return deck.read_raw(corner.folder / f"{name}.raw")
+
+
+def logic_phe(raw, references, threshold):
+    """PHE that the logic drove, in DCO cycles, read a quarter reference cycle after each FREF edge."""
+    phe = deck.decode_bus(raw, deck.bus("phe", 16), references + 0.25 / REFERENCE, threshold)
+    return np.where(phe >= 32768, phe - 65536, phe) / 1024.0
 
 
 def supply_power(raw, begin, end):
@@ -238,9 +234,7 @@ def analyse_window_run(raw, corner, cycles, model_run):
         raise SimulationError(f"the window run holds {references.size} FREF rises, {cycles + 1} expected")
     counts = measure.edges_per_cycle(clock, references)
     log("* window run clk_out edges a cycle: " + " ".join(str(value) for value in counts))
-    phe = deck.decode_bus(raw, deck.bus("phe", 16), references + 0.25 / REFERENCE, half)
-    phe = np.where(phe >= 32768, phe - 65536, phe) / 1024.0
-    log("* window run PHE from the logic: " + " ".join(f"{value:+.3f}" for value in phe))
+    log("* window run PHE from the logic: " + " ".join(f"{value:+.3f}" for value in logic_phe(raw, references, half)))
 
     # Model frequency over the same cycles from the same state
     begin, end = references[WINDOW_LEAD], references[-1]
@@ -287,9 +281,7 @@ def analyse_lock_run(raw, corner, record, cycles, whole):
     levels = np.array([np.interp(falls, time, raw[f"v(q{tap})"]) for tap in range(STAGES)]).T
     off = measure.off_rail_counts(levels, RAIL_MARGIN * corner.vdd, (1 - RAIL_MARGIN) * corner.vdd)
     log("* lock run taps off the rails at capture: " + " ".join(str(value) for value in off))
-    phe = deck.decode_bus(raw, deck.bus("phe", 16), references + 0.25 / REFERENCE, half)
-    phe = np.where(phe >= 32768, phe - 65536, phe) / 1024.0
-    log("* lock run PHE from the logic: " + " ".join(f"{value:+.3f}" for value in phe))
+    log("* lock run PHE from the logic: " + " ".join(f"{value:+.3f}" for value in logic_phe(raw, references, half)))
 
     # Supply power over the last cycles
     power = supply_power(raw, references[-1 - POWER_CYCLES], references[-1])

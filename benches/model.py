@@ -176,6 +176,14 @@ def calibration(result):
     return codes.pop(), failed, start
 
 
+def jitter_span(result, tracking_from):
+    """Start and stop of the jitter run, SETTLE_CYCLES after tracking begins and JITTER_CYCLES long."""
+    begin = tracking_from + SETTLE_CYCLES
+    if begin + JITTER_CYCLES >= len(result.time):
+        raise SimulationError(f"only {len(result.time) - begin} tracking cycles follow calibration, {JITTER_CYCLES} needed")
+    return result.time[begin], result.time[begin + JITTER_CYCLES]
+
+
 def settling_from_edges(result, corner, step, step_cycle, lead=30):
     """Settling time and undershoot after a FREF step, from the per-cycle phase error of the edges."""
     # Start lead cycles before the step, well after the preset load has moved the ring to the target
@@ -330,10 +338,7 @@ def main():
         figure("delay_code", code, "cold start run, calibration")
         figure("calibration_failed", 1.0 if failed else 0.0, "cold start run, calibration")
 
-        begin = tracking_from + SETTLE_CYCLES
-        if begin + JITTER_CYCLES >= len(cold.time):
-            raise SimulationError(f"only {len(cold.time) - begin} tracking cycles follow calibration, {JITTER_CYCLES} needed")
-        start, stop = cold.time[begin], cold.time[begin + JITTER_CYCLES]
+        start, stop = jitter_span(cold, tracking_from)
         result = windows.jitter_windows(cold.edges, corner.ratio, start, stop)
         worst_ppm = float(np.max(np.abs(result.frequency_error_ppm)))
         log(f"* jitter run: {len(result.starts)} windows of 0.5 us from {start * 1e6:.2f} to {stop * 1e6:.2f} us, "
