@@ -456,6 +456,19 @@ def end_distances(record, parked, worst):
     return distances
 
 
+# Distance of a calibration's park from its noisiest code at nominal and at each end, at least a quarter period
+def judge_park(record, result):
+    parked = int(result.delay[-1])
+    worst = int(np.argmax(noise_by_code(result)))
+    distances = end_distances(record, parked, worst)
+    nearest = min(distances, key=distances.get)
+    text = ", ".join(f"{label} {distance:.3f}" for label, distance in distances.items())
+    require(distances[nearest] >= QUARTER,
+            f"parked code {parked} comes {distances[nearest]:.3f} period from the noisiest code {worst} "
+            f"at {nearest} ({text})")
+    return f"code {parked} from the noisiest code {worst}, in periods: {text}"
+
+
 def supply_temperature_ends(record, cold_case):
     def check(results):
         end_tables(record)
@@ -463,17 +476,41 @@ def supply_temperature_ends(record, cold_case):
         require(isinstance(result, closed_loop.Result), "the typical cold start did not run")
         require(result.status[-1] & DONE and not result.status[-1] & FAILED,
                 "the typical calibration did not park")
-        parked = int(result.delay[-1])
-        worst = int(np.argmax(noise_by_code(result)))
-        distances = end_distances(record, parked, worst)
-        nearest = min(distances, key=distances.get)
-        text = ", ".join(f"{label} {distance:.3f}" for label, distance in distances.items())
-        require(distances[nearest] >= QUARTER,
-                f"parked code {parked} comes {distances[nearest]:.3f} period from the noisiest code {worst} "
-                f"at {nearest} ({text})")
-        return f"code {parked} from the noisiest code {worst}, in periods: {text}"
+        return judge_park(record, result)
 
     return Case("parked code at the supply and temperature ends", [], check)
+
+
+# Noise curve that follows the ring's response to a dither update: the rms of the record's disturbance
+# tables at each code's landing phase, scaled so that the worst code reads JITTER_PEAK. The
+# transistors' own disturbance (about 1 ps) is below what the meter resolves, so this curve gives the
+# calibration a park whose drift over the line's ends can be judged.
+def ring_shaped_jitter(record):
+    phases = landing_phases(record.divider_delay, record.flyback_delays, record.ratio * FREF)
+
+    # Interpolate each table round the ring's cycle
+    def table(name):
+        return np.interp(phases, record.disturbance_phase, getattr(record, name), period=1.0)
+
+    size = np.sqrt(table("disturbance_clock") ** 2
+                   + 0.5 * (table("disturbance") ** 2 + table("disturbance_falling") ** 2))
+    require(size.max() > 0, "the record's disturbance tables are all zero")
+    return (JITTER_PEAK * size / size.max()).tolist()
+
+
+def ring_shaped_ends(corner, record):
+    def check(results):
+        result = results[0]
+        calibration_finished(result)
+        curve = noise_by_code(result)
+        require(not result.status[-1] & FAILED,
+                f"failure flagged, delay {result.delay[-1]} (largest reading {curve.max() / curve.mean():.2f} "
+                "of the mean)")
+        return judge_park(record, result)
+
+    end_tables(record)
+    return Case(f"parked code at the line's ends, ring-shaped noise {corner}",
+                [(quiet(record), calibration_job(record, jitter=ring_shaped_jitter(record)))], check)
 
 
 def lags(record, defaults):
@@ -725,6 +762,10 @@ def build_cases(records, defaults):
     add("calibration with non-adjacent largest maxima", non_adjacent_maxima, typical)
     add("slow drift through a tracking end", drift, typical)
     add("parked code at the supply and temperature ends", supply_temperature_ends, typical, cold_typical)
+    for corner in CORNERS:
+        if corner in records:
+            add(f"parked code at the line's ends, ring-shaped noise {corner}", ring_shaped_ends, corner,
+                records[corner])
     add("retimer lags -8 to +8", lags, typical, defaults)
     for corner in CORNERS:
         if corner in records:

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. The first closed loop on transistors was then reviewed in the same way from its netlists, benches, logic and recorded runs, with a few block benches run at extra corners and the top-level deck timed in variants. A second reading of the plan at that point gave C1 to C5, and a last reading of the revised plan gave P1 to P5. Each finding was shown with a worked case, the plan was changed as listed, and no limit was eased.
 
-The last column names the test or run that covers each finding in this build, or says plainly that its part is not built yet or comes later. Testbenches under ``tests/rtl`` run in Icarus through ``tests/rtl/run.sh``. The logic bench (``benches/logic.py``) closes the logic around the edge model, and it runs its cases only from the per-corner parameter files in ``tests/cases``. Those files come from the model's characterisation (``model/characterise.py``), which is not built yet, so the logic bench cannot run its cases and the model bench (``benches/model.py``) stops before its first figure. Open items are listed in ``signoff/pending``.
+The last column names the test or run that covers each finding in this build, or says plainly that its part is not built yet or comes later. Testbenches under ``tests/rtl`` run in Icarus through ``tests/rtl/run.sh``. The logic bench (``benches/logic.py``) closes the logic around the edge model, and it runs its cases only from the per-corner parameter files in ``tests/cases``. Those files are written by ``model/write_cases.py`` from the records of a model bench run (``benches/model.py``), whose characterisation (``model/characterise.py``) simulates the blocks at each corner. Open items are listed in ``signoff/pending``.
 
 First review
 ------------

@@ -259,13 +259,13 @@ def flyback_deck(corner, netlist_text, conditions, code, last, period, edge, sto
     # The raised iteration limit lets the operating point converge without gmin stepping, which took about
     # 20 s a run at typical
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", TOP_OPTIONS]
-    for k in range(0, len(saved), 40):
-        lines.append("save " + " ".join(saved[k:k + 40]))
 
     # Supply and temperature of each run
+    # Give the save list again for every run, because delete all drops it with the stop condition.
     high = [f"drive_code{i}" for i in range(6) if (code >> i) & 1]
     for name, supply, temperature in conditions:
         lines += [f"echo flyback run {name} at {supply:g} V and {temperature:g} C", f"alter vsupplyd dc = {supply:g}"]
+        lines += ["save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
         lines += [f"alter v{node} dc = {supply:g}" for node in high]
         lines += [f"alter @vclock[pulse] = [ {clock(f'{supply:g}')} ]", f"option temp={temperature:g}",
                   f"stop when v(xfly.tap{last}) > {0.9 * supply:g}",

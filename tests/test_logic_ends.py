@@ -97,3 +97,62 @@ def test_the_case_fails_while_the_cold_start_does_not_park():
     unrun = logic.supply_temperature_ends(record(), SimpleNamespace(results=[]))
     with pytest.raises(logic.CaseFailure, match="did not run"):
         unrun.check([])
+
+
+# Ring-shaped noise curve
+def disturbed(clock, rise=None, fall=None):
+    """The record above with disturbance tables on eight phases of the ring's cycle."""
+    broken = record()
+    broken.disturbance_phase = [k / 8 for k in range(8)]
+    broken.disturbance_clock = clock
+    broken.disturbance = rise or [0.0] * 8
+    broken.disturbance_falling = fall or [0.0] * 8
+    return broken
+
+
+def test_the_noise_curve_peaks_where_the_ring_is_most_disturbed():
+    print("a clock disturbance of 1 ps at phase 0.25 and 0.5 ps at 0.75; code k lands at 0.1 k")
+    clock = [0.0, 0.0, 1e-12, 0.0, 0.0, 0.0, 0.5e-12, 0.0]
+    jitter = np.asarray(logic.ring_shaped_jitter(disturbed(clock)))
+    assert jitter.size == 64
+    assert jitter.max() == pytest.approx(logic.JITTER_PEAK)
+
+    # Codes 2 and 3 land either side of the 1 ps point, code 7 the same way from the 0.5 ps point
+    assert jitter[2] == pytest.approx(logic.JITTER_PEAK)
+    assert jitter[3] == pytest.approx(logic.JITTER_PEAK)
+    assert jitter[7] == pytest.approx(0.5 * logic.JITTER_PEAK)
+    assert jitter[5] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_a_change_of_d_counts_half_each_way():
+    rise = [0.0, 0.0, 2e-12, 0.0, 0.0, 0.0, 0.0, 0.0]
+    fall = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2e-12, 0.0]
+    jitter = np.asarray(logic.ring_shaped_jitter(disturbed([0.0] * 8, rise, fall)))
+    assert jitter[np.argmin(np.abs(np.mod(np.arange(64) * 0.1, 1.0) - 0.25))] == pytest.approx(logic.JITTER_PEAK)
+    assert jitter[np.argmin(np.abs(np.mod(np.arange(64) * 0.1, 1.0) - 0.75))] == pytest.approx(logic.JITTER_PEAK)
+
+
+def test_a_record_without_disturbance_cannot_shape_the_curve():
+    with pytest.raises(logic.CaseFailure, match="all zero"):
+        logic.ring_shaped_jitter(disturbed([0.0] * 8))
+    with pytest.raises(AttributeError):
+        logic.ring_shaped_jitter(record())
+
+
+def test_the_ring_shaped_case_judges_its_own_calibration(monkeypatch):
+    jobs = []
+    monkeypatch.setattr(logic, "quiet", lambda record: record)
+    monkeypatch.setattr(logic, "calibration_job", lambda record, jitter: jobs.append(jitter) or "job")
+    clock = [0.0, 0.0, 1e-12, 0.0, 0.0, 0.0, 0.5e-12, 0.0]
+    shaped = disturbed(clock)
+    shaped.flyback_supply_low = [1.05] * 64
+    case = logic.ring_shaped_ends("typical", shaped)
+    assert case.name == "parked code at the line's ends, ring-shaped noise typical"
+    assert jobs[0] == logic.ring_shaped_jitter(shaped)
+
+    with pytest.raises(logic.CaseFailure, match="0.200 period from the noisiest code 13 at 1.71 V"):
+        case.check([cold_start().results[0]])
+    with pytest.raises(logic.CaseFailure, match="failure flagged"):
+        case.check([cold_start(failed=True).results[0]])
+    shaped.flyback_supply_low = [1.02] * 64
+    assert "1.71 V 0.260" in case.check([cold_start().results[0]])

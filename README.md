@@ -46,7 +46,7 @@ Every figure below comes from one whole run of `.ci/run` (so `signoff run signof
 | Reference spur | at most -35 dBc | | | | open, `umaret:spec:reference_spur` | loop bench, window run refused for the same offset (unjudged -49.2, -49.3 and -50.8 dBc with the mean frequency removed) |
 | Supply power at 1.0 GHz | at most 24 mW | 12.10 | | | met | loop bench, last 8 cycles of the lock run, because the window run was refused |
 | Model against transistors, settling and peak error | at most 20% each | not settled | not settled | 5.72, 15.95 | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state; at typical and slow the same frequency offset leaves the transistor phase error outside the 10% band at the end of the run |
-| Logic bench, failed checks | 0 | 2 of 22 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical and the parked code at the supply and temperature ends fail |
+| Logic bench, failed checks | 0 | 4 of 25 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical, the parked code at the supply and temperature ends, and the parked code at the line's ends with ring-shaped noise at slow and fast fail |
 | Logic bench, cases | at least 8 | 22 | | | met | logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
 | Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |

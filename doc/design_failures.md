@@ -184,4 +184,16 @@ In the lock and window runs the transistors ran 404 to 977 ppm faster than the m
 
 ## Flyback line following the supply (open)
 
-The flyback bias current follows (vddd - VGS)/R, so the line's delay follows the supply. The flyback deck of the characterisation measured the delay of the codes up to two DCO periods 10.9% longer at 1.71 V and 8.7% shorter at 1.89 V than at 1.8 V at typical, and 16.4% and 22.3% across the supply at slow and fast. A park half a period from the noisiest phase then moves up to 0.23 DCO period at typical and about 0.4 at slow and fast, past the quarter period that the park rule keeps. Temperature moves it far less (up to 0.13 period at fast). A supply-independent bias is the fix.
+The flyback bias current follows (vddd - VGS)/R, so the line's delay follows the supply. The flyback deck of the characterisation measured the delay of the codes up to two DCO periods 10.9% longer at 1.71 V and 8.7% shorter at 1.89 V than at 1.8 V at typical, and 16.4% and 22.3% across the supply at slow and fast. A park half a period from the noisiest phase then moves up to 0.23 DCO period at typical and about 0.4 at slow and fast, past the quarter period that the park rule keeps. Temperature moves it far less (up to 0.13 period at fast).
+
+Two trials outside the product showed that the bias alone cannot fix it, and neither was kept. Both were timed by the characterisation's flyback deck at the three corners, with the DCO period taken as N times 50 MHz.
+
+| Trial | Supply drift, typical, slow, fast (DCO periods) | Temperature drift (DCO periods) |
+|---|---|---|
+| present bias and cells | 0.27, 0.44, 0.44 | 0.035, 0.045, 0.126 |
+| an amplifier forcing half of vddd across a res_high_po resistor (current proportional to vddd/R), present cells | 0.27, 0.44, 0.44 | 0.043, 0.031, 0.134 |
+| the same bias with one starved inverter into a 6.1 fF MIM capacitor and a threshold inverter a cell | 0.23, 0.42, 0.39 | 0.046, 0.017, 0.100 |
+
+With the bias currents held fixed by ideal sources at typical, code 18 took 2.25, 2.09 and 1.96 ns at 1.71, 1.8 and 1.89 V, and doubling the current shortened it by only 10%. The switches, the charge on the drains of the wide starving devices and the tap tree set most of the delay, and they speed up with the supply as any gate does. Code 0 (one cell, the tree and the output inverter) alone moves by 82, 173 and 123 ps over the supply ranges, so at slow the fixed part of the path is past the eighth of a period that the park can take. The MIM cell also drew 1.88 mW with its bias against the plan's 1.5 mW and spread the output duty from 37% to 56%. Note that ngspice applies no temperature coefficient to res_xhigh_po, whose value the kit writes as a voltage expression, so that resistor simulates flat over temperature.
+
+The fix must make the parked delay follow the DCO period rather than hold an absolute time. That needs a change to the bias row of the architecture plan, for example a bias servoed so that a replica of the cells and the tree spans a set number of DCO periods, or a regulated supply for the line and the tree. Until then the logic bench's cases "parked code at the line's ends, ring-shaped noise" fail at slow and fast.

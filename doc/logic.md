@@ -146,6 +146,8 @@ The top drives delay from register 6 when the delay is overridden, from the cali
 
 The calibration runs once after lock, so the parked delay must hold as the supply and temperature move. The logic bench case "parked code at the supply and temperature ends" scales the record's flyback delays by their characterised ratios at 1.71 V, 1.89 V, -40 C and 125 C, and requires the parked code to land at least a quarter DCO period from where the noisiest code lands at nominal. It prints the distance at each end, and it fails when the record holds no such ratios.
 
+That case needs the cold start's calibration to park, and on the transistors' own disturbance it does not (a dither update moves CKV by about 1 ps against TDC bins of 13 to 22 ps). The cases "parked code at the line's ends, ring-shaped noise" therefore give the calibration a noise curve at each corner. FREF is jittered at each code in proportion to the rms of the record's disturbance tables where that code's update lands in the ring's cycle, 10 ps rms at the noisiest code, and the model's own disturbance is set to zero. The calibration must park, and the park is then judged at each end as above. These cases test the park rule against the line's drift, not the meter's sensitivity.
+
 ## Tests
 
 Run `tests/rtl/run.sh` from anywhere in the repository. It needs Icarus Verilog (`iverilog -g2012`, `vvp`) and Yosys with read_slang, and it exits non-zero if any testbench reports a failure or a tool fails. Every testbench ends with a line `checks = N, failures = M`.
