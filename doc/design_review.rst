@@ -186,7 +186,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - A delay parked at about 7 ns drifts by about 8% over the supply range, half a DCO period, onto the worst phase.
      - loses margin
      - Park half a modulo after the first maximum, with a supply-independent bias.
-     - ``flyback_calibration_tb`` parks within an eighth of a period (plus half a code) of half a period after the first maximum, and at least a quarter period from every maximum, in every periodic case. The characterisation times the flyback line at 1.71 V, 1.89 V, -40 C and 125 C, and the logic bench's "parked code at the supply and temperature ends" checks the park against those tables. It fails while the model's calibration does not park (R7). With the present bias the line moves a park by up to 0.23 DCO period over the supply at typical and about 0.4 at slow and fast, so the supply-independent bias (P1) is still needed.
+     - ``flyback_calibration_tb`` parks within an eighth of a period (plus half a code) of half a period after the first maximum, and at least a quarter period from every maximum, in every periodic case. The characterisation times the flyback line at 1.71 V, 1.89 V, -40 C and 125 C, and the logic bench's "parked code at the supply and temperature ends" checks the park of the typical cold start against those tables. That case fails while the model's calibration does not park (R7). The cases "parked code at the line's ends, ring-shaped noise" give the calibration a noise curve shaped by the record's disturbance at each corner, so it parks, and judge that park at each end: typical passes, slow and fast fail (0.221 and 0.185 period from the noisiest code). The line's delay follows the supply (up to 0.27 DCO period at typical and 0.44 at slow and fast). A bias proportional to vddd/R (P1) and a MIM-loaded cell were tried and did not hold it, because the switches, the tap tree and the cells' gate delays follow the supply (design failure notes, "Flyback line following the supply"). ``review-c5`` stays in ``signoff/pending``.
 
 Last reading of the revised plan
 --------------------------------
@@ -204,7 +204,7 @@ Last reading of the revised plan
      - A constant-gm flyback bias gives a current as 1/(μR²), so the line is 34% faster at 125 C and 47% slower at -40 C than at 27 C. A park made at 27 C moves 0.17 to 0.51 DCO period when hot, and the slow corner's span falls under 5 ns.
      - blocks a row
      - The reference current is proportional to vddd through the poly resistor, so a cell's delay follows R·C.
-     - Comes later with the bias rework and a flyback bench at -40, 27 and 125 C and both supply ends.
+     - Not in the product. The characterisation times the line at -40, 27 and 125 C and both supply ends. A bias of this form was tried outside the product: the current held within about 2% over temperature, but the codes where the calibration parks still moved by 0.27, 0.44 and 0.44 DCO period over the supply at typical, slow and fast, because the cells' delay barely follows the current (see C5). The flyback bench's own rows come with the line's rework.
    * - P2
      - A decoder that needs two like bits on each side of an edge rejects the bubbles that occur. A rising edge at taps 40/41 with tap 42 bubbled reads 0 0 1 0 1 1, neither transition qualifies, and the next edge, a whole cycle away, is taken.
      - blocks the jitter row

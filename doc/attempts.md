@@ -8,6 +8,7 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 |---|---|---|---|
 | 1 | First closed loop: ten reference cycles on transistors from presets, judged over the last six cycles | 40.3, 106.1, 81.4 ps; -46.8, -34.1, -42.8 dBc | loop bench in one whole `.ci/run` of the first loop (schematic), recorded in doc/runs/loop-corners.md |
 | 2 | Window run: ten cycles on transistors in the tracking gear with the calibrated code (32, calibration failed), from the integrator and coarse code that the model's cold start held two cycles before its worst eight-cycle span, judged over the last eight cycles against the model run from the same presets | refused at every corner: +746, +977 and +404 ppm from the model; not judged, 119.9, 154.9 and 64.9 ps and -49.2, -49.3 and -50.8 dBc | `signoff sim signoff/umaret.toml loop --corner C` at each corner on the loop bench of this release (schematic), its window waveforms analysed again by the released analysis code (doc/runs/loop-corners.md) |
+| 3 | The record's f_mid taken from a top-level run under the loop's conditions (controls through the loop's kit buffers from vddd, FREF at 50 MHz placed at the lock phase, one whole FREF cycle from 16 to 36 ns), and both coarse neighbours of the chosen code timed | typical: still refused, +298.4 ppm from the model; not judged, 42.3 ps and -51.4 dBc. Slow and fast not run | `signoff sim signoff/umaret.toml loop --corner typical` on a development copy holding that change (schematic), 7,560 s of CPU; the change is not in this release |
 
 Attempt 1 measured the start transient from presets (finding F1). In attempt 2 the window is refused because the transistors run several hundred ppm faster than the model at the same word, so the TIE is mostly a frequency ramp (746 ppm is 119 ps over 160 ns). The model's worst 0.5 us window over 20 us is 12.7 ps at typical, 24.9 ps at slow and 8.0 ps at fast.
 
@@ -20,7 +21,11 @@ The offset comes from the characterisation, not the loop. The record takes the D
 | FREF at 50 MHz, 23 units | 1.00048 GHz | 1.00060 GHz |
 | FREF at 50 MHz, 23 units, controls through the loop's kit buffers from vddd | 1.00073 GHz | 1.00089 GHz |
 
-The record predicts 1.00000 GHz at 23 units, the lock run's preset. Against it, the supplies' settling adds about 110 ppm and FREF at 50 MHz about 460 ppm, because vdda and vddd share one vss package pin and the flip-flops' current lifts the DCO's ground (vss sat at 3.66 mV with FREF at 229 MHz and 3.33 mV at 50 MHz). The buffers add about 290 ppm, since their high level is vddd rather than 1.8 V. That is +890 ppm at coarse 40 once settled, and +730 ppm averaged from 5 to 60 ns, where the lock run drifted at +730 ppm before its step. The window run sat at coarse 39, where the record's coarse step (11.39 MHz, the mean of the steps on both sides of code 40) is also 137 ppm larger than the step from 40 to 39 (11.25 MHz in the DCO deck), which leaves about +750 ppm against the +746 measured. The next attempt characterises the frequency as the loop runs: controls through the same buffers, FREF at 50 MHz, whole FREF cycles once the supplies have settled, and the coarse step on each side of the code.
+The record predicts 1.00000 GHz at 23 units, the lock run's preset. Against it, the supplies' settling adds about 110 ppm and FREF at 50 MHz about 460 ppm, because vdda and vddd share one vss package pin and the flip-flops' current lifts the DCO's ground (vss sat at 3.66 mV with FREF at 229 MHz and 3.33 mV at 50 MHz). The buffers add about 290 ppm, since their high level is vddd rather than 1.8 V. That is +890 ppm at coarse 40 once settled, and +730 ppm averaged from 5 to 60 ns, where the lock run drifted at +730 ppm before its step. The next attempt characterised the frequency as the loop runs. A later reading of the edge model showed that it never uses the record's mean coarse step: it interpolates the DCO sweep, so its step from 40 to 39 at typical was 11.22 MHz, the DCO deck's 11.26 MHz scaled to f_mid. The coarse step is therefore not part of the offset at typical. At slow, where the chosen code (22) was a neighbour of the sweep's centre, code 23 had never been timed and was interpolated from code 32, and timing it showed that code running about 930 ppm faster than the interpolation.
+
+In attempt 3 the run under the loop's conditions put f_mid 736 ppm above the 229 MHz deck at typical, 1194 ppm at slow and 496 ppm at fast (the characterisation of that development copy). The window run at typical came to +298.4 ppm from the model. What remains is a slow rise of the ring's frequency that the 20 ns timing window cannot see. A 221 ns run at typical with static controls (2,205 s of CPU, outside signoff) rose by about 175 ppm between the window run's cycles (51 to 211 ns) and the 16 to 36 ns window, with vdda and vddd steady within 10 uV. Over the same time pbias rose 2.6 mV and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. The next step is to find the slow node and start the top-level runs with it settled, or to time the frequency over the window run's own span (about 40 CPU-minutes a corner).
+
+Attempt 3 is kept out of this release until its slow and fast runs have been made. Its frequency run also adds 7 to 16 CPU-minutes to each characterisation, which took the model bench past its 30-minute limit on a loaded machine.
 
 ## Model against transistors (settling and peak phase error)
 
@@ -28,14 +33,17 @@ The record predicts 1.00000 GHz at 23 units, the lock run's preset. Against it, 
 |---|---|---|---|
 | 1 | Lock run of 13 reference cycles on transistors from the model's state, comparison gains (proportional path alone, a = 0.36), FREF stepped 0.4 DCO cycle earlier | no figure: the run was judged unlocked | a development copy of the loop bench at typical (schematic), 3,898 s of CPU, with a draft characterisation record whose retimer lag had been set to 6 stages |
 | 2 | The same lock run with the final records (retimer window at the measured lag), and the per-cycle phase error referred to the cycles before the step | fast: settling 175.2 ns against the model's 165.8 ns (5.7%), undershoot 28.1% against 24.2% (16.0%); typical and slow: not settled within 13 cycles, the model settling in 166.5 and 174.0 ns | `signoff sim signoff/umaret.toml loop --corner C` at each corner on the loop bench of this release (schematic); the typical and slow lock runs analysed again by the released code, because the bench's first analysis took its offset after the step and called a slip |
+| 3 | The lock run with the record's f_mid taken under the loop's conditions (see attempt 3 above) | typical: settling 182.2 ns against the model's 166.2 ns (9.6%, met), undershoot 26.7% against 22.2% (20.1%, just over the 20% limit). Slow and fast not run | `signoff sim signoff/umaret.toml loop --corner typical` on the development copy of attempt 3 above (schematic); not in this release |
 
 In attempt 1 the retimer window was set 7 stages away from the measured lag, and the logic took the count a whole cycle off when the step moved FREF onto the CKV falling edge. In attempt 2 the response's shape follows the model at every corner, but at typical and slow the transistors run about 750 and 980 ppm faster than the model at the same word, and the proportional loop needs a static phase error for that. The transistor phase error therefore ends 0.06 and 0.10 cycle from the model's, outside the 10% band. The cause is the characterisation's frequency (see the deterministic jitter section above).
 
 ## Logic bench
 
-| Attempt | Change | failures of 22 cases | Run |
+| Attempt | Change | Failures | Run |
 |---|---|---|---|
 | 1 | First logic bench around the model, with the corner records of the characterisation | 3: retimer lags, cold-start calibration at typical, parked code at the supply ends | `signoff sim signoff/umaret.toml logic` on the schematic records |
 | 2 | The phase detector judges the second sample after a seed against the first error, where it used the plain rule inside the retimer window | the retimer-lag case passes (17 lags, PHE within 0.024 cycle of the true phase) | `python3 -m benches.logic --only lags` |
 
 The two cases that still fail come from the design, not the logic. A dither update moves CKV by at most 0.6 ps at typical, far below the 16 ps TDC bins, so the noise meter reads a flat curve (largest reading 1.22 times the mean in the last logic bench run) and the calibration flags failure and keeps its default code, as it must. The check of the parked code at the supply and temperature ends now has the flyback delay at 1.71 V, 1.89 V, -40 C and 125 C in the record, but it needs a parked code.
+
+The cases "parked code at the line's ends, ring-shaped noise" were then added, one a corner, to judge the park over the supply and temperature ends without the meter's floor in the way. Typical passes (0.285 period at 1.71 V), and slow and fast fail (0.221 period at 1.89 V and 0.185 period at 1.71 V), because the flyback line follows the supply (review-c5 in `signoff/pending`). Four of the 25 cases therefore fail in the logic bench of the whole `.ci/run` of this release.

@@ -197,3 +197,7 @@ Two trials outside the product showed that the bias alone cannot fix it, and nei
 With the bias currents held fixed by ideal sources at typical, code 18 took 2.25, 2.09 and 1.96 ns at 1.71, 1.8 and 1.89 V, and doubling the current shortened it by only 10%. The switches, the charge on the drains of the wide starving devices and the tap tree set most of the delay, and they speed up with the supply as any gate does. Code 0 (one cell, the tree and the output inverter) alone moves by 82, 173 and 123 ps over the supply ranges, so at slow the fixed part of the path is past the eighth of a period that the park can take. The MIM cell also drew 1.88 mW with its bias against the plan's 1.5 mW and spread the output duty from 37% to 56%. Note that ngspice applies no temperature coefficient to res_xhigh_po, whose value the kit writes as a voltage expression, so that resistor simulates flat over temperature.
 
 The fix must make the parked delay follow the DCO period rather than hold an absolute time. That needs a change to the bias row of the architecture plan, for example a bias servoed so that a replica of the cells and the tree spans a set number of DCO periods, or a regulated supply for the line and the tree. Until then the logic bench's cases "parked code at the line's ends, ring-shaped noise" fail at slow and fast.
+
+## Ring frequency creeping after start (open)
+
+With static controls and FREF at 50 MHz, the top level at typical settles its supplies within 8 ns, but the ring's frequency keeps rising by about 2.5 ppm a nanosecond to at least 60 ns, and by about 175 ppm from the 16 to 36 ns window to the window run's cycles at 51 to 211 ns (a 221 ns run outside signoff, 2,205 s of CPU). vdda and vddd stay within 10 uV meanwhile. pbias rises 2.6 mV over 10 to 110 ns and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. A model timed early in a run therefore reads the ring slow against a transistor run of 200 ns. The slow node must be found and settled before the top-level runs start, or the frequency timed over the runs' own span.
