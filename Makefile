@@ -28,7 +28,10 @@ signoff: build
 cpu:
 	$(PYTHON) scripts/cpu_report.py build/signoff/umaret
 
-check: test signoff cpu
+# The unit tests run beside the sign-off, whose loop runs take most of the time
+check:
+	$(MAKE) --no-print-directory -j2 -Oline test signoff
+	$(MAKE) --no-print-directory cpu
 
 # whole transistor loop at one corner, outside CI
 # The record is written whether the run passes or fails, and make then fails with the run.

@@ -313,7 +313,7 @@ def main():
 
         # Characterise the blocks on transistors
         started = cpu_seconds()
-        record = characterise(corner, noise=False)
+        record = characterise(corner, noise=False, ends=False)
         record.save(corner.folder / "record.json")
         log(f"* characterisation: {cpu_seconds() - started:.0f} s CPU")
         if record.ratio != corner.ratio:

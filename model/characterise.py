@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,6 +25,9 @@ NEAR_GROWTH = 1.06
 # Every deck runs at the loop run's maximum step, a hundredth of a DCO period, because the ring's
 # frequency moves by hundreds of ppm between a 10 ps and a 20 ps step.
 STEP_FRACTION = 0.01
+
+# Decks run at once after the DCO sweep and after the top level
+PARALLEL_DECKS = 3
 
 # Top level run, in DCO periods: FREF high for 1.2 periods and low for long enough that an edge crosses
 # the whole TDC chain at the slow corner, slipping 0.37 of a period each time, each word read in the low
@@ -495,37 +499,54 @@ def dco_noise(corner, record):
     return module.dco_noise(corner, record)
 
 
-def characterise(corner, noise=True):
+def characterise(corner, noise=True, ends=True):
     """Characterise every block at the corner, write characterisation.json and return the record.
 
-    With noise false the DCO phase noise estimate is left out and dco_noise stays empty.
+    With noise false the DCO phase noise estimate is left out and dco_noise stays empty. With ends false the
+    flyback line is not timed at the supply and temperature ends, and those tables stay empty.
     """
     text = corner.netlist.read_text()
     process, temperature = environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_TEMP"))
     log(f"* characterisation at {corner.name}: {process}, {corner.vdd:g} V, {temperature:g} C, N = {corner.ratio}, "
         f"maximum step {maximum_step(corner) * 1e12:.2f} ps")
 
-    dco = characterise_dco(corner, text)
-    coarse = dco["coarse"]
-    k_dither, bank = characterise_dither(corner, text, coarse, dco["bank"])
-    units = int(round(TRACK_MID + (bank - corner.fnom) / dco["k_track"]))
-    if not 0 <= units <= 63:
-        raise SimulationError(f"the target needs {units} tracking units at coarse {coarse}")
+    # Run the decks that need nothing but the DCO sweep and the top level beside the ones that follow
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+        dco = characterise_dco(corner, text)
+        coarse = dco["coarse"]
+        sweep_only = {"coarse": int(coarse), "coarse_codes": [int(code) for code in dco["codes"]],
+                      "coarse_frequencies": [float(f) for f in dco["frequencies"]], "max_step": maximum_step(corner)}
+        noise_job = pool.submit(dco_noise, corner, sweep_only) if noise else None
+        k_dither, bank = characterise_dither(corner, text, coarse, dco["bank"])
+        units = int(round(TRACK_MID + (bank - corner.fnom) / dco["k_track"]))
+        if not 0 <= units <= 63:
+            raise SimulationError(f"the target needs {units} tracking units at coarse {coarse}")
 
-    top = characterise_top(corner, text, coarse, units, bank + (TRACK_MID - units) * dco["k_track"])
-    f_mid = top["frequency"] + (units - TRACK_MID) * dco["k_track"]
-    figure("f_mid_ghz", f_mid / 1e9)
-    figure("top_frequency_ghz", top["frequency"] / 1e9)
-    figure("tdc_stage_ps", top["stage"] * 1e12)
-    figure("tdc_largest_bin_ps", top["largest_bin"] * 1e12)
-    figure("tdc_offset_cycles", top["offset"])
-    figure("divider_delay_ps", top["divider"] * 1e12)
-    figure("flyback_code0_ns", top["flyback"][0] * 1e9)
-    figure("flyback_code63_ns", top["flyback"][-1] * 1e9)
-    flyback_ends = characterise_flyback_ends(corner, text, temperature, top["frequency"], top["flyback"])
+        top = characterise_top(corner, text, coarse, units, bank + (TRACK_MID - units) * dco["k_track"])
+        f_mid = top["frequency"] + (units - TRACK_MID) * dco["k_track"]
+        figure("f_mid_ghz", f_mid / 1e9)
+        figure("top_frequency_ghz", top["frequency"] / 1e9)
+        figure("tdc_stage_ps", top["stage"] * 1e12)
+        figure("tdc_largest_bin_ps", top["largest_bin"] * 1e12)
+        figure("tdc_offset_cycles", top["offset"])
+        figure("divider_delay_ps", top["divider"] * 1e12)
+        figure("flyback_code0_ns", top["flyback"][0] * 1e9)
+        figure("flyback_code63_ns", top["flyback"][-1] * 1e9)
+        ends_job = None
+        if ends:
+            ends_job = pool.submit(characterise_flyback_ends, corner, text, temperature, top["frequency"],
+                                   top["flyback"])
+        retimer_job = pool.submit(characterise_retimer, corner, text, 1.0 / top["frequency"], top["transition"])
+        disturbance = characterise_disturbance(corner, text, coarse, units, top["frequency"], k_dither)
+        sampling, width = retimer_job.result()
+        flyback_ends = ends_job.result() if ends_job else {name: [] for name in ("supply_low", "supply_high",
+                                                                                  "cold", "hot")}
+        dco_noise_table = noise_job.result() if noise_job else {}
+    if not ends:
+        log("* flyback line at the supply and temperature ends left out at the caller's request, so its tables "
+            "stay empty")
 
     # Lag of the TDC's view of CKV behind the retimer's, in stages
-    sampling, width = characterise_retimer(corner, text, 1.0 / top["frequency"], top["transition"])
     low, high = top["sampling"]
     if not low < sampling <= high:
         raise SimulationError(f"the retimer deck puts the sampling point at {sampling * 1e12:.1f} ps, outside the "
@@ -537,7 +558,6 @@ def characterise(corner, noise=True):
     figure("retimer_lag_stages", lag)
     log(f"* retimer sampling point known within {width * 1e12:.1f} ps, TDC delay {tdc_delay * 1e12:.1f} ps")
 
-    disturbance = characterise_disturbance(corner, text, coarse, units, top["frequency"], k_dither)
     figure("disturbance_rise_max_ps", float(np.max(np.abs(disturbance["rise"]))) * 1e12)
     figure("disturbance_fall_max_ps", float(np.max(np.abs(disturbance["fall"]))) * 1e12)
     figure("clock_to_d_ps", disturbance["clock_to_d"] * 1e12)
@@ -560,10 +580,8 @@ def characterise(corner, noise=True):
         disturbance_falling=[float(value) for value in disturbance["fall"]],
         disturbance_clock=[float(value) for value in disturbance["clock"]],
         skew_t_d=float(disturbance["skew"]), divider_delay=top["divider"], clock_to_d=disturbance["clock_to_d"],
-        dco_noise={}, cpu={})
-    if noise:
-        record.dco_noise = dco_noise(corner, record)
-    else:
+        dco_noise=dco_noise_table, cpu={})
+    if not noise:
         log("* phase noise left out at the caller's request, so dco_noise stays empty")
     record.cpu = dict(corner.cpu)
     record.save(corner.folder / "characterisation.json")

@@ -32,7 +32,7 @@ ngspice's Icarus bridge packs each Verilog port into 32 bits, so a single 120-bi
 
 ## Loop bench
 
-The loop bench has the plan's form. It characterises the blocks as the model bench does, without the phase-noise decks, runs the model's cold start through calibration, and then runs two transistor runs side by side, each started from the model's state.
+The loop bench has the plan's form. It characterises the blocks as the model bench does, without the phase-noise decks and without the flyback line at the supply and temperature ends (the model bench times those, and the logic bench reads them from its records), runs the model's cold start through calibration, and then runs two transistor runs side by side, each started from the model's state.
 
 | Run | Contents | Figures |
 |---|---|---|
