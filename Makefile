@@ -28,9 +28,14 @@ signoff: build
 cpu:
 	$(PYTHON) scripts/cpu_report.py build/signoff/umaret
 
-# The unit tests run beside the sign-off, whose loop runs take most of the time
-check:
-	$(MAKE) --no-print-directory -j2 -Oline test signoff
+# Run the unit tests beside the sign-off, whose loop runs take most of the time
+# Their output is held in a file and printed once the sign-off ends, so that the sign-off's lines stay whole.
+check: build
+	mkdir -p build
+	{ $(MAKE) --no-print-directory test > build/unit-tests.log 2>&1; echo $$? > build/unit-tests.status; } & \
+	signoff run $(CONFIG); status=$$?; wait; \
+	echo "== unit tests, run beside the sign-off"; cat build/unit-tests.log; \
+	test "$$(cat build/unit-tests.status)" = 0 && test $$status = 0
 	$(MAKE) --no-print-directory cpu
 
 # whole transistor loop at one corner, outside CI

@@ -68,7 +68,7 @@ make setup
 make check
 ```
 
-`make check` builds the logic, runs the unit tests (`python3 -m pytest` and `tests/rtl/run.sh`) beside `signoff run signoff/umaret.toml`, and then prints each bench's CPU time. The two jobs' lines are interleaved while both run. CI runs `.ci/run`, which installs what it uses and then calls `make check`.
+`make check` builds the logic, runs the unit tests (`python3 -m pytest` and `tests/rtl/run.sh`) beside `signoff run signoff/umaret.toml`, prints their output once the sign-off ends, and then prints each bench's CPU time. CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
 Two longer runs stay outside CI, and their output is recorded in doc/runs/: `make loop-whole CORNER=typical` runs the loop bench with a 48-cycle lock run, long enough to judge the lock flag as well, and `make tdc-sweep` runs the TDC decoder sweep at the fast corner.
 
