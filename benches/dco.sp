@@ -13,23 +13,24 @@ vmeter_dco vdda vdda_dco 0
 vmeter_outbuf vdda vdda_outbuf 0
 
 * drive the coarse controls through 1 kOhm like a kit buffer
-vcoarse0 drive_c0 0 0
+* The sources are piecewise linear so that the sweep can ramp them while the ring runs.
+vcoarse0 drive_c0 0 pwl(0 0 1 0)
 rcoarse0 drive_c0 c0 1k
-vcoarse1 drive_c1 0 0
+vcoarse1 drive_c1 0 pwl(0 0 1 0)
 rcoarse1 drive_c1 c1 1k
-vcoarse2 drive_c2 0 0
+vcoarse2 drive_c2 0 pwl(0 0 1 0)
 rcoarse2 drive_c2 c2 1k
-vcoarse3 drive_c3 0 0
+vcoarse3 drive_c3 0 pwl(0 0 1 0)
 rcoarse3 drive_c3 c3 1k
-vcoarse4 drive_c4 0 0
+vcoarse4 drive_c4 0 pwl(0 0 1 0)
 rcoarse4 drive_c4 c4 1k
-vcoarse5 drive_c5 0 0
+vcoarse5 drive_c5 0 pwl(0 0 1 0)
 rcoarse5 drive_c5 c5 1k
-vcoarse6 drive_c6 0 0
+vcoarse6 drive_c6 0 pwl(0 0 1 0)
 rcoarse6 drive_c6 c6 1k
 
 * switch all 63 tracking units together
-vtrack drive_t 0 0
+vtrack drive_t 0 pwl(0 0 1 0)
 rtrack0 drive_t t0 1k
 rtrack1 drive_t t1 1k
 rtrack2 drive_t t2 1k
@@ -110,10 +111,14 @@ xload ckv clk_out vdda_outbuf vss dco_load
 * Hold one ring node low in the operating point so that every transient starts oscillating at once.
 .ic v(xdco.ring1)=0
 
+* pause on a copy of the time
+* A stop on time itself places a breakpoint, and each breakpoint costs the ring a few short steps.
+btimer timer 0 V=time
+
 .control
 set num_threads=1
 option noinit
-save v(ckv) vmeter_dco#branch vmeter_outbuf#branch
+save v(xdco.ring1) v(ckv) vmeter_dco#branch vmeter_outbuf#branch
 
 let vsup = @vsupply[dc]
 let half = vsup/2
@@ -122,98 +127,273 @@ let fzero = vector(codes)
 let ffull = vector(codes)
 let power_dco = vector(codes)
 let power_outbuf = vector(codes)
+let level = vector(8)*0
 let failures = 0
-let period = 1n
 let ratio_code = 1.02
 let ratio_track = 1.06
 
-* find the top frequency roughly
-* The run pauses at 4 ns and resumes to 6 ns only when rise 5 is not in yet.
-stop when time > 4n
-tran 10p 6n 0 10p
-let span = -1
-meas tran span TRIG v(ckv) VAL=$&half RISE=2 TARG v(ckv) VAL=$&half RISE=5
-if span < 0
-  delete all
-  resume
-  meas tran span TRIG v(ckv) VAL=$&half RISE=2 TARG v(ckv) VAL=$&half RISE=5
-end
-delete all
-if span > 0
-  let period = span/3
-else
-  let failures = failures + 1
-end
-destroy all
+* hold lengths in DCO periods
+* Each change starts a quarter period after a ring1 rise, clear of its edge, and the period after
+* the next rise is timed. A coarse change into a code with n trailing zero bits switches
+* 2^(n+1) - 1 units and first skips settle[n] periods, because the plates switched off take
+* several periods to pump (into code 64 at the typical corner the first period runs 8700 ppm
+* fast and the seventh is within 20 ppm). A transient first waits 6 ns for the package resonance
+* that the ring's start excites. Holds run 40 periods longer ended within about 200 ppm of the
+* timed period, and within 370 ppm at a transient's first code.
+let timed = 1
+let warmup = 6n
+let phase = 0.25
+let spread = 1.15
+compose settle values 0 0 1 2 4 6 7
 
-* run every coarse code at tracking 0 and 63
-* Each run lasts up to 9 predicted periods, and rises 2 to 6 are timed.
+* declare what must outlive a transient's plot
+* A vector first made after an analysis belongs to that analysis's plot and goes with it.
+let period = 1n
+let frequency = 1e9
 let code = 0
-while code < codes
-  alter vcoarse0 dc = vsup*(code - 2*floor(code/2))
-  alter vcoarse1 dc = vsup*(floor(code/2) - 2*floor(code/4))
-  alter vcoarse2 dc = vsup*(floor(code/4) - 2*floor(code/8))
-  alter vcoarse3 dc = vsup*(floor(code/8) - 2*floor(code/16))
-  alter vcoarse4 dc = vsup*(floor(code/16) - 2*floor(code/32))
-  alter vcoarse5 dc = vsup*(floor(code/32) - 2*floor(code/64))
-  alter vcoarse6 dc = vsup*floor(code/64)
-  let track = 0
-  while track < 2
-    alter vtrack dc = vsup*track
-    let estimate = period*ratio_code
-    if track = 1
-      let estimate = period*ratio_track
-    end
-    let tstep = estimate/50
-    let tstop = 9*estimate
-    let pause = 5.6*estimate
+let track = 0
+let rough = 1
+let running = 0
+let done = 0
+let tmax = 10p
+let ramp = 50p
+let slowest = 1n
+let tstop = 6n
+let change = 0
+let skip = 1
+let span = 3
+let target = 3n
+let now = 0
+let points = 0
+let count = 0
+let rise = 0
+let edge = 0
+let first = 0
+let last = 0
+let lag = 0
+let latest = 0
+let pending = 0
+let previous_now = -1
+let edges = 0
+let current_dco = 0
+let current_outbuf = 0
+let bit = 0
+let value = 0
+let previous = 0
+let ramped = 0
+let failed_code = 0
+let failed_track = 0
+let zeros = 0
 
-    * pause after rise 6
-    * Pausing leaves every point before the pause exactly as a full run has it. The run resumes only when rise 6 is missing or within two steps of the pause.
-    stop when time > $&pause
-    tran $&tstep $&tstop 0 $&tstep
-    let last = -1
-    meas tran last WHEN v(ckv)=$&half RISE=6
-    if last < 0 | last > pause - 2*tstep
-      delete all
-      resume
-      let last = -1
-      meas tran last WHEN v(ckv)=$&half RISE=6
+* sweep both tracking ends of every coarse code
+* The first transient only finds the top frequency. Each later one covers the codes whose periods
+* stay within the spread of its first period, with the maximum step at a fiftieth of that period,
+* so no point runs with fewer than 50 steps a period and the slowest with about 58.
+while done = 0
+
+  * start a transient at this code
+  if running = 0
+    if rough = 0
+      let tmax = period/50
+      let ramp = 5*tmax
+      let slowest = period*spread
+      let tstop = warmup + 2*codes*(timed + 10)*period
+      let skip = floor(warmup/period)
+      let span = timed
+      let target = (skip + span + 1 + phase)*period
     end
+    let bit = 0
+    while bit < 8
+      let value = vsup*track
+      if bit < 7
+        let value = vsup*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+        set source = vcoarse$&bit
+      else
+        set source = vtrack
+      end
+      let level[bit] = value
+      alter $source pwl = [ 0 $&value 1 $&value ]
+      let bit = bit + 1
+    end
+    let change = 0
+    let previous_now = -1
+    destroy all
     delete all
+    stop when v(timer) > $&target
+    tran $&tmax $&tstop 0 $&tmax
+    let running = 1
+  else
+    delete all
+    stop when v(timer) > $&target
+    resume
+  end
 
-    * time four periods
-    let first = -1
-    meas tran first WHEN v(ckv)=$&half RISE=2
-    if first > 0 & last > first
-      let frequency = 4/(last - first)
+  * mark the ring rises since the change
+  * The rises are interpolated here in double precision, because meas keeps seven digits and
+  * a hold a microsecond into a transient needs about ten.
+  let points = length(time)
+  let now = time[points-1]
+  let lower = v(xdco.ring1)[0,points-2]
+  let upper = v(xdco.ring1)[1,points-1]
+  let rising = (lower le half)*(upper gt half)*(time[0,points-2] gt change)
+  let count = floor(mean(rising)*(points - 1) + 0.5)
+  let cross = time[0,points-2] + (half - lower)*(time[1,points-1] - time[0,points-2])/(abs(upper - lower) + 1 - rising)
+
+  * stop on a transient that no longer advances
+  if now le previous_now
+    let failures = failures + 1
+    let done = 1
+    let failed_code = code
+    let failed_track = track
+    echo dco bench: the transient stopped at $&now s at coarse $&code tracking $&track
+  end
+  let previous_now = now
+
+  * wait for the last timed rise
+  if pending = 0 & done = 0 & count < skip + span + 1
+    if now - change > 3*(skip + span + 2)*period | now > tstop*0.99
+      let failures = failures + 1
+      let done = 1
+      let failed_code = code
+      let failed_track = track
+      echo dco bench: no oscillation at coarse $&code tracking $&track
+    end
+    let target = now + 0.05*period
+  end
+
+  * time whole periods
+  if pending = 0 & done = 0 & count > skip + span
+    let edge = change
+    let rise = 0
+    while rise < skip + span + 1
+      let later = rising*(cross gt edge)
+      let edge = vecmin(cross + (1 - later))
+      let rise = rise + 1
+      if rise = skip + 1
+        let first = edge
+      end
+    end
+    let last = edge
+    let frequency = span/(last - first)
+    if rough = 0 & abs(frequency*period - 1) > 0.1
+      let failures = failures + 1
+      let done = 1
+      let failed_code = code
+      let failed_track = track
+      echo dco bench: the period at coarse $&code tracking $&track is more than 10% off its prediction
+    end
+
+    * check that ckv follows the ring
+    let lower = v(ckv)[0,points-2]
+    let upper = v(ckv)[1,points-1]
+    let passing = (lower le half)*(upper gt half)*(time[0,points-2] gt first)*(time[0,points-2] lt last)
+    let edges = floor(mean(passing)*(points - 1) + 0.5)
+    if edges ne span
+      let failures = failures + 1
+      let done = 1
+      let failed_code = code
+      let failed_track = track
+      echo dco bench: ckv rose $&edges times in $&span ring periods at coarse $&code tracking $&track
+    end
+
+    * record the point and predict the next one
+    if rough = 1
+      let period = 1/frequency
+      let rough = 0
+      let running = 0
+    else
       if track = 0
-        meas tran current_dco AVG vmeter_dco#branch FROM=$&first TO=$&last
-        meas tran current_outbuf AVG vmeter_outbuf#branch FROM=$&first TO=$&last
+
+        * average the meter currents over the timed periods
+        let start = time[0,points-2]
+        let end = time[1,points-1]
+        let inside = end - start - (first - start)*(first gt start) - (end - last)*(end gt last)
+        let inside = inside*(inside gt 0)
+        let current_dco = mean((vmeter_dco#branch[0,points-2] + vmeter_dco#branch[1,points-1])*inside)*(points - 1)/2/(last - first)
+        let current_outbuf = mean((vmeter_outbuf#branch[0,points-2] + vmeter_outbuf#branch[1,points-1])*inside)*(points - 1)/2/(last - first)
         let power_dco[code] = vsup*current_dco*1e3
         let power_outbuf[code] = vsup*current_outbuf*1e3
+
         let fzero[code] = frequency
         if code > 0
           let ratio_code = fzero[code - 1]/frequency
         end
-        let period = 1/frequency
+        let track = 1
+        let period = ratio_track/frequency
       else
         let ffull[code] = frequency
         let ratio_track = fzero[code]/frequency
+        if code % 16 = 15
+          let fghz = frequency/1e9
+          echo dco bench: coarse codes to $&code done at $&fghz GHz
+        end
+        let code = code + 1
+        let track = 0
+        let period = ratio_code/fzero[code - 1]
+        if code = codes
+          let done = 1
+        end
+        if period*ratio_track > slowest
+          let running = 0
+        end
       end
-    else
+    end
+    if running = 1 & done = 0
+      let pending = 1
+    end
+  end
+
+  * ramp the controls that change, a quarter period after a ring1 rise
+  * A change that lands on a ring1 edge can kick it back across the threshold, so a late pause
+  * waits for the next rise.
+  if pending = 1 & done = 0
+    let latest = vecmax(cross*rising)
+    let lag = (now - latest)*frequency
+    if now - latest > 3/frequency
       let failures = failures + 1
+      let done = 1
+      let failed_code = code
+      let failed_track = track
       echo dco bench: no oscillation at coarse $&code tracking $&track
     end
-    destroy all
-    let track = track + 1
+    if lag > phase + 0.25
+      let target = latest + (1 + phase)/frequency
+      if target < now + 0.05/frequency
+        let target = now + 0.05/frequency
+      end
+    else
+      let pending = 0
+      let change = now
+      let ramped = change + ramp
+      let skip = 0
+      if track = 0
+        let zeros = 0
+        while zeros < 6 & code % 2^(zeros + 1) = 0
+          let zeros = zeros + 1
+        end
+        let skip = settle[zeros]
+      end
+      let target = change + (1 - lag + skip + span + phase)*period
+      let bit = 0
+      while bit < 8
+        let value = vsup*track
+        if bit < 7
+          let value = vsup*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+          set source = vcoarse$&bit
+        else
+          set source = vtrack
+        end
+        let previous = level[bit]
+        if value ne previous
+          alter $source pwl = [ 0 $&previous $&change $&previous $&ramped $&value ]
+          let level[bit] = value
+        end
+        let bit = bit + 1
+      end
+    end
   end
-  if code % 16 = 15
-    let fghz = ffull[code]/1e9
-    echo dco bench: coarse codes to $&code done at $&fghz GHz
-  end
-  let code = code + 1
 end
+destroy all
 
 * compare adjacent codes
 * The tracking span at each code is set against the larger of its two coarse steps.
@@ -221,10 +401,11 @@ let worst_overlap = 1e9
 let worst_span = 1e9
 let nearest = 1e12
 let unit = 0
+let unit_code = 0
 let power_dco_mw = 0
 let power_outbuf_mw = 0
 let code = 0
-while code < codes - 1
+while code < codes - 1 & failures = 0
   let step = fzero[code] - fzero[code + 1]
   let overlap = 100*(fzero[code + 1] - ffull[code])/step
   if overlap < worst_overlap
@@ -237,9 +418,9 @@ while code < codes - 1
       let larger = previous
     end
   end
-  let span = (fzero[code] - ffull[code])/larger
-  if span < worst_span
-    let worst_span = span
+  let tracking = (fzero[code] - ffull[code])/larger
+  if tracking < worst_span
+    let worst_span = tracking
   end
   let offset = abs((fzero[code] + ffull[code])/2 - 1e9)
   if offset < nearest
@@ -255,6 +436,8 @@ end
 
 * take the power at the tracking-0 point nearest 1.0 GHz
 let nearest = 1e12
+let power_code = 0
+let power_ghz = 0
 let code = 0
 while code < codes
   let offset = abs(fzero[code] - 1e9)
@@ -282,7 +465,7 @@ if failures = 0
   echo dco_power_mw = $&power_dco_mw
   echo outbuf_power_mw = $&power_outbuf_mw
 else
-  echo dco bench: $&failures operating points failed and no figures are reported
+  echo dco bench: the sweep stopped at coarse $&failed_code tracking $&failed_track and no figures are reported
 end
 .endc
 
