@@ -136,7 +136,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The dco bench timed rises 2 to 6 after start, while the ring was still 310 ppm slow of its value at 300 ns.
      - loses margin
      - Time the frequency after the plates settle.
-     - Comes later with the DCO rework.
+     - The dco bench now sweeps the codes in 12 to 15 transients. Each transient first waits 6 ns for the package resonance that the ring's start excites, and after a coarse change into a code with n trailing zero bits it skips 0, 0, 1, 2, 4, 6 or 7 periods (n = 0 to 6) before it times one period of ring1. In copies run 40 periods longer at nine codes, the timed period lay within -194 to +201 ppm of the mean of the last ten periods at ordinary points, and within +366 ppm at the first point of a transient (slow, code 0). The floating plates still drift by about 10 to 60 ppm every ten periods, 40 periods after a change.
    * - F11
      - f[2:0] was sampled by three unrelated CKD flip-flops, so a change from 3 to 4 could read 7 or 0 for one dither cycle, and t and d changed 4 to 8 ns apart.
      - loses margin

@@ -24,15 +24,15 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents, the reasons in the list of open items and the bench time report that `make check` prints after the sign-off. Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against the specification's limit. A row that is open stands in `signoff/pending` under the key given.
+Every figure below comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents and the reasons in the list of open items. Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against the specification's limit. A row that is open stands in `signoff/pending` under the key given.
 
 | Row | Limit | Typical | Slow | Fast | Status | Run |
 |---|---|---|---|---|---|---|
 | Lowest frequency, banks full | at most 0.8 GHz | 0.487 | 0.355 | 0.688 | met | dco bench, schematic |
-| Highest frequency, banks empty | at least 1.0 GHz | 1.779 | 1.429 | 2.231 | met | dco bench, schematic |
-| Least adjacent coarse overlap | at least 20% | 200.6 | 174.1 | 257.6 | met | dco bench, schematic |
-| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.634 | 0.905 | 0.473 | met | dco bench, schematic |
-| Tracking span in coarse steps (plan) | at least 2.5 | 2.92 | 2.68 | 3.52 | met | dco bench, schematic |
+| Highest frequency, banks empty | at least 1.0 GHz | 1.779 | 1.427 | 2.232 | met | dco bench, schematic |
+| Least adjacent coarse overlap | at least 20% | 201.1 | 180.7 | 242.6 | met | dco bench, schematic |
+| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.630 | 0.901 | 0.472 | met | dco bench, schematic |
+| Tracking span in coarse steps (plan) | at least 2.5 | 2.95 | 2.76 | 3.32 | met | dco bench, schematic |
 | Output duty cycle, 20 mismatch samples | 45 to 55% | 48.6 to 51.9 | 48.9 to 53.1 | 51.1 to 52.9 | met | duty bench, schematic |
 | TDC span | at least 1.25 ns | 1.797 | 2.394 | 1.410 | met | tdc bench, schematic |
 | TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | met | tdc bench, schematic |
@@ -47,7 +47,7 @@ Every figure below comes from one whole run of `.ci/run` (so `signoff run signof
 | Supply power at 1.0 GHz | at most 24 mW | 12.10 | | | met | loop bench, last 8 cycles of the lock run, because the window run was refused |
 | Model against transistors, settling and peak error | at most 20% each | not settled | not settled | 5.72, 15.95 | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state; at typical and slow the same frequency offset leaves the transistor phase error outside the 10% band at the end of the run |
 | Logic bench, failed checks | 0 | 4 of 25 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical, the parked code at the supply and temperature ends, and the parked code at the line's ends with ring-shaped noise at slow and fast fail |
-| Logic bench, cases | at least 8 | 22 | | | met | logic bench |
+| Logic bench, cases | at least 8 | 25 | | | met | logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
 | Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |
 
@@ -55,7 +55,7 @@ The model's flyback calibration flagged failure at every corner in this run and 
 
 The transistors run 400 to 1000 ppm faster than the model at the same word, so the window run's figures are refused and the lock run does not settle at typical and slow. The record takes the DCO's frequency early in a top-level run with FREF at 229 MHz and ideal control drive, while the loop runs with FREF at 50 MHz and drives the banks through kit buffers from vddd. doc/attempts.md gives the runs that found this.
 
-Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 3.57 mW and output buffer 1.52 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
+Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 3.59 mW and output buffer 1.51 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
 
 ## Running it
 

@@ -198,6 +198,16 @@ With the bias currents held fixed by ideal sources at typical, code 18 took 2.25
 
 The fix must make the parked delay follow the DCO period rather than hold an absolute time. That needs a change to the bias row of the architecture plan, for example a bias servoed so that a replica of the cells and the tree spans a set number of DCO periods, or a regulated supply for the line and the tree. Until then the logic bench's cases "parked code at the line's ends, ring-shaped noise" fail at slow and fast.
 
+A regulated rail has since been designed and timed at block level, on the branch flyback-rail and not yet in this release. The line, its tap tree, its switches and its code buffers run from a 1.50 V rail (vddf) that a low-dropout regulator sets from a bandgap of the kit's vertical PNPs and res_high_po resistors. The rail is set to fall about 0.3 mV/K, which offsets the line's own speed-up with temperature, and two inverters on the rail drive the vddd output inverter, which also shifts the level. It adds 23 MOSFETs and 2 PNPs to the bias block and 4 MOSFETs to the line, with a 1 nF MIM rail capacitor. A script that runs the characterisation's flyback deck at one corner on the branch's blocks gave the shifts below, the largest over the codes up to two DCO periods into the line, and `signoff sim signoff/umaret.toml flyback --corner C` on the branch gave the spans:
+
+| Corner | Supply drift (DCO periods) | Temperature drift (DCO periods) | Span (flyback bench) |
+|---|---|---|---|
+| typical | +0.022, -0.021 | +0.024, +0.026 | 9.20 ns |
+| slow | -0.057 | +0.045 | 11.27 ns |
+| fast | +0.029 | +0.052 | 7.61 ns |
+
+The rail reached its operating point within 2 mV by about 1 us when vddd ramped from 0 in 1 us, rippled under 2 mV peak-to-peak with the line running, and moved 0.8 to 5.4 mV for a 50 mV supply step. The line is slower, so a DCO period now spans 6.8, 5.6 and 10.3 codes, against 9, 6.9 and 14.3. The operating point of the flyback deck after its change to -40 C needed ngspice's transient operating point once at typical. The loop, model and logic benches have not been run on it.
+
 ## Ring frequency creeping after start (open)
 
 With static controls and FREF at 50 MHz, the top level at typical settles its supplies within 8 ns, but the ring's frequency keeps rising by about 2.5 ppm a nanosecond to at least 60 ns, and by about 175 ppm from the 16 to 36 ns window to the window run's cycles at 51 to 211 ns (a 221 ns run outside signoff, 2,205 s of CPU). vdda and vddd stay within 10 uV meanwhile. pbias rises 2.6 mV over 10 to 110 ns and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. A model timed early in a run therefore reads the ring slow against a transistor run of 200 ns. The slow node must be found and settled before the top-level runs start, or the frequency timed over the runs' own span.

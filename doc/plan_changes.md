@@ -68,4 +68,4 @@ Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of M
 
 ## CPU time
 
-CI runs far over the plan's 150 CPU-minutes. In one whole `.ci/run` of this release in a clean clone, on 8 cores, the benches took 455 CPU-minutes and the run 93 minutes: the loop bench 334 (108 to 115 a corner, of which the window run took 43 to 46 and the lock run 54 to 56, side by side), the model bench 41, the dco bench 36, the duty bench 16 and the rest 28, and the two planted faults 13 more. The loop bench took about 67 minutes of wall time a corner, and signoff started it after the block and model benches. A time point of the top level still costs about 0.12 s, and a run needs about 100 points a nanosecond. CI fits its time limit on an 8-core machine, but not on a 2-core machine. `make check` prints each bench's CPU time after the sign-off (`scripts/cpu_report.py`), taking the CPU time that the loop and model benches print, because the loop bench runs two simulations at once.
+CI runs far over the plan's 150 CPU-minutes and its 45 minutes on 8 cores. To shorten the path to the loop runs, `make check` runs the unit tests beside the sign-off, the characterisation runs the decks that need only the DCO sweep or the top level side by side, the loop bench leaves out the flyback line's supply and temperature ends, which only the model and logic benches use, and the dco bench sweeps its codes in 12 to 15 transients instead of 257 (estimated at 4.3, 4.7 and 5.5 CPU-minutes a corner from its Newton iterations, against 9.5, 11 and 16). In the last whole `.ci/run` in a clean clone, on 8 cores, with a design simulation of three processes running beside it for its first 80 minutes, the run took 96 minutes and the benches 491 CPU-minutes: the loop bench 314 (about 105 a corner, of which the window run took 39 to 41 and the lock run 49 to 51, side by side, at about 0.11 s a time point), the model bench 61, the dco bench 32 and the duty bench 25, both timed as elapsed time under that load, and the rest 59. Signoff started the loop bench 10 minutes in, after the block and model benches that the rows ahead of it use, and the two planted faults took 7.5 minutes after the benches. A time point of the top level still costs about 0.11 s of CPU, and a run needs about 100 points a nanosecond, so a 13-cycle lock run sets the length of CI. A 2-core machine cannot finish CI in its time limit. `make check` prints each bench's CPU time after the sign-off (`scripts/cpu_report.py`), taking the CPU time that the loop and model benches print, because they run several simulations at once.
