@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/umaret.toml
 CORNER ?= typical
 
-.PHONY: setup build rtl test signoff cpu check loop-whole tdc-sweep sim clean
+.PHONY: setup build rtl test unit signoff cpu check loop-whole tdc-sweep sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,7 +18,10 @@ rtl:
 	iverilog -g2012 -o build/rtl/umaret_cosim.vvp rtl/*.sv benches/cosim/umaret_cosim.sv
 	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/*.sv --top umaret_logic; synth -top umaret_logic; stat" > /dev/null
 
-test: build
+test: build unit
+
+# unit tests on a logic already built
+unit:
 	$(PYTHON) -m pytest -q tests
 	bash tests/rtl/run.sh
 
@@ -31,8 +34,7 @@ cpu:
 # Run the unit tests beside the sign-off, whose loop runs take most of the time
 # Their output is held in a file and printed once the sign-off ends, so that the sign-off's lines stay whole.
 check: build
-	mkdir -p build
-	{ $(MAKE) --no-print-directory test > build/unit-tests.log 2>&1; echo $$? > build/unit-tests.status; } & \
+	{ $(MAKE) --no-print-directory unit > build/unit-tests.log 2>&1; echo $$? > build/unit-tests.status; } & \
 	signoff run $(CONFIG); status=$$?; wait; \
 	echo "== unit tests, run beside the sign-off"; cat build/unit-tests.log; \
 	test "$$(cat build/unit-tests.status)" = 0 && test $$status = 0

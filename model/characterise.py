@@ -539,8 +539,7 @@ def characterise(corner, noise=True, ends=True):
         retimer_job = pool.submit(characterise_retimer, corner, text, 1.0 / top["frequency"], top["transition"])
         disturbance = characterise_disturbance(corner, text, coarse, units, top["frequency"], k_dither)
         sampling, width = retimer_job.result()
-        flyback_ends = ends_job.result() if ends_job else {name: [] for name in ("supply_low", "supply_high",
-                                                                                  "cold", "hot")}
+        flyback_ends = ends_job.result() if ends_job else {name: [] for name in FLYBACK_ENDS}
         dco_noise_table = noise_job.result() if noise_job else {}
     if not ends:
         log("* flyback line at the supply and temperature ends left out at the caller's request, so its tables "

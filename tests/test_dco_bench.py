@@ -57,10 +57,10 @@ def linear_law(bump=0.0, at=200, stop=200):
             f"*(1 - u({code} - {stop} + 0.5))")
 
 
-def run_bench(tmp_path, law, ckv="v(ring1)"):
-    """Run the bench on the stand-in and return its printed lines and figures."""
+def run_bench(tmp_path, law, ckv="v(ring1)", ring="xdco.ring1"):
+    """Run the bench on the stand-in, probing the ring at the given node, and return its printed lines and figures."""
     deck = tmp_path / "dco_stand_in.sp"
-    body = BENCH.read_text().replace("\n.control", stand_in(law, ckv) + "\n.control", 1)
+    body = BENCH.read_text().replace("xdco.ring1", ring).replace("\n.control", stand_in(law, ckv) + "\n.control", 1)
     deck.write_text(body)
     print(f"running the dco bench on a stand-in in {tmp_path}")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -113,9 +113,6 @@ def test_dead_ckv_gives_no_figures(tmp_path):
 
 
 def test_missing_ring_node_gives_no_figures(tmp_path):
-    deck = tmp_path / "renamed.sp"
-    body = BENCH.read_text().replace("xdco.ring1", "xdco.ringnode")
-    deck.write_text(body.replace("\n.control", stand_in(linear_law()) + "\n.control", 1))
-    print(f"running the dco bench with a missing ring node in {tmp_path}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert "f_high_ghz" not in done.stdout
+    log, figures = run_bench(tmp_path, linear_law(), ring="xdco.ringnode")
+    assert "f_high_ghz" not in figures
+    assert "f_high_ghz" not in log
