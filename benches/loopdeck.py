@@ -213,7 +213,8 @@ def supplies(corner):
         f"vsupplyd pind 0 {source}",
         "xpackagea pina vdda package",
         "xpackaged pind vddd package",
-        "xpackages 0 vss package",
+        "xpackagesa 0 vssa package",
+        "xpackagesd 0 vssd package",
     ])
 
 
@@ -260,7 +261,7 @@ def buffered(names, targets):
     """Drive block inputs from bridged logic outputs through kit buffers."""
     lines = []
     for name, target in zip(names, targets):
-        lines.append(f"xbuffer_{target} {name} vss vss vddd vddd {target} sky130_fd_sc_hd__buf_1")
+        lines.append(f"xbuffer_{target} {name} vssd vssd vddd vddd {target} sky130_fd_sc_hd__buf_1")
     return lines
 
 
@@ -282,15 +283,15 @@ def ring_start(corner):
 def top_instance(control):
     """The top level with every analog block, control nodes named by the caller."""
     ports = ["fref"] + control["c"] + control["t"] + control["f"] + control["code"] + bus("q", STAGES)
-    ports += ["ckr"] + bus("cv", 6) + ["clk_out", "vdda", "vddd", "vss", "umaret"]
+    ports += ["ckr"] + bus("cv", 6) + ["clk_out", "vdda", "vssa", "vddd", "vssd", "umaret"]
     return "xtop " + " ".join(ports)
 
 
 def loads():
-    lines = ["* output pad", "cpad clk_out vss 200f",
+    lines = ["* output pad", "cpad clk_out vssa 200f",
              "* each TDC and count output into a logic flip-flop input and 50 um of route"]
-    lines += [f"cload_{node} {node} vss 7f" for node in bus("q", STAGES) + bus("cv", 6)]
-    lines += ["* CKR into one flip-flop clock input", "cload_ckr ckr vss 3f"]
+    lines += [f"cload_{node} {node} vssd 7f" for node in bus("q", STAGES) + bus("cv", 6)]
+    lines += ["* CKR into one flip-flop clock input", "cload_ckr ckr vssd 3f"]
     return lines
 
 

@@ -220,7 +220,8 @@ def top_deck(corner, netlist_text, coarse, units, code, reference_period, high, 
               "rreference fsource fref 50", ""]
     lines.append(instance("top", "umaret", ports))
     ground = "vssd" if "vssd" in nets else "vss"
-    lines += ["* output pad", f"cpad clk_out {ground} 200f", "* each TDC and count output into a flip-flop input and 50 um of route"]
+    pad = "vssa" if "vssa" in nets else ground
+    lines += ["* output pad", f"cpad clk_out {pad} 200f", "* each TDC and count output into a flip-flop input and 50 um of route"]
     lines += [f"cload_{node} {node} {ground} 7f" for node in bus("q", STAGES) + bus("cv", 6)]
     lines += ["* CKR into one flip-flop clock input", f"cload_ckr ckr {ground} 3f"]
     if re.search(r"\bring1\b", netlist_text):
