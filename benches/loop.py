@@ -11,7 +11,7 @@ from benches import loopdeck as deck
 from benches import measure
 from benches import model as model_bench
 from benches.loopdeck import REFERENCE, STAGES, SimulationError, log
-from benches.loopfigures import per_cycle
+from benches.loopfigures import prestep_offset_ppm, step_errors
 from benches.model import cpu_seconds
 from model import equations, windows
 
@@ -37,6 +37,20 @@ WINDOW_SPAN = 8
 WINDOW_PPM = 100.0
 SLIP_PPM = 2000.0
 MODEL_WINDOW_LIMIT = 40e-12
+
+# Start of the window run
+# Each candidate takes the tracking run's word, coarse code and FREF phase at a cycle two to five cycles
+# before its worst eight-cycle span, and places FREF at that phase or up to two TDC stages either side of it,
+# or leaves it where the restarted model puts it. The candidate whose model run comes nearest the worst span
+# is used; within REPRODUCE it counts as reproducing the span.
+SEARCH_LEADS = (2, 3, 4, 5)
+SEARCH_STAGES = (0.0, -0.5, 0.5, -1.0, 1.0, -1.5, 1.5, -2.0, 2.0)
+REPRODUCE = 1e-12
+
+# Step comparison without a twin run
+# Referred to the two cycles before the step, a transistor run this far off the model's frequency has not
+# yet built its own static phase error when the step comes, and the comparison reads the offset as response.
+PRESTEP_PPM = 100.0
 
 # Correction check
 # The frequency of each word interval is read from 1 ns after the word changes, once the banks have moved.
@@ -120,12 +134,12 @@ def correction(clock, falls, words, k_track):
 
 
 def model_lock_run(record, corner, reset, cycles, folder):
-    """The model from its preset load, and again with the FREF step, as the transistor run will see them."""
+    """The model from its preset load without the FREF step and with it, as the transistor runs will see them."""
     from model.closed_loop import Settings, simulate
 
     # Phase of FREF in lock, where the transistor run starts and where the step lands
     step_at = MODEL_LEAD + STEP_CYCLE
-    plain = simulate(record, Settings(cycles=step_at + 1, reset=reset), folder=folder)
+    plain = simulate(record, Settings(cycles=MODEL_LEAD + cycles + 1, reset=reset), folder=folder)
     seen = phase_before_rise(plain.edges, plain.time[MODEL_LEAD])
     step = step_direction(phase_before_rise(plain.edges, plain.time[step_at]), STEP, STEP_MARGIN)
     log(f"* model lock run: FREF {seen:.3f} of a period before a CKV rise at cycle {MODEL_LEAD}, "
@@ -133,22 +147,44 @@ def model_lock_run(record, corner, reset, cycles, folder):
 
     stepped = simulate(record, Settings(cycles=MODEL_LEAD + cycles + 1, reset=reset,
                                         phase_steps=[(step_at, step)]), folder=folder)
-    return seen, step, stepped
+    return seen, step, stepped, plain
 
 
-def settling(clock, references, corner, step, step_time, run):
-    """Settling time and undershoot after the FREF step, from the phase error of each reference cycle."""
-    times, errors = per_cycle(clock, references, corner, before=step_time)
-    log(f"* {run} phase error per cycle: " + " ".join(f"{value:+.4f}" for value in errors))
+def settling(clock, references, corner, step, step_cycle, run, twin=None):
+    """Settling time and undershoot after the FREF step, from the phase error of each reference cycle.
+
+    With twin, the (clock, references) of the same run without the step, its phase error is taken off cycle by cycle.
+    """
+    times, errors = step_errors(clock, references, corner, step_cycle, twin)
+    less = " less its twin" if twin is not None else ""
+    log(f"* {run} phase error per cycle{less}: " + " ".join(f"{value:+.4f}" for value in errors))
 
     # A FREF edge moved later shows CKV early against it until the loop catches up
-    response = measure.step_response(times, errors, -step, step_time)
+    response = measure.step_response(times, errors, -step, references[step_cycle])
     log(f"* {run}: settling {response.settling_time * 1e9:.1f} ns, undershoot {response.peak_error * 100:.1f}% of the step")
     return response
 
 
+def step_refusal(offset, twin):
+    """Why the step comparison cannot be judged, or an empty text when it can."""
+    if twin:
+        return ""
+    if offset is None:
+        return "the pre-step offset could not be measured and no twin run takes it out"
+    if abs(offset) > PRESTEP_PPM:
+        return (f"the lock run runs {offset:+.1f} ppm from the model before the step, beyond {PRESTEP_PPM:g} ppm, "
+                "and no twin run takes the offset out")
+    return ""
+
+
+def step_comparison(model, transistor):
+    """Settling time and undershoot of the transistor run against the model's, in percent of the model's."""
+    return (measure.percent_difference(transistor.settling_time, model.settling_time),
+            measure.percent_difference(transistor.peak_error, model.peak_error))
+
+
 def model_window_source(record, corner, folder):
-    """Cold start through calibration in the model, its 0.5 us windows and the state before its worst span."""
+    """Cold start through calibration in the model, its 0.5 us windows and its worst eight-cycle span."""
     from model.closed_loop import Settings, simulate
 
     started = cpu_seconds()
@@ -158,30 +194,100 @@ def model_window_source(record, corner, folder):
     log(f"* model cold start: {model_bench.COLD_CYCLES} cycles, calibration {'failed' if failed else 'done'}, "
         f"delay code {code}, {cpu_seconds() - started:.0f} s CPU")
 
-    # Windows of the tracking run with the parked code
+    # Windows of the tracking run with the code in use
     start, stop = model_bench.jitter_span(cold, tracking_from)
     halves = windows.jitter_windows(cold.edges, corner.ratio, start, stop)
     spans = windows.jitter_windows(cold.edges, corner.ratio, start, stop, window=WINDOW_SPAN / REFERENCE)
-
-    # Take the integrator and coarse code two cycles before the worst eight-cycle span
     worst = int(np.argmin(np.abs(cold.time - spans.worst_start)))
-    first = worst - WINDOW_LEAD
     log(f"* model tracking run: worst 0.5 us window {halves.worst * 1e12:.2f} ps at {halves.worst_start * 1e6:.2f} us, "
-        f"worst {WINDOW_SPAN}-cycle span {spans.worst * 1e12:.2f} ps at cycle {worst}; word {cold.word[first]:.3f}, "
-        f"coarse {cold.coarse[first]} two cycles before it")
+        f"worst {WINDOW_SPAN}-cycle span {spans.worst * 1e12:.2f} ps at cycle {worst}, median span "
+        f"{spans.median * 1e12:.2f} ps")
     return {"code": code, "failed": failed, "median": halves.median, "worst": halves.worst,
-            "span_worst": spans.worst, "integrator": float(cold.word[first]), "coarse": int(cold.coarse[first])}
+            "span_worst": spans.worst, "span_cycle": worst, "cold": cold}
 
 
-def model_window_run(record, corner, reset, cycles, folder):
-    """The model from the window run's presets, and the FREF phase where the transistor run starts."""
-    from model.closed_loop import Settings, simulate
+def window_tie(edges, begin, corner):
+    """Peak-to-peak TIE of the eight-cycle window that starts at begin."""
+    tie = measure.time_interval_error(edges, corner.fnom, begin, begin + WINDOW_SPAN / REFERENCE, SLIP_PPM)
+    if tie.cycle_slip:
+        raise SimulationError(f"the window at {begin * 1e9:.1f} ns holds {tie.edge_count} edges against "
+                              f"{tie.expected_count:.1f}, a slip")
+    return tie.peak_to_peak
 
-    run = simulate(record, Settings(cycles=MODEL_LEAD + cycles + 1, reset=reset), folder=folder)
-    seen = phase_before_rise(run.edges, run.time[MODEL_LEAD])
-    log(f"* model window run: FREF {seen:.3f} of a period before a CKV rise at cycle {MODEL_LEAD}, "
-        f"PHE {run.phe[MODEL_LEAD]:+.4f}")
-    return seen, run
+
+def window_candidates(record, corner, source):
+    """Reset values and FREF placements of the window run's candidate starts, nearest the worst span first."""
+    from model.closed_loop import Settings
+
+    cold = source["cold"]
+    stage = record.stage * corner.fnom
+    candidates = []
+    for lead in SEARCH_LEADS:
+        first = source["span_cycle"] - lead
+        reset = reset_values(record, corner, equations.ALPHA_TRACKING, equations.RHO_TRACKING, source["code"],
+                             float(cold.word[first]), int(cold.coarse[first]))
+        phase = phase_before_rise(cold.edges, cold.time[first])
+        placements = [None] + [(phase + shift * stage) % 1.0 for shift in SEARCH_STAGES]
+        for placed in placements:
+            settings = Settings(cycles=MODEL_LEAD + WINDOW_LEAD + WINDOW_SPAN + 1, reset=reset,
+                                placements=[] if placed is None else [(MODEL_LEAD, placed)])
+            candidates.append({"cycle": first, "placed": placed, "reset": reset, "settings": settings})
+    return candidates
+
+
+def model_window_start(record, corner, source, folder):
+    """The window run's presets and FREF phase, from the model run that comes nearest the worst span."""
+    from model.closed_loop import run_jobs
+
+    started = cpu_seconds()
+    candidates = window_candidates(record, corner, source)
+    runs = run_jobs(folder, [(record, candidate["settings"]) for candidate in candidates], workers=2)
+
+    # Model figure of each candidate over the cycles that the transistor window will judge
+    best = None
+    for candidate, run in zip(candidates, runs):
+        if not hasattr(run, "edges"):
+            log(f"* window start from cycle {candidate['cycle']} not run: {str(run)[:300]}")
+            continue
+        try:
+            value = window_tie(run.edges, run.time[MODEL_LEAD + WINDOW_LEAD], corner)
+            seen = phase_before_rise(run.edges, run.time[MODEL_LEAD])
+        except (SimulationError, ValueError) as error:
+            log(f"* window start from cycle {candidate['cycle']} not measured: {error}")
+            continue
+        placed = "left" if candidate["placed"] is None else f"placed at {candidate['placed']:.4f}"
+        log(f"* window start from cycle {candidate['cycle']}, FREF {placed}: {seen:.4f} of a period before a "
+            f"CKV rise, {value * 1e12:.2f} ps")
+        if best is None or abs(value - source["span_worst"]) < abs(best["tie"] - source["span_worst"]):
+            best = dict(candidate, run=run, tie=value, seen=seen)
+    if best is None:
+        raise SimulationError(f"none of the {len(candidates)} window starts gave a model window")
+    best["reproduced"] = abs(best["tie"] - source["span_worst"]) <= REPRODUCE
+    best["count"] = len(candidates)
+    log(f"* window start: cycle {best['cycle']}, FREF {best['seen']:.4f} of a period before a CKV rise, model window "
+        f"{best['tie'] * 1e12:.2f} ps against the worst span's {source['span_worst'] * 1e12:.2f} ps "
+        f"({'reproduced' if best['reproduced'] else 'not reproduced'} within {REPRODUCE * 1e12:g} ps); "
+        f"{len(candidates)} model runs, {cpu_seconds() - started:.0f} s CPU")
+    return best
+
+
+def code_text(code, failed):
+    """The delay code in use and how the calibration left it."""
+    if failed:
+        return f"delay code {code}, the default kept because the calibration flagged failure"
+    return f"delay code {code}, where the calibration parked"
+
+
+def model_window_text(start, span_worst):
+    """How the model's window figure relates to the tracking run's worst eight-cycle span."""
+    if start["reproduced"]:
+        return (f"reproduces the tracking run's worst {WINDOW_SPAN}-cycle span of {span_worst * 1e12:.2f} ps within "
+                f"{REPRODUCE * 1e12:g} ps")
+    return (f"no start among {start['count']} candidates reproduced the tracking run's worst {WINDOW_SPAN}-cycle span "
+            f"of {span_worst * 1e12:.2f} ps within {REPRODUCE * 1e12:g} ps, and this start came nearest")
+
+
+POWER_TEXT = "V x I of the vdda and vddd supply pins; the logic in co-simulation is not counted"
 
 
 def transistor_run(corner, record, reset, cycles, seen, name, step=0.0):
@@ -200,6 +306,7 @@ def logic_phe(raw, references, threshold):
 
 
 def supply_power(raw, begin, end):
+    """Mean power that the vdda and vddd supply pins deliver, each pin's voltage times its own current."""
     power = 0.0
     for pin, source in (("v(pina)", "i(vsupplya)"), ("v(pind)", "i(vsupplyd)")):
         power += measure.mean_power(raw["time"], raw[pin], -raw[source], begin, end)
@@ -245,6 +352,23 @@ def analyse_window_run(raw, corner, cycles, model_run):
     log(f"* window run: TIE {result['tie'] * 1e12:.2f} ps pp, {result['ppm']:+.1f} ppm from N x FREF and "
         f"{result['offset']:+.1f} ppm from the model, reference spur {result['spur']:.1f} dBc, power {power * 1e3:.2f} mW")
     return dict(result, power=power)
+
+
+def near(edges, span, corner):
+    """Model edges from two DCO periods before a span to two after it."""
+    margin = 2 / corner.fnom
+    return edges[(edges > span[0] - margin) & (edges < span[-1] + margin)]
+
+
+def twin_edges(raw, corner, cycles):
+    """clk_out rising edges and FREF rises of the twin run."""
+    half = corner.vdd / 2
+    clock = measure.crossing_times(raw["time"], raw["v(clk_out)"], half)
+    references = measure.crossing_times(raw["time"], raw["v(fref)"], half)
+    if references.size != cycles + 1:
+        raise SimulationError(f"the twin run holds {references.size} FREF rises, {cycles + 1} expected")
+    log("* twin run clk_out edges a cycle: " + " ".join(str(value) for value in measure.edges_per_cycle(clock, references)))
+    return clock, references
 
 
 def analyse_lock_run(raw, corner, record, cycles, whole):
@@ -306,6 +430,11 @@ def main():
         print(f"loop bench failed: a part of the model is missing ({error})", file=sys.stderr, flush=True)
         return 1
 
+    mode = os.environ.get("UMARET_LOOP", "")
+    if mode not in ("", "whole", "twin"):
+        print(f"loop bench failed: UMARET_LOOP is {mode!r}, not whole or twin", file=sys.stderr, flush=True)
+        return 1
+
     try:
         corner = deck.Corner()
         deck.write_cells(corner.folder)
@@ -322,7 +451,8 @@ def main():
         # Model cold start, calibration and windows
         folder = corner.folder / "cosim"
         source = model_window_source(record, corner, folder)
-        run = f"model's tracking run ({model_bench.JITTER_CYCLES} cycles after calibration, delay code {source['code']})"
+        run = (f"model's tracking run ({model_bench.JITTER_CYCLES} cycles after calibration, "
+               f"{code_text(source['code'], source['failed'])})")
         figure("model_djitter_median_ps", source["median"] * 1e12, run)
         figure("model_djitter_worst_ps", source["worst"] * 1e12, run)
         if source["worst"] > MODEL_WINDOW_LIMIT:
@@ -330,67 +460,98 @@ def main():
                                   f"{MODEL_WINDOW_LIMIT * 1e12:.0f} ps")
 
         # Model runs from the states that the transistor runs start from
-        whole = os.environ.get("UMARET_LOOP") == "whole"
-        cycles = WHOLE_CYCLES if whole else LOCK_CYCLES
+        cycles = WHOLE_CYCLES if mode == "whole" else LOCK_CYCLES
         window_cycles = WINDOW_LEAD + WINDOW_SPAN
         lock_reset = reset_values(record, corner, equations.ALPHA_COMPARISON, equations.RHO_COMPARISON, source["code"])
-        window_reset = reset_values(record, corner, equations.ALPHA_TRACKING, equations.RHO_TRACKING, source["code"],
-                                    source["integrator"], source["coarse"])
         log("* lock run reset values: " + ", ".join(f"{name} {value}" for name, value in lock_reset.items()))
-        log("* window run reset values: " + ", ".join(f"{name} {value}" for name, value in window_reset.items()))
-        seen, step, model_run = model_lock_run(record, corner, lock_reset, cycles, folder)
-        window_seen, model_window = model_window_run(record, corner, window_reset, window_cycles, folder)
+        seen, step, model_run, model_twin = model_lock_run(record, corner, lock_reset, cycles, folder)
+        start = model_window_start(record, corner, source, folder)
+        log("* window run reset values: " + ", ".join(f"{name} {value}" for name, value in start["reset"].items()))
 
-        # Transistor lock and window runs side by side
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            lock_job = pool.submit(transistor_run, corner, record, lock_reset, cycles, seen, "lock_run", step)
-            window_job = pool.submit(transistor_run, corner, record, window_reset, window_cycles, window_seen,
-                                     "window_run")
-            lock_raw = lock_job.result()
-            try:
-                window_raw, window_error = window_job.result(), None
-            except (SimulationError, ValueError, OSError) as error:
-                window_raw, window_error = None, error
+        # Transistor lock, twin and window runs side by side
+        jobs = {"lock": (lock_reset, cycles, seen, "lock_run", step),
+                "window": (start["reset"], window_cycles, start["seen"], "window_run", 0.0)}
+        if mode == "twin":
+            jobs["twin"] = (lock_reset, cycles, seen, "twin_run", 0.0)
+        raws, errors = {}, {}
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = {name: pool.submit(transistor_run, corner, record, *job) for name, job in jobs.items()}
+            for name, future in futures.items():
+                try:
+                    raws[name] = future.result()
+                except (SimulationError, ValueError, OSError) as error:
+                    errors[name] = error
+        if "lock" in errors:
+            raise errors["lock"]
 
-        result = analyse_lock_run(lock_raw, corner, record, cycles, whole)
-        flag = ", and the logic's lock flag set and held" if whole else ""
+        result = analyse_lock_run(raws["lock"], corner, record, cycles, mode == "whole")
+        flag = ", and the logic's lock flag set and held" if mode == "whole" else ""
         figure("locked", 1.0 if result["locked"] else 0.0,
                f"lock run ({cycles} reference cycles on transistors from the model's state: N clk_out edges in every "
                f"cycle, and the CKV frequency against the tracking word{flag})")
 
         # Window figures, or the lock run's power when the window run cannot give them
         window = None
+        window_error = errors.get("window")
         if window_error is None:
             try:
-                window = analyse_window_run(window_raw, corner, window_cycles, model_window)
+                window = analyse_window_run(raws["window"], corner, window_cycles, start["run"])
             except (SimulationError, ValueError) as error:
                 window_error = error
         if window is None:
             log(f"* window run not measured: {window_error}")
-            figure("power_mw", result["power"] * 1e3, f"lock run (supply power over its last {POWER_CYCLES} cycles)")
+            figure("power_mw", result["power"] * 1e3, f"lock run (over its last {POWER_CYCLES} cycles, {POWER_TEXT})")
         else:
-            run = (f"window run ({WINDOW_SPAN} cycles on transistors in the tracking gear with delay code "
-                   f"{source['code']}, from the model's state two cycles before its worst span)")
+            run = (f"window run ({WINDOW_SPAN} cycles on transistors in the tracking gear with "
+                   f"{code_text(source['code'], source['failed'])}, from the model's presets and FREF phase "
+                   f"{WINDOW_LEAD} cycles before the span)")
             figure("djitter_pp_ps", window["tie"] * 1e12, run)
             figure("ref_spur_dbc", window["spur"], run)
-            figure("power_mw", window["power"] * 1e3, run)
+            figure("power_mw", window["power"] * 1e3, f"window run (over its last {WINDOW_SPAN} cycles, {POWER_TEXT})")
+        figure("model_window_djitter_ps", start["tie"] * 1e12,
+               f"model's window run (the edge model from the window run's presets and FREF phase over the same "
+               f"{WINDOW_SPAN} cycles, {code_text(source['code'], source['failed'])}; it "
+               f"{model_window_text(start, source['span_worst'])})")
 
         # Step response against the model from the same state
         # A response that cannot be measured is logged and leaves its two figures out, so those rows fail
         # while the figures above still stand.
         references = result["references"]
         span = model_run.time[MODEL_LEAD:MODEL_LEAD + cycles + 1]
-        edges = model_run.edges[(model_run.edges > span[0] - 2 / corner.fnom) & (model_run.edges < span[-1] + 2 / corner.fnom)]
+        twin_span = model_twin.time[MODEL_LEAD:MODEL_LEAD + cycles + 1]
+        edges = near(model_run.edges, span, corner)
+        offset = None
         try:
-            model = settling(edges, span, corner, step, span[STEP_CYCLE], "model lock run")
-            transistor = settling(result["clock"], references, corner, step, references[STEP_CYCLE], "lock run")
+            offset = prestep_offset_ppm(result["clock"], references, edges, span, STEP_CYCLE)
+        except ValueError as error:
+            log(f"* pre-step offset not measured: {error}")
+        else:
+            figure("prestep_offset_ppm", offset,
+                   f"lock run against the model lock run (mean clk_out frequency over the {STEP_CYCLE} cycles before "
+                   "the step, from the same state)")
+        try:
+            model_pair = transistor_pair = None
+            if mode == "twin":
+                if "twin" in errors:
+                    raise SimulationError(f"the twin run failed: {errors['twin']}")
+                model_pair = near(model_twin.edges, twin_span, corner), twin_span
+                transistor_pair = twin_edges(raws["twin"], corner, cycles)
+            model = settling(edges, span, corner, step, STEP_CYCLE, "model lock run", model_pair)
+            transistor = settling(result["clock"], references, corner, step, STEP_CYCLE, "lock run", transistor_pair)
+            settling_error, peak_error = step_comparison(model, transistor)
         except (SimulationError, ValueError) as error:
             log(f"* step response not measured: {error}")
         else:
-            source_text = f"lock run against the model lock run ({STEP} DCO cycle FREF step, from the same state)"
-            figure("settling_error_pct", measure.percent_difference(transistor.settling_time, model.settling_time),
-                   source_text)
-            figure("peak_error_pct", measure.percent_difference(transistor.peak_error, model.peak_error), source_text)
+            refusal = step_refusal(offset, mode == "twin")
+            if refusal:
+                log(f"* step comparison refused: {refusal} (not judged: settling error {settling_error:.1f}%, "
+                    f"peak error {peak_error:.1f}%)")
+            else:
+                twin_text = ", less each run's twin without the step" if mode == "twin" else ""
+                source_text = (f"lock run against the model lock run ({STEP} DCO cycle FREF step, from the same "
+                               f"state{twin_text})")
+                figure("settling_error_pct", settling_error, source_text)
+                figure("peak_error_pct", peak_error, source_text)
 
         log("* CPU time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items()))
         log(f"* cpu_seconds = {cpu_seconds():.0f}")

@@ -5,7 +5,7 @@ import types
 import numpy as np
 import pytest
 
-from benches import loop, loopdeck, loopfigures
+from benches import loop, loopdeck, loopfigures, measure
 from benches.loopdeck import SimulationError
 
 REFERENCE = 50e6
@@ -101,6 +101,14 @@ def test_correction_fails_a_bank_of_the_wrong_sense_size_or_none(sense):
     assert not right
 
 
+@pytest.mark.parametrize("sense, right", [(-2.2, False), (-1.8, True), (-0.55, True), (-0.45, False)])
+def test_correction_holds_the_bank_within_a_factor_of_two(sense, right):
+    clock, falls = word_clock(WORDS, sense)
+    slope, found = loop.correction(clock, falls, np.array(WORDS), 0.63e6)
+    assert slope == pytest.approx(sense * 0.63e6, rel=0.02)
+    assert found == right
+
+
 def test_correction_refuses_a_word_that_never_moved():
     clock, falls = word_clock([24.0] * 10, -1.0)
     with pytest.raises(ValueError):
@@ -128,8 +136,12 @@ def pwl_levels(time, changes, initial):
     return np.interp(time, corners + [1.0], levels + [level])
 
 
-def synthetic_run(sense, cycles=13, k_track=0.63e6, vdd=1.8):
-    """A raw record of a lock run whose DCO follows the word with the given sense."""
+def synthetic_run(sense, cycles=13, k_track=0.63e6, vdd=1.8, missing=None, lock=(), supplies=None):
+    """A raw record of a lock run whose DCO follows the word with the given sense.
+
+    missing drops the clk_out pulse of the first CKV edge after that FREF fall, lock gives (time, level) changes of
+    the lock flag, and supplies gives ((vdda, current), (vddd, current)) at the two pins.
+    """
     rises = 11e-9 + np.arange(cycles + 1) / REFERENCE
     falls = rises + 0.5 / REFERENCE
     edges, when = [], rises[0] + 0.5e-9 - 10e-9
@@ -139,14 +151,20 @@ def synthetic_run(sense, cycles=13, k_track=0.63e6, vdd=1.8):
         edges.append(when)
         when += 1.0 / (1e9 + sense * k_track * (word - 24.0))
     edges = np.array(edges)
+    shown = edges if missing is None else np.delete(edges, np.searchsorted(edges, falls[missing]))
 
-    corners = np.concatenate([edges, edges + 0.5e-9, rises, falls, falls[:-1] + 10e-12])
+    corners = np.concatenate([edges, edges + 0.5e-9, rises, falls, falls[:-1] + 10e-12, [when for when, _ in lock]])
     time = np.unique(np.concatenate([[0.0, rises[-1] + 6e-9], corners - 10e-12, corners + 10e-12]))
-    clock = pwl_levels(time, [(t, level) for edge in edges for t, level in ((edge, vdd), (edge + 0.5e-9, 0.0))], 0.0)
+
+    def pulses(times):
+        return pwl_levels(time, [(t, level) for edge in times for t, level in ((edge, vdd), (edge + 0.5e-9, 0.0))], 0.0)
+
+    (supply_a, current_a), (supply_d, current_d) = supplies or ((vdd, 3.3e-3), (vdd, 3.3e-3))
     fref = pwl_levels(time, [(t, level) for rise, fall in zip(rises, falls) for t, level in ((rise, vdd), (fall, 0.0))], 0.0)
-    raw = {"time": time, "v(clk_out)": clock, "v(xtop.ckv)": clock, "v(fref)": fref, "v(lock)": np.zeros(time.size),
-           "v(pina)": np.full(time.size, vdd), "v(pind)": np.full(time.size, vdd),
-           "i(vsupplya)": np.full(time.size, -3.3e-3), "i(vsupplyd)": np.full(time.size, -3.3e-3)}
+    raw = {"time": time, "v(clk_out)": pulses(shown), "v(xtop.ckv)": pulses(edges), "v(fref)": fref,
+           "v(lock)": pwl_levels(time, [(when, vdd * level) for when, level in lock], 0.0),
+           "v(pina)": np.full(time.size, supply_a), "v(pind)": np.full(time.size, supply_d),
+           "i(vsupplya)": np.full(time.size, -current_a), "i(vsupplyd)": np.full(time.size, -current_d)}
     for name in [f"phe{i}" for i in range(16)] + [f"cv{i}" for i in range(6)] + [f"q{i}" for i in range(112)]:
         raw[f"v({name})"] = np.zeros(time.size)
     raw["v(q7)"] = np.full(time.size, 0.9)
@@ -179,6 +197,50 @@ def test_lock_run_with_a_missing_reference_edge_fails():
 def test_whole_lock_run_needs_the_lock_flag():
     record = types.SimpleNamespace(k_track=0.63e6)
     assert not loop.analyse_lock_run(synthetic_run(-1.0), corner(), record, 13, True)["locked"]
+
+
+def test_lock_run_with_one_clk_out_edge_removed_is_not_locked():
+    # Drop the pulse in the nanosecond after a FREF fall, which the correction skips, so only the count sees it
+    record = types.SimpleNamespace(k_track=0.63e6)
+    raw = synthetic_run(-1.0, missing=5)
+    assert not loop.analyse_lock_run(raw, corner(), record, 13, False)["locked"]
+    clock = measure.crossing_times(raw["time"], raw["v(clk_out)"], 0.9)
+    falls = measure.crossing_times(raw["time"], raw["v(fref)"], 0.9, "falling")[:len(RUN_WORDS) + 1]
+    assert loop.correction(clock, falls, np.array(RUN_WORDS), 0.63e6)[1]
+
+
+LOCK_CYCLE = 11e-9 + np.arange(14) / REFERENCE + 1e-9
+
+
+def test_whole_lock_run_with_the_flag_set_and_held_is_locked():
+    record = types.SimpleNamespace(k_track=0.63e6)
+    raw = synthetic_run(-1.0, lock=[(LOCK_CYCLE[3], 1)])
+    assert loop.analyse_lock_run(raw, corner(), record, 13, True)["locked"]
+
+
+def test_whole_lock_run_whose_flag_rises_and_falls_is_not_locked():
+    record = types.SimpleNamespace(k_track=0.63e6)
+    raw = synthetic_run(-1.0, lock=[(LOCK_CYCLE[3], 1), (LOCK_CYCLE[9], 0)])
+    assert not loop.analyse_lock_run(raw, corner(), record, 13, True)["locked"]
+
+
+# Supply power of the two pins
+
+@pytest.mark.parametrize("supplies", [((1.8, 3.3e-3), (1.71, 1.1e-3)), ((1.71, 1.1e-3), (1.8, 3.3e-3))])
+def test_supply_power_sums_each_pin_at_its_own_voltage(supplies):
+    # Counting one pin twice gives 11.88 or 3.76 mW, and one current at the other pin's voltage 7.92 or 7.72 mW
+    raw = synthetic_run(-1.0, supplies=supplies)
+    expected = 3.3e-3 * 1.8 + 1.1e-3 * 1.71
+    assert loop.supply_power(raw, 20e-9, 200e-9) == pytest.approx(expected, rel=1e-9)
+    record = types.SimpleNamespace(k_track=0.63e6)
+    assert loop.analyse_lock_run(raw, corner(), record, 13, False)["power"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_supply_power_refuses_a_missing_pin():
+    raw = synthetic_run(-1.0)
+    del raw["i(vsupplyd)"]
+    with pytest.raises(KeyError):
+        loop.supply_power(raw, 20e-9, 200e-9)
 
 
 def test_tracking_word_reads_the_bank_nodes_as_bits():
@@ -347,3 +409,67 @@ def test_statistics_read_the_last_rusage_report():
 def test_statistics_refuse_a_missing_or_garbled_report(text):
     with pytest.raises(SimulationError):
         loopdeck.statistics(text)
+
+
+def window_run(depth, lead_shift, cycles=10, ppm=0.0):
+    """A window run's record: clk_out at 1 GHz modulated at FREF from cycle 2, shifted by lead_shift before it."""
+    rises = 11e-9 + np.arange(cycles + 1) / REFERENCE
+    ideal = rises[0] - 3.3e-9 + np.arange(int((cycles + 0.5) * 20) + 6) / 1e9 / (1 + ppm * 1e-6)
+    edges = ideal + depth / (2 * np.pi * 1e9) * np.sin(2 * np.pi * REFERENCE * (ideal - rises[2]))
+    edges = np.where(ideal < rises[2] - 0.5e-9, ideal + lead_shift, edges)
+    time = np.unique(np.concatenate([[0.0, rises[-1] + 6e-9]] + [when + offset for when in (edges, edges + 0.5e-9)
+                                                                 for offset in (-10e-12, 10e-12)]
+                                    + [rises - 10e-12, rises + 10e-12, rises + 10e-9 - 10e-12, rises + 10e-9 + 10e-12]))
+    raw = {"time": time,
+           "v(clk_out)": pwl_levels(time, [(t, level) for edge in edges for t, level in ((edge, 1.8), (edge + 0.5e-9, 0.0))], 0.0),
+           "v(fref)": pwl_levels(time, [(t, level) for rise in rises for t, level in ((rise, 1.8), (rise + 10e-9, 0.0))], 0.0),
+           "v(pina)": np.full(time.size, 1.8), "v(pind)": np.full(time.size, 1.71),
+           "i(vsupplya)": np.full(time.size, -3.3e-3), "i(vsupplyd)": np.full(time.size, -1.1e-3)}
+    for i in range(16):
+        raw[f"v(phe{i})"] = np.zeros(time.size)
+    return raw
+
+
+def model_window(cycles=10):
+    """A model run at 1 GHz exactly whose FREF edges put the transistor window's first cycle at 51 ns."""
+    time = 11e-9 + (np.arange(loop.MODEL_LEAD + cycles + 1) - loop.MODEL_LEAD) / REFERENCE
+    return types.SimpleNamespace(time=time, edges=time[0] - 3e-9 + np.arange(20 * (loop.MODEL_LEAD + cycles + 1)) / 1e9)
+
+
+def test_window_run_is_judged_from_its_third_cycle():
+    # A 40 ps shift of the two lead cycles reads as 40 ps or more of TIE if the window starts early
+    depth = 0.05
+    result = loop.analyse_window_run(window_run(depth, 40e-12), corner(), 10, model_window())
+    assert result["tie"] == pytest.approx(2 * depth / (2 * np.pi * 1e9), rel=0.02)
+    assert result["spur"] == pytest.approx(20 * np.log10(depth / 2), abs=0.1)
+    assert result["power"] == pytest.approx(3.3e-3 * 1.8 + 1.1e-3 * 1.71, rel=1e-9)
+    assert abs(result["offset"]) < 20.0
+
+
+def test_window_run_of_the_wrong_length_fails():
+    with pytest.raises(SimulationError):
+        loop.analyse_window_run(window_run(0.05, 0.0, cycles=9), corner(), 10, model_window())
+
+
+def test_window_run_off_the_model_frequency_is_refused():
+    with pytest.raises(SimulationError):
+        loop.analyse_window_run(window_run(0.05, 0.0, ppm=150.0), corner(), 10, model_window())
+
+
+# Figure texts
+
+def test_code_text_says_whether_the_calibration_parked():
+    assert loop.code_text(17, False) == "delay code 17, where the calibration parked"
+    failed = loop.code_text(32, True)
+    assert failed.startswith("delay code 32,") and "flagged failure" in failed and "parked" not in failed
+
+
+def test_model_window_text_says_whether_the_span_was_reproduced():
+    found = loop.model_window_text({"reproduced": True, "count": 40}, 12.65e-12)
+    missed = loop.model_window_text({"reproduced": False, "count": 40}, 12.65e-12)
+    assert found.startswith("reproduces") and "12.65 ps" in found
+    assert missed.startswith("no start among 40") and "12.65 ps" in missed
+
+
+def test_power_text_says_that_the_logic_is_not_counted():
+    assert "logic in co-simulation is not counted" in loop.POWER_TEXT
