@@ -1,13 +1,23 @@
 """Loop equations"""
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from benches import measure
 
 REFERENCE = 50e6
+REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "registers.sv"
+
+# Latency of the logic from the FREF edge that PHE samples to the tracking word, in reference cycles
+# The modulator's delay from f to d (skew_t_d) is left out on purpose. A correction that carries the fraction
+# past a whole unit moves the thermometer at once, and over the fractions the lock word can hold that happens
+# in proportion to the correction, so on average every correction acts at the logic's latency. The edge model's
+# step runs agree with this latency and not with the skew added (tests/test_equations.py).
+LOGIC_LATENCY = 1.5
 
 # Gain register scale, DCO cycles per reference cycle per tracking unit
 GAIN_SCALE = 8192
@@ -22,13 +32,49 @@ MANTISSA_HIGH = 15
 SHIFT_LOW = -8
 SHIFT_HIGH = 7
 
+
+
+def register_resets(path=REGISTERS):
+    """Reset values of the register block's parameters, by name, from its SystemVerilog."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the register block: {error}") from error
+    header = re.search(r"\bmodule\s+registers\s*#\s*\((.*?)\)\s*\(", text, re.S)
+    if not header:
+        raise ValueError(f"{path} holds no parameter list of module registers")
+    values = {}
+    for match in re.finditer(r"parameter\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)\s*=\s*([^,\n]+)", header[1]):
+        width = int(match[1]) + 1 if match[1] else 1
+        values[match[2]] = _literal(match[2], match[3].strip(), width)
+    if not values:
+        raise ValueError(f"{path} declares no register reset parameter")
+    return values
+
+
+def _literal(name, text, width):
+    """Value of a SystemVerilog literal such as 8'd52, 4'b1001 or 16'h8000, which must fit its parameter."""
+    match = re.fullmatch(r"(\d+)'([dbh])([0-9a-fA-F_]+)", text)
+    if not match:
+        raise ValueError(f"the reset of {name} is not a sized literal: {text!r}")
+    size, base, digits = int(match[1]), match[2], match[3].replace("_", "")
+    try:
+        value = int(digits, {"d": 10, "b": 2, "h": 16}[base])
+    except ValueError as error:
+        raise ValueError(f"the reset of {name} is garbled: {text!r}") from error
+    if size != width or value >= 1 << width:
+        raise ValueError(f"the reset of {name} ({text}) does not fit its {width} bits")
+    return value
+
+
 # Register reset values of the loop gains
 # Tracking is set near 1.5 MHz and acquisition near twice that. Every corner lands on these loop gains
 # within the normaliser's rounding, because the logic divides them by its own measured K.
-ALPHA_ACQUISITION = 52
-ALPHA_TRACKING = 32
-RHO_ACQUISITION = 32
-RHO_TRACKING = 8
+_RESETS = register_resets()
+ALPHA_ACQUISITION = _RESETS["ALPHA_ACQ_RESET"]
+ALPHA_TRACKING = _RESETS["ALPHA_TRK_RESET"]
+RHO_ACQUISITION = _RESETS["RHO_ACQ_RESET"]
+RHO_TRACKING = _RESETS["RHO_TRK_RESET"]
 
 # Comparison gains of the lock run, proportional path alone
 ALPHA_COMPARISON = 92
@@ -55,7 +101,7 @@ class LoopGains:
     rho_units: float
     k_track_hz: float
     fref: float = REFERENCE
-    latency: float = 1.5
+    latency: float = LOGIC_LATENCY
 
     def __post_init__(self):
         _finite("alpha_units", self.alpha_units, 0.0)
@@ -299,7 +345,7 @@ def gain_register(k_track_hz, fref=REFERENCE):
     return min(max(value, 1), 255)
 
 
-def applied_gains(alpha_register, rho_register, k_track_hz, fref=REFERENCE, latency=1.5, gain=None):
+def applied_gains(alpha_register, rho_register, k_track_hz, fref=REFERENCE, latency=LOGIC_LATENCY, gain=None):
     """Gains as the logic applies them, from register values and the gain code it holds."""
     code = gain_register(k_track_hz, fref) if gain is None else _register("gain", gain)
     alpha = gain_value(*normalise(alpha_register, code, ALPHA_FRACTION))

@@ -1,6 +1,10 @@
 """Loop equation tests"""
 
+import dataclasses
 import math
+import tempfile
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -168,3 +172,127 @@ def test_gain_register_saturates_as_band_search_does():
     assert equations.gain_register(4e6) == 255
     assert equations.gain_register(1e3) == 1
     assert equations.gain_register(0.63e6) == round(0.63e6 / 50e6 * 8192)
+
+
+# Step response against the logic closed around the edge model
+
+CASE = Path(__file__).resolve().parent / "cases" / "typical.json"
+STEP_CYCLE = 100
+STEP_SPAN = 30
+LOCK_FRACTIONS = 8
+TDC_PHASES = 2
+
+
+def edge_model_steps(alpha, step):
+    """Mean response of the RTL and edge model to FREF steps, as a fraction of the step, from the step's FREF edge.
+
+    The runs step FREF both ways, hold the lock word at each eighth of a unit and move the TDC's view of CKV by
+    half a stage, so the mean covers the fractions the lock word can hold and averages the quantiser out. Each run
+    has a twin without the step, so the lock state's own wander cancels.
+    """
+    from model import closed_loop
+    from model.closed_loop import Settings, presets_from, run_jobs
+
+    record = closed_loop.load_record(CASE)
+    lag = int(round(record.retimer_lag))
+    reset = {"RATIO_RESET": record.ratio, "WINDOW_RESET": (2 << 5) | (lag & 0x1F), "CONTROL_RESET": 0b0110,
+             "ALPHA_ACQ_RESET": alpha, "ALPHA_TRK_RESET": alpha, "RHO_ACQ_RESET": 0, "RHO_TRK_RESET": 0}
+    jobs, signs = [], []
+    for fraction in range(LOCK_FRACTIONS):
+        for phase in range(TDC_PHASES):
+            shifted = dataclasses.replace(
+                record, f_mid=record.f_mid + fraction / LOCK_FRACTIONS * record.k_track,
+                tdc_offset=record.tdc_offset + phase / TDC_PHASES * record.stage * record.f_mid)
+            for sign in (1, -1):
+                for steps in ([(STEP_CYCLE, sign * step)], []):
+                    jobs.append((shifted, Settings(cycles=STEP_CYCLE + STEP_SPAN + 1, reset=reset,
+                                                   presets=presets_from(shifted), phase_steps=steps)))
+                signs.append(sign)
+    with tempfile.TemporaryDirectory(prefix="umaret_step_") as folder:
+        runs = run_jobs(folder, jobs, workers=2)
+    responses = []
+    for sign, stepped, twin in zip(signs, runs[::2], runs[1::2]):
+        if not hasattr(stepped, "edges") or not hasattr(twin, "edges"):
+            raise AssertionError(f"a step run failed: {stepped if not hasattr(stepped, 'edges') else twin}")
+        error = closed_loop.ckv_phase(twin.edges, twin.time) - closed_loop.ckv_phase(stepped.edges, stepped.time)
+        error -= np.mean(error[STEP_CYCLE - 20:STEP_CYCLE])
+        responses.append(error[STEP_CYCLE:STEP_CYCLE + STEP_SPAN] / (-sign * step))
+    return record, np.mean(responses, axis=0)
+
+
+def differences(record, model, alpha, step, bins=None):
+    """Largest difference of the edge model from the equations at the logic's latency and with the skew added."""
+    gains = equations.applied_gains(alpha, 0, record.k_track)
+    skewed = dataclasses.replace(gains, latency=gains.latency + record.skew_t_d * gains.fref)
+    expected = equations.step_response(gains, 1.0, STEP_SPAN)
+    shown = np.ones(STEP_SPAN, dtype=bool) if bins is None else expected > bins * record.stage * record.fnom / step
+    direct = np.max(np.abs(model - expected)[shown])
+    through = np.max(np.abs(model - equations.step_response(skewed, 1.0, STEP_SPAN))[shown])
+    print("edge model: " + " ".join(f"{value:+.3f}" for value in model[:12]))
+    print("equations:  " + " ".join(f"{value:+.3f}" for value in expected[:12]))
+    print(f"over {np.count_nonzero(shown)} cycles, largest difference {direct:.4f} of the step at {gains.latency} "
+          f"cycles, {through:.4f} at {skewed.latency:.3f} with the modulator's delay")
+    return direct, through, np.count_nonzero(shown)
+
+
+def test_large_step_follows_the_logic_latency():
+    # A 0.4 cycle step at the comparison gain, as the model and loop benches step the loop
+    record, model = edge_model_steps(equations.ALPHA_COMPARISON, 0.4)
+    direct, through, _ = differences(record, model, equations.ALPHA_COMPARISON, 0.4)
+    assert direct < 0.02
+    assert through > 0.05
+
+
+def test_small_step_follows_the_logic_latency():
+    # A 0.05 cycle step at the tracking gain moves the word by half a unit, mostly in its fraction.
+    # Below about two TDC bins of error the quantiser's dead zone holds the loop, which the equations leave out.
+    record, model = edge_model_steps(equations.ALPHA_TRACKING, 0.05)
+    direct, through, shown = differences(record, model, equations.ALPHA_TRACKING, 0.05, bins=2)
+    assert shown >= 4
+    assert direct < 0.02
+    assert through > 0.03
+
+
+# Register resets
+
+def test_gain_resets_come_from_the_register_block():
+    resets = equations.register_resets()
+    assert (equations.ALPHA_TRACKING, equations.RHO_TRACKING) == (resets["ALPHA_TRK_RESET"], resets["RHO_TRK_RESET"])
+    assert (equations.ALPHA_ACQUISITION, equations.RHO_ACQUISITION) == (resets["ALPHA_ACQ_RESET"], resets["RHO_ACQ_RESET"])
+    assert resets["CONTROL_RESET"] == 0b1001 and resets["INTEG_RESET"] == 0x8000
+
+
+REGISTER_TEXT = """module registers #(
+  parameter logic [7:0]  ALPHA_TRK_RESET = {alpha},
+  parameter logic [3:0]  CONTROL_RESET   = 4'b1001,
+  parameter logic        ENABLE_RESET    = 1'b0
+) (
+  input logic fref
+);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("alpha, expected", [("8'd40", 40), ("8'h28", 40), ("8'b0010_1000", 40), ("8'd7", 7)])
+def test_register_resets_read_each_base(tmp_path, alpha, expected):
+    path = tmp_path / "registers.sv"
+    path.write_text(REGISTER_TEXT.format(alpha=alpha))
+    resets = equations.register_resets(path)
+    assert resets == {"ALPHA_TRK_RESET": expected, "CONTROL_RESET": 9, "ENABLE_RESET": 0}
+
+
+@pytest.mark.parametrize("alpha", ["40", "8'd256", "7'd40", "8'hZZ", "ALPHA"])
+def test_register_resets_refuse_a_garbled_value(tmp_path, alpha):
+    path = tmp_path / "registers.sv"
+    path.write_text(REGISTER_TEXT.format(alpha=alpha))
+    with pytest.raises(ValueError):
+        equations.register_resets(path)
+
+
+def test_register_resets_refuse_a_missing_file_or_module(tmp_path):
+    with pytest.raises(ValueError):
+        equations.register_resets(tmp_path / "none.sv")
+    path = tmp_path / "registers.sv"
+    path.write_text("module other; endmodule\n")
+    with pytest.raises(ValueError):
+        equations.register_resets(path)
