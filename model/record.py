@@ -43,6 +43,9 @@ class Characterisation:
     flyback_hot: list = field(default_factory=list)
     dco_noise: dict = field(default_factory=dict)
     cpu: dict = field(default_factory=dict)
+    bins_falling: list = field(default_factory=list)
+    lock_units: float = 0.0
+    f_mid_fast_reference: float = 0.0
 
     def save(self, path):
         check(self)
@@ -72,14 +75,14 @@ class Characterisation:
 TEXT = ("corner", "process")
 WHOLE = ("ratio", "coarse")
 NUMBERS = ("vdd", "temp", "fnom", "max_step", "f_mid", "k_coarse", "k_track", "k_dither", "stage", "largest_bin",
-           "tdc_offset", "retimer_lag", "skew_t_d", "divider_delay", "clock_to_d")
+           "tdc_offset", "retimer_lag", "skew_t_d", "divider_delay", "clock_to_d", "lock_units", "f_mid_fast_reference")
 POSITIVE = ("vdd", "fnom", "max_step", "f_mid", "k_coarse", "k_track", "k_dither", "stage", "largest_bin")
 FLYBACK_ENDS = ("flyback_supply_low", "flyback_supply_high", "flyback_cold", "flyback_hot")
-SERIES = ("coarse_frequencies", "bins", "flyback_delays", "disturbance_phase", "disturbance", "disturbance_falling",
+SERIES = ("coarse_frequencies", "bins", "bins_falling", "flyback_delays", "disturbance_phase", "disturbance", "disturbance_falling",
           "disturbance_clock") + FLYBACK_ENDS
 
 # Fields that older records lack
-OPTIONAL = FLYBACK_ENDS
+OPTIONAL = FLYBACK_ENDS + ("bins_falling", "lock_units", "f_mid_fast_reference")
 
 
 def _finite(name, value):
@@ -123,6 +126,14 @@ def check(record):
     # Lengths and signs that the model relies on
     if any(value <= 0 for value in record.bins) or any(value <= 0 for value in record.flyback_delays):
         raise ValueError("record bins and flyback delays must be positive")
+    if any(value <= 0 for value in record.bins_falling):
+        raise ValueError("record bins_falling must be positive")
+    if record.bins_falling and len(record.bins_falling) != len(record.bins):
+        raise ValueError("record bins_falling must hold as many bins as bins, or none")
+    if not 0 <= record.lock_units <= 63:
+        raise ValueError("record lock_units lies outside the tracking bank's 0 to 63 units")
+    if record.f_mid_fast_reference < 0:
+        raise ValueError("record f_mid_fast_reference must not be negative")
     if len(record.flyback_delays) != 64:
         raise ValueError(f"record holds {len(record.flyback_delays)} flyback delays, 64 needed")
     for name in FLYBACK_ENDS:

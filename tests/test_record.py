@@ -125,3 +125,41 @@ def test_a_garbled_flyback_end_fails(tmp_path, name, value):
     (tmp_path / "record.json").write_text(json.dumps(data))
     with pytest.raises(ValueError, match=name):
         Characterisation.load(tmp_path / "record.json")
+
+
+# Falling-edge bins, the lock point and the fast-reference frequency
+
+LATER = ("bins_falling", "lock_units", "f_mid_fast_reference")
+
+
+def test_a_record_without_the_later_fields_still_loads(tmp_path):
+    example().save(tmp_path / "record.json")
+    data = json.loads((tmp_path / "record.json").read_text())
+    for name in LATER:
+        del data[name]
+    (tmp_path / "record.json").write_text(json.dumps(data))
+    record = Characterisation.load(tmp_path / "record.json")
+    assert record.bins_falling == [] and record.lock_units == 0.0 and record.f_mid_fast_reference == 0.0
+
+
+def test_the_later_fields_survive_a_round_trip(tmp_path):
+    falling = [18e-12, 15e-12] * 55 + [18e-12]
+    example(bins_falling=falling, lock_units=23.4, f_mid_fast_reference=0.9975e9).save(tmp_path / "record.json")
+    again = Characterisation.load(tmp_path / "record.json")
+    assert again.bins_falling[1] == pytest.approx(15e-12) and again.bins[1] == pytest.approx(17e-12)
+    assert again.lock_units == pytest.approx(23.4)
+    assert again.f_mid_fast_reference == pytest.approx(0.9975e9)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("bins_falling", [16e-12] * 110), ("bins_falling", [16e-12] * 110 + [-1e-12]), ("bins_falling", [16e-12] * 110 + ["x"]),
+    ("lock_units", 64.5), ("lock_units", -0.5), ("lock_units", "23"), ("f_mid_fast_reference", -1.0),
+    ("f_mid_fast_reference", float("nan")),
+])
+def test_a_garbled_later_field_fails(tmp_path, name, value):
+    example().save(tmp_path / "record.json")
+    data = json.loads((tmp_path / "record.json").read_text())
+    data[name] = value
+    (tmp_path / "record.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=name):
+        Characterisation.load(tmp_path / "record.json")
