@@ -540,7 +540,8 @@ def main():
             transistor = settling(result["clock"], references, corner, step, STEP_CYCLE, "lock run", transistor_pair)
             settling_error, peak_error = step_comparison(model, transistor)
         except (SimulationError, ValueError) as error:
-            log(f"* step response not measured: {error}")
+            refusal = step_refusal(offset, mode == "twin")
+            log(f"* step response not measured: {error}" + (f"; besides, {refusal}" if refusal else ""))
         else:
             refusal = step_refusal(offset, mode == "twin")
             if refusal:
