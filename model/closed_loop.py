@@ -189,6 +189,8 @@ def run_group(folder, jobs, reset=None, name="group"):
 
 # Run any number of jobs, grouped by build, in at most workers processes
 def run_jobs(folder, jobs, workers=1):
+    # Resolve the folder here, because the simulator runs in a folder of its own
+    folder = Path(folder).resolve()
     groups = {}
     for index, (record, settings) in enumerate(jobs):
         key = parameter_text(settings.reset)
