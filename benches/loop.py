@@ -41,8 +41,9 @@ MODEL_WINDOW_LIMIT = 40e-12
 # Start of the window run
 # Each candidate takes the tracking run's word, coarse code and FREF phase at a cycle two to five cycles
 # before its worst eight-cycle span, and places FREF at that phase or up to two TDC stages either side of it,
-# or leaves it where the restarted model puts it. The candidate whose model run comes nearest the worst span
-# is used; within REPRODUCE it counts as reproducing the span.
+# or leaves it where the restarted model puts it. A placement is a phase step that the tracking gear takes
+# several cycles to absorb, so of the candidates that reproduce the span within REPRODUCE the one that moves
+# FREF least is used, and when none does, the one that comes nearest.
 SEARCH_LEADS = (2, 3, 4, 5)
 SEARCH_STAGES = (0.0, -0.5, 0.5, -1.0, 1.0, -1.5, 1.5, -2.0, 2.0)
 REPRODUCE = 1e-12
@@ -227,11 +228,14 @@ def window_candidates(record, corner, source):
         reset = reset_values(record, corner, equations.ALPHA_TRACKING, equations.RHO_TRACKING, source["code"],
                              float(cold.word[first]), int(cold.coarse[first]))
         phase = phase_before_rise(cold.edges, cold.time[first])
-        placements = [None] + [(phase + shift * stage) % 1.0 for shift in SEARCH_STAGES]
-        for placed in placements:
+        shifts = [None] + list(SEARCH_STAGES)
+        for shift in shifts:
+            placed = None if shift is None else (phase + shift * stage) % 1.0
             settings = Settings(cycles=MODEL_LEAD + WINDOW_LEAD + WINDOW_SPAN + 1, reset=reset,
                                 placements=[] if placed is None else [(MODEL_LEAD, placed)])
-            candidates.append({"cycle": first, "placed": placed, "reset": reset, "settings": settings})
+            move = -1.0 if shift is None else abs(shift)
+            candidates.append({"cycle": first, "placed": placed, "reset": reset, "settings": settings,
+                               "preference": (move, lead)})
     return candidates
 
 
@@ -244,7 +248,7 @@ def model_window_start(record, corner, source, folder):
     runs = run_jobs(folder, [(record, candidate["settings"]) for candidate in candidates], workers=2)
 
     # Model figure of each candidate over the cycles that the transistor window will judge
-    best = None
+    measured = []
     for candidate, run in zip(candidates, runs):
         if not hasattr(run, "edges"):
             log(f"* window start from cycle {candidate['cycle']} not run: {str(run)[:300]}")
@@ -258,11 +262,18 @@ def model_window_start(record, corner, source, folder):
         placed = "left" if candidate["placed"] is None else f"placed at {candidate['placed']:.4f}"
         log(f"* window start from cycle {candidate['cycle']}, FREF {placed}: {seen:.4f} of a period before a "
             f"CKV rise, {value * 1e12:.2f} ps")
-        if best is None or abs(value - source["span_worst"]) < abs(best["tie"] - source["span_worst"]):
-            best = dict(candidate, run=run, tie=value, seen=seen)
-    if best is None:
+        measured.append(dict(candidate, run=run, tie=value, seen=seen,
+                             miss=abs(value - source["span_worst"])))
+    if not measured:
         raise SimulationError(f"none of the {len(candidates)} window starts gave a model window")
-    best["reproduced"] = abs(best["tie"] - source["span_worst"]) <= REPRODUCE
+
+    # Take the gentlest start that reproduces the span, else the nearest
+    reproducing = [candidate for candidate in measured if candidate["miss"] <= REPRODUCE]
+    if reproducing:
+        best = min(reproducing, key=lambda candidate: candidate["preference"])
+    else:
+        best = min(measured, key=lambda candidate: candidate["miss"])
+    best["reproduced"] = bool(reproducing)
     best["count"] = len(candidates)
     log(f"* window start: cycle {best['cycle']}, FREF {best['seen']:.4f} of a period before a CKV rise, model window "
         f"{best['tie'] * 1e12:.2f} ps against the worst span's {source['span_worst'] * 1e12:.2f} ps "

@@ -203,6 +203,16 @@ def test_window_start_takes_the_run_nearest_the_worst_span(monkeypatch, order):
     assert start["run"].time.size == loop.MODEL_LEAD + 11
 
 
+@pytest.mark.parametrize("left, placed", [(12.0e-12, 12.6e-12), (12.6e-12, 12.0e-12)])
+def test_window_start_prefers_the_start_that_moves_fref_least(monkeypatch, left, placed):
+    # Candidate 30 leaves FREF where the model puts it five cycles before the span, candidate 5 moves it a stage
+    figures = [5e-12] * COUNT
+    figures[30], figures[5] = left, placed
+    start = start_with(monkeypatch, figures, 12.65e-12)
+    assert start["placed"] is None and start["cycle"] == 55
+    assert start["tie"] == pytest.approx(left, rel=0.01)
+
+
 def test_window_start_says_when_no_run_reproduces_the_span(monkeypatch):
     figures = [5e-12] * COUNT
     figures[8] = 11.4e-12
