@@ -112,8 +112,17 @@ class EdgeModel:
         bins = _array("bins", record.bins, 0)
         if self.stage <= 0 or np.any(bins <= 0):
             raise ValueError("record stage and bins must be positive")
-        steps = np.concatenate((bins[:STAGES - 1], np.full(max(0, STAGES - 1 - bins.size), self.stage)))
-        self.taps = np.concatenate(([0.0], np.cumsum(steps)))
+        self.taps = self._taps(bins)
+
+        # A CKV falling edge runs down the chain on bins of its own, where the record holds them
+        falling = getattr(record, "bins_falling", None)
+        if falling is None or (isinstance(falling, (list, tuple)) and not falling):
+            self.taps_falling = self.taps
+        else:
+            falling = _array("bins_falling", falling, 1)
+            if falling.size != bins.size or np.any(falling <= 0):
+                raise ValueError("record bins_falling must hold as many positive bins as bins")
+            self.taps_falling = self._taps(falling)
         # The offset is taken within half a cycle either way, as the retimer lag was measured from it
         self.tdc_offset = _number("tdc_offset", record.tdc_offset)
         self.tdc_delay = ((self.tdc_offset + 0.5) % 1.0 - 0.5) / self.dco.f_mid
@@ -172,6 +181,11 @@ class EdgeModel:
         self.delay = DELAY_CODES // 2
         self.pending = []
         self._reset_edges()
+
+    def _taps(self, bins):
+        """Delay from tap 0 to every tap, the stage delay standing in past the bins."""
+        steps = np.concatenate((bins[:STAGES - 1], np.full(max(0, STAGES - 1 - bins.size), self.stage)))
+        return np.concatenate(([0.0], np.cumsum(steps)))
 
     # Edge lists
 
@@ -326,9 +340,15 @@ class EdgeModel:
                 return edges[position:position + count]
             self.run_until(max(self.time, time) + 1.0 / self._rate())
 
-    def _level(self, times):
-        """CKV level at each time, from the edges and the extrapolated history."""
-        earliest, latest = float(np.min(times)), float(np.max(times))
+    def _level(self, times, fall_times=None):
+        """CKV level seen at each view, rises looked for before times and falls before fall_times.
+
+        A view reads high when the last rise arrives after the last fall, each late by its own delay.
+        """
+        times = np.asarray(times, dtype=float)
+        fall_times = times if fall_times is None else np.asarray(fall_times, dtype=float)
+        earliest = float(min(np.min(times), np.min(fall_times)))
+        latest = float(max(np.max(times), np.max(fall_times)))
         if latest > self.time:
             self.run_until(latest)
         if earliest < max(self._rising[0], self._falling[0]):
@@ -338,14 +358,15 @@ class EdgeModel:
         rising = np.array(self._rising[max(0, bisect.bisect_right(self._rising, earliest) - 1):])
         falling = np.array(self._falling[max(0, bisect.bisect_right(self._falling, earliest) - 1):])
         last_rise = np.searchsorted(rising, times, side="right") - 1
-        last_fall = np.searchsorted(falling, times, side="right") - 1
-        return rising[last_rise] > falling[last_fall]
+        last_fall = np.searchsorted(falling, fall_times, side="right") - 1
+        return rising[last_rise] - times > falling[last_fall] - fall_times
 
     # Phase detector views
 
     def tdc_word(self, fref_time):
         """q[111:0] as the TDC captures it at a FREF rising edge, bit i holding q[i]."""
-        levels = self._level(float(fref_time) - self.tdc_delay - self.taps)
+        view = float(fref_time) - self.tdc_delay
+        levels = self._level(view - self.taps, view - self.taps_falling)
         return sum(1 << int(i) for i in np.flatnonzero(levels))
 
     def retimed_count(self, fref_time, extra=None):

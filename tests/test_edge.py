@@ -79,6 +79,41 @@ def test_tdc_word_decodes_a_known_edge(before):
     assert rise == pytest.approx((before - 0.096e-9) / 16.38e-12, abs=1)
 
 
+def decode_fall(word):
+    """Lowest tap reading 0 with a 1 behind it, where a CKV falling edge sits."""
+    bits = [(word >> i) & 1 for i in range(112)]
+    for i in range(111):
+        if not bits[i] and bits[i + 1]:
+            return i
+    raise AssertionError("no falling edge in the word")
+
+
+@pytest.mark.parametrize("rise_bin, fall_bin", [(16e-12, 20e-12), (20e-12, 16e-12)])
+def test_falling_edges_run_on_their_own_bins(rise_bin, fall_bin):
+    model = EdgeModel(quiet(bins=[rise_bin] * 111, bins_falling=[fall_bin] * 111))
+    rise = model._edges_after(model._rising, 50e-9, 1)[0]
+    fall = model._edges_after(model._falling, rise, 1)[0]
+    fref = fall + 0.3e-9
+    word = model.tdc_word(fref)
+    view = fref - model.tdc_delay
+    print(f"rising bins {rise_bin * 1e12:.0f} ps, falling {fall_bin * 1e12:.0f} ps: "
+          f"rise at tap {decode_rise(word)}, fall at tap {decode_fall(word)}")
+    assert decode_rise(word) == math.floor((view - rise) / rise_bin)
+    assert decode_fall(word) == math.floor((view - fall) / fall_bin)
+
+
+def test_falling_bins_default_to_the_rising_bins():
+    plain = EdgeModel(record())
+    for changes in ({"bins_falling": []}, {"bins_falling": record().bins}):
+        model = EdgeModel(record(**changes))
+        for k in range(5):
+            fref = 40e-9 + k * 0.137e-9
+            assert model.tdc_word(fref) == plain.tdc_word(fref)
+    for bins in ([16e-12] * 110, [16e-12] * 110 + [-1e-12], [float("nan")] * 111, "16 ps"):
+        with pytest.raises(ValueError):
+            EdgeModel(record(bins_falling=bins))
+
+
 def test_count_steps_by_ratio_in_lock():
     model = EdgeModel(record())
     first = model._edges_after(model._rising, 30e-9, 1)[0]
