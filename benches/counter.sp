@@ -5,23 +5,23 @@
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
 xpkgv vdd_pin vddd package
-xpkgg 0 vss package
-xdecap vddd vss decap
+xpkgg 0 vssd package
+xdecap vddd vssd decap
 
 * drive CKV through the buffer impedance with 40 ps edges
 .param fck=1e9
-vck ckv_src vss pulse(0 {vdd} 200p 40p 40p {0.5/fck-40p} {1/fck})
+vck ckv_src vssd pulse(0 {vdd} 200p 40p 40p {0.5/fck-40p} {1/fck})
 rck ckv_src ckv 100
 
-xdut ckv q0 q1 q2 q3 q4 q5 vddd vss counter
+xdut ckv q0 q1 q2 q3 q4 q5 vddd vssd counter
 
 * retimer register input and 60 um of route on each bit
-cl0 q0 vss 8f
-cl1 q1 vss 8f
-cl2 q2 vss 8f
-cl3 q3 vss 8f
-cl4 q4 vss 8f
-cl5 q5 vss 8f
+cl0 q0 vssd 8f
+cl1 q1 vssd 8f
+cl2 q2 vssd 8f
+cl3 q3 vssd 8f
+cl4 q4 vssd 8f
+cl5 q5 vssd 8f
 
 .control
 set num_threads=1

@@ -5,18 +5,18 @@
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
 xpkgv vdd_pin vddd package
-xpkgg 0 vss package
-xdecap vddd vss decap
+xpkgg 0 vssd package
+xdecap vddd vssd decap
 
 * drive CKV through the buffer impedance with 40 ps edges
 .param fck=1e9
-vck ckv_src vss pulse(0 {vdd} 200p 40p 40p {0.5/fck-40p} {1/fck})
+vck ckv_src vssd pulse(0 {vdd} 200p 40p 40p {0.5/fck-40p} {1/fck})
 rck ckv_src ckv 100
 
-xdut ckv ckd0 vddd vss divider
+xdut ckv ckd0 vddd vssd divider
 
 * first flyback cell and 100 um of route
-cld ckd0 vss 15f
+cld ckd0 vssd 15f
 
 .control
 set num_threads=1

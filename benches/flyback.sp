@@ -7,8 +7,8 @@ Flyback line bench
 * feed the supplies through the package
 vsup vdd_pin 0 {vdd}
 xpkgv vdd_pin vddd package
-xpkgg 0 vss package
-xdecap vddd vss decap
+xpkgg 0 vssd package
+xdecap vddd vssd decap
 
 * meter the line and bias currents
 vline vddd vddd_line 0
@@ -24,30 +24,30 @@ rclk clk a 200
 vcode bits 0 pwl(0 0 {code_step-50p} 0 {code_step+50p} {vdd})
 
 * set the code through kit buffers
-xbuffer0 bits vss vss vddd vddd code0 sky130_fd_sc_hd__buf_2
-xbuffer1 bits vss vss vddd vddd code1 sky130_fd_sc_hd__buf_2
-xbuffer2 bits vss vss vddd vddd code2 sky130_fd_sc_hd__buf_2
-xbuffer3 bits vss vss vddd vddd code3 sky130_fd_sc_hd__buf_2
-xbuffer4 bits vss vss vddd vddd code4 sky130_fd_sc_hd__buf_2
-xbuffer5 bits vss vss vddd vddd code5 sky130_fd_sc_hd__buf_2
+xbuffer0 bits vssd vssd vddd vddd code0 sky130_fd_sc_hd__buf_2
+xbuffer1 bits vssd vssd vddd vddd code1 sky130_fd_sc_hd__buf_2
+xbuffer2 bits vssd vssd vddd vddd code2 sky130_fd_sc_hd__buf_2
+xbuffer3 bits vssd vssd vddd vddd code3 sky130_fd_sc_hd__buf_2
+xbuffer4 bits vssd vssd vddd vddd code4 sky130_fd_sc_hd__buf_2
+xbuffer5 bits vssd vssd vddd vddd code5 sky130_fd_sc_hd__buf_2
 
 * place the line and its bias
-xbias pbias nbias vddd_bias vss bias
-xline a code0 code1 code2 code3 code4 code5 pbias nbias y vddd_line vss flyback
+xbias pbias nbias vddd_bias vssd bias
+xline a code0 code1 code2 code3 code4 code5 pbias nbias y vddd_line vssd flyback
 
 * load y with the SDM clock input, about four TSPC clock gates and their route
-cload y vss 5f
+cload y vssd 5f
 
 .control
 set num_threads=1
-save v(a) v(y) v(xline.tap63) v(vddd) v(vss) vline#branch vbias#branch
+save v(a) v(y) v(xline.tap63) v(vddd) v(vssd) vline#branch vbias#branch
 
 * Stop after the power window, and run on to 20 ns only when the last code-63 edge
 * comes later, as it does at the slow corner.
 echo "flyback: transient at code 0, then code 63"
 stop when time > 16.4n
 tran 5p 20n 0 10p
-let half = 0.5*(v(vddd)[0]-v(vss)[0])
+let half = 0.5*(v(vddd)[0]-v(vssd)[0])
 meas tran probe_edge when v(xline.tap63)=$&half rise=2
 meas tran probe_rise when v(y)=$&half rise=1 td=$&probe_edge
 meas tran probe_period trig v(a) val=$&half rise=2 targ v(a) val=$&half rise=3

@@ -7,31 +7,31 @@ vsup vdd_pin 0 {vdd}
 xpkgv vdd_pin vddd package
 vsupc vddc_pin 0 {vdd}
 xpkgc vddc_pin vddc package
-xpkgg 0 vss package
-xdecap vddd vss decap
-xdecapc vddc vss decap
+xpkgg 0 vssd package
+xdecap vddd vssd decap
+xdecapc vddc vssd decap
 
 * drive CKV at 1.0 GHz through the buffer impedance with 40 ps edges
-vck ckv_src vss pulse(0 {vdd} 200p 40p 40p 460p 1n)
+vck ckv_src vssd pulse(0 {vdd} 200p 40p 40p 460p 1n)
 rck ckv_src ckv 100
 
 * drive FREF 0.1 ns slower than 20 CKV periods, so its phase steps through one CKV period in 10 cycles
-vref fref_src vss pulse(0 {vdd} 5n 40p 40p 10.01n 20.1n)
+vref fref_src vssd pulse(0 {vdd} 5n 40p 40p 10.01n 20.1n)
 rref fref_src fref 100
 
 * count CKV with the real counter
-xcount ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vddc vss counter
+xcount ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vddc vssd counter
 
-xdut fref ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckr cv0 cv1 cv2 cv3 cv4 cv5 vddd vss retimer
+xdut fref ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckr cv0 cv1 cv2 cv3 cv4 cv5 vddd vssd retimer
 
 * logic flop input and 200 um of route on each output
-clr ckr vss 22f
-cl0 cv0 vss 22f
-cl1 cv1 vss 22f
-cl2 cv2 vss 22f
-cl3 cv3 vss 22f
-cl4 cv4 vss 22f
-cl5 cv5 vss 22f
+clr ckr vssd 22f
+cl0 cv0 vssd 22f
+cl1 cv1 vssd 22f
+cl2 cv2 vssd 22f
+cl3 cv3 vssd 22f
+cl4 cv4 vssd 22f
+cl5 cv5 vssd 22f
 
 .control
 set num_threads=1

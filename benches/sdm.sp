@@ -5,27 +5,27 @@
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
 xpkgv vdd_pin vddd package
-xpkgg 0 vss package
-xdecap vddd vss decap
+xpkgg 0 vssd package
+xdecap vddd vssd decap
 
 * drive CKD through the flyback output impedance with 40 ps edges
 .param fckd=250e6
 .param per={1/fckd}
-vck ckd_src vss pulse(0 {vdd} 200p 40p 40p {0.5*per-40p} {per})
+vck ckd_src vssd pulse(0 {vdd} 200p 40p 40p {0.5*per-40p} {per})
 rck ckd_src ckd 100
 
 * step the word from 1 to 3 to 7 every 72 cycles, mid-way through a low phase
-vf0 f0_src vss {vdd}
-vf1 f1_src vss pwl(0 0 {200p+71.75*per} 0 {200p+71.75*per+100p} {vdd})
-vf2 f2_src vss pwl(0 0 {200p+143.75*per} 0 {200p+143.75*per+100p} {vdd})
+vf0 f0_src vssd {vdd}
+vf1 f1_src vssd pwl(0 0 {200p+71.75*per} 0 {200p+71.75*per+100p} {vdd})
+vf2 f2_src vssd pwl(0 0 {200p+143.75*per} 0 {200p+143.75*per+100p} {vdd})
 rf0 f0_src f0 200
 rf1 f1_src f1 200
 rf2 f2_src f2 200
 
-xdut ckd f0 f1 f2 d vddd vss sdm
+xdut ckd f0 f1 f2 d vddd vssd sdm
 
 * dither switch gate and 100 um of route
-cld d vss 15f
+cld d vssd 15f
 
 .control
 set num_threads=1

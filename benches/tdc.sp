@@ -9,14 +9,14 @@
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
 xpkgv vdd_pin vddd package
-xpkgg 0 vss package
-xdecap vddd vss decap
+xpkgg 0 vssd package
+xdecap vddd vssd decap
 
 * CKV at 1.0 GHz and FREF at 50 MHz, 100 Ohm sources with 30 ps edges
 .param tck=1n
-vck ckv_src vss pulse(0 {vdd} 0.2n 30p 30p {0.5*tck-30p} {tck})
+vck ckv_src vssd pulse(0 {vdd} 0.2n 30p 30p {0.5*tck-30p} {tck})
 rck ckv_src ckv 100
-vfref fref_src vss pulse(0 {vdd} 4.9n 30p 30p {10n-30p} 20n)
+vfref fref_src vssd pulse(0 {vdd} 4.9n 30p 30p {10n-30p} 20n)
 rfref fref_src fref 100
 
 xdut ckv fref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19
@@ -24,122 +24,122 @@ xdut ckv fref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 
 + q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
 + q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72 q73 q74 q75 q76 q77 q78 q79
 + q80 q81 q82 q83 q84 q85 q86 q87 q88 q89 q90 q91 q92 q93 q94 q95 q96 q97 q98 q99
-+ q100 q101 q102 q103 q104 q105 q106 q107 q108 q109 q110 q111 vddd vss tdc
++ q100 q101 q102 q103 q104 q105 q106 q107 q108 q109 q110 q111 vddd vssd tdc
 
 * adc bridge input and its route on every q, about 2 fF
 .param cq=2f
-cq0 q0 vss {cq}
-cq1 q1 vss {cq}
-cq2 q2 vss {cq}
-cq3 q3 vss {cq}
-cq4 q4 vss {cq}
-cq5 q5 vss {cq}
-cq6 q6 vss {cq}
-cq7 q7 vss {cq}
-cq8 q8 vss {cq}
-cq9 q9 vss {cq}
-cq10 q10 vss {cq}
-cq11 q11 vss {cq}
-cq12 q12 vss {cq}
-cq13 q13 vss {cq}
-cq14 q14 vss {cq}
-cq15 q15 vss {cq}
-cq16 q16 vss {cq}
-cq17 q17 vss {cq}
-cq18 q18 vss {cq}
-cq19 q19 vss {cq}
-cq20 q20 vss {cq}
-cq21 q21 vss {cq}
-cq22 q22 vss {cq}
-cq23 q23 vss {cq}
-cq24 q24 vss {cq}
-cq25 q25 vss {cq}
-cq26 q26 vss {cq}
-cq27 q27 vss {cq}
-cq28 q28 vss {cq}
-cq29 q29 vss {cq}
-cq30 q30 vss {cq}
-cq31 q31 vss {cq}
-cq32 q32 vss {cq}
-cq33 q33 vss {cq}
-cq34 q34 vss {cq}
-cq35 q35 vss {cq}
-cq36 q36 vss {cq}
-cq37 q37 vss {cq}
-cq38 q38 vss {cq}
-cq39 q39 vss {cq}
-cq40 q40 vss {cq}
-cq41 q41 vss {cq}
-cq42 q42 vss {cq}
-cq43 q43 vss {cq}
-cq44 q44 vss {cq}
-cq45 q45 vss {cq}
-cq46 q46 vss {cq}
-cq47 q47 vss {cq}
-cq48 q48 vss {cq}
-cq49 q49 vss {cq}
-cq50 q50 vss {cq}
-cq51 q51 vss {cq}
-cq52 q52 vss {cq}
-cq53 q53 vss {cq}
-cq54 q54 vss {cq}
-cq55 q55 vss {cq}
-cq56 q56 vss {cq}
-cq57 q57 vss {cq}
-cq58 q58 vss {cq}
-cq59 q59 vss {cq}
-cq60 q60 vss {cq}
-cq61 q61 vss {cq}
-cq62 q62 vss {cq}
-cq63 q63 vss {cq}
-cq64 q64 vss {cq}
-cq65 q65 vss {cq}
-cq66 q66 vss {cq}
-cq67 q67 vss {cq}
-cq68 q68 vss {cq}
-cq69 q69 vss {cq}
-cq70 q70 vss {cq}
-cq71 q71 vss {cq}
-cq72 q72 vss {cq}
-cq73 q73 vss {cq}
-cq74 q74 vss {cq}
-cq75 q75 vss {cq}
-cq76 q76 vss {cq}
-cq77 q77 vss {cq}
-cq78 q78 vss {cq}
-cq79 q79 vss {cq}
-cq80 q80 vss {cq}
-cq81 q81 vss {cq}
-cq82 q82 vss {cq}
-cq83 q83 vss {cq}
-cq84 q84 vss {cq}
-cq85 q85 vss {cq}
-cq86 q86 vss {cq}
-cq87 q87 vss {cq}
-cq88 q88 vss {cq}
-cq89 q89 vss {cq}
-cq90 q90 vss {cq}
-cq91 q91 vss {cq}
-cq92 q92 vss {cq}
-cq93 q93 vss {cq}
-cq94 q94 vss {cq}
-cq95 q95 vss {cq}
-cq96 q96 vss {cq}
-cq97 q97 vss {cq}
-cq98 q98 vss {cq}
-cq99 q99 vss {cq}
-cq100 q100 vss {cq}
-cq101 q101 vss {cq}
-cq102 q102 vss {cq}
-cq103 q103 vss {cq}
-cq104 q104 vss {cq}
-cq105 q105 vss {cq}
-cq106 q106 vss {cq}
-cq107 q107 vss {cq}
-cq108 q108 vss {cq}
-cq109 q109 vss {cq}
-cq110 q110 vss {cq}
-cq111 q111 vss {cq}
+cq0 q0 vssd {cq}
+cq1 q1 vssd {cq}
+cq2 q2 vssd {cq}
+cq3 q3 vssd {cq}
+cq4 q4 vssd {cq}
+cq5 q5 vssd {cq}
+cq6 q6 vssd {cq}
+cq7 q7 vssd {cq}
+cq8 q8 vssd {cq}
+cq9 q9 vssd {cq}
+cq10 q10 vssd {cq}
+cq11 q11 vssd {cq}
+cq12 q12 vssd {cq}
+cq13 q13 vssd {cq}
+cq14 q14 vssd {cq}
+cq15 q15 vssd {cq}
+cq16 q16 vssd {cq}
+cq17 q17 vssd {cq}
+cq18 q18 vssd {cq}
+cq19 q19 vssd {cq}
+cq20 q20 vssd {cq}
+cq21 q21 vssd {cq}
+cq22 q22 vssd {cq}
+cq23 q23 vssd {cq}
+cq24 q24 vssd {cq}
+cq25 q25 vssd {cq}
+cq26 q26 vssd {cq}
+cq27 q27 vssd {cq}
+cq28 q28 vssd {cq}
+cq29 q29 vssd {cq}
+cq30 q30 vssd {cq}
+cq31 q31 vssd {cq}
+cq32 q32 vssd {cq}
+cq33 q33 vssd {cq}
+cq34 q34 vssd {cq}
+cq35 q35 vssd {cq}
+cq36 q36 vssd {cq}
+cq37 q37 vssd {cq}
+cq38 q38 vssd {cq}
+cq39 q39 vssd {cq}
+cq40 q40 vssd {cq}
+cq41 q41 vssd {cq}
+cq42 q42 vssd {cq}
+cq43 q43 vssd {cq}
+cq44 q44 vssd {cq}
+cq45 q45 vssd {cq}
+cq46 q46 vssd {cq}
+cq47 q47 vssd {cq}
+cq48 q48 vssd {cq}
+cq49 q49 vssd {cq}
+cq50 q50 vssd {cq}
+cq51 q51 vssd {cq}
+cq52 q52 vssd {cq}
+cq53 q53 vssd {cq}
+cq54 q54 vssd {cq}
+cq55 q55 vssd {cq}
+cq56 q56 vssd {cq}
+cq57 q57 vssd {cq}
+cq58 q58 vssd {cq}
+cq59 q59 vssd {cq}
+cq60 q60 vssd {cq}
+cq61 q61 vssd {cq}
+cq62 q62 vssd {cq}
+cq63 q63 vssd {cq}
+cq64 q64 vssd {cq}
+cq65 q65 vssd {cq}
+cq66 q66 vssd {cq}
+cq67 q67 vssd {cq}
+cq68 q68 vssd {cq}
+cq69 q69 vssd {cq}
+cq70 q70 vssd {cq}
+cq71 q71 vssd {cq}
+cq72 q72 vssd {cq}
+cq73 q73 vssd {cq}
+cq74 q74 vssd {cq}
+cq75 q75 vssd {cq}
+cq76 q76 vssd {cq}
+cq77 q77 vssd {cq}
+cq78 q78 vssd {cq}
+cq79 q79 vssd {cq}
+cq80 q80 vssd {cq}
+cq81 q81 vssd {cq}
+cq82 q82 vssd {cq}
+cq83 q83 vssd {cq}
+cq84 q84 vssd {cq}
+cq85 q85 vssd {cq}
+cq86 q86 vssd {cq}
+cq87 q87 vssd {cq}
+cq88 q88 vssd {cq}
+cq89 q89 vssd {cq}
+cq90 q90 vssd {cq}
+cq91 q91 vssd {cq}
+cq92 q92 vssd {cq}
+cq93 q93 vssd {cq}
+cq94 q94 vssd {cq}
+cq95 q95 vssd {cq}
+cq96 q96 vssd {cq}
+cq97 q97 vssd {cq}
+cq98 q98 vssd {cq}
+cq99 q99 vssd {cq}
+cq100 q100 vssd {cq}
+cq101 q101 vssd {cq}
+cq102 q102 vssd {cq}
+cq103 q103 vssd {cq}
+cq104 q104 vssd {cq}
+cq105 q105 vssd {cq}
+cq106 q106 vssd {cq}
+cq107 q107 vssd {cq}
+cq108 q108 vssd {cq}
+cq109 q109 vssd {cq}
+cq110 q110 vssd {cq}
+cq111 q111 vssd {cq}
 
 .control
 set num_threads=1

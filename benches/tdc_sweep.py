@@ -69,10 +69,10 @@ def write_deck(path, header, netlists, duty, period, edges, reads):
         "",
         "vsup vdd_pin 0 {vdd}",
         "xpkgv vdd_pin vddd package",
-        "xpkgg 0 vss package",
-        "xdecap vddd vss decap",
+        "xpkgg 0 vssd package",
+        "xdecap vddd vssd decap",
         "",
-        f"vck ckv_src vss pulse(0 {{vdd}} 0.2n {EDGE:.4g} {EDGE:.4g} {duty * period - EDGE:.6g} {period:.6g})",
+        f"vck ckv_src vssd pulse(0 {{vdd}} 0.2n {EDGE:.4g} {EDGE:.4g} {duty * period - EDGE:.6g} {period:.6g})",
         "rck ckv_src ckv 100",
     ]
 
@@ -82,16 +82,16 @@ def write_deck(path, header, netlists, duty, period, edges, reads):
         rise = edge - EDGE / 2
         fall = edge + 0.5 * period - EDGE / 2
         points += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {{vdd}}", f"{fall:.6g} {{vdd}}", f"{fall + EDGE:.6g} 0"]
-    lines.append("vfref fref_src vss pwl(")
+    lines.append("vfref fref_src vssd pwl(")
     lines += ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
     lines.append("+ )")
     lines.append("rfref fref_src fref 100")
     lines.append("")
 
     ports = " ".join(f"q{i}" for i in range(TAPS))
-    lines.append(f"xdut ckv fref {ports} vddd vss tdc")
+    lines.append(f"xdut ckv fref {ports} vddd vssd tdc")
     lines.append("* adc bridge input and its route on every q, about 2 fF")
-    lines += [f"cq{i} q{i} vss 2f" for i in range(TAPS)]
+    lines += [f"cq{i} q{i} vssd 2f" for i in range(TAPS)]
 
     stop = reads[-1] + 0.1e-9
     moments = " ".join(f"{read:.6g}" for read in reads)
