@@ -19,8 +19,12 @@ STAGES = 112
 # Solver options of the top-level decks
 # At the slow corner the operating point needs several hundred Newton iterations from its first guess. With the
 # default limit of 100, gmin and source stepping both failed and ngspice fell back on a transient operating point,
-# which follows the ring for microseconds.
-TOP_OPTIONS = "option klu itl1=1000"
+# which follows the ring for microseconds, so a run that falls back on it is refused.
+# The direct Newton attempt is skipped, because with the coarse plates' kit resistors it diverges to 1e156 V or
+# more and the resistor's expression prints an error before gmin stepping takes over. Gmin stepping alone gives
+# the same operating point to ten digits at all three corners.
+TOP_OPTIONS = "option klu itl1=1000 noopiter"
+TRANSIENT_OPERATING_POINT = "Transient op started"
 
 # Keep the default truncation tolerance with the logic in the deck
 # ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, which cost the

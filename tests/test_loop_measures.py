@@ -473,3 +473,22 @@ def test_model_window_text_says_whether_the_span_was_reproduced():
 
 def test_power_text_says_that_the_logic_is_not_counted():
     assert "logic in co-simulation is not counted" in loop.POWER_TEXT
+
+
+@pytest.mark.parametrize("fell_back", [False, True])
+def test_transistor_run_refuses_a_transient_operating_point(monkeypatch, tmp_path, fell_back):
+    log_text = "Note: Starting dynamic gmin stepping\n" + ("Note: Transient op started\n" if fell_back else "")
+    monkeypatch.setattr(loopdeck, "compile_logic", lambda *args: "run.vvp")
+    monkeypatch.setattr(loopdeck, "transistor_deck", lambda *args: "* deck\n")
+    monkeypatch.setattr(loopdeck, "run_spice", lambda *args, **options: log_text)
+    monkeypatch.setattr(loopdeck, "read_raw", lambda path: {"time": np.zeros(2)})
+    at = types.SimpleNamespace(folder=tmp_path, fnom=1e9)
+    if fell_back:
+        with pytest.raises(SimulationError):
+            loop.transistor_run(at, record(max_step=10e-12), {}, 2, 0.2, "lock_run")
+    else:
+        assert "time" in loop.transistor_run(at, record(max_step=10e-12), {}, 2, 0.2, "lock_run")
+
+
+def test_top_level_decks_skip_the_direct_newton_attempt():
+    assert "noopiter" in loopdeck.TOP_OPTIONS.split() and "itl1=1000" in loopdeck.TOP_OPTIONS.split()
