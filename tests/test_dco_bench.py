@@ -18,17 +18,27 @@ OUTBUF_CURRENT = 0.5e-3
 
 
 
-def coarse_code():
+PLATES = [f"plate{bit}_{index}" for bit in range(7) for index in range(2 ** bit)]
+
+
+def coarse_code(top="c6"):
     """Return the coarse code that the stand-in reads from its gates, as a B-source expression."""
-    return " + ".join(f"{2**bit}*u(v(c{bit}) - 0.9)" for bit in range(7))
+    return " + ".join(f"{2**bit}*u(v({top if bit == 6 else f'c{bit}'}) - 0.9)" for bit in range(7))
 
 
-def stand_in(law, ckv="v(ring1)"):
+def plates(swings):
+    """Return plate nodes ringing at 1 GHz, 0.03 V unless swings names another amplitude."""
+    return "\n".join(f"bplate_{name} {name} 0 V = {swings.get(name, 0.03)}*sin(6.283e9*time)" for name in PLATES)
+
+
+def stand_in(law, ckv="v(ring1)", extra="", swings=None):
     """Return stand-in cells for the dco, outbuf and decap, the dco running at the given law."""
     tracking = " ".join(f"t{unit}" for unit in range(63))
     return f"""
 .param vdd=1.8
 .subckt dco c0 c1 c2 c3 c4 c5 c6 {tracking} d ckv vdda vss
+{plates(swings or {})}
+{extra}
 bfrequency 0 phase I = 1e-15*({law})
 cphase phase 0 1f
 bring drive 0 V = 0.9*(1 - cos(2*pi*v(phase)))
@@ -57,10 +67,11 @@ def linear_law(bump=0.0, at=200, stop=200):
             f"*(1 - u({code} - {stop} + 0.5))")
 
 
-def run_bench(tmp_path, law, ckv="v(ring1)", ring="xdco.ring1"):
+def run_bench(tmp_path, law, ckv="v(ring1)", ring="xdco.ring1", extra="", swings=None):
     """Run the bench on the stand-in, probing the ring at the given node, and return its printed lines and figures."""
     deck = tmp_path / "dco_stand_in.sp"
-    body = BENCH.read_text().replace("xdco.ring1", ring).replace("\n.control", stand_in(law, ckv) + "\n.control", 1)
+    cells = stand_in(law, ckv, extra, swings)
+    body = BENCH.read_text().replace("xdco.ring1", ring).replace("\n.control", cells + "\n.control", 1)
     deck.write_text(body)
     print(f"running the dco bench on a stand-in in {tmp_path}")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -116,3 +127,41 @@ def test_missing_ring_node_gives_no_figures(tmp_path):
     log, figures = run_bench(tmp_path, linear_law(), ring="xdco.ringnode")
     assert "f_high_ghz" not in figures
     assert "f_high_ghz" not in log
+
+
+def test_code_63_run_on_a_steady_law(tmp_path):
+    log, figures = run_bench(tmp_path, linear_law(), swings={"plate3_2": 0.07})
+    assert figures["drift_ppm"] < 2, log
+    assert figures["phase_step_ps"] < 0.3
+    assert abs(figures["ppm_per_mv"]) < 5
+    assert figures["plate_swing_v"] == pytest.approx(0.07, rel=0.02)
+
+
+def test_drift_supply_and_late_bit(tmp_path):
+    # frequency 1e-4 high at start-up, decaying over 50 ns, 500 ppm/mV of pin voltage,
+    # and bit 6 acting 100 ps after its gate through a matched line
+    settling = "(1 + 1e-4*exp(-time/50n))*(1 + 0.5*(v(vdda, vss) - 1.8))"
+    law = f"{linear_law().replace(coarse_code(), coarse_code('late6'))}*{settling}"
+    extra = "bbuffer buffered 0 V = v(c6)\ntlate buffered 0 late6 0 z0=100 td=100p\nrlate late6 0 100"
+    log, figures = run_bench(tmp_path, law, extra=extra, swings={"plate6_9": 0.09, "plate3_2": 0.07})
+
+    # mean of exp(-t/50n) is 0.5525 over 20-40 ns and 0.0225 over 180-200 ns
+    assert figures["drift_ppm"] == pytest.approx(1e-4 * (0.5525 - 0.0225) * 1e6, rel=0.05), log
+    assert "moved by -5" in log
+    assert figures["ppm_per_mv"] == pytest.approx(500, rel=0.03)
+
+    # code 0 runs for 100 ps in place of 64, so the ring leads by 100*(1/0.68 - 1) ps
+    lead = 100 * (1 / (1 - 64 * COARSE) - 1)
+    assert figures["phase_step_ps"] == pytest.approx(lead, rel=0.1)
+    assert "lagged the ideal move by -" in log
+    assert figures["plate_swing_v"] == pytest.approx(0.09, rel=0.02)
+
+
+def test_missing_plate_gives_no_code_63_figures(tmp_path):
+    body = BENCH.read_text().replace("plate5_7", "plate5_77")
+    deck = tmp_path / "dco_missing_plate.sp"
+    deck.write_text(body.replace("\n.control", stand_in(linear_law()) + "\n.control", 1))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert "no plate plate5_77" in done.stdout
+    assert "the code-63 run gave no figures" in done.stdout
+    assert not re.search(r"(?m)^(drift_ppm|phase_step_ps|plate_swing_v) = ", done.stdout)
