@@ -10,8 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import loopdeck
-from benches.loopdeck import STAGES, Corner, SimulationError, log
-from model import decks, extract
+from benches.loopdeck import STAGES, Corner, SimulationError, log, write_cells
+from model import decks, equations, extract
 from model.record import Characterisation
 
 TRACK_MID = 32
@@ -26,7 +26,8 @@ NEAR_GROWTH = 1.06
 # frequency moves by hundreds of ppm between a 10 ps and a 20 ps step.
 STEP_FRACTION = 0.01
 
-# Decks run at once after the DCO sweep and after the top level
+# Decks run beside the one in the foreground: the phase noise, the three coarse codes under the loop's
+# conditions, and the decks that need the top level
 PARALLEL_DECKS = 3
 
 # Top level run, in DCO periods: FREF high for 1.2 periods and low for long enough that an edge crosses
@@ -41,6 +42,17 @@ TOP_READ = 0.65
 # Dither weight run: d low, high, low, each window timed after two periods of settling
 DITHER_WINDOW = 8
 DITHER_SETTLE = 2
+
+# Frequency under the loop's conditions: the dither word's fraction in eighths, FREF a quarter DCO period
+# before a CKV rise as the logic's PHE places it in lock, and the run's length in DCO periods around the timed span
+LOOP_FRACTION = 4
+LOOP_SEEN = 0.25
+LOOP_PAUSE = 10e-9
+LOOP_LEAD = 2
+LOOP_TAIL = 2
+FRACTION_STEPS = 8
+DIVIDE = 4
+DITHER_TOLERANCE = 0.02
 
 # Disturbance run: CKD edges placed at chosen phases of the ring's cycle, three periods apart
 DISTURBANCE_PAUSE = 10
@@ -169,6 +181,105 @@ def characterise_dither(corner, text, coarse, frequency):
     return weight, low
 
 
+# DCO under the loop's conditions
+
+def loop_cycles(ratio, fraction):
+    """Fewest whole reference cycles that also hold whole patterns of the modulator at a fraction."""
+    if not 0 < fraction < FRACTION_STEPS:
+        raise SimulationError(f"a fraction of {fraction} eighths does not dither")
+    pattern = DIVIDE * FRACTION_STEPS // math.gcd(fraction, FRACTION_STEPS)
+    return math.lcm(ratio, pattern) // ratio
+
+
+def characterise_loop_code(corner, coarse, units, fraction, code):
+    """Mean CKV frequency of the whole top level at one coarse code, run as the loop runs it."""
+    name = f"loop_frequency_{coarse}"
+    period = 1.0 / corner.fnom
+    cycles = loop_cycles(corner.ratio, fraction)
+    stop = LOOP_PAUSE + LOOP_LEAD * period + cycles / loopdeck.REFERENCE + LOOP_TAIL * period
+    deck = decks.loop_frequency_deck(corner, coarse, units, fraction, code, LOOP_PAUSE, cycles, LOOP_SEEN, stop,
+                                     maximum_step(corner), name)
+    loopdeck.run_spice(corner, name, deck, raw=True)
+    raw = loopdeck.read_raw(corner.folder / f"{name}.raw")
+    result = analyse_loop_frequency(raw, corner.vdd, corner.ratio, cycles, fraction)
+    log(f"* loop conditions at coarse {coarse}, word {units}+{fraction}/8, delay code {code}: "
+        f"{result['frequency'] / 1e9:.6f} GHz over {cycles} reference cycles from {result['start'] * 1e9:.2f} ns, "
+        f"d high {result['dither']:.4f} of the time, FREF {result['seen']:.3f} of a period before a CKV rise, "
+        f"{result['drift']:+.1f} ppm from its first two modulator patterns to its last two")
+    return result
+
+
+def analyse_loop_frequency(raw, vdd, ratio, cycles, fraction):
+    """Mean frequency over exactly ratio x cycles CKV periods from the first CKV rise after FREF's first edge."""
+    half = vdd / 2
+    time = raw["time"]
+    references = extract.edges(time, raw["v(fref)"], half)
+    if references.size != cycles + 1:
+        raise SimulationError(f"the loop frequency run holds {references.size} FREF edges, {cycles + 1} placed")
+    ckv = raw["v(xtop.ckv)"]
+    rises = extract.precise_edges(time, ckv, half, extract.edges(time, ckv, half))
+    first = int(np.searchsorted(rises, references[0]))
+    count = ratio * cycles
+    if first == 0 or first + count >= rises.size:
+        raise SimulationError(f"the loop frequency run holds {rises.size} CKV rises, too few around its "
+                              f"{count} timed periods")
+    start, stop = rises[first], rises[first + count]
+    frequency = count / (stop - start)
+
+    # Frequency over the first and the last two modulator patterns of the span, whose difference shows a ring
+    # that is still settling
+    pattern = DIVIDE * FRACTION_STEPS // math.gcd(fraction, FRACTION_STEPS)
+    early = 2 * pattern / (rises[first + 2 * pattern] - start)
+    late = 2 * pattern / (stop - rises[first + count - 2 * pattern])
+
+    # The modulator's output must have dithered at the word's fraction over the span
+    dither = extract.high_fraction(time, raw["v(xtop.d)"], half, start, stop)
+    if abs(dither - fraction / FRACTION_STEPS) > DITHER_TOLERANCE:
+        raise SimulationError(f"d was high {dither:.3f} of the timed span, not {fraction}/{FRACTION_STEPS}")
+    seen = (start - references[0]) * frequency
+    return {"frequency": float(frequency), "dither": dither, "seen": float(seen), "start": float(start),
+            "cycles": cycles, "drift": float((late / early - 1.0) * 1e6)}
+
+
+def bank_frequency(measured, units, fraction, k_track, k_dither):
+    """Frequency at mid tracking with d low, from the mean frequency at a word.
+
+    A tracking or dither unit adds a fixed capacitance, so it is removed in period, as the edge model adds it.
+    """
+    frequency = measured
+    for _ in range(4):
+        period = 1.0 / measured - ((units - TRACK_MID) * k_track + fraction / FRACTION_STEPS * k_dither) / frequency**2
+        frequency = 1.0 / period
+    return frequency
+
+
+def loop_frequencies(pool, corner, coarse, units, code):
+    """Jobs that time the chosen coarse code and its neighbours under the loop's conditions, the chosen one first."""
+    codes = [value for value in (coarse, coarse - 1, coarse + 1) if 0 <= value <= 127]
+    return {value: pool.submit(characterise_loop_code, corner, value, units, LOOP_FRACTION, code) for value in codes}
+
+
+def merge_coarse(dco, loop, units, k_track, k_dither):
+    """Coarse table with the loop-condition codes, every other code scaled by the chosen code's ratio."""
+    coarse = dco["coarse"]
+    timed = {code: bank_frequency(result["frequency"], units, LOOP_FRACTION, k_track, k_dither)
+             for code, result in loop.items()}
+    ratio = timed[coarse] / dco["bank"]
+    table = {code: frequency * ratio for code, frequency in zip(dco["codes"], dco["frequencies"])}
+    table.update(timed)
+    codes = sorted(table)
+    frequencies = [table[code] for code in codes]
+    if np.any(np.diff(frequencies) >= 0):
+        raise SimulationError("the coarse table does not fall as the code rises once the loop codes are in")
+    low, high = timed.get(coarse - 1), timed.get(coarse + 1)
+    steps = [value for value in (low - timed[coarse] if low else None, timed[coarse] - high if high else None)
+             if value is not None]
+    if not steps:
+        raise SimulationError("no coarse neighbour was timed under the loop's conditions")
+    return {"codes": codes, "frequencies": frequencies, "f_mid": timed[coarse], "k_coarse": float(np.mean(steps)),
+            "timed": timed, "ratio": ratio}
+
+
 # Top level
 
 def tap_nodes(text, name, count):
@@ -253,7 +364,8 @@ def analyse_top(corner, path, coarse, units, reference):
         "on a falling edge")
     log(f"* retimer on the top level samples between {sampling[0] * 1e12:.1f} and {sampling[1] * 1e12:.1f} ps "
         f"after a CKV fall ({sampling[2]} FREF edges)")
-    return {"frequency": frequency, "stage": stage, "bins": bins, "largest_bin": largest, "offset": offset,
+    return {"frequency": frequency, "stage": stage, "bins": bins, "bins_falling": chain["falling"],
+            "largest_bin": largest, "offset": offset, "reference": 1.0 / reference,
             "falling_offset": falling_offset, "sampling": sampling[:2],
             "flyback": flyback, "divider": divider, "transition": transition, "period_stages": stages}
 
@@ -515,16 +627,21 @@ def characterise(corner, noise=True, ends=True):
         dco = characterise_dco(corner, text)
         coarse = dco["coarse"]
         sweep_only = {"coarse": int(coarse), "coarse_codes": [int(code) for code in dco["codes"]],
-                      "coarse_frequencies": [float(f) for f in dco["frequencies"]], "max_step": maximum_step(corner)}
+                      "coarse_frequencies": [float(f) for f in dco["frequencies"]], "max_step": maximum_step(corner),
+                      "lock_units": TRACK_MID + (dco["bank"] - corner.fnom) / dco["k_track"]}
         noise_job = pool.submit(dco_noise, corner, sweep_only) if noise else None
         k_dither, bank = characterise_dither(corner, text, coarse, dco["bank"])
         units = int(round(TRACK_MID + (bank - corner.fnom) / dco["k_track"]))
         if not 0 <= units <= 63:
             raise SimulationError(f"the target needs {units} tracking units at coarse {coarse}")
 
+        # Time the chosen code and its neighbours as the loop runs them, beside the other decks
+        write_cells(corner.folder)
+        delay_code = equations.register_resets()["DELAY_RESET"]
+        loop_jobs = loop_frequencies(pool, corner, coarse, units, delay_code)
+
         top = characterise_top(corner, text, coarse, units, bank + (TRACK_MID - units) * dco["k_track"])
-        f_mid = top["frequency"] + (units - TRACK_MID) * dco["k_track"]
-        figure("f_mid_ghz", f_mid / 1e9)
+        fast_reference = bank_frequency(top["frequency"], units, 0, dco["k_track"], k_dither)
         figure("top_frequency_ghz", top["frequency"] / 1e9)
         figure("tdc_stage_ps", top["stage"] * 1e12)
         figure("tdc_largest_bin_ps", top["largest_bin"] * 1e12)
@@ -541,6 +658,23 @@ def characterise(corner, noise=True, ends=True):
         sampling, width = retimer_job.result()
         flyback_ends = ends_job.result() if ends_job else {name: [] for name in FLYBACK_ENDS}
         dco_noise_table = noise_job.result() if noise_job else {}
+        loop = {code: job.result() for code, job in loop_jobs.items()}
+
+    # Coarse table, f_mid and the coarse step from the loop's conditions
+    merged = merge_coarse(dco, loop, units, dco["k_track"], k_dither)
+    f_mid = merged["f_mid"]
+    offset = (f_mid / fast_reference - 1.0) * 1e6
+    log(f"* f_mid {fast_reference / 1e9:.6f} GHz from the top level with FREF at {top['reference'] / 1e6:.0f} MHz and "
+        f"ideal control drive, {f_mid / 1e9:.6f} GHz under the loop's conditions, {offset:+.1f} ppm apart")
+    log("* coarse codes under the loop's conditions at mid tracking (GHz): " + ", ".join(
+        f"{code} {frequency / 1e9:.6f}" for code, frequency in sorted(merged["timed"].items()))
+        + f"; the DCO deck's other codes scaled by {merged['ratio']:.6f}")
+    figure("f_mid_ghz", f_mid / 1e9)
+    figure("f_mid_fast_reference_ghz", fast_reference / 1e9)
+    figure("f_mid_offset_ppm", offset)
+    figure("k_coarse_loop_mhz", merged["k_coarse"] / 1e6)
+    figure("loop_frequency_drift_ppm", loop[coarse]["drift"])
+    lock_units = TRACK_MID + (1.0 / corner.fnom - 1.0 / f_mid) * f_mid**2 / dco["k_track"]
     if not ends:
         log("* flyback line at the supply and temperature ends left out at the caller's request, so its tables "
             "stay empty")
@@ -565,9 +699,12 @@ def characterise(corner, noise=True, ends=True):
     record = Characterisation(
         corner=corner.name, process=process, vdd=corner.vdd, temp=temperature, ratio=corner.ratio,
         fnom=corner.fnom, max_step=maximum_step(corner),
-        coarse_codes=[int(code) for code in dco["codes"]], coarse_frequencies=[float(f) for f in dco["frequencies"]],
-        coarse=int(coarse), f_mid=float(f_mid), k_coarse=float(dco["k_coarse"]), k_track=float(dco["k_track"]),
-        k_dither=float(k_dither), stage=top["stage"], bins=[float(value) for value in top["bins"]],
+        coarse_codes=[int(code) for code in merged["codes"]],
+        coarse_frequencies=[float(f) for f in merged["frequencies"]], coarse=int(coarse), f_mid=float(f_mid),
+        k_coarse=float(merged["k_coarse"]), k_track=float(dco["k_track"]), k_dither=float(k_dither),
+        stage=top["stage"], bins=[float(value) for value in top["bins"]],
+        bins_falling=[float(value) for value in top["bins_falling"]], lock_units=float(lock_units),
+        f_mid_fast_reference=float(fast_reference),
         largest_bin=top["largest_bin"], tdc_offset=top["offset"], retimer_lag=float(lag),
         flyback_delays=[float(value) for value in top["flyback"]],
         flyback_supply_low=[float(value) for value in flyback_ends["supply_low"]],

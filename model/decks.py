@@ -2,6 +2,7 @@
 
 import re
 
+from benches import loopdeck
 from benches.loopdeck import ROOT, STAGES, TOP_OPTIONS, SimulationError, bus
 
 PACKAGE = ROOT / "spice" / "package.spice"
@@ -272,4 +273,34 @@ def flyback_deck(corner, netlist_text, conditions, code, last, period, edge, sto
                   f"stop when v(xfly.tap{last}) > {0.9 * supply:g}",
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"write flyback_{name}.raw", "delete all", "destroy all"]
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_frequency_deck(corner, coarse, units, fraction, code, pause, cycles, seen, stop, step, name):
+    """The whole top level as the loop runs it, with static controls and the modulator dithering.
+
+    The controls come through the loop's kit buffers on vddd, and FREF is held low until `pause` and then
+    placed `seen` of a DCO period before a CKV rise for `cycles` reference cycles.
+    """
+    source, placement = loopdeck.aligned_reference(corner, loopdeck.reference_points(cycles), pause, stop, seen)
+    lines = [f"* DCO frequency under the loop's conditions at {corner.name}", corner.includes(), f'.include "{TOP}"',
+             "", loopdeck.supplies(corner), "", source, ""]
+
+    # Logic levels into the kit buffers
+    targets = bus("c", 7) + bus("t", 63) + bus("f", 3) + bus("code", 6)
+    levels = control_levels(coarse, units) + [(fraction >> i) & 1 for i in range(3)] + [(code >> i) & 1 for i in range(6)]
+    lines.append("* logic outputs held at the word under test")
+    lines += [f"vlogic_{node} l{node} 0 {'{vdd}' if level else 0}" for node, level in zip(targets, levels)]
+    lines += loopdeck.buffered([f"l{node}" for node in targets], targets)
+    lines.append("")
+
+    lines.append(loopdeck.top_instance({"c": bus("c", 7), "t": bus("t", 63), "f": bus("f", 3), "code": bus("code", 6)}))
+    lines += loopdeck.loads()
+    start = loopdeck.ring_start(corner)
+    if start:
+        lines.append(start.format("xtop.xdco."))
+    lines += ["", ".control", "set num_threads=1", "set filetype=binary",
+              "save v(xtop.ckv) v(fref) v(xtop.d) v(xtop.ckd)", TOP_OPTIONS,
+              f"stop when time > {pause:.6e}", f"tran 1p {stop:.6e} 0 {step:.4e}"]
+    lines += placement + ["delete all", "resume", f"write {name}.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -372,3 +372,17 @@ def first_harmonic(phases, values, at):
 
     solution = np.linalg.lstsq(basis(phases), np.asarray(values, dtype=float), rcond=None)[0]
     return basis(at) @ solution
+
+
+def high_fraction(time, value, threshold, start, stop):
+    """Share of the time from start to stop that a waveform spends above a threshold."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the span {start:.4e} to {stop:.4e} s lies outside the waveform")
+    crossings = all_crossings(time, value, threshold)
+    crossings = crossings[(crossings > start) & (crossings < stop)]
+    bounds = np.concatenate(([start], crossings, [stop]))
+    middles = 0.5 * (bounds[:-1] + bounds[1:])
+    high = np.interp(middles, time, value) >= threshold
+    return float(np.sum(np.diff(bounds)[high]) / (stop - start))

@@ -421,3 +421,150 @@ def test_the_command_fails_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert characterise.main() == 1
+
+
+# DCO under the loop's conditions
+
+@pytest.mark.parametrize("ratio, fraction, cycles", [(20, 4, 2), (16, 4, 1), (20, 2, 4), (16, 2, 1), (20, 1, 8),
+                                                     (16, 1, 2)])
+def test_loop_cycles_hold_whole_modulator_patterns(ratio, fraction, cycles):
+    assert characterise.loop_cycles(ratio, fraction) == cycles
+    periods = ratio * cycles
+    assert periods % (4 * 8 // np.gcd(fraction, 8)) == 0
+
+
+@pytest.mark.parametrize("fraction", [0, 8, -1])
+def test_loop_cycles_refuse_a_word_that_does_not_dither(fraction):
+    with pytest.raises(characterise.SimulationError):
+        characterise.loop_cycles(20, fraction)
+
+
+def dithered_run(period=1.0e-9, slower=20e-12, pattern=2, stuck=False, references=3, start=11.0e-9, stop=60e-9):
+    """CKV whose period grows by `slower` while d is high, d toggling every `pattern` CKD periods, and FREF."""
+    rises, levels = [0.3e-9], []
+    while rises[-1] < stop + 2 * period:
+        level = 0 if stuck else (len(levels) // (4 * pattern // 2)) % 2
+        levels.append(level)
+        rises.append(rises[-1] + period + slower * level)
+    rises, levels = np.array(rises), np.array(levels)
+    time = np.arange(0.0, stop, 1e-12)
+    index = np.searchsorted(rises, time, side="right") - 1
+    phase = index + (time - rises[index]) / np.diff(rises)[index]
+    ckv = 0.9 * (1 + np.tanh(3 * np.sin(2 * np.pi * phase)))
+    late = np.clip(np.searchsorted(rises, time - 0.25e-9, side="right") - 1, 0, levels.size - 1)
+    d = 1.8 * levels[late]
+    fref = sum(square(time, 1e-3, start + k * 20e-9, 0.5e-9 / 1e-3 * 20, 30e-12) for k in range(references))
+    return {"time": time, "v(xtop.ckv)": ckv, "v(xtop.d)": d, "v(fref)": fref}, rises
+
+
+def test_loop_frequency_averages_whole_dither_patterns():
+    # Half the periods are 20 ps longer, so the mean over whole patterns is exactly 1 / 1.01 ns
+    raw, _ = dithered_run()
+    result = characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+    print(f"mean frequency {result['frequency'] / 1e9:.7f} GHz, d high {result['dither']:.4f}")
+    assert result["frequency"] == pytest.approx(1 / 1.01e-9, rel=2e-6)
+    assert result["dither"] == pytest.approx(0.5, abs=0.01)
+    assert result["start"] > 11.0e-9 and result["seen"] < 1.0
+    assert abs(result["drift"]) < 1.0
+
+
+def test_loop_frequency_shows_a_ring_still_settling():
+    # Every period 0.1 ps shorter than the one before: about 24 periods from the early to the late patterns
+    raw, rises = dithered_run(slower=0.0)
+    shortened = rises[0] + np.cumsum(np.concatenate(([0.0], 1e-9 - 1e-16 * np.arange(rises.size - 1))))
+    time = raw["time"]
+    index = np.clip(np.searchsorted(shortened, time, side="right") - 1, 0, shortened.size - 2)
+    phase = index + (time - shortened[index]) / np.diff(shortened)[index]
+    raw["v(xtop.ckv)"] = 0.9 * (1 + np.tanh(3 * np.sin(2 * np.pi * phase)))
+    raw["v(xtop.d)"] = 1.8 * ((np.floor(phase / 4) % 2) == 1)
+    result = characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+    print(f"drift {result['drift']:+.2f} ppm")
+    assert result["drift"] == pytest.approx(24 * 0.1, rel=0.1)
+
+
+def test_loop_frequency_refuses_a_modulator_that_does_not_dither():
+    raw, _ = dithered_run(stuck=True)
+    with pytest.raises(characterise.SimulationError, match="d was high"):
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+
+
+def test_loop_frequency_refuses_missing_edges():
+    raw, _ = dithered_run(references=2)
+    with pytest.raises(characterise.SimulationError, match="FREF"):
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+    raw, _ = dithered_run(stop=45e-9)
+    with pytest.raises(characterise.SimulationError):
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+
+
+def test_bank_frequency_removes_the_units_in_period():
+    # 23 units and half a dither unit under mid tracking: period 1/f32 + (-9 x 0.6 MHz + 0.5 x 0.7 MHz) / f32^2
+    f32 = 1.0e9
+    measured = 1.0 / (1.0 / f32 + (-9 * 0.6e6 + 0.5 * 0.7e6) / f32**2)
+    assert characterise.bank_frequency(measured, 23, 4, 0.6e6, 0.7e6) == pytest.approx(f32, rel=1e-7)
+    assert characterise.bank_frequency(1e9, 32, 0, 0.6e6, 0.7e6) == pytest.approx(1e9)
+
+    # Units above mid tracking lower the frequency, so the bank runs faster than measured
+    assert characterise.bank_frequency(1e9, 40, 0, 0.6e6, 0.7e6) > 1e9 + 7.9 * 0.6e6
+
+
+def loop_result(frequency):
+    return {"frequency": frequency}
+
+
+def test_merge_coarse_puts_the_loop_codes_in_and_scales_the_rest():
+    dco = {"coarse": 40, "bank": 1.0e9, "codes": [0, 32, 39, 40, 41, 64, 127],
+           "frequencies": [1.7e9, 1.09e9, 1.011e9, 1.0e9, 0.989e9, 0.8e9, 0.49e9]}
+    loop = {39: loop_result(1.0122e9), 40: loop_result(1.001e9), 41: loop_result(0.9898e9)}
+    merged = characterise.merge_coarse(dco, loop, 32, 0.6e6, 0.7e6)
+    assert merged["codes"] == [0, 32, 39, 40, 41, 64, 127]
+
+    # The loop runs carry half a dither unit, which comes off before they enter the table
+    bank = {code: characterise.bank_frequency(result["frequency"], 32, 4, 0.6e6, 0.7e6) for code, result in loop.items()}
+    assert bank[40] == pytest.approx(1.001e9 + 0.35e6, rel=1e-5)
+    assert merged["f_mid"] == pytest.approx(bank[40], rel=1e-12)
+    assert merged["ratio"] == pytest.approx(bank[40] / 1.0e9)
+    assert merged["frequencies"][1] == pytest.approx(1.09e9 * bank[40] / 1.0e9)
+    assert merged["frequencies"][2] == pytest.approx(bank[39], rel=1e-12)
+    assert merged["k_coarse"] == pytest.approx((bank[39] - bank[41]) / 2)
+
+    # A neighbour outside the bank leaves the one-sided step
+    edge = dict(dco, coarse=127, codes=[0, 64, 126, 127], frequencies=[1.7e9, 0.8e9, 0.495e9, 0.49e9], bank=0.49e9)
+    merged = characterise.merge_coarse(edge, {126: loop_result(0.4951e9), 127: loop_result(0.4902e9)}, 32, 0.6e6, 0.7e6)
+    assert merged["k_coarse"] == pytest.approx(0.4951e9 - 0.4902e9, rel=1e-3)
+
+
+def test_merge_coarse_refuses_codes_out_of_order():
+    dco = {"coarse": 40, "bank": 1.0e9, "codes": [0, 39, 40, 41, 127], "frequencies": [1.7e9, 1.011e9, 1.0e9, 0.989e9, 0.49e9]}
+    swapped = {39: loop_result(0.9898e9), 40: loop_result(1.0e9), 41: loop_result(1.0122e9)}
+    with pytest.raises(characterise.SimulationError):
+        characterise.merge_coarse(dco, swapped, 32, 0.6e6, 0.7e6)
+    with pytest.raises(characterise.SimulationError):
+        characterise.merge_coarse(dco, {40: loop_result(1.0e9)}, 32, 0.6e6, 0.7e6)
+
+
+def test_high_fraction_reads_a_known_duty():
+    time = np.arange(0.0, 100e-9, 1e-12)
+    wave = square(time, 10e-9, 1e-9, duty=0.3, edge=20e-12)
+    assert extract.high_fraction(time, wave, 0.9, 1e-9, 91e-9) == pytest.approx(0.3, abs=1e-4)
+    assert extract.high_fraction(time, 1.8 - wave, 0.9, 1e-9, 91e-9) == pytest.approx(0.7, abs=1e-4)
+    with pytest.raises(extract.MeasurementError):
+        extract.high_fraction(time, wave, 0.9, 1e-9, 200e-9)
+
+
+def test_loop_frequency_deck_drives_the_controls_through_kit_buffers(tmp_path):
+    class Corner:
+        name, vdd, fnom, ratio, header, netlist, folder = "typical", 1.8, 1e9, 20, "h.spice", "n.spice", tmp_path
+
+        def includes(self):
+            return '.include "h.spice"'
+
+    text = decks.loop_frequency_deck(Corner(), 41, 23, 4, 32, 10e-9, 2, 0.25, 53e-9, 1e-11, "loop_frequency_41")
+    print(text[:400])
+    assert "xbuffer_c0 lc0 vssd vssd vddd vddd c0 sky130_fd_sc_hd__buf_1" in text
+    assert "vlogic_c0 lc0 0 {vdd}" in text and "vlogic_c3 lc3 0 {vdd}" in text and "vlogic_c1 lc1 0 0" in text
+    assert "vlogic_t22 lt22 0 {vdd}" in text and "vlogic_t23 lt23 0 0" in text
+    assert "vlogic_f2 lf2 0 {vdd}" in text and "vlogic_f0 lf0 0 0" in text
+    assert "vlogic_code5 lcode5 0 {vdd}" in text and "vlogic_code0 lcode0 0 0" in text
+    assert "rreference fsource fref 50" in text and "tran 1p 5.300000e-08 0 1.0000e-11" in text
+    assert "write loop_frequency_41.raw" in text and "stop when time > 1.000000e-08" in text
