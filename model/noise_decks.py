@@ -138,6 +138,8 @@ def bias_noise_deck(corner, netlist, coarse, units, points, frequencies):
         lines += [f"vhold_{node} {node} 0 {points[0][k]:.6f}", f"hsense_{node} sense_{node} 0 vhold_{node} 1"]
     lines += ["* input of the noise analysis, not connected", "vnoiseinput noiseinput 0 dc 0 ac 1"]
 
+    # Drop each run's plots once written, because every plot keeps a vector for each device's noise and
+    # together they filled several gigabytes. The spectral plot is then always noise1.
     control = [".control", "set filetype=binary", "option sparse"]
     run = 0
     for j, levels in enumerate(points):
@@ -145,7 +147,7 @@ def bias_noise_deck(corner, netlist, coarse, units, points, frequencies):
             control.append(f"alter vhold_{node} dc = {levels[k]:.6f}")
         for node in rings:
             control += [f"noise v(sense_{node}) vnoiseinput dec {per_decade} {start:g} {stop:g} 1",
-                        f"setplot noise{2 * run + 1}", f"write bias{j}_{node}.raw", f"echo noise run {run} done"]
+                        "setplot noise1", f"write bias{j}_{node}.raw", "destroy all", f"echo noise run {run} done"]
             run += 1
     control += ["rusage all", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"

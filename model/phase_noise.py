@@ -18,6 +18,10 @@ OFFSETS = np.logspace(3, 8, 51)
 JITTER_LOW = 1e4
 JITTER_HIGH = 25e6
 
+# Rising edge's place in the TDC chain in lock, in periods, and the bins taken either side of it
+LOCK_PLACE = 0.75
+LOCK_BINS = 2
+
 # Assumed crystal floor of the reference
 REFERENCE_FLOOR_DBC = -150.0
 
@@ -345,9 +349,11 @@ def dbc(power):
 
 
 def dco_noise(corner, record):
-    """Free-running DCO phase noise estimate at the record's coarse code and 32 tracking units."""
+    """Free-running DCO phase noise estimate at the record's coarse code and the tracking units in use there."""
     coarse = int(field(record, "coarse"))
-    units = 32
+    units = int(round(float(field(record, "lock_units"))))
+    if not 0 <= units <= 63:
+        raise SimulationError(f"the record's lock point at {units} tracking units lies outside the bank")
     codes = list(field(record, "coarse_codes"))
     frequencies = list(field(record, "coarse_frequencies"))
     expected = frequencies[codes.index(coarse)] if coarse in codes else float(field(record, "f_mid"))
@@ -478,6 +484,23 @@ def loop_offsets(reference):
     return offsets
 
 
+def lock_bins(record, carrier):
+    """TDC bins around the rising edge's place in lock, and the quantisation variance over them in s^2.
+
+    The logic's PHE carries -1/4, so in lock eps is 1/4 and the rising edge is decoded 3/4 of a period down the
+    chain. An edge equally likely anywhere in the window falls in a bin in the ratio of its width.
+    """
+    bins = np.asarray(field(record, "bins"), dtype=float)
+    stage = float(field(record, "stage"))
+    if bins.ndim != 1 or bins.size == 0 or not np.all(np.isfinite(bins)) or np.any(bins <= 0) or not stage > 0:
+        raise SimulationError("the record's TDC bins are missing or garbled")
+    place = int(round(LOCK_PLACE * (1.0 / (carrier * stage)) - 0.5))
+    if not LOCK_BINS <= place < bins.size - LOCK_BINS:
+        raise SimulationError(f"the lock point at stage {place} leaves no bins either side in the record's {bins.size}")
+    window = bins[place - LOCK_BINS:place + LOCK_BINS + 1]
+    return window, float(np.sum(window ** 3) / (12 * np.sum(window)))
+
+
 def noise_by_source(record, gains, offsets=None, transfers=None):
     """L(f) at the output from each source of the locked loop, in dBc/Hz, and their sum."""
     if transfers is None:
@@ -504,9 +527,9 @@ def noise_by_source(record, gains, offsets=None, transfers=None):
         raise SimulationError("the DCO noise in the record does not cover the offsets of the loop sum")
     dco = 10 ** (np.interp(np.log(offsets), np.log(free_offsets), free_dbc) / 10) * high_pass
 
-    # TDC quantisation, uniform over the largest bin and sampled at the reference
-    bin_cycles = float(field(record, "largest_bin")) * carrier
-    tdc = np.full(offsets.size, (2 * math.pi) ** 2 / 12 * bin_cycles ** 2 / reference) * tdc_pass
+    # TDC quantisation over the bins where the rising edge sits in lock, sampled at the reference
+    _, variance = lock_bins(record, carrier)
+    tdc = np.full(offsets.size, (2 * math.pi) ** 2 * variance * carrier ** 2 / reference) * tdc_pass
 
     # Modulator dither at CKV/4, a phase source at the DCO
     modulator = modulator_density(offsets, float(field(record, "k_dither")), carrier / 4) * high_pass

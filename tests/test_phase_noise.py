@@ -316,7 +316,8 @@ def test_integration_refuses_bad_input():
 
 def record_for_loop(**changes):
     offsets = np.logspace(3, 8, 51)
-    record = {"ratio": 20, "fnom": 1e9, "largest_bin": 20e-12, "k_dither": 0.5e6,
+    record = {"ratio": 20, "fnom": 1e9, "largest_bin": 20e-12, "k_dither": 0.5e6, "bins": [20e-12] * 111,
+              "stage": 20e-12,
               "dco_noise": {"offsets_hz": offsets.tolist(), "dbc_hz": (-100 - 20 * np.log10(offsets / 1e6)).tolist()}}
     record.update(changes)
     return record
@@ -388,6 +389,45 @@ def test_loop_sums_with_the_loop_equations():
     assert tdc[0] == pytest.approx(10 * math.log10((2 * math.pi) ** 2 / 12 * 0.02 ** 2 / 50e6), abs=0.1)
 
 
+def test_lock_bins_take_the_bins_where_the_rising_edge_sits_in_lock():
+    # 1 GHz over 20 ps stages is 50 stages a period, so the edge sits at stage 37 and bins 35 to 39 count
+    bins = [20e-12] * 111
+    record = {"bins": bins, "stage": 20e-12}
+    window, variance = pn.lock_bins(record, 1e9)
+    assert variance == pytest.approx((20e-12) ** 2 / 12, rel=1e-12)
+    assert window.size == 5
+
+    wide = bins.copy()
+    wide[37] = 40e-12
+    _, variance = pn.lock_bins(dict(record, bins=wide), 1e9)
+    print(f"one 40 ps bin among 20 ps bins at the lock point: {math.sqrt(variance) * 1e12:.3f} ps rms")
+    assert variance == pytest.approx((4 * 20**3 + 40**3) / (12 * 120) * 1e-24, rel=1e-12)
+
+    # A wide bin away from the lock point, and twice every bin
+    far = bins.copy()
+    far[5] = 60e-12
+    assert pn.lock_bins(dict(record, bins=far), 1e9)[1] == pytest.approx((20e-12) ** 2 / 12, rel=1e-12)
+    assert pn.lock_bins(dict(record, bins=[40e-12] * 111), 1e9)[1] == pytest.approx(4 * (20e-12) ** 2 / 12)
+
+
+@pytest.mark.parametrize("record", [
+    {"stage": 20e-12}, {"bins": [], "stage": 20e-12}, {"bins": [20e-12] * 110 + [-1e-12], "stage": 20e-12},
+    {"bins": [20e-12] * 111, "stage": 5e-12}, {"bins": [20e-12] * 111, "stage": 0.0},
+])
+def test_lock_bins_refuse_missing_garbled_or_short_bins(record):
+    with pytest.raises(SimulationError):
+        pn.lock_bins(record, 1e9)
+
+
+def test_loop_sums_take_the_tdc_term_at_the_lock_point():
+    wide = [20e-12] * 111
+    wide[37] = 40e-12
+    plain = pn.noise_by_source(record_for_loop(), GAINS, transfers=fixed_transfers(1.0, 0.0))
+    widened = pn.noise_by_source(record_for_loop(bins=wide), GAINS, transfers=fixed_transfers(1.0, 0.0))
+    gain = widened["dbc_hz"]["tdc"][0] - plain["dbc_hz"]["tdc"][0]
+    assert gain == pytest.approx(10 * math.log10((4 * 20**3 + 40**3) / 120 / 400), abs=1e-9)
+
+
 @pytest.mark.parametrize("reference", [49e6, 50e6, 51e6])
 def test_loop_offsets_end_exactly_at_half_the_reference(reference):
     offsets = pn.loop_offsets(reference)
@@ -430,5 +470,11 @@ def test_noise_deck_runs_on_the_sparse_solver(tmp_path):
     deck = noise_decks.bias_noise_deck(corner, netlist, 40, 32, [[0.9, 1.8, 0.0], [1.2, 1.6, 0.1]], (1e3, 1e10, 4))
     assert ".option sparse" in deck and "option sparse" in deck.split(".control")[1]
     assert deck.count("noise v(sense_") == 6
+
+    # Every run writes its spectral plot and then drops its plots, so memory does not grow run by run
+    lines = deck.split("\n")
+    writes = [k for k, line in enumerate(lines) if line.startswith("write bias")]
+    assert len(writes) == 6 and len(set(lines[k] for k in writes)) == 6
+    assert all(lines[k - 1] == "setplot noise1" and lines[k + 1] == "destroy all" for k in writes)
     assert "vdrive_t0 drive_t0 0 {vdd}" in deck and "vdrive_c0 drive_c0 0 0" in deck
     assert "vdrive_c3 drive_c3 0 {vdd}" in deck and "vdrive_c5 drive_c5 0 {vdd}" in deck
