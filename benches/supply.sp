@@ -102,7 +102,6 @@ xbuffer_t62 vssd vssd vssd vddd vddd t62 sky130_fd_sc_hd__buf_1
 * dither bit low, in place of the modulator
 xbuffer_d vssd vssd vssd vddd vddd d sky130_fd_sc_hd__buf_1
 
-
 .control
 set num_threads=1
 
