@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/umaret.toml
 CORNER ?= typical
 
-.PHONY: setup build rtl test unit signoff cpu check loop-whole loop-twin tdc-sweep sim clean
+.PHONY: setup build rtl test unit signoff cpu check loop-whole loop-twin frequency-check tdc-sweep sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -61,6 +61,11 @@ loop-whole:
 # The twin takes the frequency offset between model and transistors out of the step response.
 loop-twin:
 	$(call loop-record,twin)
+
+# frequency under the loop's conditions against the fast-reference top level, outside CI
+frequency-check:
+	mkdir -p doc/runs build
+	$(PYTHON) scripts/frequency_check.py --corner $(CORNER)
 
 # decoder sweep through the transistor TDC at the fast corner, outside CI
 tdc-sweep:
