@@ -117,7 +117,7 @@ btimer timer 0 V=time
 
 .control
 set num_threads=1
-option noinit
+option noinit noopiter
 save v(xdco.ring1) v(ckv) vmeter_dco#branch vmeter_outbuf#branch
 
 let vsup = @vsupply[dc]
@@ -136,15 +136,17 @@ let ratio_track = 1.06
 * Each change starts a quarter period after a ring1 rise, clear of its edge, and the period after
 * the next rise is timed. A coarse change into a code with n trailing zero bits switches
 * 2^(n+1) - 1 units and first skips settle[n] periods, because the plates switched off take
-* several periods to pump (into code 64 at the typical corner the first period runs 8700 ppm
-* fast and the seventh is within 20 ppm). A transient first waits 6 ns for the package resonance
+* a period or more to reach their mean. The DCO's own register moves the bank at the next ring1
+* fall, and the period after that still carries the plates that opened (about 10 MHz of a
+* 22 MHz step at the typical corner), so every coarse change skips at least one period.
+* A transient first waits 6 ns for the package resonance
 * that the ring's start excites. Holds run 40 periods longer ended within about 200 ppm of the
 * timed period, and within 370 ppm at a transient's first code.
 let timed = 1
 let warmup = 6n
 let phase = 0.25
 let spread = 1.15
-compose settle values 0 0 1 2 4 6 7
+compose settle values 1 1 2 3 5 7 8
 
 * declare what must outlive a transient's plot
 * A vector first made after an analysis belongs to that analysis's plot and goes with it.
@@ -398,7 +400,7 @@ destroy all
 * hold code 63 for 200 ns from start-up, then move it to 64 while the ring runs
 * The move starts a quarter period after a ring1 rise. The ideal move steps the period from its value
 * over 180 to 200 ns to its value 20 to 40 periods after the move, at the instant the bit-6 switch
-* gates (c6 here) rise through half supply. The phase step is the mean lag of ring1's rises 20 to 40
+* gates (xdco.gate6) rise through half supply. The phase step is the mean lag of ring1's rises 20 to 40
 * periods after the move behind the ideal rises. Then the supply steps up by 10 mV at the source,
 * and the ring is timed again 20 to 40 ns later.
 let drift_code = 63
@@ -427,23 +429,8 @@ while bit < 7
 end
 alter vtrack pwl = [ 0 0 1 0 ]
 alter vsupply pwl = [ 0 $&vsup 1 $&vsup ]
-save v(xdco.ring1) v(c6)
-save v(xdco.plate0_0) v(xdco.plate1_0) v(xdco.plate1_1) v(xdco.plate2_0) v(xdco.plate2_1) v(xdco.plate2_2) v(xdco.plate2_3) v(xdco.plate3_0)
-save v(xdco.plate3_1) v(xdco.plate3_2) v(xdco.plate3_3) v(xdco.plate3_4) v(xdco.plate3_5) v(xdco.plate3_6) v(xdco.plate3_7) v(xdco.plate4_0)
-save v(xdco.plate4_1) v(xdco.plate4_2) v(xdco.plate4_3) v(xdco.plate4_4) v(xdco.plate4_5) v(xdco.plate4_6) v(xdco.plate4_7) v(xdco.plate4_8)
-save v(xdco.plate4_9) v(xdco.plate4_10) v(xdco.plate4_11) v(xdco.plate4_12) v(xdco.plate4_13) v(xdco.plate4_14) v(xdco.plate4_15) v(xdco.plate5_0)
-save v(xdco.plate5_1) v(xdco.plate5_2) v(xdco.plate5_3) v(xdco.plate5_4) v(xdco.plate5_5) v(xdco.plate5_6) v(xdco.plate5_7) v(xdco.plate5_8)
-save v(xdco.plate5_9) v(xdco.plate5_10) v(xdco.plate5_11) v(xdco.plate5_12) v(xdco.plate5_13) v(xdco.plate5_14) v(xdco.plate5_15) v(xdco.plate5_16)
-save v(xdco.plate5_17) v(xdco.plate5_18) v(xdco.plate5_19) v(xdco.plate5_20) v(xdco.plate5_21) v(xdco.plate5_22) v(xdco.plate5_23) v(xdco.plate5_24)
-save v(xdco.plate5_25) v(xdco.plate5_26) v(xdco.plate5_27) v(xdco.plate5_28) v(xdco.plate5_29) v(xdco.plate5_30) v(xdco.plate5_31) v(xdco.plate6_0)
-save v(xdco.plate6_1) v(xdco.plate6_2) v(xdco.plate6_3) v(xdco.plate6_4) v(xdco.plate6_5) v(xdco.plate6_6) v(xdco.plate6_7) v(xdco.plate6_8)
-save v(xdco.plate6_9) v(xdco.plate6_10) v(xdco.plate6_11) v(xdco.plate6_12) v(xdco.plate6_13) v(xdco.plate6_14) v(xdco.plate6_15) v(xdco.plate6_16)
-save v(xdco.plate6_17) v(xdco.plate6_18) v(xdco.plate6_19) v(xdco.plate6_20) v(xdco.plate6_21) v(xdco.plate6_22) v(xdco.plate6_23) v(xdco.plate6_24)
-save v(xdco.plate6_25) v(xdco.plate6_26) v(xdco.plate6_27) v(xdco.plate6_28) v(xdco.plate6_29) v(xdco.plate6_30) v(xdco.plate6_31) v(xdco.plate6_32)
-save v(xdco.plate6_33) v(xdco.plate6_34) v(xdco.plate6_35) v(xdco.plate6_36) v(xdco.plate6_37) v(xdco.plate6_38) v(xdco.plate6_39) v(xdco.plate6_40)
-save v(xdco.plate6_41) v(xdco.plate6_42) v(xdco.plate6_43) v(xdco.plate6_44) v(xdco.plate6_45) v(xdco.plate6_46) v(xdco.plate6_47) v(xdco.plate6_48)
-save v(xdco.plate6_49) v(xdco.plate6_50) v(xdco.plate6_51) v(xdco.plate6_52) v(xdco.plate6_53) v(xdco.plate6_54) v(xdco.plate6_55) v(xdco.plate6_56)
-save v(xdco.plate6_57) v(xdco.plate6_58) v(xdco.plate6_59) v(xdco.plate6_60) v(xdco.plate6_61) v(xdco.plate6_62) v(xdco.plate6_63)
+save v(xdco.ring1) v(xdco.gate6)
+save v(xdco.plate0_1) v(xdco.plate1_2) v(xdco.plate1_3) v(xdco.plate2_1) v(xdco.plate2_2) v(xdco.plate2_3) v(xdco.plate3_1) v(xdco.plate3_2) v(xdco.plate3_3) v(xdco.plate4_1) v(xdco.plate4_2) v(xdco.plate4_3) v(xdco.plate5_1) v(xdco.plate5_2) v(xdco.plate5_3) v(xdco.plate6_1) v(xdco.plate6_2) v(xdco.plate6_3)
 destroy all
 delete all
 stop when v(timer) > $&held
@@ -514,8 +501,8 @@ while window < 3
 end
 
 * take the ideal move's instant from the bit-6 gates
-let gate_lower = v(c6)[0,points-2]
-let gate_upper = v(c6)[1,points-1]
+let gate_lower = v(xdco.gate6)[0,points-2]
+let gate_upper = v(xdco.gate6)[1,points-1]
 let gate_rising = (gate_lower le half)*(gate_upper gt half)*(time[1,points-1] gt change)
 let gate_cross = time[0,points-2] + (half - gate_lower)*(time[1,points-1] - time[0,points-2])/(abs(gate_upper - gate_lower) + 1 - gate_rising)
 let instant = vecmin(gate_cross*gate_rising + (1 - gate_rising))
@@ -566,7 +553,7 @@ end
 
 * find the largest excursion of a switched-in plate
 let held_window = (time ge window_start[1])*(time le window_end[1])
-foreach plate plate0_0 plate1_0 plate1_1 plate2_0 plate2_1 plate2_2 plate2_3 plate3_0 plate3_1 plate3_2 plate3_3 plate3_4 plate3_5 plate3_6 plate3_7 plate4_0 plate4_1 plate4_2 plate4_3 plate4_4 plate4_5 plate4_6 plate4_7 plate4_8 plate4_9 plate4_10 plate4_11 plate4_12 plate4_13 plate4_14 plate4_15 plate5_0 plate5_1 plate5_2 plate5_3 plate5_4 plate5_5 plate5_6 plate5_7 plate5_8 plate5_9 plate5_10 plate5_11 plate5_12 plate5_13 plate5_14 plate5_15 plate5_16 plate5_17 plate5_18 plate5_19 plate5_20 plate5_21 plate5_22 plate5_23 plate5_24 plate5_25 plate5_26 plate5_27 plate5_28 plate5_29 plate5_30 plate5_31
+foreach plate plate0_1 plate1_2 plate1_3 plate2_1 plate2_2 plate2_3 plate3_1 plate3_2 plate3_3 plate4_1 plate4_2 plate4_3 plate5_1 plate5_2 plate5_3
   let excursion = -1
   let excursion = vecmax(abs(v(xdco.$plate))*held_window)
   if excursion < 0
@@ -578,7 +565,7 @@ foreach plate plate0_0 plate1_0 plate1_1 plate2_0 plate2_1 plate2_2 plate2_3 pla
   end
 end
 let moved_window = (time ge rises[20])*(time le rises[40])
-foreach plate plate6_0 plate6_1 plate6_2 plate6_3 plate6_4 plate6_5 plate6_6 plate6_7 plate6_8 plate6_9 plate6_10 plate6_11 plate6_12 plate6_13 plate6_14 plate6_15 plate6_16 plate6_17 plate6_18 plate6_19 plate6_20 plate6_21 plate6_22 plate6_23 plate6_24 plate6_25 plate6_26 plate6_27 plate6_28 plate6_29 plate6_30 plate6_31 plate6_32 plate6_33 plate6_34 plate6_35 plate6_36 plate6_37 plate6_38 plate6_39 plate6_40 plate6_41 plate6_42 plate6_43 plate6_44 plate6_45 plate6_46 plate6_47 plate6_48 plate6_49 plate6_50 plate6_51 plate6_52 plate6_53 plate6_54 plate6_55 plate6_56 plate6_57 plate6_58 plate6_59 plate6_60 plate6_61 plate6_62 plate6_63
+foreach plate plate6_1 plate6_2 plate6_3
   let excursion = -1
   let excursion = vecmax(abs(v(xdco.$plate))*moved_window)
   if excursion < 0

@@ -104,7 +104,7 @@ cckv ckv vss 40f
 
 .control
 set num_threads=1
-option noinit
+option noinit noopiter
 save v(clk_out)
 
 let vsup = @vsupply[dc]

@@ -18,7 +18,7 @@ OUTBUF_CURRENT = 0.5e-3
 
 
 
-PLATES = [f"plate{bit}_{index}" for bit in range(7) for index in range(2 ** bit)]
+PLATES = ["plate0_1", "plate1_2", "plate1_3"] + [f"plate{bit}_{node}" for bit in range(2, 7) for node in range(1, 4)]
 
 
 def coarse_code(top="c6"):
@@ -38,6 +38,7 @@ def stand_in(law, ckv="v(ring1)", extra="", swings=None):
 .param vdd=1.8
 .subckt dco c0 c1 c2 c3 c4 c5 c6 {tracking} d ckv vdda vss
 {plates(swings or {})}
+bgate gate6 0 V = v(c6)
 {extra}
 bfrequency 0 phase I = 1e-15*({law})
 cphase phase 0 1f
@@ -139,11 +140,11 @@ def test_code_63_run_on_a_steady_law(tmp_path):
 
 def test_drift_supply_and_late_bit(tmp_path):
     # frequency 1e-4 high at start-up, decaying over 50 ns, 500 ppm/mV of pin voltage,
-    # and bit 6 acting 100 ps after its gate through a matched line
+    # and bit 6 acting 100 ps after its gates through a matched line
     settling = "(1 + 1e-4*exp(-time/50n))*(1 + 0.5*(v(vdda, vss) - 1.8))"
     law = f"{linear_law().replace(coarse_code(), coarse_code('late6'))}*{settling}"
-    extra = "bbuffer buffered 0 V = v(c6)\ntlate buffered 0 late6 0 z0=100 td=100p\nrlate late6 0 100"
-    log, figures = run_bench(tmp_path, law, extra=extra, swings={"plate6_9": 0.09, "plate3_2": 0.07})
+    extra = "tlate gate6 0 late6 0 z0=100 td=100p\nrlate late6 0 100"
+    log, figures = run_bench(tmp_path, law, extra=extra, swings={"plate6_2": 0.09, "plate3_2": 0.07})
 
     # mean of exp(-t/50n) is 0.5525 over 20-40 ns and 0.0225 over 180-200 ns
     assert figures["drift_ppm"] == pytest.approx(1e-4 * (0.5525 - 0.0225) * 1e6, rel=0.05), log
@@ -158,10 +159,10 @@ def test_drift_supply_and_late_bit(tmp_path):
 
 
 def test_missing_plate_gives_no_code_63_figures(tmp_path):
-    body = BENCH.read_text().replace("plate5_7", "plate5_77")
+    body = BENCH.read_text().replace("plate5_2", "plate5_22")
     deck = tmp_path / "dco_missing_plate.sp"
     deck.write_text(body.replace("\n.control", stand_in(linear_law()) + "\n.control", 1))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert "no plate plate5_77" in done.stdout
+    assert "no plate plate5_22" in done.stdout
     assert "the code-63 run gave no figures" in done.stdout
     assert not re.search(r"(?m)^(drift_ppm|phase_step_ps|plate_swing_v) = ", done.stdout)
