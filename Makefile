@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/umaret.toml
 CORNER ?= typical
 
-.PHONY: setup build rtl test unit signoff cpu check loop-whole frequency-check tdc-sweep sim clean
+.PHONY: setup build rtl test unit signoff cpu check loop-whole loop-twin frequency-check tdc-sweep sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -56,6 +56,11 @@ endef
 # whole transistor loop, long enough to judge the lock flag
 loop-whole:
 	$(call loop-record,whole)
+
+# lock run, its twin without the step and the window run side by side
+# The twin takes the frequency offset between model and transistors out of the step response.
+loop-twin:
+	$(call loop-record,twin)
 
 # frequency under the loop's conditions against the fast-reference top level, outside CI
 frequency-check:

@@ -444,12 +444,9 @@ def main():
         return 1
 
     mode = os.environ.get("UMARET_LOOP", "")
-    if mode not in ("", "whole"):
-        print(f"loop bench failed: UMARET_LOOP is {mode!r}, not whole", file=sys.stderr, flush=True)
+    if mode not in ("", "whole", "twin"):
+        print(f"loop bench failed: UMARET_LOOP is {mode!r}, not whole or twin", file=sys.stderr, flush=True)
         return 1
-
-    # Run the twin beside the lock run, except in the whole loop, whose 48-cycle lock run would double
-    twin = mode != "whole"
 
     try:
         corner = deck.Corner()
@@ -487,7 +484,7 @@ def main():
         # Transistor lock, twin and window runs side by side
         jobs = {"lock": (lock_reset, cycles, seen, "lock_run", step),
                 "window": (start["reset"], window_cycles, start["seen"], "window_run", 0.0)}
-        if twin:
+        if mode == "twin":
             jobs["twin"] = (lock_reset, cycles, seen, "twin_run", 0.0)
         raws, errors = {}, {}
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
@@ -547,7 +544,7 @@ def main():
                    "the step, from the same state)")
         try:
             model_pair = transistor_pair = None
-            if twin:
+            if mode == "twin":
                 if "twin" in errors:
                     raise SimulationError(f"the twin run failed: {errors['twin']}")
                 model_pair = near(model_twin.edges, twin_span, corner), twin_span
@@ -556,15 +553,15 @@ def main():
             transistor = settling(result["clock"], references, corner, step, STEP_CYCLE, "lock run", transistor_pair)
             settling_error, peak_error = step_comparison(model, transistor)
         except (SimulationError, ValueError) as error:
-            refusal = step_refusal(offset, twin)
+            refusal = step_refusal(offset, mode == "twin")
             log(f"* step response not measured: {error}" + (f"; besides, {refusal}" if refusal else ""))
         else:
-            refusal = step_refusal(offset, twin)
+            refusal = step_refusal(offset, mode == "twin")
             if refusal:
                 log(f"* step comparison refused: {refusal} (not judged: settling error {settling_error:.1f}%, "
                     f"peak error {peak_error:.1f}%)")
             else:
-                twin_text = ", less each run's twin without the step" if twin else ""
+                twin_text = ", less each run's twin without the step" if mode == "twin" else ""
                 source_text = (f"lock run against the model lock run ({STEP} DCO cycle FREF step, from the same "
                                f"state{twin_text})")
                 figure("settling_error_pct", settling_error, source_text)
