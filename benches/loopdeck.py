@@ -1,8 +1,11 @@
 """Loop bench decks and runs"""
 
+import fcntl
 import os
 import re
 import subprocess
+import time
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 import numpy as np
@@ -109,6 +112,51 @@ def statistics(text):
     return found
 
 
+# Memory slots of the top-level decks
+# A deck of the whole top level holds about 2.9 GB, so every bench that runs one first takes a slot of 4 GB, and
+# no more run at once than the machine's memory holds. The slots are lock files that the benches of one checkout
+# share.
+TOP_LEVEL = "umaret.spice"
+SLOT_BYTES = 4e9
+SLOT_FOLDER = ROOT / "build" / "slots"
+
+
+def slot_count():
+    memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES")
+    return max(1, int(memory // SLOT_BYTES))
+
+
+def take_slot(folder, count):
+    """Lock one free slot file and return its open handle, or None when every slot is held."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextmanager
+def memory_slot(name, folder=SLOT_FOLDER, count=None, pause=2.0):
+    """Hold a slot while the block runs, waiting for one to free."""
+    count = count or slot_count()
+    handle = take_slot(folder, count)
+    if handle is None:
+        log(f"* {name} waits for one of {count} top-level slots")
+        while handle is None:
+            time.sleep(pause)
+            handle = take_slot(folder, count)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
 def run_spice(corner, name, text, raw=False, span=None):
     """Run one deck in the run folder and return its log, raising on any failure.
 
@@ -119,7 +167,8 @@ def run_spice(corner, name, text, raw=False, span=None):
     logfile = corner.folder / f"{name}.log"
 
     # Take the CPU time from this child alone, because two runs may go side by side
-    with open(logfile, "w") as out:
+    slot = memory_slot(name) if TOP_LEVEL in text else nullcontext()
+    with slot, open(logfile, "w") as out:
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

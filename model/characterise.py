@@ -611,11 +611,13 @@ def dco_noise(corner, record):
     return module.dco_noise(corner, record)
 
 
-def characterise(corner, noise=True, ends=True):
+def characterise(corner, noise=True, ends=True, loop_conditions=True):
     """Characterise every block at the corner, write characterisation.json and return the record.
 
     With noise false the DCO phase noise estimate is left out and dco_noise stays empty. With ends false the
-    flyback line is not timed at the supply and temperature ends, and those tables stay empty.
+    flyback line is not timed at the supply and temperature ends, and those tables stay empty. With
+    loop_conditions false the DCO is not timed under the loop's conditions, and f_mid and the coarse table come
+    from the fast-reference top level and the DCO sweep.
     """
     text = corner.netlist.read_text()
     process, temperature = environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_TEMP"))
@@ -638,7 +640,7 @@ def characterise(corner, noise=True, ends=True):
         # Time the chosen code and its neighbours as the loop runs them, beside the other decks
         write_cells(corner.folder)
         delay_code = equations.register_resets()["DELAY_RESET"]
-        loop_jobs = loop_frequencies(pool, corner, coarse, units, delay_code)
+        loop_jobs = loop_frequencies(pool, corner, coarse, units, delay_code) if loop_conditions else {}
 
         top = characterise_top(corner, text, coarse, units, bank + (TRACK_MID - units) * dco["k_track"])
         fast_reference = bank_frequency(top["frequency"], units, 0, dco["k_track"], k_dither)
@@ -661,19 +663,26 @@ def characterise(corner, noise=True, ends=True):
         loop = {code: job.result() for code, job in loop_jobs.items()}
 
     # Coarse table, f_mid and the coarse step from the loop's conditions
-    merged = merge_coarse(dco, loop, units, dco["k_track"], k_dither)
-    f_mid = merged["f_mid"]
-    offset = (f_mid / fast_reference - 1.0) * 1e6
-    log(f"* f_mid {fast_reference / 1e9:.6f} GHz from the top level with FREF at {top['reference'] / 1e6:.0f} MHz and "
-        f"ideal control drive, {f_mid / 1e9:.6f} GHz under the loop's conditions, {offset:+.1f} ppm apart")
-    log("* coarse codes under the loop's conditions at mid tracking (GHz): " + ", ".join(
-        f"{code} {frequency / 1e9:.6f}" for code, frequency in sorted(merged["timed"].items()))
-        + f"; the DCO deck's other codes scaled by {merged['ratio']:.6f}")
-    figure("f_mid_ghz", f_mid / 1e9)
-    figure("f_mid_fast_reference_ghz", fast_reference / 1e9)
-    figure("f_mid_offset_ppm", offset)
-    figure("k_coarse_loop_mhz", merged["k_coarse"] / 1e6)
-    figure("loop_frequency_drift_ppm", loop[coarse]["drift"])
+    if loop_jobs:
+        merged = merge_coarse(dco, loop, units, dco["k_track"], k_dither)
+        f_mid = merged["f_mid"]
+        offset = (f_mid / fast_reference - 1.0) * 1e6
+        log(f"* f_mid {fast_reference / 1e9:.6f} GHz from the top level with FREF at {top['reference'] / 1e6:.0f} MHz "
+            f"and ideal control drive, {f_mid / 1e9:.6f} GHz under the loop's conditions, {offset:+.1f} ppm apart")
+        log("* coarse codes under the loop's conditions at mid tracking (GHz): " + ", ".join(
+            f"{code} {frequency / 1e9:.6f}" for code, frequency in sorted(merged["timed"].items()))
+            + f"; the DCO deck's other codes scaled by {merged['ratio']:.6f}")
+        figure("f_mid_ghz", f_mid / 1e9)
+        figure("f_mid_fast_reference_ghz", fast_reference / 1e9)
+        figure("f_mid_offset_ppm", offset)
+        figure("k_coarse_loop_mhz", merged["k_coarse"] / 1e6)
+        figure("loop_frequency_drift_ppm", loop[coarse]["drift"])
+    else:
+        merged = {"codes": dco["codes"], "frequencies": dco["frequencies"], "k_coarse": dco["k_coarse"]}
+        f_mid = fast_reference
+        log(f"* the DCO is not timed under the loop's conditions at the caller's request, so f_mid "
+            f"{f_mid / 1e9:.6f} GHz comes from the top level with FREF at {top['reference'] / 1e6:.0f} MHz")
+        figure("f_mid_ghz", f_mid / 1e9)
     lock_units = TRACK_MID + (1.0 / corner.fnom - 1.0 / f_mid) * f_mid**2 / dco["k_track"]
     if not ends:
         log("* flyback line at the supply and temperature ends left out at the caller's request, so its tables "

@@ -492,3 +492,35 @@ def test_transistor_run_refuses_a_transient_operating_point(monkeypatch, tmp_pat
 
 def test_top_level_decks_skip_the_direct_newton_attempt():
     assert "noopiter" in loopdeck.TOP_OPTIONS.split() and "itl1=1000" in loopdeck.TOP_OPTIONS.split()
+
+
+def test_memory_slots_hold_one_deck_each_and_free_on_exit(tmp_path):
+    from benches import loopdeck
+    first = loopdeck.take_slot(tmp_path, 2)
+    second = loopdeck.take_slot(tmp_path, 2)
+    assert first is not None and second is not None
+    assert loopdeck.take_slot(tmp_path, 2) is None
+    second.close()
+    third = loopdeck.take_slot(tmp_path, 2)
+    assert third is not None
+    first.close()
+    third.close()
+
+
+def test_memory_slot_waits_until_a_slot_frees(tmp_path):
+    import threading
+    from benches import loopdeck
+    held = loopdeck.take_slot(tmp_path, 1)
+    entered = threading.Event()
+
+    def waiter():
+        with loopdeck.memory_slot("deck", tmp_path, 1, pause=0.01):
+            entered.set()
+
+    thread = threading.Thread(target=waiter)
+    thread.start()
+    assert not entered.wait(0.2)
+    held.close()
+    assert entered.wait(5)
+    thread.join(5)
+    assert loopdeck.take_slot(tmp_path, 1) is not None
