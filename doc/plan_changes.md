@@ -49,6 +49,8 @@ The co-simulated logic starts from its reset values, so a transistor run cannot 
 
 When the window run cannot be measured, the bench logs why and takes power_mw from the lock run's last 8 cycles. ngspice's CPU time is taken for each run from its own process, because the two runs share the bench's process.
 
+The plan runs a third transistor run beside the lock run, its twin from the same state without the step, and takes the twin's phase error off the lock run's cycle by cycle before settling and undershoot are measured. In CI the twin is not run. A deck of the whole top level holds about 2.9 GB of memory, so nine transistor runs at once (three at each corner) would need about 26 GB on a 24 GB machine, and six already leave little room for the characterisation. The twin therefore runs only in `make loop-twin CORNER=C`, which runs the lock run, the twin and the window run side by side at one corner. In CI the bench prints the lock run's pre-step offset from the model (its mean clk_out frequency over the two cycles before the step against the model lock run's over the same cycles, from the same state), and it refuses the settling and peak comparison when that offset exceeds 100 ppm. Every bench that runs a top-level deck first takes one of six memory slots, lock files shared by the benches of one checkout, so that no more of those decks run at once than the memory holds.
+
 A slow-corner configuration will put the extracted DCO into the dco, duty, model and loop benches under the same limits once the DCO is laid out.
 
 ## Model
@@ -60,11 +62,15 @@ The model follows the plan's Model section with these changes.
 - The record carries four values that the plan does not list, because the edge model needs them: the divider's delay from CKV to CKD0, the step when d falls (it is not the negative of the step when d rises), the step that every CKD edge causes with no change of d, and the modulator's clock-to-d delay.
 - The gain register holds 1 to 255, and band search saturates its measurement there. The model does the same, so a tracking unit above about 1.56 MHz gives the loop gain that the logic would really apply.
 - The model bench logs its step runs at the comparison gains when they cannot be measured (a loop that rings at those gains), rather than stopping, because no row judges them.
-- The flyback calibration cannot see the dither disturbance at typical and slow, and at fast it sits at the edge of what the meter can see. A dither update moves CKV by 0.6 to 1.2 ps there, against TDC bins of 16 to 22 ps, so the noise meter reads a flat curve, failure is flagged and the default code is kept. The model's deterministic jitter with that code is still under 40 ps at every corner.
+- The loop equations keep the logic's latency of 1.5 reference cycles and do not add the modulator's delay from f to d. A correction that carries the tracking word's fraction past a whole unit moves the thermometer bits at once, and over the lock word's fractions that happens in proportion to the correction, so on average every correction acts at the logic's latency. The equations' step response follows the edge model closed around the logic within 1.4% with 1.5 cycles and misses it by 5 to 12% with the modulator's delay added (`tests/test_equations.py`).
+- Only the loop bench times the DCO under the loop's conditions (the whole top level, FREF at 50 MHz at the lock phase, the controls through the loop's kit buffers, the modulator dithering, at the chosen coarse code and both neighbours). Those three top-level decks cost about 25 CPU-minutes and 9 GB a corner, and only the loop bench's transistor runs must match the model within 100 ppm. The model bench takes f_mid from the fast-reference top-level run, and its figures come from that record. The loop equations do not use f_mid, which enters the model bench's cold start only through the frequency that band search finds. `make frequency-check CORNER=C` runs the model bench with both timings and records their difference.
+- On this design the flyback calibration flags failure and keeps its default code, which is its specified safe behaviour. The sigma-delta disturbance is real but small against the TDC's quantisation, so the noise meter reads a nearly flat curve. The model bench prints the curve that the meter reads and the deterministic jitter at every delay code under override, so a later design whose disturbance grows shows it at once (see the README for the figures of the last run).
 
 ## Supplies
 
-Each supply has an on-chip decoupling block (`spice/decap.spice`) of 300 pF of MIM directly across it and 600 pF of MIM behind a poly resistor sized for about 1 Ohm. For ideal elements with the package's 1 nH and 0.5 Ohm, that damps the supply resonance to a peak of about 1.6 Ohm near 180 MHz, and the impedance stays near 1.5 Ohm through the 200 to 250 MHz dither band and under 0.6 Ohm at 0.8 to 1.0 GHz. That was computed by hand for ideal elements, and the kit's resistor value was not simulated on its own. The area is large (about 0.45 mm² a supply), and MOS decoupling can replace part of it at layout.
+The DCO and the output buffer return through vssa and every other block through vssd, each on its own package pin, in the top level and in every bench. Each domain has one decoupling block (`spice/decap.spice`) of about 1.24 nF: 600 pF of thin-oxide gates straight across the rails, and a damped branch of 400 pF of gates with 236 pF of MIM stacked over them behind 1 Ohm of high-resistance poly, whose model includes its contact heads. With the two pins' 2 nH the resonance sits near 90 MHz, between FREF and the dither band, at about 0.13 mm² a domain. The package's own resistance damps it today, and the branch halves the peak for a package of lower resistance.
+
+The supply bench is two decks, one a domain, because the whole top level reaches no operating point at the slow corner: Newton, gmin stepping and source stepping fail in the digital blocks, and ngspice's transient start never settles while the ring runs. The vdda deck takes the DCO at its own operating point, and the vddd deck holds CKV through 100 Ohm and starts from the transient operating point. At typical the two decks agree with a single top-level deck within 0.06% in the dither band.
 
 ## CPU time
 
