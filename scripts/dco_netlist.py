@@ -2,6 +2,7 @@
 # DCO netlist writer
 """Write spice/dco.spice, the ring DCO with its coarse and tracking banks."""
 
+import argparse
 import pathlib
 import sys
 
@@ -11,11 +12,13 @@ OUTPUT = ROOT / "spice" / "dco.spice"
 BITS = 7
 TRACKING = 63
 RINGS = ("ring1", "ring2", "ring3")
+CLOCK = "ring3"
 
 # coarse unit
 SWITCH = 1.0
 RETURN = 0.42
 PATH_LENGTH = 17
+VARACTOR_LENGTH = 0.42
 
 # bit drivers, sized against a bit of at least PADDED units
 PADDED = 16
@@ -143,22 +146,27 @@ def clock_load():
     return round(sum((0.84 * 3 + FIRST_STAGE * PADDED) * scale(bit) for bit in range(BITS)), 2)
 
 
-def retiming():
+def retiming(clock):
     load = clock_load()
-    lines = ["", "* clock the coarse register from ring1",
+    lines = ["", f"* clock the coarse register from {clock}",
              "* Each node drives one equal inverter, so the three nodes stay equally loaded. The spare",
              "* outputs carry a gate pad equal to the register's clock load.",
-             *inverter("retime", "retime", "ring1", 3, 6, note=f"about 4 into {load} um of flop clock gates"),
+             *inverter("retime", "retime", clock, 3, 6, note=f"about 4 into {load} um of flop clock gates"),
              "cwire_retime retime vssa 4f $ 40 um to the register"]
-    for node in (2, 3):
-        lines += inverter(f"retimespare{node}", f"retimespare{node}", f"ring{node}", 3, 6)
-        lines.append(nfet(f"retimepad{node}", "vssa", f"retimespare{node}", "vssa", load))
-        lines.append(f"cwire_retimespare{node} retimespare{node} vssa 4f")
+    for node in RINGS:
+        if node == clock:
+            continue
+        spare = f"retimespare{node[-1]}"
+        lines += inverter(spare, spare, node, 3, 6)
+        lines.append(nfet(f"retimepad{node[-1]}", "vssa", spare, "vssa", load))
+        lines.append(f"cwire_{spare} {spare} vssa 4f")
 
-    lines += ["", "* retime the coarse code on ring1 falling",
+    lines += ["", f"* retime the coarse code on {clock} falling",
               "* One register takes the whole word on one edge, so the bank never sees a mix of old and new",
-              "* bits. The flop and both stages behind it scale with the bit's switch load, and bits below",
-              "* 16 units carry a gate pad up to 16, so every gate moves at the same time."]
+              "* bits. On ring3's fall the gates move while ring1 is low and ring2 alone is high, which keeps",
+              "* the charge that closing plates dump and opening plates take small. The flop and both stages",
+              "* behind it scale with the bit's switch load, and bits below 16 units carry a gate pad up to",
+              "* 16, so every gate moves at the same time."]
     for bit in range(BITS):
         units = 2 ** bit
         size = scale(bit)
@@ -190,7 +198,7 @@ def middle():
             "* at start-up and at each coarse move they pass the charge of their offset into it.",
             "xmiddletop vdda vmid vssa sky130_fd_pr__res_high_po w=1.41 l=11 $ 2.8 and 1.6 kOhm set 0.36 of the supply from 1 kOhm for 0.4 mA",
             "xmiddlebottom vmid vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.6",
-            "xmiddlecap vmid vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, 3 ns against 1 kOhm, takes a start-up offset of 0.6 pC within 0.2 V",
+            "xmiddlecap vmid vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 5 ns against 1 kOhm, takes a start-up offset of 0.6 pC within 0.12 V",
             "cwire_vmid vmid vssa 10f $ 100 um across the bank"]
 
 
@@ -236,17 +244,22 @@ def varactors():
     for unit in range(TRACKING):
         node = RINGS[unit % 3]
         note = " $ gate length trades tracking span against the 1 MHz unit limit at the slow corner" if unit == 0 else ""
-        lines.append(f"xtrack{unit} track{unit} {node} track{unit} vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 "
+        lines.append(f"xtrack{unit} track{unit} {node} track{unit} vdda sky130_fd_pr__pfet_01v8 w=0.42 l={VARACTOR_LENGTH} "
                      f"{junctions(0.42)}{note}")
-    lines.append(f"xdither dither ring3 dither vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 {junctions(0.42)}")
+    lines.append(f"xdither dither ring3 dither vdda sky130_fd_pr__pfet_01v8 w=0.42 l={VARACTOR_LENGTH} {junctions(0.42)}")
     lines.append(".ends dco")
     return lines
 
 
 def main():
-    lines = header() + ring() + buffers() + retiming() + middle() + bank() + varactors()
-    OUTPUT.write_text("\n".join(lines) + "\n")
-    print(f"dco_netlist: wrote {OUTPUT.relative_to(ROOT)}, {sum(1 for line in lines if line.startswith('x'))} devices")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--clock", choices=RINGS, default=CLOCK, help="ring node that clocks the coarse register")
+    parser.add_argument("--output", type=pathlib.Path, default=OUTPUT)
+    options = parser.parse_args()
+
+    lines = header() + ring() + buffers() + retiming(options.clock) + middle() + bank() + varactors()
+    options.output.write_text("\n".join(lines) + "\n")
+    print(f"dco_netlist: wrote {options.output}, {sum(1 for line in lines if line.startswith('x'))} devices")
     return 0
 
 
