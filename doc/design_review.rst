@@ -121,7 +121,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - Both supply domains returned through one vss pin, and the damping resistor was a bare poly sheet of about 3.7 Ohm with its contact heads, about 2.3 Ohm in the 200 to 250 MHz dither band. The network was never simulated.
      - loses margin
      - Separate vssa and vssd pins, MOS and MIM decoupling, damping from the kit's high-resistance poly, and a supply bench.
-     - Comes later. No supply bench is in the tree.
+     - The supply and supply_digital benches (.ac of each domain through its package pins) hold the impedance at 50 MHz under 1.9 Ohm and over 200 to 250 MHz under 1.6 Ohm at every corner, rows of the project's own (1.31 and 0.95 Ohm at typical). The decoupling is thin-oxide gates and MIM damped by res_high_po, and vssa and vssd have their own pins.
    * - F8
      - The flyback bias current was (vddd - VGS)/R, so the line span moved 9.9% for a 5% supply drop and a delay parked near 4 ns moved about a sixth of a DCO period toward the worst code.
      - loses margin
@@ -131,7 +131,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The coarse switches were 0.42/0.15 um, so switched-in plates swung about ±0.24 V at typical and every ring node carried a lossy, noisy RC that moves with corner.
      - loses margin
      - Wider switches, a switched-in plate within about 0.1 V of ground, and switch noise in the noise estimate.
-     - Comes later with the DCO rework.
+     - The coarse switches are 1.0/0.15 um a unit, and the dco bench prints the largest swing of a switched-in plate (0.065, 0.079 and 0.054 V at typical, slow and fast). Switch noise is not in the noise estimate yet.
    * - F10
      - The dco bench timed rises 2 to 6 after start, while the ring was still 310 ppm slow of its value at 300 ns.
      - loses margin
@@ -146,7 +146,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The varactors' p+ regions sit on vddd-driven lines inside the vdda n-well, so if vddd leads vdda at power-up, 64 junctions conduct.
      - loses margin
      - The controls are driven from vdda-domain buffers or an equivalent arrangement.
-     - Comes later with a power-up run.
+     - The powerup bench ramps vddd 0.5 V ahead of vdda through the package with the controls driven by kit buffers, and its row holds the largest forward current of any bank or buffer junction within ten times that junction's steady-state current (0.067, 1.008 and 0.053 times at typical, slow and fast).
    * - F13
      - A ten-cycle top-level run cost 50 to 67 CPU-minutes, because every one of 3,400 MOSFETs is evaluated at every iteration and the XSPICE bridges added about 40% more points through rejected steps.
      - blocks landing
@@ -224,4 +224,109 @@ Last reading of the revised plan
      - A coarse move across 63 and 64 changes seven bits. Bit 6 drives 64 switches and bit 0 one, so a 30 ps lag of bit 6 runs the ring at code 0 meanwhile, about 37 ps of phase at 0.8 GHz.
      - loses the jitter row at every coarse move
      - c[6:0] is retimed inside the DCO on one CKV-derived edge, with each bit's driver scaled to its load.
-     - Comes later with the DCO rework.
+     - The DCO holds c[6:0] in a register of seven flip-flops clocked from ring3, each followed by stages scaled to its bit's load, and the dco bench moves the code from 63 to 64 while the ring runs and prints the phase step against an ideal move at the instant the bit-6 gates rise. The step is 9.0, 12.5 and 20.9 ps (typical, slow, fast), over the 5 ps of the project's own row (``umaret:spec:coarse_phase_step`` in ``signoff/pending``, three attempts in doc/attempts.md), because on one edge the plates of two ring nodes switch away from their node's low level.
+
+Review of the logic and the model
+---------------------------------
+
+The landing of the logic, the model and the reworked loop bench was reviewed in the same way: the circuits, the logic, the model and the benches were read side by side, small decks or copies of each part were run (the logic through Yosys and an OpenROAD placement with static timing, the DCO alone over 80 to 220 ns, the loop equations and the edge model on the committed corner cases, mutations of the loop bench's analysis under its unit tests), and a clean-clone CI run was read. M6 to M10 and M15 to M17 are assigned to later work on the logic's flow and on the corners, and they stay in ``signoff/pending`` until that work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The lock run's settling and undershoot were referred to the two cycles before the step, before a frequency offset between model and transistors has built its static phase error. With the loop's difference equations at the comparison gain, +750 ppm and a +0.4 step read "not settled", and with a -0.4 step a 12% DCO-gain error (38.6% peak error alone) read as 10.1% and 0.4%, a false pass.
+     - wrong figure
+     - A twin transistor run from the same state without the step, subtracted from the lock run cycle by cycle, and the pre-step offset from the model printed. The comparison is refused above 100 ppm where the twin does not run.
+     - ``tests/test_loop_step.py``: on synthetic edges with the model's dynamics, +750 ppm reads under 2% for both step signs once the twin is taken off, a 12% DCO-gain error fails for both, and the same offset without a twin reads as response. ``make loop-twin CORNER=C`` runs the twin beside the lock and window runs and subtracts it. In CI the twin is not run, because nine top-level decks at once would not fit in memory (see the changes from the plan): the loop bench prints ``prestep_offset_ppm`` at every corner and refuses the comparison above 100 ppm (``test_step_comparison_without_a_twin_is_refused_off_the_model``).
+   * - M2
+     - When the calibration flags failure the window run uses the default code, and the figure's text read as a calibrated code. Nothing showed what the calibration had to find.
+     - wrong figure
+     - The figure names the code in use and whether the calibration parked or flagged failure, and the model bench prints the noise curve that the meter read and the deterministic jitter at every delay code.
+     - The loop bench's jitter figures name the delay code and whether the calibration parked or flagged failure (``test_code_text_says_whether_the_calibration_parked``). The model bench prints the noise curve that the meter read and the deterministic jitter at every delay code under override, with the worst and the spread over codes as figures (``tests/test_code_sweep.py``).
+   * - M3
+     - The window run kept only the integrator and coarse code of the model's worst span and restarted the model from reset. On the typical case the worst eight-cycle span is 12.78 ps, while the model restarted from those presets reads 5.24 ps over the judged cycles.
+     - wrong figure
+     - Print the model's own run from the same presets over the same cycles beside the transistor figure, and choose presets and a FREF phase by model runs that reproduce the worst span within 1 ps, or say that none did.
+     - The loop bench searches 40 model runs (four start cycles, FREF left where the model puts it or moved by up to two TDC stages) for a start that reproduces the worst eight-cycle span within 1 ps, takes the one that moves FREF least, and prints the model's own figure over the same cycles (``model_window_djitter_ps``), with a text that says when no start reproduced the span (``tests/test_loop_step.py``, window start cases).
+   * - M4
+     - Seven mutations of the loop bench's analysis passed every unit test: the count check forced true, vdda counted twice, vddd's current taken at vdda's voltage, the step time dropped from the settling measure, the window start moved, the correction range widened by 2, and the lock flag reduced to "set once".
+     - wrong figure
+     - Tests that fail on each.
+     - Each mutation was applied by hand to a copy and fails at least one test: the count check forced true (``test_lock_run_with_one_clk_out_edge_removed_is_not_locked``), vdda counted twice and vddd's current at vdda's voltage (``test_supply_power_sums_each_pin_at_its_own_voltage``, 3.3 mA at 1.8 V and 1.1 mA at 1.71 V), the step time dropped (``tests/test_loop_step.py``), the window start moved (``test_window_run_is_judged_from_its_third_cycle``), the correction range widened (``test_correction_holds_the_bank_within_a_factor_of_two``, senses -2.2 and -0.45 fail, -1.8 and -0.55 pass), and the lock flag reduced to "set once" (``test_whole_lock_run_whose_flag_rises_and_falls_is_not_locked``).
+   * - M5
+     - The power figure is V·I of the two supplies over eight cycles, and the logic in co-simulation is not counted. The text did not say so.
+     - minor
+     - Say so, and add the logic's power from the flow once it exists.
+     - The power figure's text says that it is V·I of the vdda and vddd pins and that the logic in co-simulation is not counted (``test_power_text_says_that_the_logic_is_not_counted``). The logic's power waits for the flow.
+   * - M6
+     - The logic cannot meet 50 MHz: the half-cycle paths after the falling-edge capture, the filter's scale and adds and the calibration's divider run 33 to 40 ns in the slow library against 10 to 20 ns.
+     - blocks the flow rows
+     - Capture q and cv, register the edge indices, form PHE over a full cycle, and pipeline the filter's multiply and the calibration's multiply-accumulate and divider, with the extra latency in the model and the loop equations.
+     - Later work with the logic's flow (``review-m6`` and ``flow`` in ``signoff/pending``).
+   * - M7
+     - Three units of the logic do not parse in Yosys's native Verilog front end.
+     - blocks the flow
+     - The flow reads the logic through slang.
+     - ``make build`` reads the logic through ``read_slang``. The flow script is later work.
+   * - M8
+     - The calibration sweep has no cancel, so a ratio write, a preset load or a loss of lock during its 17,408 cycles leaves the delay code stepping and applies a park made from mixed readings.
+     - wrong behaviour
+     - Cancel on search, presets or loss, and clear done.
+     - Later work with the logic's flow (``review-m8`` in ``signoff/pending``).
+   * - M9
+     - The retimer window's reset value is a lag of +6 stages while the characterised lags are -1.0, +0.3 and -2.1 stages, and every bench writes the register, so no test runs with the reset value.
+     - wrong behaviour
+     - Reset to a window that covers the lags of all three corners.
+     - Later work with the logic's flow (``review-m9`` in ``signoff/pending``).
+   * - M10
+     - Three logic-bench cases cannot show their fault: the starts 30 and 50 MHz off pass if nothing ever locks, the target across a coarse step injects count errors only in the first states, and the lag case sets the register equal to the model's lag.
+     - wrong figure
+     - Each case must fail on a logic that does nothing, and the lag case runs with the register off the true lag.
+     - Later work with the logic's flow (``review-m10`` in ``signoff/pending``).
+   * - M11
+     - The loop equations used 1.5 cycles of latency, but in lock nearly every correction goes through the modulator, which adds 6.27 ns at typical. With it the bandwidth is 7 to 9% higher and the phase margin 66.0 to 66.6 degrees.
+     - wrong figure
+     - Latency of 1.5 cycles plus the modulator's delay from f to d, and the reset gains read from the registers.
+     - Not fixed as proposed. The reset gains are read from the register block (``test_gain_resets_come_from_the_register_block``). The modulator's delay was not added to the latency, because the edge model closed around the logic contradicts it: its step response follows the equations within 1.4% at 1.5 cycles and misses them by 5 to 12% with the delay added (``test_large_step_follows_the_logic_latency``, ``test_small_step_follows_the_logic_latency``; see the changes from the plan).
+   * - M12
+     - The DCO alone, with ideal supplies, drifted 171 ppm at coarse 40 and 558 ppm with every coarse unit off between its first 20 ns and 200 ns, because the plates of switched-off units float.
+     - blocks four rows
+     - Every coarse plate has a DC path with a time constant of a few nanoseconds and negligible loss at 1 GHz.
+     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): every coarse plate now returns to an internal node at 0.36 of the supply through 125 kOhm of res_xhigh_po (about 2 ns), cut while its unit is switched in. The drift is 3.1, 22.1 and 0.97 ppm (typical, slow, fast), so the row misses at slow (``umaret:spec:dco_drift`` in ``signoff/pending``, three attempts in doc/attempts.md). The planted fault ``floating_coarse_plates`` removes the paths, and the dco bench's drift row catches it (273 ppm at typical on a patched copy).
+   * - M13
+     - The ring moves 1,210 to 1,240 ppm per mV of supply, and vdda and vddd returned through one 0.5 Ohm ground pin, so FREF at 50 MHz against 229 MHz moved the DCO by 460 ppm and the bank controls driven from vddd added about 290 ppm.
+     - blocks four rows
+     - Separate vssa and vssd pins, the bank controls buffered inside the DCO from vdda, and the DCO's supply sensitivity printed at each corner.
+     - The top level and every bench feed vdda, vssa, vddd and vssd each through its own package pin, and the DCO buffers its tracking, dither and coarse controls from vdda. The dco bench prints ``ppm_per_mv`` at each corner (1,163, 1,121 and 1,123 ppm per mV). The loop bench's characterisation times the DCO under the loop's conditions and prints its offset from the fast-reference top level (``f_mid_offset_ppm``), and ``make frequency-check`` records that comparison from the model bench. On the first DCO, once the grounds were split, FREF at 50 MHz against 229 MHz moved the ring by under 1 ppm, and the kit buffers on vddd moved it by 315 ppm, which the buffers inside the DCO remove.
+   * - M14
+     - The sigma-delta disturbance that the calibration hunts is real but small: its code-dependent share of the phase error's variance is 1 to 5% of the TDC's quantisation, the meter needs a 25% peak, and the deterministic jitter moves at most 1 ps across the 64 codes. The claim that the fast corner sits at the edge of what the meter sees was untrue.
+     - wrong claim
+     - The calibration fails safe on this design, the documents say so with these figures, and the model bench prints the noise curve and the jitter at every code.
+     - The model bench prints the noise curve, the deterministic jitter at every code and the code-dependent share of the phase error's variance at every corner (``tests/test_code_sweep.py``). The README gives the figures of the last run and says that the calibration flags failure on this design. The deterministic jitter moved 6.8, 9.0 and 4.6 ps across the codes in development runs of the model bench (typical, slow, fast), more than the 1 ps of the finding, while the meter's curve stayed flat.
+   * - M15
+     - The flyback cells are not current-starved, because the starving PMOS puts about 8.4 fF on its drain against about 4 fF on the node it switches. With ideal currents the delay still moves ±7% over the supply.
+     - blocks review-c5
+     - A cell whose delay the starved current sets, and a bias that holds the parked codes within an eighth of a DCO period over supply and temperature.
+     - Later work on the corners (``review-m15`` and ``review-c5`` in ``signoff/pending``).
+   * - M16
+     - The TDC stage row judged the mean bin (21.57 ps at slow) while the bins alternate 25.4 and 18.2 ps, and four capture errors at slow were printed but judged by nothing.
+     - wrong figure
+     - Rows on the largest bin and on capture errors, with a regenerating flip-flop.
+     - Later work on the corners (``review-m16`` and ``tdc-bubbles`` in ``signoff/pending``).
+   * - M17
+     - Only CKV carried a route load in the top level, and the tdc bench loaded q with 2 fF while the loop deck used 7 fF.
+     - loses margin
+     - Estimated route loads on every net between blocks, defined once and shared by the top level and the block benches.
+     - Later work on the corners (``review-m17`` in ``signoff/pending``).
+   * - M18
+     - The TDC term of the jitter estimate used the largest bin, a falling-edge bin that the model never uses, and a fixed 32 tracking units, and the record dropped the falling-edge bins it measures.
+     - minor
+     - Take the bins at the lock point and the units in use from the record, and keep the falling-edge bins.
+     - The record keeps the falling-edge bins, and the edge model runs falling edges on them (``test_falling_edges_run_on_their_own_bins``). The jitter estimate's TDC term takes the bins where the rising edge sits in lock and the tracking units in use (``test_lock_bins_take_the_bins_where_the_rising_edge_sits_in_lock``, ``test_loop_sums_take_the_tdc_term_at_the_lock_point``).

@@ -156,7 +156,7 @@ The top-level transistor run rejected about one time point in six, and neither t
 
 ## Noise meter blind to the dither disturbance
 
-The model's flyback calibration flagged failure at typical and slow and kept the default code. On transistors a dither update moves CKV by at most 0.6 ps at typical and 1.2 ps at slow, while the TDC's bins are 16 and 22 ps, so PHE² over 256 cycles reads the same at every code (largest reading 1.02 times the mean at typical). The logic does what it must with such a curve. The fix belongs to the analog side (a larger disturbance to measure, or finer TDC bins) and is not made yet. At fast, with 0.4 ps kicks against 13 ps bins, one model bench run parked code 16 and the model bench in CI flagged failure, so the meter sits at the edge of what it can see there.
+The model's flyback calibration flagged failure at typical and slow and kept the default code. On transistors a dither update moves CKV by at most 0.6 ps at typical and 1.2 ps at slow, while the TDC's bins are 16 and 22 ps, so PHE² over 256 cycles reads the same at every code (largest reading 1.02 times the mean at typical). The logic does what it must with such a curve. The fix belongs to the analog side (a larger disturbance to measure, or finer TDC bins) and is not made yet. At fast, with 0.4 ps kicks against 13 ps bins, the code-dependent share of the phase error's variance is the smallest of the three corners, so the meter sees least there.
 
 ## Settling run not settled at the step
 
@@ -211,3 +211,39 @@ The rail reached its operating point within 2 mV by about 1 us when vddd ramped 
 ## Ring frequency creeping after start (open)
 
 With static controls and FREF at 50 MHz, the top level at typical settles its supplies within 8 ns, but the ring's frequency keeps rising by about 2.5 ppm a nanosecond to at least 60 ns, and by about 175 ppm from the 16 to 36 ns window to the window run's cycles at 51 to 211 ns (a 221 ns run outside signoff, 2,205 s of CPU). vdda and vddd stay within 10 uV meanwhile. pbias rises 2.6 mV over 10 to 110 ns and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. A model timed early in a run therefore reads the ring slow against a transistor run of 200 ns. The slow node must be found and settled before the top-level runs start, or the frequency timed over the runs' own span.
+
+## Start-up drift and carry step of the first DCO
+
+The dco bench's new rows failed on the first DCO. At code 63 the ring moved 130, 132 and 102 ppm (typical, slow, fast) between 20 to 40 ns and 180 to 200 ns after start-up, because the plates of switched-off coarse units had no DC path and pumped through their switch junctions. A move from 63 to 64 stepped the phase by 80, 200 and 35 ps against an ideal move, because bit 6 drove 64 switch gates through the same 1 kOhm drive as bit 0 drove one, and its plates were switched in at whatever level they had pumped to. With vddd 0.5 V ahead of vdda, the bank junctions carried 19 to 6,190 times their steady-state current, because the tracking and dither lines were p+ regions inside the vdda well driven from vddd. The DCO was rebuilt with a DC path on every plate, a coarse register inside the block and the bank controls buffered from vdda (see "Reworked DCO" below).
+
+## Switching a coarse plate in a three-stage ring
+
+A first rework retimed the coarse code on one edge, which put the bit-0 and bit-6 gates within 3.5 ps of each other. A plate held at mid-rail while off then dumped its charge on the ring when switched in, and the newly released plates dipped below ground until their DC path lifted them, so the period at code 64 crept by about 2,500 ppm over eight periods. Switching each plate while its own ring node is low avoids both, because the plate then sits near 0 V at the switch and starts from the right mean when released. In a three-stage ring every node is either moving or driving one that moves, so no single instant suits every plate, and the step left about 13 ps whose sign followed a 0.1-period shift of the switch instant. That rework ran 5.5 to 7.5 times slower than the first DCO with a resistor and a switch for each of the 127 units, and it was not kept.
+
+## Kit poly resistor overflowing in the operating point
+
+The res_xhigh_po model writes its body as an expression of its own voltage. During ngspice's direct Newton attempt at the top level's operating point, the weakly held coarse plates reached 1e156 V and more, the expression overflowed, and ngspice printed "out of range for ^", which voids a run. The loop deck and the characterisation's top-level decks now skip the direct attempt (`option noopiter`), and gmin stepping gives the same operating point to ten digits at all three corners.
+
+## MOS decoupling wired with its gate on ground
+
+The first MOS decoupling listed its terminals as vdd, vss, vss, vss, which puts the gate on vss because the kit's order is drain, gate, source, bulk. Each device then gave only its overlap capacitance, and vdda resonated at 216 MHz with 5.5 Ohm in the dither band. A one-device .ac check found it, and the gates now sit on vdd (8.0 fF/um² at 1.8 V).
+
+## Top level without an operating point at the slow corner
+
+For the supply bench the whole top level at the slow corner reached no operating point: Newton, gmin stepping and source stepping failed in the digital blocks, and the transient start never settled while the ring ran. Start values on the ring, rshunt, more gmin and source steps and FREF held high did not help. The bench now has one deck a domain, and the two agree with the single deck within 0.06% where that deck converges.
+
+## Bank controls from vddd moving the ring
+
+Under the loop's conditions the first DCO ran 315 ppm faster than in the fast-reference top level, and the whole difference came from the drivers: kit buffers on vddd against 1 kOhm from an ideal 1.8 V. FREF at 50 MHz against 229 MHz moved it by under 1 ppm once the grounds were split. The bank controls are now buffered inside the DCO from vdda.
+
+## Noise deck growing to 12.6 GB
+
+The bias-point noise deck kept every .noise plot, with a vector for each device. With the reworked DCO it reached 12.6 GB and the kernel ended two runs for lack of memory. The deck now destroys each plot once it is written, which gave the same noise (-101.1 dBc/Hz at 1 MHz at typical) and cut its CPU from 12.6 to 5.0 s.
+
+## Top-level decks filling the memory
+
+A deck of the whole top level holds about 2.9 GB, most of it the kit's per-instance model parameters. The characterisation's three loop-condition decks and the fast-reference deck at three corners in two benches, or nine transistor runs, would need more than the machine's 24 GB. Every top-level deck now first takes one of six memory slots, and the lock run's twin runs only in `make loop-twin`.
+
+## First delay code carrying the lock transient
+
+The model bench's sweep of every delay code starts three cycles after lock, while PHE still decays for 50 to 100 cycles, and the calibration's 16-sample wait covers only part of it. Code 0 therefore reads 1.54, 0.80 and 1.48 times the mean reading at typical, slow and fast, and at typical and fast that reading alone passes the calibration's peak ratio. The other codes do not repeat it, so the calibration still flags failure. A longer wait before code 0 in the logic is the fix, and it is not made yet (`calibration-model` in `signoff/pending`).
