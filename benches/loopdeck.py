@@ -157,6 +157,41 @@ def memory_slot(name, folder=SLOT_FOLDER, count=None, pause=2.0):
         handle.close()
 
 
+# Launch gate
+# Other decks, such as the block benches and the phase-noise decks, also grow to a few GB, so a deck starts only
+# once the memory it needs is free, one start at a time, and after a top-level deck the next start waits until
+# that deck has built its circuit.
+LAUNCH_SETTLE = 20.0
+TOP_LEVEL_NEED = 6e9
+DECK_NEED = 3e9
+
+
+def available_memory(path="/proc/meminfo"):
+    """MemAvailable in bytes."""
+    text = Path(path).read_text()
+    found = re.search(r"^MemAvailable:\s+(\d+) kB", text, re.M)
+    if not found:
+        raise SimulationError(f"{path} gives no MemAvailable")
+    return int(found[1]) * 1024
+
+
+@contextmanager
+def launch_gate(name, need, folder=SLOT_FOLDER, pause=2.0, settle=LAUNCH_SETTLE, memory=available_memory):
+    """Start one deck at a time, once `need` bytes are free, and hold the next start while this one builds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "launch", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            if memory() < need:
+                log(f"* {name} waits for {need / 1e9:.0f} GB of free memory")
+                while memory() < need:
+                    time.sleep(pause)
+            yield
+            time.sleep(settle)
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
 def run_spice(corner, name, text, raw=False, span=None):
     """Run one deck in the run folder and return its log, raising on any failure.
 
@@ -167,10 +202,12 @@ def run_spice(corner, name, text, raw=False, span=None):
     logfile = corner.folder / f"{name}.log"
 
     # Take the CPU time from this child alone, because two runs may go side by side
-    slot = memory_slot(name) if TOP_LEVEL in text else nullcontext()
+    top = TOP_LEVEL in text
+    slot = memory_slot(name) if top else nullcontext()
     with slot, open(logfile, "w") as out:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
-                                   stderr=subprocess.STDOUT)
+        with launch_gate(name, TOP_LEVEL_NEED if top else DECK_NEED, settle=LAUNCH_SETTLE if top else 0.0):
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                                       stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime

@@ -524,3 +524,25 @@ def test_memory_slot_waits_until_a_slot_frees(tmp_path):
     assert entered.wait(5)
     thread.join(5)
     assert loopdeck.take_slot(tmp_path, 1) is not None
+
+
+def test_available_memory_reads_meminfo_and_refuses_a_file_without_it(tmp_path):
+    from benches import loopdeck
+    good = tmp_path / "meminfo"
+    good.write_text("MemTotal:       24000000 kB\nMemFree:         1000 kB\nMemAvailable:    2000000 kB\n")
+    assert loopdeck.available_memory(good) == 2000000 * 1024
+    bad = tmp_path / "garbled"
+    bad.write_text("MemTotal:       24000000 kB\n")
+    with pytest.raises(loopdeck.SimulationError):
+        loopdeck.available_memory(bad)
+
+
+def test_launch_gate_waits_for_memory_and_starts_one_deck_at_a_time(tmp_path):
+    from benches import loopdeck
+    readings = iter([1e9, 2e9, 5e9])
+    with loopdeck.launch_gate("deck", 4e9, tmp_path, pause=0.0, settle=0.0, memory=lambda: next(readings)):
+        with open(tmp_path / "launch", "a") as other:
+            import fcntl
+            with pytest.raises(BlockingIOError):
+                fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    assert next(readings, None) is None

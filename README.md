@@ -70,7 +70,16 @@ make check
 
 `make check` builds the logic, runs the unit tests (`python3 -m pytest` and `tests/rtl/run.sh`) beside `signoff run signoff/umaret.toml`, prints their output once the sign-off ends, and then prints each bench's CPU time. CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
-Two longer runs stay outside CI, and their output is recorded in doc/runs/: `make loop-whole CORNER=typical` runs the loop bench with a 48-cycle lock run, long enough to judge the lock flag as well, and `make tdc-sweep` runs the TDC decoder sweep at the fast corner.
+Longer runs stay outside CI, and their output is recorded in doc/runs/ when they have been made:
+
+| Target | Run |
+|---|---|
+| `make loop-whole CORNER=C` | the loop bench with a 48-cycle lock run, long enough to judge the lock flag as well |
+| `make loop-twin CORNER=C` | the loop bench with the lock run's twin (the same start without the FREF step) beside the lock and window runs, taken off the step response cycle by cycle |
+| `make frequency-check CORNER=C` | the model bench timing the DCO both under the loop's conditions and in the fast-reference top level, and their difference |
+| `make tdc-sweep` | the TDC decoder sweep at the fast corner |
+
+A deck of the whole top level holds about 2.9 GB of memory. Every bench that runs one first takes one of the memory slots under `build/slots` (one for each 4 GB of the machine's memory, six on a 24 GB machine), so the benches of one checkout never run more of them at once than the memory holds, and every deck that a bench starts waits until the memory it needs is free. That is also why CI runs the loop bench without the twin: at each corner it refuses the model comparison when the lock run's pre-step offset from the model exceeds 100 ppm.
 
 While working on one block, run one bench at one corner, for example `make sim BENCH=dco CORNER=typical`, which calls `signoff sim signoff/umaret.toml dco --corner typical`.
 
@@ -78,7 +87,7 @@ While working on one block, run one bench at one corner, for example `make sim B
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, the top-level netlist `umaret.spice`, the package and decoupling |
+| spice/ | one block a file (the DCO written by `scripts/dco_netlist.py`), the top-level netlist `umaret.spice`, the package and decoupling |
 | rtl/ | the logic, one unit a file |
 | model/ | the loop model: characterisation on transistors, loop equations, phase noise, edge-by-edge model, cocotb closed loop |
 | benches/ | ngspice decks, the model, loop and logic benches, and the measurement code |

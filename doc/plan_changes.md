@@ -49,7 +49,7 @@ The co-simulated logic starts from its reset values, so a transistor run cannot 
 
 When the window run cannot be measured, the bench logs why and takes power_mw from the lock run's last 8 cycles. ngspice's CPU time is taken for each run from its own process, because the two runs share the bench's process.
 
-The plan runs a third transistor run beside the lock run, its twin from the same state without the step, and takes the twin's phase error off the lock run's cycle by cycle before settling and undershoot are measured. In CI the twin is not run. A deck of the whole top level holds about 2.9 GB of memory, so nine transistor runs at once (three at each corner) would need about 26 GB on a 24 GB machine, and six already leave little room for the characterisation. The twin therefore runs only in `make loop-twin CORNER=C`, which runs the lock run, the twin and the window run side by side at one corner. In CI the bench prints the lock run's pre-step offset from the model (its mean clk_out frequency over the two cycles before the step against the model lock run's over the same cycles, from the same state), and it refuses the settling and peak comparison when that offset exceeds 100 ppm. Every bench that runs a top-level deck first takes one of six memory slots, lock files shared by the benches of one checkout, so that no more of those decks run at once than the memory holds.
+The plan runs a third transistor run beside the lock run, its twin from the same state without the step, and takes the twin's phase error off the lock run's cycle by cycle before settling and undershoot are measured. In CI the twin is not run. A deck of the whole top level holds about 2.9 GB of memory, so nine transistor runs at once (three at each corner) would need about 26 GB on a 24 GB machine, and six already leave little room for the characterisation. The twin therefore runs only in `make loop-twin CORNER=C`, which runs the lock run, the twin and the window run side by side at one corner. In CI the bench prints the lock run's pre-step offset from the model (its mean clk_out frequency over the two cycles before the step against the model lock run's over the same cycles, from the same state), and it refuses the settling and peak comparison when that offset exceeds 100 ppm. Every bench that runs a top-level deck first takes one of six memory slots, lock files shared by the benches of one checkout, so that no more of those decks run at once than the memory holds. Every deck that the benches start themselves also waits until the memory it needs is free (6 GB for a top-level deck, 3 GB for another), one start at a time, because the block benches and the phase-noise decks grow to 2 or 3 GB each. Without that gate, six top-level decks and three phase-noise decks ran at once in a CI run, and the kernel ended one of them for lack of memory.
 
 A slow-corner configuration will put the extracted DCO into the dco, duty, model and loop benches under the same limits once the DCO is laid out.
 
