@@ -66,6 +66,18 @@ RAIL_MARGIN = 0.1
 POWER_CYCLES = 8
 
 
+def model_window_refusal(worst, limit=MODEL_WINDOW_LIMIT):
+    """Why the transistor window's deterministic jitter cannot pass, or None when the model's worst window fits.
+
+    The transistor runs still go on, so that lock, power, spur and the step comparison are judged.
+    """
+    if not math.isfinite(worst):
+        return "the model's worst 0.5 us window is not a number"
+    if worst > limit:
+        return f"the model's worst 0.5 us window is {worst * 1e12:.1f} ps, over {limit * 1e12:.0f} ps"
+    return None
+
+
 def figure(name, value, run):
     """Print one figure after a log line that names its run."""
     if not math.isfinite(value):
@@ -468,9 +480,9 @@ def main():
                f"{code_text(source['code'], source['failed'])})")
         figure("model_djitter_median_ps", source["median"] * 1e12, run)
         figure("model_djitter_worst_ps", source["worst"] * 1e12, run)
-        if source["worst"] > MODEL_WINDOW_LIMIT:
-            raise SimulationError(f"the model's worst 0.5 us window is {source['worst'] * 1e12:.1f} ps, over "
-                                  f"{MODEL_WINDOW_LIMIT * 1e12:.0f} ps")
+        model_refusal = model_window_refusal(source["worst"])
+        if model_refusal:
+            log(f"* {model_refusal}")
 
         # Model runs from the states that the transistor runs start from
         cycles = WHOLE_CYCLES if mode == "whole" else LOCK_CYCLES
@@ -518,7 +530,11 @@ def main():
             run = (f"window run ({WINDOW_SPAN} cycles on transistors in the tracking gear with "
                    f"{code_text(source['code'], source['failed'])}, from the model's presets and FREF phase "
                    f"{WINDOW_LEAD} cycles before the span)")
-            figure("djitter_pp_ps", window["tie"] * 1e12, run)
+            if model_refusal:
+                log(f"* deterministic jitter not judged ({model_refusal}): window run TIE "
+                    f"{window['tie'] * 1e12:.2f} ps pp")
+            else:
+                figure("djitter_pp_ps", window["tie"] * 1e12, run)
             figure("ref_spur_dbc", window["spur"], run)
             figure("power_mw", window["power"] * 1e3, f"window run (over its last {WINDOW_SPAN} cycles, {POWER_TEXT})")
         figure("model_window_djitter_ps", start["tie"] * 1e12,

@@ -546,3 +546,13 @@ def test_launch_gate_waits_for_memory_and_starts_one_deck_at_a_time(tmp_path):
             with pytest.raises(BlockingIOError):
                 fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
     assert next(readings, None) is None
+
+
+@pytest.mark.parametrize("worst, refused", [(39.9e-12, False), (40.1e-12, True), (58.6e-12, True),
+                                            (float("nan"), True)])
+def test_model_window_over_its_limit_withholds_the_transistor_jitter(worst, refused):
+    from benches import loop
+    text = loop.model_window_refusal(worst)
+    assert (text is not None) == refused
+    if refused and worst == worst:
+        assert f"{worst * 1e12:.1f} ps" in text
