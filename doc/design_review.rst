@@ -181,7 +181,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - A quiet transistor window can pass while the model's worst window misses 40 ps.
      - wrong figure
      - The window run starts from the model's worst window, and the bench fails when the model's worst window exceeds 40 ps.
-     - The loop bench runs the model's cold start through calibration, prints the median and worst 0.5 us window (``model/windows.py``, tested in ``tests/test_edge.py`` with the worst window in both orders), and stops with a failure before its transistor runs when the worst exceeds 40 ps. The window run starts from the integrator and coarse code that the model held two cycles before its worst eight-cycle span. The model's worst window is 12.7, 24.9 and 8.0 ps (typical, slow, fast).
+     - The loop bench runs the model's cold start through calibration, prints the median and worst 0.5 us window (``model/windows.py``, tested in ``tests/test_edge.py`` with the worst window in both orders), and withholds the transistor window's deterministic jitter, so that row fails, when the worst exceeds 40 ps (``test_model_window_over_its_limit_withholds_the_transistor_jitter``). The window run starts from the integrator and coarse code that the model held two cycles before its worst eight-cycle span. The model's worst window is 12.7, 24.9 and 8.0 ps (typical, slow, fast).
    * - C5
      - A delay parked at about 7 ns drifts by about 8% over the supply range, half a DCO period, onto the worst phase.
      - loses margin

@@ -242,7 +242,7 @@ The bias-point noise deck kept every .noise plot, with a vector for each device.
 
 ## Top-level decks filling the memory
 
-A deck of the whole top level holds about 2.9 GB, most of it the kit's per-instance model parameters. The characterisation's three loop-condition decks and the fast-reference deck at three corners in two benches, or nine transistor runs, would need more than the machine's 24 GB. Every top-level deck now first takes one of six memory slots, and the lock run's twin runs only in `make loop-twin`.
+A deck of the whole top level holds about 2.9 GB, most of it the kit's per-instance model parameters. The characterisation's three loop-condition decks and the fast-reference deck at three corners in two benches, or nine transistor runs, would need more than the machine's 24 GB. Every top-level deck now first takes one of six memory slots, and the lock run's twin runs only in `make loop-twin`. In the first CI run with the slots, six top-level decks ran beside three phase-noise decks of 2.2 GB each and the dco benches, and the kernel ended the slow corner's loop-condition deck for lack of memory. Every deck that a bench starts now also waits until the memory it needs is free, one start at a time.
 
 ## First delay code carrying the lock transient
 

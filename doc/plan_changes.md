@@ -41,7 +41,7 @@ The loop bench has the plan's form. It characterises the blocks as the model ben
 | lock run | 13 reference cycles on transistors at the comparison gains (proportional path alone, alpha 92, gear hold), with a 0.4 DCO-cycle FREF step at cycle 2 | locked, settling_error_pct, peak_error_pct |
 | window run | 10 reference cycles on transistors in the tracking gear with the calibrated delay code | djitter_pp_ps, ref_spur_dbc and power_mw over the last 8 cycles |
 
-The bench stops with a failure when the model's worst 0.5 us window exceeds 40 ps, before either transistor run starts.
+When the model's worst 0.5 us window exceeds 40 ps, the bench withholds the transistor window's deterministic jitter, so that row fails, and it still runs the transistor runs, so that lock, power, spur and the step comparison are judged. It first stopped before its transistor runs, and a model window of 58.6 ps at the slow corner then left lock unjudged there.
 
 The co-simulated logic starts from its reset values, so a transistor run cannot take the modulator's accumulator or the filter's history from the model. Each run therefore starts from reset values (presets and the gains of that run), with FREF placed at the phase that the model reaches 24 cycles after it loads the same values, and it is compared with that model run. For the window run the integrator preset is the tracking word that the model's cold start held two cycles before its worst eight-cycle span (to 1/8 unit), with the coarse code it held there. The window is refused when its mean frequency is more than 100 ppm from the model's over the same cycles.
 
