@@ -247,3 +247,7 @@ A deck of the whole top level holds about 2.9 GB, most of it the kit's per-insta
 ## First delay code carrying the lock transient
 
 The model bench's sweep of every delay code starts three cycles after lock, while PHE still decays for 50 to 100 cycles, and the calibration's 16-sample wait covers only part of it. Code 0 therefore reads 1.54, 0.80 and 1.48 times the mean reading at typical, slow and fast, and at typical and fast that reading alone passes the calibration's peak ratio. The other codes do not repeat it, so the calibration still flags failure. A longer wait before code 0 in the logic is the fix, and it is not made yet (`calibration-model` in `signoff/pending`).
+
+## Reworked DCO settling over the first tens of nanoseconds (open)
+
+The reworked DCO holds its frequency within 3, 22 and 1 ppm between 20 to 40 ns and 180 to 200 ns after start-up (dco bench), but it moves several hundred ppm in the first 30 ns, while its plates, their return node and the supplies settle after the ring starts. The characterisation's decks time the ring inside that span. In the CI run of this release the dither deck's two d-low windows, 20 ns apart, differed by 691, 960 and 148 kHz (typical, slow, fast), so the dither unit was read as 0.267, 0.169 and 0.274 MHz against tracking units of 0.682, 0.865 and 0.348 MHz, and the loop-condition deck drifted 264 to 295 ppm at slow between its first two and last two modulator patterns (11 to 51 ns). With a dither unit that small the model's fractional steps are compressed, and its worst 0.5 us window rose to 33.0 ps at typical and 58.6 ps at slow. The fix is to start every characterisation deck's timing, and the transistor runs' FREF placement, after the ring has settled (about 40 ns), which is not made in this release.
