@@ -91,7 +91,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The jitter and spur figures measured the loop's start transient. Perfect edges 742 ppm off gave 88 ps and -36.5 dBc through the project's own measures, and the characterisation ran at a 20 ps step against the loop run's 10 ps, which alone moves the ring by about 650 ppm.
      - wrong figure
      - Every transistor run starts in lock from the model's state, characterisation decks use the loop run's maximum step, a window more than 100 ppm from the model's frequency fails (P4), and the spur is taken after the window's mean frequency is removed.
-     - The characterisation decks, which the loop bench now shares with the model, use the loop run's maximum step. Both transistor runs start from the model's state. The window run refuses a window more than 100 ppm from the model run from the same presets, and takes the spur with the window's mean frequency removed (``test_window_figures_refuse_a_window_off_the_model`` and ``test_window_figures_remove_a_frequency_offset_that_the_model_shares`` in ``tests/test_loop_measures.py``, ``test_spur_of_a_pure_frequency_offset_is_removed_with_its_mean`` in ``tests/test_measure.py``). In the first window runs the transistors ran 404 to 977 ppm from the model, so every window was refused. The cause is the record's frequency, taken early in a run with FREF at 229 MHz (doc/attempts.md).
+     - The characterisation decks, which the loop bench now shares with the model, use the loop run's maximum step. Both transistor runs start from the model's state. The window run refuses a window more than 100 ppm from the model run from the same presets, and takes the spur with the window's mean frequency removed (``test_window_figures_refuse_a_window_off_the_model`` and ``test_window_figures_remove_a_frequency_offset_that_the_model_shares`` in ``tests/test_loop_measures.py``, ``test_spur_of_a_pure_frequency_offset_is_removed_with_its_mean`` in ``tests/test_measure.py``). In the first window runs the transistors ran 404 to 977 ppm from the model, so every window was refused. After the DCO and supply rework and the characterisation under the loop's conditions, the windows came within 85.2 and 32.8 ppm of the model at typical and fast in the CI run of this release (doc/attempts.md).
    * - F2
      - The correction check regressed the word on the PHE before it, both logic outputs, so its slope is -alpha whatever the DCO does and a tracking bank wired with the wrong sense passes.
      - wrong figure
@@ -156,7 +156,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The model-against-transistor comparison could not be made, because the transistor run had no step and ten cycles in the tracking gear cannot show settling (1.6 us at slow).
      - blocks a row
      - A lock run with a 0.4-cycle step at the comparison gains (P3), compared with the model started from the same state.
-     - The loop bench's lock run applies the 0.4-cycle step at the comparison gains on transistors and in the model from the same presets and FREF phase. At fast the settling time is within 5.7% and the undershoot within 16.0% of the model. At typical and slow the transistor phase error has not settled within 13 cycles, because of the same frequency offset as in F1 (doc/attempts.md).
+     - The loop bench's lock run applies the 0.4-cycle step at the comparison gains on transistors and in the model from the same presets and FREF phase. At fast the settling time is within 5.7% and the undershoot within 16.0% of the model. In the CI run of this release the fast corner agreed within 0.70% in settling and 2.09% in undershoot, and at typical the comparison was refused for a pre-step offset of +237.6 ppm (doc/attempts.md).
    * - F15
      - The behavioural blocks were not fitted to the transistors: no TDC offset, no TDC-to-retimer lag, a dither unit taken equal to a tracking unit, and no dither disturbance, because every characterisation held f at 0.
      - loses margin

@@ -24,38 +24,45 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (so `signoff run signoff/umaret.toml`) in a clean clone, on the sources of this release before its last edits, which touched only documents and the reasons in the list of open items. Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against the specification's limit. A row that is open stands in `signoff/pending` under the key given.
+The figures below come from one whole run of `.ci/run` in a clean clone (so `signoff run signoff/umaret.toml`) on the sources of this release before its last edits. Those edits made the loop bench withhold only its jitter figure, rather than stop, when the model's worst window is over 40 ps, and touched documents and the list of open items, so the loop bench's slow corner, which that run stopped before its transistor runs, has no figures here (see below). Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
 
 | Row | Limit | Typical | Slow | Fast | Status | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, banks full | at most 0.8 GHz | 0.487 | 0.355 | 0.688 | met | dco bench, schematic |
-| Highest frequency, banks empty | at least 1.0 GHz | 1.779 | 1.427 | 2.232 | met | dco bench, schematic |
-| Least adjacent coarse overlap | at least 20% | 201.1 | 180.7 | 242.6 | met | dco bench, schematic |
-| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.630 | 0.901 | 0.472 | met | dco bench, schematic |
-| Tracking span in coarse steps (plan) | at least 2.5 | 2.95 | 2.76 | 3.32 | met | dco bench, schematic |
-| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.6 to 51.9 | 48.9 to 53.1 | 51.1 to 52.9 | met | duty bench, schematic |
-| TDC span | at least 1.25 ns | 1.797 | 2.394 | 1.410 | met | tdc bench, schematic |
+| Lowest frequency, banks full | at most 0.8 GHz | 0.466 | 0.335 | 0.659 | met | dco bench, schematic |
+| Highest frequency, banks empty | at least 1.0 GHz | 1.552 | 1.228 | 1.976 | met | dco bench, schematic |
+| Least adjacent coarse overlap | at least 20% | 236.4 | 187.3 | 310.0 | met | dco bench, schematic |
+| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.688 | 0.864 | 0.536 | met | dco bench, schematic |
+| Tracking span in coarse steps (plan) | at least 2.5 | 3.22 | 2.71 | 4.01 | met | dco bench, schematic |
+| Start-up drift at code 63 (own row) | at most 20 ppm | 3.1 | 22.1 | 0.97 | open, `umaret:spec:dco_drift` | dco bench, schematic: 20 to 40 ns against 180 to 200 ns after start-up |
+| Coarse 63 to 64 phase step (own row) | at most 5 ps | 9.0 | 12.5 | 20.9 | open, `umaret:spec:coarse_phase_step` | dco bench, schematic: against a move of the period at the instant the bit-6 gates rise |
+| Bank junctions at power-up, vddd 0.5 V ahead (own row) | at most 10 times leakage | 0.067 | 1.008 | 0.053 | met | powerup bench, schematic |
+| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.9 to 52.2 | 51.6 to 53.4 | 51.5 to 52.9 | met | duty bench, schematic |
+| Supply impedance at 50 MHz, vdda and vddd (own row) | at most 1.9 Ohm | 1.31, 1.31 | 1.30, 1.30 | 1.32, 1.32 | met | supply and supply_digital benches, schematic, .ac through the package |
+| Supply impedance over 200 to 250 MHz, vdda and vddd (own row) | at most 1.6 Ohm | 0.95, 0.95 | 0.99, 0.99 | 0.93, 0.92 | met | supply and supply_digital benches, schematic |
+| TDC span | at least 1.25 ns | 1.796 | 2.394 | 1.409 | met | tdc bench, schematic |
 | TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | met | tdc bench, schematic |
 | Flyback line span | at least 5.0 ns | 7.012 | 9.062 | 5.482 | met | flyback bench, schematic |
-| Lock from cold start | at most 20 us | 10.04 | 9.96 | 10.06 | met | model bench, model: RTL in Icarus around the edge model, reset release to lock flag |
-| Bandwidth | 0.8 to 4 MHz | 1.542 | 1.454 | 1.479 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
-| Phase margin | at least 45° | 68.5 | 68.8 | 68.7 | met | model bench, model: loop equations |
-| Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.84 | 5.28 | 3.21 | met | model bench, model: estimate from device noise and simulated sensitivities |
-| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word |
-| Deterministic jitter, peak-to-peak | at most 40 ps | | | | open, `umaret:spec:deterministic_jitter` | loop bench, window run refused at every corner: the transistors ran +746, +977 and +404 ppm from the model started from the same state (unjudged TIE 119.9, 154.9 and 64.9 ps, mostly that ramp); the model's worst 0.5 us window over 20 us is 12.7, 24.9 and 8.0 ps (loop and model benches, model) |
-| Reference spur | at most -35 dBc | | | | open, `umaret:spec:reference_spur` | loop bench, window run refused for the same offset (unjudged -49.2, -49.3 and -50.8 dBc with the mean frequency removed) |
-| Supply power at 1.0 GHz | at most 24 mW | 12.10 | | | met | loop bench, last 8 cycles of the lock run, because the window run was refused |
-| Model against transistors, settling and peak error | at most 20% each | not settled | not settled | 5.72, 15.95 | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state; at typical and slow the same frequency offset leaves the transistor phase error outside the 10% band at the end of the run |
+| Lock from cold start | at most 20 us | 9.94 | 10.00 | 9.94 | met | model bench, model: RTL in Icarus around the edge model, reset release to lock flag |
+| Bandwidth | 0.8 to 4 MHz | 1.489 | 1.463 | 1.528 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
+| Phase margin | at least 45° | 68.6 | 68.7 | 68.5 | met | model bench, model: loop equations |
+| Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.30 | 4.11 | 2.79 | met | model bench, model: estimate from device noise and simulated sensitivities |
+| Closed loop locked | 1 | 1 | | 1 | met at typical and fast | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word (-0.681 MHz a unit at typical against -0.682 characterised); slow not run (see below) |
+| Deterministic jitter, peak-to-peak | at most 40 ps | 37.4 | | 5.65 | open, `umaret:spec:deterministic_jitter` | loop bench, window run on transistors in the tracking gear with the default delay code 32 (the calibration flagged failure), 85.2 and 32.8 ppm from the model over the same cycles; the model's own figure over those cycles 28.4 and 6.44 ps; at slow the model's worst 0.5 us window is 58.6 ps, so the transistor figure is withheld |
+| Reference spur | at most -35 dBc | -63.2 | | -63.7 | open, `umaret:spec:reference_spur` | loop bench, the same window runs, with the mean frequency removed; slow not run |
+| Supply power at 1.0 GHz | at most 24 mW | 13.56 | | | met | loop bench, window run, V·I of the vdda and vddd pins over its last 8 cycles (the logic in co-simulation is not counted) |
+| Model against transistors, settling and peak error | at most 20% each | refused (4.0, 10.1 unjudged) | | 0.70, 2.09 | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state; refused at typical, where the lock run ran +237.6 ppm from the model before the step and CI runs no twin; slow not run |
 | Logic bench, failed checks | 0 | 4 of 25 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical, the parked code at the supply and temperature ends, and the parked code at the line's ends with ring-shaped noise at slow and fast fail |
 | Logic bench, cases | at least 8 | 25 | | | met | logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
 | Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |
 
-The model's flyback calibration flagged failure at every corner in this run and kept the default code, because a dither update moves CKV by only 0.4 to 1.2 ps on transistors against TDC bins of 13 to 22 ps, so the noise meter reads a nearly flat curve (`calibration-model` in `signoff/pending`). An earlier model bench run at fast parked code 16. The model's deterministic jitter figures are for that default code.
+The loop bench of that run stopped at the slow corner before its transistor runs, because the model's worst 0.5 us window there was 58.6 ps, over the 40 ps limit. The bench now withholds only the transistor jitter figure in that case and goes on, so lock, spur, power and the step comparison are judged at slow too. That change came after the run, so the slow corner's loop figures are not in the table.
 
-The transistors run 400 to 1000 ppm faster than the model at the same word, so the window run's figures are refused and the lock run does not settle at typical and slow. The record takes the DCO's frequency early in a top-level run with FREF at 229 MHz and ideal control drive, while the loop runs with FREF at 50 MHz and drives the banks through kit buffers from vddd. doc/attempts.md gives the runs that found this.
+The reworked DCO holds its frequency once settled, but it moves several hundred ppm in its first 30 ns, and the characterisation times the dither unit and the loop-condition frequency inside that span. The dither unit was therefore read as 0.39, 0.19 and 0.79 of a tracking unit (typical, slow, fast), which compresses the model's fractional steps and raises its worst 0.5 us window to 33.0 ps at typical and 58.6 ps at slow (6.2 ps at fast). At fast, where the ring settles fastest, the transistors ran within 33 ppm of the model and the step response agreed within 0.7% in settling and 2.1% in undershoot. doc/design_failures.md ("Reworked DCO settling over the first tens of nanoseconds") gives the figures, and doc/attempts.md the attempts at each open row.
 
-Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 3.59 mW and output buffer 1.51 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
+On this design the flyback calibration flags failure and keeps its default code (32) at every corner, which is its specified safe behaviour. The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 145, 44 and 1.5% of the TDC's quantisation (typical, slow, fast) and the deterministic jitter moved 14.1, 5.2 and 3.1 ps across the codes, against 2.1, 6.1 and 0.1 ps with the disturbance removed, but those figures rest on the mis-weighted dither unit above. On the first DCO the design review of the logic and the model found the share at 1 to 5%, too small for the meter. In this run the meter's curve peaked 44.9, 12.7 and 2.9% above its mean, the typical peak at code 0, which still carries the lock transient, and the calibration flagged failure at every corner (`calibration-model` in `signoff/pending`).
+
+Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 4.98 mW and output buffer 1.51 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
 
 ## Running it
 

@@ -180,7 +180,7 @@ The loop bench first took CKV's offset from FREF as the median over every cycle 
 
 ## Record's frequency off the loop's (open)
 
-In the lock and window runs the transistors ran 404 to 977 ppm faster than the model at the same word. The record takes the DCO's frequency from 5 to 16 ns into the top-level run, with FREF at 229 MHz and the controls driven from ideal 1.8 V sources. At typical, variants of that deck put the loop's conditions at +890 ppm once settled: about 110 ppm from the supplies' settling, 460 ppm from FREF at 50 MHz (vdda and vddd share the vss package pin, so the flip-flops' current lifts the DCO's ground), and 290 ppm from driving the banks through kit buffers whose high level is vddd. The record's coarse step, the mean of the steps on both sides of the code, was also 137 ppm too large for a move to code 39. The characterisation must take the frequency as the loop runs (buffered controls, 50 MHz FREF, whole cycles after settling) and the coarse step on each side, and separate grounds will cut the coupling (doc/attempts.md).
+In the lock and window runs the transistors ran 404 to 977 ppm faster than the model at the same word. The record takes the DCO's frequency from 5 to 16 ns into the top-level run, with FREF at 229 MHz and the controls driven from ideal 1.8 V sources. At typical, variants of that deck put the loop's conditions at +890 ppm once settled: about 110 ppm from the supplies' settling, 460 ppm from FREF at 50 MHz (vdda and vddd share the vss package pin, so the flip-flops' current lifts the DCO's ground), and 290 ppm from driving the banks through kit buffers whose high level is vddd. The record's coarse step, the mean of the steps on both sides of the code, was also 137 ppm too large for a move to code 39. The characterisation must take the frequency as the loop runs (buffered controls, 50 MHz FREF, whole cycles after settling) and the coarse step on each side, and separate grounds will cut the coupling (doc/attempts.md). The loop bench now takes f_mid and the coarse step from the whole top level under the loop's conditions, with the grounds split and the controls buffered inside the DCO. In the CI run of this release the window runs came within 85.2 and 32.8 ppm of the model at typical and fast, and the lock run's remaining offset before its step (+237.6 ppm at typical) follows the reworked DCO's settling (see below).
 
 ## Flyback line following the supply (open)
 
@@ -210,7 +210,7 @@ The rail reached its operating point within 2 mV by about 1 us when vddd ramped 
 
 ## Ring frequency creeping after start (open)
 
-With static controls and FREF at 50 MHz, the top level at typical settles its supplies within 8 ns, but the ring's frequency keeps rising by about 2.5 ppm a nanosecond to at least 60 ns, and by about 175 ppm from the 16 to 36 ns window to the window run's cycles at 51 to 211 ns (a 221 ns run outside signoff, 2,205 s of CPU). vdda and vddd stay within 10 uV meanwhile. pbias rises 2.6 mV over 10 to 110 ns and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. A model timed early in a run therefore reads the ring slow against a transistor run of 200 ns. The slow node must be found and settled before the top-level runs start, or the frequency timed over the runs' own span.
+With static controls and FREF at 50 MHz, the top level at typical settles its supplies within 8 ns, but the ring's frequency keeps rising by about 2.5 ppm a nanosecond to at least 60 ns, and by about 175 ppm from the 16 to 36 ns window to the window run's cycles at 51 to 211 ns (a 221 ns run outside signoff, 2,205 s of CPU). vdda and vddd stay within 10 uV meanwhile. pbias rises 2.6 mV over 10 to 110 ns and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. A model timed early in a run therefore reads the ring slow against a transistor run of 200 ns. The slow node must be found and settled before the top-level runs start, or the frequency timed over the runs' own span. On the reworked DCO the plates have a DC path and the dco bench's drift row holds 3.1, 22.1 and 0.97 ppm after 20 ns, but the ring still moves several hundred ppm before that (next note).
 
 ## Start-up drift and carry step of the first DCO
 
