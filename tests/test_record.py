@@ -116,15 +116,20 @@ def test_the_flyback_ends_survive_a_round_trip(tmp_path):
     assert again.flyback_supply_low[0] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("value", [[1.1] * 63, [1.1] * 63 + [-1.0], [1.1] * 63 + ["x"], 1.1])
-@pytest.mark.parametrize("name", ENDS)
-def test_a_garbled_flyback_end_fails(tmp_path, name, value):
+def load_with(tmp_path, name, value):
+    """Save the example record with one field replaced, and check that loading it fails on that field."""
     example().save(tmp_path / "record.json")
     data = json.loads((tmp_path / "record.json").read_text())
     data[name] = value
     (tmp_path / "record.json").write_text(json.dumps(data))
     with pytest.raises(ValueError, match=name):
         Characterisation.load(tmp_path / "record.json")
+
+
+@pytest.mark.parametrize("value", [[1.1] * 63, [1.1] * 63 + [-1.0], [1.1] * 63 + ["x"], 1.1])
+@pytest.mark.parametrize("name", ENDS)
+def test_a_garbled_flyback_end_fails(tmp_path, name, value):
+    load_with(tmp_path, name, value)
 
 
 # Falling-edge bins, the lock point and the fast-reference frequency
@@ -157,9 +162,4 @@ def test_the_later_fields_survive_a_round_trip(tmp_path):
     ("f_mid_fast_reference", float("nan")),
 ])
 def test_a_garbled_later_field_fails(tmp_path, name, value):
-    example().save(tmp_path / "record.json")
-    data = json.loads((tmp_path / "record.json").read_text())
-    data[name] = value
-    (tmp_path / "record.json").write_text(json.dumps(data))
-    with pytest.raises(ValueError, match=name):
-        Characterisation.load(tmp_path / "record.json")
+    load_with(tmp_path, name, value)
