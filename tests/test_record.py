@@ -99,12 +99,7 @@ ENDS = ("flyback_supply_low", "flyback_supply_high", "flyback_cold", "flyback_ho
 
 def test_a_record_without_the_flyback_ends_still_loads(tmp_path):
     print("loading a record written before the flyback ends were characterised")
-    example().save(tmp_path / "record.json")
-    data = json.loads((tmp_path / "record.json").read_text())
-    for name in ENDS:
-        del data[name]
-    (tmp_path / "record.json").write_text(json.dumps(data))
-    record = Characterisation.load(tmp_path / "record.json")
+    record = load_without(tmp_path, ENDS)
     assert all(getattr(record, name) == [] for name in ENDS)
 
 
@@ -114,6 +109,16 @@ def test_the_flyback_ends_survive_a_round_trip(tmp_path):
     again = Characterisation.load(tmp_path / "record.json")
     assert again.flyback_cold[10] == pytest.approx(1.03)
     assert again.flyback_supply_low[0] == pytest.approx(1.0)
+
+
+def load_without(tmp_path, names):
+    """Save the example record without the named fields and load it again."""
+    example().save(tmp_path / "record.json")
+    data = json.loads((tmp_path / "record.json").read_text())
+    for name in names:
+        del data[name]
+    (tmp_path / "record.json").write_text(json.dumps(data))
+    return Characterisation.load(tmp_path / "record.json")
 
 
 def load_with(tmp_path, name, value):
@@ -138,12 +143,7 @@ LATER = ("bins_falling", "lock_units", "f_mid_fast_reference")
 
 
 def test_a_record_without_the_later_fields_still_loads(tmp_path):
-    example().save(tmp_path / "record.json")
-    data = json.loads((tmp_path / "record.json").read_text())
-    for name in LATER:
-        del data[name]
-    (tmp_path / "record.json").write_text(json.dumps(data))
-    record = Characterisation.load(tmp_path / "record.json")
+    record = load_without(tmp_path, LATER)
     assert record.bins_falling == [] and record.lock_units == 0.0 and record.f_mid_fast_reference == 0.0
 
 
