@@ -299,7 +299,7 @@ The landing of the logic, the model and the reworked loop bench was reviewed in 
      - The DCO alone, with ideal supplies, drifted 171 ppm at coarse 40 and 558 ppm with every coarse unit off between its first 20 ns and 200 ns, because the plates of switched-off units float.
      - blocks four rows
      - Every coarse plate has a DC path with a time constant of a few nanoseconds and negligible loss at 1 GHz.
-     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): every coarse plate now returns to an internal node at 0.36 of the supply through 125 kOhm of res_xhigh_po (about 2 ns), cut while its unit is switched in. The drift is 3.1, 22.1 and 0.97 ppm (typical, slow, fast), so the row misses at slow (``umaret:spec:dco_drift`` in ``signoff/pending``, three attempts in doc/attempts.md). The planted fault ``floating_coarse_plates`` removes the paths, and the dco bench's drift row catches it (273 ppm at typical on a patched copy).
+     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): every coarse plate now returns to an internal node at 0.36 of the supply through 125 kOhm of res_xhigh_po (about 2 ns), cut while its unit is switched in. The drift is 3.1, 22.1 and 0.97 ppm (typical, slow, fast), so the row misses at slow (``umaret:spec:dco_drift`` in ``signoff/pending``, three attempts in doc/attempts.md). The planted fault ``floating_coarse_plates`` removes the paths, and on a patched copy at typical the drift rose to 273 ppm, but signoff cannot judge the fault while the row already fails at slow (``umaret:faults:floating_coarse_plates`` in ``signoff/pending``).
    * - M13
      - The ring moves 1,210 to 1,240 ppm per mV of supply, and vdda and vddd returned through one 0.5 Ohm ground pin, so FREF at 50 MHz against 229 MHz moved the DCO by 460 ppm and the bank controls driven from vddd added about 290 ppm.
      - blocks four rows

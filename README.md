@@ -60,6 +60,8 @@ The loop bench of that run stopped at the slow corner before its transistor runs
 
 The reworked DCO holds its frequency once settled, but it moves several hundred ppm in its first 30 ns, and the characterisation times the dither unit and the loop-condition frequency inside that span. The dither unit was therefore read as 0.39, 0.19 and 0.79 of a tracking unit (typical, slow, fast), which compresses the model's fractional steps and raises its worst 0.5 us window to 33.0 ps at typical and 58.6 ps at slow (6.2 ps at fast). At fast, where the ring settles fastest, the transistors ran within 33 ppm of the model and the step response agreed within 0.7% in settling and 2.1% in undershoot. doc/design_failures.md ("Reworked DCO settling over the first tens of nanoseconds") gives the figures, and doc/attempts.md the attempts at each open row.
 
+Of the three planted faults, the logic's (`park_whole_modulo`) is caught. The two in circuits cannot be judged on the reworked DCO: the drift row that `floating_coarse_plates` aims at already fails at slow, and the longer tracking varactors of `long_tracking_varactors` no longer take the model's bandwidth past 4 MHz (both in `signoff/pending`).
+
 On this design the flyback calibration flags failure and keeps its default code (32) at every corner, which is its specified safe behaviour. The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 145, 44 and 1.5% of the TDC's quantisation (typical, slow, fast) and the deterministic jitter moved 14.1, 5.2 and 3.1 ps across the codes, against 2.1, 6.1 and 0.1 ps with the disturbance removed, but those figures rest on the mis-weighted dither unit above. On the first DCO the design review of the logic and the model found the share at 1 to 5%, too small for the meter. In this run the meter's curve peaked 44.9, 12.7 and 2.9% above its mean, the typical peak at code 0, which still carries the lock transient, and the calibration flagged failure at every corner (`calibration-model` in `signoff/pending`).
 
 Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 4.98 mW and output buffer 1.51 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
