@@ -183,12 +183,16 @@ def characterise_dither(corner, text, coarse, frequency):
 
 # DCO under the loop's conditions
 
+def modulator_pattern(fraction):
+    """CKV periods of one whole pattern of the modulator at a fraction in eighths."""
+    return DIVIDE * FRACTION_STEPS // math.gcd(fraction, FRACTION_STEPS)
+
+
 def loop_cycles(ratio, fraction):
     """Fewest whole reference cycles that also hold whole patterns of the modulator at a fraction."""
     if not 0 < fraction < FRACTION_STEPS:
         raise SimulationError(f"a fraction of {fraction} eighths does not dither")
-    pattern = DIVIDE * FRACTION_STEPS // math.gcd(fraction, FRACTION_STEPS)
-    return math.lcm(ratio, pattern) // ratio
+    return math.lcm(ratio, modulator_pattern(fraction)) // ratio
 
 
 def characterise_loop_code(corner, coarse, units, fraction, code):
@@ -228,7 +232,7 @@ def analyse_loop_frequency(raw, vdd, ratio, cycles, fraction):
 
     # Frequency over the first and the last two modulator patterns of the span, whose difference shows a ring
     # that is still settling
-    pattern = DIVIDE * FRACTION_STEPS // math.gcd(fraction, FRACTION_STEPS)
+    pattern = modulator_pattern(fraction)
     early = 2 * pattern / (rises[first + 2 * pattern] - start)
     late = 2 * pattern / (stop - rises[first + count - 2 * pattern])
 
@@ -638,9 +642,11 @@ def characterise(corner, noise=True, ends=True, loop_conditions=True):
             raise SimulationError(f"the target needs {units} tracking units at coarse {coarse}")
 
         # Time the chosen code and its neighbours as the loop runs them, beside the other decks
-        write_cells(corner.folder)
-        delay_code = equations.register_resets()["DELAY_RESET"]
-        loop_jobs = loop_frequencies(pool, corner, coarse, units, delay_code) if loop_conditions else {}
+        loop_jobs = {}
+        if loop_conditions:
+            write_cells(corner.folder)
+            delay_code = equations.register_resets()["DELAY_RESET"]
+            loop_jobs = loop_frequencies(pool, corner, coarse, units, delay_code)
 
         top = characterise_top(corner, text, coarse, units, bank + (TRACK_MID - units) * dco["k_track"])
         fast_reference = bank_frequency(top["frequency"], units, 0, dco["k_track"], k_dither)
