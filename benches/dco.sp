@@ -417,7 +417,10 @@ let period = 1n
 if failures = 0 & fzero[drift_code] > 1e8
   let period = 1/fzero[drift_code]
 end
-let tmax = period/50
+* 200 steps a period, as for jitter: at 50 the time points beat against the ring's period, and the rectified
+* level of the off plates, and with it the frequency over a 20 ns window, wandered by up to 20 ppm at typical
+* (a 7 ps step held every 20 ns window from 20 to 200 ns within 1 ppm)
+let tmax = period/200
 let tstop = held + 48*period + 2*settled + 2n
 let bit = 0
 while bit < 7

@@ -24,7 +24,10 @@ STEP_CYCLE = 2
 MODEL_LEAD = 24
 STEP = 0.4
 STEP_MARGIN = 0.05
-PAUSE = 10e-9
+# The transistor runs place FREF after PAUSE, once the ring, its plates and their return node have settled
+# (the loop-condition run of the characterisation settles within 1 ppm by 40 ns at slow), so the cycles before
+# the step are not read on a ring that is still moving
+PAUSE = 30e-9
 LOGIC_DELAY = 100e-12
 
 # Gear hold and the delay code from its register, in both runs

@@ -224,7 +224,7 @@ Last reading of the revised plan
      - A coarse move across 63 and 64 changes seven bits. Bit 6 drives 64 switches and bit 0 one, so a 30 ps lag of bit 6 runs the ring at code 0 meanwhile, about 37 ps of phase at 0.8 GHz.
      - loses the jitter row at every coarse move
      - c[6:0] is retimed inside the DCO on one CKV-derived edge, with each bit's driver scaled to its load.
-     - The DCO holds c[6:0] in a register of seven flip-flops clocked from ring3, each followed by stages scaled to its bit's load, and the dco bench moves the code from 63 to 64 while the ring runs and prints the phase step against an ideal move at the instant the bit-6 gates rise. The step is 9.0, 12.5 and 20.9 ps (typical, slow, fast), over the 5 ps of the project's own row (``umaret:spec:coarse_phase_step`` in ``signoff/pending``, three attempts in doc/attempts.md), because on one edge the plates of two ring nodes switch away from their node's low level.
+     - The DCO holds c[6:0] in a register of seven flip-flops clocked from ring3, each followed by stages scaled to its bit's load, and the dco bench moves the code from 63 to 64 while the ring runs and prints the phase step against an ideal move at the instant the bit-6 gates rise. The step is 9.74, 13.46 and 18.61 ps (typical, slow, fast, timed at 200 steps a period), over the 5 ps of the project's own row (``umaret:spec:coarse_phase_step`` in ``signoff/pending``, five attempts in doc/attempts.md), because on one edge the plates of two ring nodes switch away from their node's low level.
 
 Review of the logic and the model
 ---------------------------------
@@ -299,12 +299,12 @@ The landing of the logic, the model and the reworked loop bench was reviewed in 
      - The DCO alone, with ideal supplies, drifted 171 ppm at coarse 40 and 558 ppm with every coarse unit off between its first 20 ns and 200 ns, because the plates of switched-off units float.
      - blocks four rows
      - Every coarse plate has a DC path with a time constant of a few nanoseconds and negligible loss at 1 GHz.
-     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): every coarse plate now returns to an internal node at 0.36 of the supply through 125 kOhm of res_xhigh_po (about 2 ns), cut while its unit is switched in. The drift is 3.1, 22.1 and 0.97 ppm (typical, slow, fast), so the row misses at slow (``umaret:spec:dco_drift`` in ``signoff/pending``, three attempts in doc/attempts.md). The planted fault ``floating_coarse_plates`` removes the paths, and on a patched copy at typical the drift rose to 273 ppm, but signoff cannot judge the fault while the row already fails at slow (``umaret:faults:floating_coarse_plates`` in ``signoff/pending``).
+     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): every coarse plate now returns to an internal node at 0.36 of the supply through 125 kOhm of res_xhigh_po (about 2 ns), cut while its unit is switched in, and that node sits behind 0.5 kOhm and 5 pF. The drift is 0.44, 4.58 and 0.44 ppm (typical, slow, fast; the run timed at 200 steps a period), so the row is met (four attempts in doc/attempts.md). The planted fault ``floating_coarse_plates`` removes the paths, and signoff runs the dco bench on the patched copy and must see the row fail.
    * - M13
      - The ring moves 1,210 to 1,240 ppm per mV of supply, and vdda and vddd returned through one 0.5 Ohm ground pin, so FREF at 50 MHz against 229 MHz moved the DCO by 460 ppm and the bank controls driven from vddd added about 290 ppm.
      - blocks four rows
      - Separate vssa and vssd pins, the bank controls buffered inside the DCO from vdda, and the DCO's supply sensitivity printed at each corner.
-     - The top level and every bench feed vdda, vssa, vddd and vssd each through its own package pin, and the DCO buffers its tracking, dither and coarse controls from vdda. The dco bench prints ``ppm_per_mv`` at each corner (1,163, 1,121 and 1,123 ppm per mV). The loop bench's characterisation times the DCO under the loop's conditions and prints its offset from the fast-reference top level (``f_mid_offset_ppm``), and ``make frequency-check`` records that comparison from the model bench. On the first DCO, once the grounds were split, FREF at 50 MHz against 229 MHz moved the ring by under 1 ppm, and the kit buffers on vddd moved it by 315 ppm, which the buffers inside the DCO remove.
+     - The top level and every bench feed vdda, vssa, vddd and vssd each through its own package pin, and the DCO buffers its tracking, dither and coarse controls from vdda. The dco bench prints ``ppm_per_mv`` at each corner (1,171, 1,127 and 1,125 ppm per mV). The loop bench's characterisation times the DCO under the loop's conditions and prints its offset from the fast-reference top level (``f_mid_offset_ppm``), and ``make frequency-check`` records that comparison from the model bench. On the first DCO, once the grounds were split, FREF at 50 MHz against 229 MHz moved the ring by under 1 ppm, and the kit buffers on vddd moved it by 315 ppm, which the buffers inside the DCO remove.
    * - M14
      - The sigma-delta disturbance that the calibration hunts is real but small: its code-dependent share of the phase error's variance is 1 to 5% of the TDC's quantisation, the meter needs a 25% peak, and the deterministic jitter moves at most 1 ps across the 64 codes. The claim that the fast corner sits at the edge of what the meter sees was untrue.
      - wrong claim

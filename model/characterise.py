@@ -39,15 +39,23 @@ TOP_HIGH = 1.2
 TOP_WORDS = 3
 TOP_READ = 0.65
 
-# Dither weight run: d low, high, low, each window timed after two periods of settling
-DITHER_WINDOW = 8
+# Dither weight run: d low, high, low from DITHER_START, once the ring, its plates and their return node have
+# settled after start-up, each window timed after two periods of settling. The two d-low windows must agree
+# within DITHER_DRIFT of the weight, or the ring was still moving and the weight is refused.
+DITHER_START = 40e-9
+DITHER_WINDOW = 16
 DITHER_SETTLE = 2
+DITHER_DRIFT = 0.25
 
 # Frequency under the loop's conditions: the dither word's fraction in eighths, FREF a quarter DCO period
 # before a CKV rise as the logic's PHE places it in lock, and the run's length in DCO periods around the timed span
 LOOP_FRACTION = 4
 LOOP_SEEN = 0.25
-LOOP_PAUSE = 10e-9
+# The ring, its plates and their return node settle within about 30 ns of start-up (a 134 ns run of this
+# deck at slow moved 162, 24, 4.7 and 0.8 ppm over two modulator patterns from 10, 19, 29 and 38 ns), so FREF is
+# placed after LOOP_PAUSE, and a run whose first and last two patterns differ by more than LOOP_DRIFT_PPM is refused.
+LOOP_PAUSE = 30e-9
+LOOP_DRIFT_PPM = 100.0
 LOOP_LEAD = 2
 LOOP_TAIL = 2
 FRACTION_STEPS = 8
@@ -165,9 +173,10 @@ def characterise_dither(corner, text, coarse, frequency):
     """Weight of the dither unit, from d stepped low, high and low in one run."""
     period = 1.0 / frequency
     block = DITHER_SETTLE + DITHER_WINDOW
-    switches = [block * period * k + 0.5 * period for k in (1, 2)]
-    windows = [(block * k * period + DITHER_SETTLE * period, block * (k + 1) * period) for k in range(3)]
-    stop = 3 * block * period + 0.5 * period
+    switches = [DITHER_START + block * period * k + 0.5 * period for k in (1, 2)]
+    windows = [(DITHER_START + block * k * period + DITHER_SETTLE * period, DITHER_START + block * (k + 1) * period)
+               for k in range(3)]
+    stop = DITHER_START + 3 * block * period + 0.5 * period
     deck = decks.dither_deck(corner, text, coarse, TRACK_MID, maximum_step(corner), {"switches": switches, "stop": stop})
     loopdeck.run_spice(corner, "dco_dither", deck, raw=True)
     raw = loopdeck.read_raw(corner.folder / "dco_dither.raw")
@@ -177,6 +186,9 @@ def characterise_dither(corner, text, coarse, frequency):
         f"{drift / 1e3:.1f} kHz apart")
     if weight <= 0:
         raise SimulationError(f"the DCO runs {-weight / 1e3:.1f} kHz faster with d high")
+    if drift > DITHER_DRIFT * weight:
+        raise SimulationError(f"the two d-low windows of the dither run lie {drift / 1e3:.1f} kHz apart, over "
+                              f"{DITHER_DRIFT:.0%} of the dither weight ({weight / 1e3:.1f} kHz): the ring was still settling")
     figure("k_dither_mhz", weight / 1e6)
     return weight, low
 
@@ -240,9 +252,13 @@ def analyse_loop_frequency(raw, vdd, ratio, cycles, fraction):
     dither = extract.high_fraction(time, raw["v(xtop.d)"], half, start, stop)
     if abs(dither - fraction / FRACTION_STEPS) > DITHER_TOLERANCE:
         raise SimulationError(f"d was high {dither:.3f} of the timed span, not {fraction}/{FRACTION_STEPS}")
+    drift = (late / early - 1.0) * 1e6
+    if abs(drift) > LOOP_DRIFT_PPM:
+        raise SimulationError(f"the ring moved {drift:+.1f} ppm from the first two modulator patterns of the loop "
+                              f"frequency run to its last two, over {LOOP_DRIFT_PPM:g} ppm: it was still settling")
     seen = (start - references[0]) * frequency
     return {"frequency": float(frequency), "dither": dither, "seen": float(seen), "start": float(start),
-            "cycles": cycles, "drift": float((late / early - 1.0) * 1e6)}
+            "cycles": cycles, "drift": float(drift)}
 
 
 def bank_frequency(measured, units, fraction, k_track, k_dither):

@@ -196,9 +196,9 @@ def middle():
             "* A plate that opens while its ring node is low settles near 0.35 of the supply, so the",
             "* return sits there. Only the off plates connect to it, and they draw no mean current, but",
             "* at start-up and at each coarse move they pass the charge of their offset into it.",
-            "xmiddletop vdda vmid vssa sky130_fd_pr__res_high_po w=1.41 l=11 $ 2.8 and 1.6 kOhm set 0.36 of the supply from 1 kOhm for 0.4 mA",
-            "xmiddlebottom vmid vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.6",
-            "xmiddlecap vmid vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 5 ns against 1 kOhm, takes a start-up offset of 0.6 pC within 0.12 V",
+            "xmiddletop vdda vmid vssa sky130_fd_pr__res_high_po w=2.82 l=11 $ 1.4 and 0.8 kOhm set 0.36 of the supply from 0.5 kOhm for 0.8 mA; width, not length, halves them, so the heads keep the ratio",
+            "xmiddlebottom vmid vssa vssa sky130_fd_pr__res_high_po w=2.82 l=5.6",
+            "xmiddlecap vmid vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 2.5 ns against 0.5 kOhm, so the start-up offset is gone by 20 ns at slow; holds a 0.6 pC kick within 0.12 V",
             "cwire_vmid vmid vssa 10f $ 100 um across the bank"]
 
 

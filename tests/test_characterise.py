@@ -1,5 +1,7 @@
 """Characterisation measurement tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -468,18 +470,30 @@ def test_loop_frequency_averages_whole_dither_patterns():
     assert abs(result["drift"]) < 1.0
 
 
-def test_loop_frequency_shows_a_ring_still_settling():
-    # Every period 0.1 ps shorter than the one before: about 24 periods from the early to the late patterns
+def settling_run(shortening):
+    """A run whose every period is `shortening` shorter than the one before."""
     raw, rises = dithered_run(slower=0.0)
-    shortened = rises[0] + np.cumsum(np.concatenate(([0.0], 1e-9 - 1e-16 * np.arange(rises.size - 1))))
+    shortened = rises[0] + np.cumsum(np.concatenate(([0.0], 1e-9 - shortening * np.arange(rises.size - 1))))
     time = raw["time"]
     index = np.clip(np.searchsorted(shortened, time, side="right") - 1, 0, shortened.size - 2)
     phase = index + (time - shortened[index]) / np.diff(shortened)[index]
     raw["v(xtop.ckv)"] = 0.9 * (1 + np.tanh(3 * np.sin(2 * np.pi * phase)))
     raw["v(xtop.d)"] = 1.8 * ((np.floor(phase / 4) % 2) == 1)
-    result = characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+    return raw
+
+
+def test_loop_frequency_shows_a_ring_still_settling():
+    # Every period 0.1 ps shorter than the one before: about 24 periods from the early to the late patterns
+    result = characterise.analyse_loop_frequency(settling_run(1e-16), 1.8, 20, 2, 4)
     print(f"drift {result['drift']:+.2f} ppm")
     assert result["drift"] == pytest.approx(24 * 0.1, rel=0.1)
+
+
+def test_loop_frequency_refuses_a_ring_that_moves_over_the_limit():
+    # 5 fs a period is about 120 ppm from the early to the late patterns
+    print("loop frequency run moving about 120 ppm over its span is refused")
+    with pytest.raises(characterise.SimulationError, match="still settling"):
+        characterise.analyse_loop_frequency(settling_run(5e-15), 1.8, 20, 2, 4)
 
 
 def test_loop_frequency_refuses_a_modulator_that_does_not_dither():
@@ -568,3 +582,46 @@ def test_loop_frequency_deck_drives_the_controls_through_kit_buffers(tmp_path):
     assert "vlogic_code5 lcode5 0 {vdd}" in text and "vlogic_code0 lcode0 0 0" in text
     assert "rreference fsource fref 50" in text and "tran 1p 5.300000e-08 0 1.0000e-11" in text
     assert "write loop_frequency_41.raw" in text and "stop when time > 1.000000e-08" in text
+
+
+def dither_run(monkeypatch, first_low_offset):
+    """The dither run on synthetic edges: 1 GHz with d low, 0.6 MHz slower with d high, and the first d-low
+    window moved by a relative offset, as a ring that is still settling would move it."""
+    captured = {}
+
+    def deck(corner, text, coarse, units, step, windows):
+        captured.update(windows)
+        return ""
+
+    def edges(time, wave, threshold, *arguments):
+        switches, now, rises = captured["switches"], 0.0, []
+        while now < captured["stop"]:
+            period = 1.0e-9
+            if now < switches[0]:
+                period /= 1 + first_low_offset
+            elif now < switches[1]:
+                period = 1 / (1e9 - 0.6e6)
+            now += period
+            rises.append(now)
+        return np.array(rises)
+
+    monkeypatch.setattr(characterise.decks, "dither_deck", deck)
+    monkeypatch.setattr(characterise.loopdeck, "run_spice", lambda *arguments, **keywords: "")
+    monkeypatch.setattr(characterise.loopdeck, "read_raw", lambda path: {"time": None, "v(ckv)": None})
+    monkeypatch.setattr(characterise.extract, "edges", edges)
+    corner = FakeCorner()
+    corner.folder = Path(".")
+    return characterise.characterise_dither(corner, "", 40, 1e9), captured
+
+
+def test_dither_run_starts_after_the_ring_has_settled(monkeypatch):
+    print("dither run: d switches after DITHER_START and a settled ring gives the weight")
+    (weight, low), windows = dither_run(monkeypatch, 0.0)
+    assert min(windows["switches"]) > characterise.DITHER_START
+    assert weight == pytest.approx(0.6e6, rel=0.02)
+
+
+def test_dither_run_refuses_a_ring_still_settling(monkeypatch):
+    print("dither run: d-low windows 200 ppm apart against a 600 ppm weight are refused")
+    with pytest.raises(characterise.SimulationError, match="still settling"):
+        dither_run(monkeypatch, 200e-6)

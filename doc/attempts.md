@@ -58,9 +58,12 @@ The row holds the frequency at code 63 between 20 to 40 ns and 180 to 200 ns aft
 |---|---|---|---|
 | 1 | The first DCO, whose switched-off coarse plates float | 130.2, 131.9, 101.9 ppm | `signoff sim signoff/umaret.toml dco --corner C` on the first DCO (schematic) |
 | 2 | Every plate returned through 125 kOhm of res_xhigh_po to an internal node at 0.36 of the supply, cut while its unit is switched in, the node held by res_high_po and 3.2 pF of MIM, and the coarse register clocked from ring1 | 20.06, 15.4 ppm; fast not run | the same bench on a development netlist (schematic) |
-| 3 | The same with 5 pF on the return node and the register clocked from ring3 | 3.1, 22.1, 0.97 ppm | the same bench on the DCO of this release (schematic) |
+| 3 | The same with 5 pF on the return node and the register clocked from ring3 | 3.1, 22.1, 0.97 ppm | the same bench on the DCO of the previous release (schematic) |
+| 4 | The return node's divider twice as wide (0.5 kOhm, 2.5 ns with the 5 pF), and the drift run timed at 200 steps a period in place of 50 | 0.44, 4.58, 0.44 ppm: met | `signoff sim signoff/umaret.toml dco --corner C` at each corner on the DCO of this release (schematic) |
 
 Before attempt 2, a return node of 28 and 15 kOhm with 1.3 pF (13 ns) let the off plates' start-up charge kick it, and the drift reached 199 ppm.
+
+Before attempt 4, 200 ns runs of the dco bench's deck at code 63 outside signoff separated the two changes. With the wider divider alone, at 28 ps steps, the frequency over 20 to 40 ns lay 5.0 ppm from 180 to 200 ns at slow and 0.2 ppm at typical (a divider four times as wide gave 1.1 and 1.4 ppm for 1.2 mA more, and halving the resistors' length in place of doubling their width moved the node to 0.37 and 0.40 of the supply, because the kit resistor's heads do not scale). The dco bench on the wider divider at 50 steps a period still read 19.9 ppm at typical, and its 20 ns windows wandered by up to 23 ppm with a pattern that changed with the step, which a 7 ps step removed (design failure notes, "Frequency wander from the time step").
 
 ## Coarse phase step (dco bench, the project's own row)
 
@@ -71,7 +74,8 @@ The row holds the phase step of a 63 to 64 move while the ring runs within 5 ps 
 | 1 | The first DCO, with bit 6 on 64 switch gates through the same 1 kOhm as bit 0 on one | -79.8, -200.4, -35.0 ps | `signoff sim signoff/umaret.toml dco --corner C` on the first DCO (schematic) |
 | 2 | Each group of plates switched by its own flip-flop while its ring node is low | about -13 ps, and +12 to +15 ps with the switch instant 0.1 period later; slow and fast not run | a 45 ns ngspice deck of the 63 to 64 move at typical on a development netlist, outside signoff |
 | 3 | One coarse register on one edge from ring1, each bit's stages scaled to its load | 9.3, 13.7, 19.5 ps | the dco bench on a development netlist (schematic) |
-| 4 | The register clocked from ring3 | 9.0, 12.5, 20.9 ps (slow leading, the others lagging) | the dco bench on the DCO of this release (schematic) |
+| 4 | The register clocked from ring3 | 9.0, 12.5, 20.9 ps (slow leading, the others lagging) | the dco bench on the DCO of the previous release (schematic) |
+| 5 | The plates' return node twice as stiff, and the move timed at 200 steps a period | 9.74, 13.46, 18.61 ps (slow leading, the others lagging) | `signoff sim signoff/umaret.toml dco --corner C` at each corner on the DCO of this release (schematic) |
 
 With one edge, two of the three ring nodes always switch their plates away from their low level, and switching each group at its own node's low level left a step whose sign followed a tenth of a period of timing. The step is within a cycle's share of the coarse step (about 11 ps a period at 1 GHz) and it occurs only when the loop moves its coarse code in lock.
 

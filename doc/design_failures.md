@@ -208,9 +208,9 @@ A regulated rail has since been designed and timed at block level, on the branch
 
 The rail reached its operating point within 2 mV by about 1 us when vddd ramped from 0 in 1 us, rippled under 2 mV peak-to-peak with the line running, and moved 0.8 to 5.4 mV for a 50 mV supply step. The line is slower, so a DCO period now spans 6.8, 5.6 and 10.3 codes, against 9, 6.9 and 14.3. The operating point of the flyback deck after its change to -40 C needed ngspice's transient operating point once at typical. The loop, model and logic benches have not been run on it.
 
-## Ring frequency creeping after start (open)
+## Ring frequency creeping after start
 
-With static controls and FREF at 50 MHz, the top level at typical settles its supplies within 8 ns, but the ring's frequency keeps rising by about 2.5 ppm a nanosecond to at least 60 ns, and by about 175 ppm from the 16 to 36 ns window to the window run's cycles at 51 to 211 ns (a 221 ns run outside signoff, 2,205 s of CPU). vdda and vddd stay within 10 uV meanwhile. pbias rises 2.6 mV over 10 to 110 ns and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. A model timed early in a run therefore reads the ring slow against a transistor run of 200 ns. The slow node must be found and settled before the top-level runs start, or the frequency timed over the runs' own span. On the reworked DCO the plates have a DC path and the dco bench's drift row holds 3.1, 22.1 and 0.97 ppm after 20 ns, but the ring still moves several hundred ppm before that (next note).
+With static controls and FREF at 50 MHz, the top level at typical settles its supplies within 8 ns, but the ring's frequency keeps rising by about 2.5 ppm a nanosecond to at least 60 ns, and by about 175 ppm from the 16 to 36 ns window to the window run's cycles at 51 to 211 ns (a 221 ns run outside signoff, 2,205 s of CPU). vdda and vddd stay within 10 uV meanwhile. pbias rises 2.6 mV over 10 to 110 ns and the flyback line's delay about 12 ps, which goes with the rise but has not been shown to cause it. A model timed early in a run therefore reads the ring slow against a transistor run of 200 ns. The slow node must be found and settled before the top-level runs start, or the frequency timed over the runs' own span. On the reworked DCO the plates have a DC path and the dco bench's drift row holds 3.1, 22.1 and 0.97 ppm after 20 ns, but the ring still moves several hundred ppm before that (next note). The return node was then made twice as stiff (see "Reworked DCO settling over the first tens of nanoseconds"), and a 134 ns run of the loop-condition deck on that DCO (outside signoff, one ngspice run at typical and one at slow) held the ring within 1 ppm from 40 ns to its end at slow and from 18 ns at typical: no slow node is left there.
 
 ## Start-up drift and carry step of the first DCO
 
@@ -248,6 +248,12 @@ A deck of the whole top level holds about 2.9 GB, most of it the kit's per-insta
 
 The model bench's sweep of every delay code starts three cycles after lock, while PHE still decays for 50 to 100 cycles, and the calibration's 16-sample wait covers only part of it. Code 0 therefore reads 1.54, 0.80 and 1.48 times the mean reading at typical, slow and fast, and at typical and fast that reading alone passes the calibration's peak ratio. The other codes do not repeat it, so the calibration still flags failure. A longer wait before code 0 in the logic is the fix, and it is not made yet (`calibration-model` in `signoff/pending`).
 
-## Reworked DCO settling over the first tens of nanoseconds (open)
+## Reworked DCO settling over the first tens of nanoseconds
 
 The reworked DCO holds its frequency within 3, 22 and 1 ppm between 20 to 40 ns and 180 to 200 ns after start-up (dco bench), but it moves several hundred ppm in the first 30 ns, while its plates, their return node and the supplies settle after the ring starts. The characterisation's decks time the ring inside that span. In the CI run of this release the dither deck's two d-low windows, 20 ns apart, differed by 691, 960 and 148 kHz (typical, slow, fast), so the dither unit was read as 0.267, 0.169 and 0.274 MHz against tracking units of 0.682, 0.865 and 0.348 MHz, and the loop-condition deck drifted 264 to 295 ppm at slow between its first two and last two modulator patterns (11 to 51 ns). With a dither unit that small the model's fractional steps are compressed, and its worst 0.5 us window rose to 33.0 ps at typical and 58.6 ps at slow. The fix is to start every characterisation deck's timing, and the transistor runs' FREF placement, after the ring has settled (about 40 ns), which is not made in this release.
+
+Cause: the plates' return node (vmid) sat behind 1 kOhm and 5 pF, and at start-up the off plates pass their offset into it, so it settled with the ring over about 40 ns; and the characterisation's decks timed the ring from 2 ns (dither run) and 11 ns (loop-condition runs). Fix: the divider's resistors are twice as wide (0.5 kOhm, 0.4 mA more), which halves both the offset and its time constant, the dither run switches d only after 40 ns, the loop-condition runs and the loop bench's transistor runs place FREF after 30 ns, and a dither run whose two d-low windows differ by more than a quarter of the weight, or a loop-condition run that moves more than 100 ppm between its first and last two modulator patterns, is refused. On the stiffer node the loop-condition deck at slow moved 162, 24, 4.7 and 0.8 ppm over two patterns from 10, 19, 29 and 38 ns, and at typical 48 and 2.0 ppm from 9 and 18 ns (134 ns runs outside signoff).
+
+## Frequency wander from the time step
+
+With the ring timed at 50 time steps a period, the dco bench's drift at typical read 19.9 ppm, and in a 200 ns run of the same deck the frequency over successive 20 ns windows wandered by up to 23 ppm, with a pattern that changed when the step moved from 28 to 27.06 ps. The points beat against the ring's period, and the off plates, which swing down to their switch's junction each cycle, take a rectified level that follows where the points fall. With a 7 ps step every 20 ns window from 20 to 200 ns agreed within 1 ppm. Fix: the dco bench's drift and phase-step run takes 200 steps a period, as the jitter runs do; the row's figures are 0.44 and 4.58 ppm at typical and slow on that run.
