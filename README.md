@@ -24,6 +24,8 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
+Since the table below was made, the plates' return node has been made twice as stiff and the characterisation and the loop bench time the ring only after it has settled. On that release the dco bench gave a start-up drift of 0.44, 4.58 and 0.44 ppm (typical, slow, fast; now met) and a 63 to 64 phase step of 9.74, 13.46 and 18.61 ps, and DCO power 5.71 mW at typical. Bench runs of the loop bench (`signoff sim signoff/umaret.toml loop --corner C`) gave, at typical and fast, deterministic jitter 13.75 and 4.65 ps, reference spur -65.1 and -55.7 dBc, power 14.30 and 14.86 mW, and the step comparison 2.63 and 0.005% in settling and 2.44 and 5.54% in undershoot; the dither unit was read at 1.00, 0.99 and 1.01 of a tracking unit. At slow the window run lay +189.1 ppm from the model and is refused. The whole CI run of that release had not been made when this was written; doc/attempts.md gives each figure's run.
+
 The figures below come from one whole run of `.ci/run` in a clean clone (so `signoff run signoff/umaret.toml`) on the sources of this release before its last edits. Those edits made the loop bench withhold only its jitter figure, rather than stop, when the model's worst window is over 40 ps, and touched documents and the list of open items, so the loop bench's slow corner, which that run stopped before its transistor runs, has no figures here (see below). Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
 
 | Row | Limit | Typical | Slow | Fast | Status | Run |

@@ -10,6 +10,7 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 | 2 | Window run: ten cycles on transistors in the tracking gear with the calibrated code (32, calibration failed), from the integrator and coarse code that the model's cold start held two cycles before its worst eight-cycle span, judged over the last eight cycles against the model run from the same presets | refused at every corner: +746, +977 and +404 ppm from the model; not judged, 119.9, 154.9 and 64.9 ps and -49.2, -49.3 and -50.8 dBc | `signoff sim signoff/umaret.toml loop --corner C` at each corner on the loop bench of this release (schematic), its window waveforms analysed again by the released analysis code (doc/runs/loop-corners.md) |
 | 3 | The record's f_mid taken from a top-level run under the loop's conditions (controls through the loop's kit buffers from vddd, FREF at 50 MHz placed at the lock phase, one whole FREF cycle from 16 to 36 ns), and both coarse neighbours of the chosen code timed | typical: still refused, +298.4 ppm from the model; not judged, 42.3 ps and -51.4 dBc. Slow and fast not run | `signoff sim signoff/umaret.toml loop --corner typical` on a development copy holding that change (schematic), 7,560 s of CPU; the change is not in this release |
 | 4 | The DCO reworked (a DC path on every coarse plate, the bank controls buffered and the coarse code retimed inside the block from vdda), vssa and vddd on their own package pins, f_mid and the coarse step taken from the whole top level under the loop's conditions, and the window run started where the model reproduces its worst eight-cycle span | typical: 37.4 ps and -63.2 dBc, the window 85.2 ppm from the model (model over the same cycles 28.4 ps); fast: 5.65 ps and -63.7 dBc, 32.8 ppm from the model (model 6.44 ps); slow: the bench stopped before its transistor runs because the model's worst 0.5 us window was 58.6 ps | one whole `.ci/run` in a clean clone (schematic); the bench now goes on at slow and withholds only the jitter figure |
+| 5 | The plates' return node twice as stiff, the dither run timed after 40 ns and the loop-condition and transistor runs' FREF placed after 30 ns, once the ring has settled | typical: 13.75 ps and -65.1 dBc, the window +44.1 ppm from the model (model 13.23 ps); fast: 4.65 ps and -55.7 dBc; slow: refused, the window +189.1 ppm from the model (not judged: 14.4 ps pp, -70.6 dBc), the model's worst 0.5 us window 14.3 ps | `signoff sim signoff/umaret.toml loop --corner C` at each corner on this release (schematic), beside other top-level runs; the slow bench run stopped at its 105-minute time-out after its window run, which was read again by the bench's own analysis code |
 
 Attempt 1 measured the start transient from presets (finding F1). In attempt 2 the window is refused because the transistors run several hundred ppm faster than the model at the same word, so the TIE is mostly a frequency ramp (746 ppm is 119 ps over 160 ns). The model's worst 0.5 us window over 20 us is 12.7 ps at typical, 24.9 ps at slow and 8.0 ps at fast.
 
@@ -36,6 +37,7 @@ Attempt 3 is kept out of this release until its slow and fast runs have been mad
 | 2 | The same lock run with the final records (retimer window at the measured lag), and the per-cycle phase error referred to the cycles before the step | fast: settling 175.2 ns against the model's 165.8 ns (5.7%), undershoot 28.1% against 24.2% (16.0%); typical and slow: not settled within 13 cycles, the model settling in 166.5 and 174.0 ns | `signoff sim signoff/umaret.toml loop --corner C` at each corner on the loop bench of this release (schematic); the typical and slow lock runs analysed again by the released code, because the bench's first analysis took its offset after the step and called a slip |
 | 3 | The lock run with the record's f_mid taken under the loop's conditions (see attempt 3 above) | typical: settling 182.2 ns against the model's 166.2 ns (9.6%, met), undershoot 26.7% against 22.2% (20.1%, just over the 20% limit). Slow and fast not run | `signoff sim signoff/umaret.toml loop --corner typical` on the development copy of attempt 3 above (schematic); not in this release |
 | 4 | The lock run on the reworked DCO and supplies, with the pre-step offset from the model printed and the comparison refused above 100 ppm when no twin runs | fast: settling 166.9 ns against the model's 168.1 ns (0.70%), undershoot 21.8% against 22.2% (2.09%), 4.2 ppm from the model before the step; typical: refused at +237.6 ppm (unjudged 4.0% and 10.1%); slow: not run, the bench having stopped on the model's window | one whole `.ci/run` in a clean clone (schematic) |
+| 5 | The lock run's FREF placed after 30 ns on the DCO of this release (see attempt 5 above) | typical: settling 2.63%, undershoot 2.44%, -25.1 ppm from the model before the step; fast: 0.005% and 5.54% (0.90% and 8.86% less each run's twin, doc/runs/loop-twin-fast.txt); slow: the lock run read locked when read again by the bench's analysis code, but its comparison was not taken before the bench's time-out | `signoff sim signoff/umaret.toml loop --corner C` and `make loop-twin CORNER=fast` on this release (schematic) |
 
 In attempt 1 the retimer window was set 7 stages away from the measured lag, and the logic took the count a whole cycle off when the step moved FREF onto the CKV falling edge. In attempt 2 the response's shape follows the model at every corner, but at typical and slow the transistors run about 750 and 980 ppm faster than the model at the same word, and the proportional loop needs a static phase error for that. The transistor phase error therefore ends 0.06 and 0.10 cycle from the model's, outside the 10% band. The cause is the characterisation's frequency (see the deterministic jitter section above).
 
