@@ -1,6 +1,7 @@
 * Counter testbench
 
 .include spice/package.spice
+.include spice/route.spice
 
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
@@ -12,16 +13,25 @@ xdecap vddd vssd decap
 .param fck=1e9
 vck ckv_src vssd pulse(0 {vdd} 200p 40p 40p {0.5/fck-40p} {1/fck})
 rck ckv_src ckv 100
+xroute_ckv ckv vssd route_ckv
 
 xdut ckv q0 q1 q2 q3 q4 q5 vddd vssd counter
 
-* retimer register input and 60 um of route on each bit
-cl0 q0 vssd 8f
-cl1 q1 vssd 8f
-cl2 q2 vssd 8f
-cl3 q3 vssd 8f
-cl4 q4 vssd 8f
-cl5 q5 vssd 8f
+* route to the retimer on each bit
+xroute_q0 q0 vssd route_cnt
+xroute_q1 q1 vssd route_cnt
+xroute_q2 q2 vssd route_cnt
+xroute_q3 q3 vssd route_cnt
+xroute_q4 q4 vssd route_cnt
+xroute_q5 q5 vssd route_cnt
+
+* retimer register input on each bit
+cretimer_q0 q0 vssd 2f
+cretimer_q1 q1 vssd 2f
+cretimer_q2 q2 vssd 2f
+cretimer_q3 q3 vssd 2f
+cretimer_q4 q4 vssd 2f
+cretimer_q5 q5 vssd 2f
 
 .control
 set num_threads=1

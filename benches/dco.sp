@@ -1,6 +1,6 @@
 DCO frequency against coarse and tracking code
 .include spice/package.spice
-.include spice/dco_load.spice
+.include spice/route.spice
 
 * feed the supplies through the package
 vsupply supply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -98,6 +98,79 @@ rtrack62 drive_t t62 1k
 * hold the dither unit low
 rdither 0 d 1k
 
+* routes from the logic and the modulator
+xroute_c0 c0 vss route_c
+xroute_c1 c1 vss route_c
+xroute_c2 c2 vss route_c
+xroute_c3 c3 vss route_c
+xroute_c4 c4 vss route_c
+xroute_c5 c5 vss route_c
+xroute_c6 c6 vss route_c
+xroute_t0 t0 vss route_t
+xroute_t1 t1 vss route_t
+xroute_t2 t2 vss route_t
+xroute_t3 t3 vss route_t
+xroute_t4 t4 vss route_t
+xroute_t5 t5 vss route_t
+xroute_t6 t6 vss route_t
+xroute_t7 t7 vss route_t
+xroute_t8 t8 vss route_t
+xroute_t9 t9 vss route_t
+xroute_t10 t10 vss route_t
+xroute_t11 t11 vss route_t
+xroute_t12 t12 vss route_t
+xroute_t13 t13 vss route_t
+xroute_t14 t14 vss route_t
+xroute_t15 t15 vss route_t
+xroute_t16 t16 vss route_t
+xroute_t17 t17 vss route_t
+xroute_t18 t18 vss route_t
+xroute_t19 t19 vss route_t
+xroute_t20 t20 vss route_t
+xroute_t21 t21 vss route_t
+xroute_t22 t22 vss route_t
+xroute_t23 t23 vss route_t
+xroute_t24 t24 vss route_t
+xroute_t25 t25 vss route_t
+xroute_t26 t26 vss route_t
+xroute_t27 t27 vss route_t
+xroute_t28 t28 vss route_t
+xroute_t29 t29 vss route_t
+xroute_t30 t30 vss route_t
+xroute_t31 t31 vss route_t
+xroute_t32 t32 vss route_t
+xroute_t33 t33 vss route_t
+xroute_t34 t34 vss route_t
+xroute_t35 t35 vss route_t
+xroute_t36 t36 vss route_t
+xroute_t37 t37 vss route_t
+xroute_t38 t38 vss route_t
+xroute_t39 t39 vss route_t
+xroute_t40 t40 vss route_t
+xroute_t41 t41 vss route_t
+xroute_t42 t42 vss route_t
+xroute_t43 t43 vss route_t
+xroute_t44 t44 vss route_t
+xroute_t45 t45 vss route_t
+xroute_t46 t46 vss route_t
+xroute_t47 t47 vss route_t
+xroute_t48 t48 vss route_t
+xroute_t49 t49 vss route_t
+xroute_t50 t50 vss route_t
+xroute_t51 t51 vss route_t
+xroute_t52 t52 vss route_t
+xroute_t53 t53 vss route_t
+xroute_t54 t54 vss route_t
+xroute_t55 t55 vss route_t
+xroute_t56 t56 vss route_t
+xroute_t57 t57 vss route_t
+xroute_t58 t58 vss route_t
+xroute_t59 t59 vss route_t
+xroute_t60 t60 vss route_t
+xroute_t61 t61 vss route_t
+xroute_t62 t62 vss route_t
+xroute_d d vss route_d
+
 xdco c0 c1 c2 c3 c4 c5 c6
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -105,8 +178,13 @@ xdco c0 c1 c2 c3 c4 c5 c6
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62
 + d ckv vdda_dco vss dco
 
-* load ckv as the top level does, the output buffer on its own meter
-xload ckv clk_out vdda_outbuf vss dco_load
+* output buffer on its own meter into its pad
+xoutbuf ckv clk_out vdda_outbuf vss outbuf
+cpad clk_out vss 200f
+
+* ckv route and the clock inputs of the TDC, counter, retimer and divider
+xroute_ckv ckv vss route_ckv
+cinputs ckv vss 15f
 
 * Hold one ring node low in the operating point so that every transient starts oscillating at once.
 .ic v(xdco.ring1)=0

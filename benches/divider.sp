@@ -1,6 +1,7 @@
 * Divider testbench
 
 .include spice/package.spice
+.include spice/route.spice
 
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
@@ -12,11 +13,13 @@ xdecap vddd vssd decap
 .param fck=1e9
 vck ckv_src vssd pulse(0 {vdd} 200p 40p 40p {0.5/fck-40p} {1/fck})
 rck ckv_src ckv 100
+xroute_ckv ckv vssd route_ckv
 
 xdut ckv ckd0 vddd vssd divider
 
-* first flyback cell and 100 um of route
-cld ckd0 vssd 15f
+* route to the flyback line and its first cell's input
+xroute_ckd0 ckd0 vssd route_ckd0
+cflyback ckd0 vssd 5f
 
 .control
 set num_threads=1

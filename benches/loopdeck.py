@@ -378,10 +378,9 @@ def top_instance(control):
 
 
 def loads():
-    lines = ["* output pad", "cpad clk_out vssa 200f",
-             "* each TDC and count output into a logic flip-flop input and 50 um of route"]
-    lines += [f"cload_{node} {node} vssd 7f" for node in bus("q", STAGES) + bus("cv", 6)]
-    lines += ["* CKR into one flip-flop clock input", "cload_ckr ckr vssd 3f"]
+    """The output pad and a logic flip-flop input on each q, cv and ckr, whose routes the top level holds."""
+    lines = ["* output pad", "cpad clk_out vssa 200f", "* logic flip-flop inputs"]
+    lines += [f"xlogic_{node} {node} vssd logic_input" for node in bus("q", STAGES) + bus("cv", 6) + ["ckr"]]
     return lines
 
 

@@ -1,6 +1,7 @@
 * Retimer testbench
 
 .include spice/package.spice
+.include spice/route.spice
 
 * supply the retimer and the counter through their own pins
 vsup vdd_pin 0 {vdd}
@@ -14,24 +15,39 @@ xdecapc vddc vssd decap
 * drive CKV at 1.0 GHz through the buffer impedance with 40 ps edges
 vck ckv_src vssd pulse(0 {vdd} 200p 40p 40p 460p 1n)
 rck ckv_src ckv 100
+xroute_ckv ckv vssd route_ckv
 
 * drive FREF 0.1 ns slower than 20 CKV periods, so its phase steps through one CKV period in 10 cycles
 vref fref_src vssd pulse(0 {vdd} 5n 40p 40p 10.01n 20.1n)
 rref fref_src fref 100
+xroute_fref fref vssd route_fref
 
 * count CKV with the real counter
 xcount ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vddc vssd counter
+xroute_cnt0 cnt0 vssd route_cnt
+xroute_cnt1 cnt1 vssd route_cnt
+xroute_cnt2 cnt2 vssd route_cnt
+xroute_cnt3 cnt3 vssd route_cnt
+xroute_cnt4 cnt4 vssd route_cnt
+xroute_cnt5 cnt5 vssd route_cnt
 
 xdut fref ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckr cv0 cv1 cv2 cv3 cv4 cv5 vddd vssd retimer
 
-* logic flop input and 200 um of route on each output
-clr ckr vssd 22f
-cl0 cv0 vssd 22f
-cl1 cv1 vssd 22f
-cl2 cv2 vssd 22f
-cl3 cv3 vssd 22f
-cl4 cv4 vssd 22f
-cl5 cv5 vssd 22f
+* route to the logic and its flip-flop input on each output
+xroute_ckr ckr vssd route_ckr
+xlogic_ckr ckr vssd logic_input
+xroute_cv0 cv0 vssd route_cv
+xlogic_cv0 cv0 vssd logic_input
+xroute_cv1 cv1 vssd route_cv
+xlogic_cv1 cv1 vssd logic_input
+xroute_cv2 cv2 vssd route_cv
+xlogic_cv2 cv2 vssd logic_input
+xroute_cv3 cv3 vssd route_cv
+xlogic_cv3 cv3 vssd logic_input
+xroute_cv4 cv4 vssd route_cv
+xlogic_cv4 cv4 vssd logic_input
+xroute_cv5 cv5 vssd route_cv
+xlogic_cv5 cv5 vssd logic_input
 
 .control
 set num_threads=1

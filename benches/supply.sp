@@ -1,5 +1,6 @@
 Analog supply impedance bench
 .include spice/package.spice
+.include spice/route.spice
 
 * supplies through the package, one pin each
 vsupplya pina 0 {vdd}
@@ -18,8 +19,7 @@ xdco c0 c1 c2 c3 c4 c5 c6 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 
 + t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 d ckv vdda vssa dco
 xout ckv clk_out vdda vssa outbuf
 xdeca vdda vssa decap
-* ckv spine to tdc, counter, retimer and divider, 400 um at 0.1 fF/um
-cckv ckv vssa 40f
+xroute_ckv ckv vssa route_ckv
 * output pad
 cpad clk_out vssa 200f
 
@@ -101,6 +101,79 @@ xbuffer_t61 vssd vssd vssd vddd vddd t61 sky130_fd_sc_hd__buf_1
 xbuffer_t62 vssd vssd vssd vddd vddd t62 sky130_fd_sc_hd__buf_1
 * dither bit low, in place of the modulator
 xbuffer_d vssd vssd vssd vddd vddd d sky130_fd_sc_hd__buf_1
+
+* routes from the logic, as in the top level
+xroute_c0 c0 vssd route_c
+xroute_c1 c1 vssd route_c
+xroute_c2 c2 vssd route_c
+xroute_c3 c3 vssd route_c
+xroute_c4 c4 vssd route_c
+xroute_c5 c5 vssd route_c
+xroute_c6 c6 vssd route_c
+xroute_t0 t0 vssd route_t
+xroute_t1 t1 vssd route_t
+xroute_t2 t2 vssd route_t
+xroute_t3 t3 vssd route_t
+xroute_t4 t4 vssd route_t
+xroute_t5 t5 vssd route_t
+xroute_t6 t6 vssd route_t
+xroute_t7 t7 vssd route_t
+xroute_t8 t8 vssd route_t
+xroute_t9 t9 vssd route_t
+xroute_t10 t10 vssd route_t
+xroute_t11 t11 vssd route_t
+xroute_t12 t12 vssd route_t
+xroute_t13 t13 vssd route_t
+xroute_t14 t14 vssd route_t
+xroute_t15 t15 vssd route_t
+xroute_t16 t16 vssd route_t
+xroute_t17 t17 vssd route_t
+xroute_t18 t18 vssd route_t
+xroute_t19 t19 vssd route_t
+xroute_t20 t20 vssd route_t
+xroute_t21 t21 vssd route_t
+xroute_t22 t22 vssd route_t
+xroute_t23 t23 vssd route_t
+xroute_t24 t24 vssd route_t
+xroute_t25 t25 vssd route_t
+xroute_t26 t26 vssd route_t
+xroute_t27 t27 vssd route_t
+xroute_t28 t28 vssd route_t
+xroute_t29 t29 vssd route_t
+xroute_t30 t30 vssd route_t
+xroute_t31 t31 vssd route_t
+xroute_t32 t32 vssd route_t
+xroute_t33 t33 vssd route_t
+xroute_t34 t34 vssd route_t
+xroute_t35 t35 vssd route_t
+xroute_t36 t36 vssd route_t
+xroute_t37 t37 vssd route_t
+xroute_t38 t38 vssd route_t
+xroute_t39 t39 vssd route_t
+xroute_t40 t40 vssd route_t
+xroute_t41 t41 vssd route_t
+xroute_t42 t42 vssd route_t
+xroute_t43 t43 vssd route_t
+xroute_t44 t44 vssd route_t
+xroute_t45 t45 vssd route_t
+xroute_t46 t46 vssd route_t
+xroute_t47 t47 vssd route_t
+xroute_t48 t48 vssd route_t
+xroute_t49 t49 vssd route_t
+xroute_t50 t50 vssd route_t
+xroute_t51 t51 vssd route_t
+xroute_t52 t52 vssd route_t
+xroute_t53 t53 vssd route_t
+xroute_t54 t54 vssd route_t
+xroute_t55 t55 vssd route_t
+xroute_t56 t56 vssd route_t
+xroute_t57 t57 vssd route_t
+xroute_t58 t58 vssd route_t
+xroute_t59 t59 vssd route_t
+xroute_t60 t60 vssd route_t
+xroute_t61 t61 vssd route_t
+xroute_t62 t62 vssd route_t
+xroute_d d vssd route_d
 
 .control
 set num_threads=1

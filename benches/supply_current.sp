@@ -1,5 +1,6 @@
 Dither path supply current bench
 .include spice/package.spice
+.include spice/route.spice
 
 * supply through the package pins
 vsup vdd_pin 0 {vdd}
@@ -13,11 +14,12 @@ vmeter vddd vddd_dither 0
 * drive CKV at 1.0 GHz through the DCO buffer's impedance with 40 ps edges
 vck ckv_src vssd pulse(0 {vdd} 200p 40p 40p 460p 1n)
 rck ckv_src ckv 100
+xroute_ckv ckv vssd route_ckv
 
 * divider, flyback line with its bias, and modulator, wired as in the top level
 xdiv ckv ckd0 vddd_dither vssd divider
-xbias pbias nbias vddd_dither vssd bias
-xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias ckd vddd_dither vssd flyback
+xbias pbias nbias vddf vddd_dither vssd bias
+xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias vddf ckd vddd_dither vssd flyback
 xsdm ckd f0 f1 f2 d vddd_dither vssd sdm
 
 * delay code 32 and fraction 4 from kit buffers, as the logic drives them
@@ -31,8 +33,24 @@ xbuffer_f0 vssd vssd vssd vddd vddd f0 sky130_fd_sc_hd__buf_1
 xbuffer_f1 vssd vssd vssd vddd vddd f1 sky130_fd_sc_hd__buf_1
 xbuffer_f2 vddd vssd vssd vddd vddd f2 sky130_fd_sc_hd__buf_1
 
-* dither switch gate and 100 um of route
-cld d vssd 15f
+* routes between the blocks, as in the top level
+xroute_ckd0 ckd0 vssd route_ckd0
+xroute_ckd ckd vssd route_ckd
+xroute_d d vssd route_d
+xroute_pbias pbias vssd route_bias
+xroute_nbias nbias vssd route_bias
+xroute_f0 f0 vssd route_f
+xroute_f1 f1 vssd route_f
+xroute_f2 f2 vssd route_f
+xroute_code0 code0 vssd route_code
+xroute_code1 code1 vssd route_code
+xroute_code2 code2 vssd route_code
+xroute_code3 code3 vssd route_code
+xroute_code4 code4 vssd route_code
+xroute_code5 code5 vssd route_code
+
+* DCO dither switch gate
+cdither d vssd 5f
 
 .control
 set num_threads=1

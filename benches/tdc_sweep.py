@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -74,6 +75,7 @@ def write_deck(path, header, netlists, duty, period, edges, reads):
         "",
         f"vck ckv_src vssd pulse(0 {{vdd}} 0.2n {EDGE:.4g} {EDGE:.4g} {duty * period - EDGE:.6g} {period:.6g})",
         "rck ckv_src ckv 100",
+        "xroute_ckv ckv vssd route_ckv",
     ]
 
     # Build FREF as one pulse a CKV cycle, each at its own offset
@@ -86,12 +88,14 @@ def write_deck(path, header, netlists, duty, period, edges, reads):
     lines += ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
     lines.append("+ )")
     lines.append("rfref fref_src fref 100")
+    lines.append("xroute_fref fref vssd route_fref")
     lines.append("")
 
     ports = " ".join(f"q{i}" for i in range(TAPS))
     lines.append(f"xdut ckv fref {ports} vddd vssd tdc")
-    lines.append("* adc bridge input and its route on every q, about 2 fF")
-    lines += [f"cq{i} q{i} vssd 2f" for i in range(TAPS)]
+    lines.append("* route to the logic and its flip-flop input on every q")
+    lines += [f"xroute_q{i} q{i} vssd route_q" for i in range(TAPS)]
+    lines += [f"xlogic_q{i} q{i} vssd logic_input" for i in range(TAPS)]
 
     stop = reads[-1] + 0.1e-9
     moments = " ".join(f"{read:.6g}" for read in reads)
@@ -242,12 +246,19 @@ def main():
 
     total = 0
     try:
+        # Run the duty cycles' transients side by side, one thread each
+        plans = {}
         for duty in args.duty or DUTIES:
             sweeps, edges, reads, step = schedule(period, duty, args.step_ps * 1e-12)
             deck = work / f"tdc_sweep_{round(duty * 100)}.sp"
             write_deck(deck, args.header, netlists, duty, period, edges, reads)
             log(f"duty {duty:.0%}: transient with {len(edges)} FREF edges")
-            words, unclear = simulate(deck, len(edges), vdd)
+            plans[duty] = (sweeps, step, deck, len(edges))
+        with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+            jobs = {duty: pool.submit(simulate, deck, count, vdd) for duty, (_, _, deck, count) in plans.items()}
+
+        for duty, (sweeps, step, _, _) in plans.items():
+            words, unclear = jobs[duty].result()
             total += unclear
             decoded = decode(words, work)
             for edge, start, end in sweeps:

@@ -6,7 +6,6 @@ from benches import loopdeck
 from benches.loopdeck import ROOT, STAGES, TOP_OPTIONS, SimulationError, bus
 
 PACKAGE = ROOT / "spice" / "package.spice"
-LOAD = ROOT / "spice" / "dco_load.spice"
 TOP = ROOT / "spice" / "umaret.spice"
 CODES = 64
 GROUNDS = ("vss", "vssa", "vssd")
@@ -37,7 +36,7 @@ def instance(label, name, ports, nets=None):
 
 
 def includes(corner, top=False):
-    lines = [f'.include "{corner.header}"', f'.include "{PACKAGE}"', f'.include "{corner.netlist}"', f'.include "{LOAD}"']
+    lines = [f'.include "{corner.header}"', f'.include "{PACKAGE}"', f'.include "{corner.netlist}"']
     if top:
         lines.append(f'.include "{TOP}"')
     return "\n".join(lines)
@@ -75,15 +74,26 @@ def driven(nodes, levels, resistance="1k"):
     return lines
 
 
+def routes(kind, nodes, ground):
+    """The top level's route load of one kind on each node."""
+    return [f"xroute_{node} {node} {ground} route_{kind}" for node in nodes]
+
+
 def control_levels(coarse, units):
     return [(coarse >> i) & 1 for i in range(7)] + [1 if i < units else 0 for i in range(63)]
+
+
+def ckv_loads(ground):
+    """The output buffer into its pad, the CKV route and the clock inputs of the blocks on it."""
+    return [f"xoutbuf ckv clk_out vdda {ground} outbuf", f"cpad clk_out {ground} 200f", f"xroute_ckv ckv {ground} route_ckv",
+            "* clock inputs of the TDC, counter, retimer and divider", f"cinputs ckv {ground} 15f"]
 
 
 def dco_block(corner, netlist_text):
     """The DCO with its loads and decoupling, controls driven through 1 kOhm, d named d."""
     ports = subckt_ports(netlist_text, "dco")
     ground = ground_of(ports, "a")
-    lines = [instance("dco", "dco", ports), f"xload ckv clk_out vdda {ground} dco_load", decap("a", "vdda", ground)]
+    lines = [instance("dco", "dco", ports), *ckv_loads(ground), decap("a", "vdda", ground)]
     if "ring1" in netlist_text.split(".subckt dco", 1)[-1].split(".ends", 1)[0]:
         lines.append(".ic v(xdco.ring1)=0")
     return ports, ground, lines
@@ -126,6 +136,7 @@ def dither_deck(corner, netlist_text, coarse, units, step, windows):
     lines = [f"* Dither unit weight at {corner.name}", includes(corner), "", supplies({"vdda", ground}), ""]
     lines += driven(bus("c", 7) + bus("t", 63), control_levels(coarse, units))
     lines += ["* d through 1 kOhm like the modulator's output", f"vdrive_d drive_d 0 pwl({' '.join(pairs)})", "rdrive_d drive_d d 1k"]
+    lines += routes("d", ["d"], ground)
     lines += block
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", "save v(ckv) v(d)",
               f"tran {step:.4e} {windows['stop']:.6e} 0 {step:.4e}", "write dco_dither.raw", ".endc", ".end"]
@@ -151,6 +162,7 @@ def disturbance_deck(corner, netlist_text, coarse, units, step, pause, pause_ris
     lines += driven(bus("c", 7) + bus("t", 63), control_levels(coarse, units))
     lines += block
     lines += [decap("d", "vddd", sdm_ground), instance("sdm", "sdm", sdm_ports)]
+    lines += routes("ckd", ["ckd"], sdm_ground) + routes("f", bus("f", 3), sdm_ground) + routes("d", ["d"], sdm_ground)
 
     # Corners of the clock and the word, in DCO periods from the last CKV rise
     edge = 40e-12
@@ -195,14 +207,16 @@ def retimer_deck(corner, netlist_text, period, edge, references, stop, step):
              decap("d", "vddd", ground)]
     lines += ["* CKV through 100 Ohm, FREF through 50 Ohm",
               f"vckv ckv_source 0 pulse(0 {{vdd}} {period:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})",
-              "rckv ckv_source ckv 100"]
+              "rckv ckv_source ckv 100", f"xroute_ckv ckv {ground} route_ckv"]
     points = [(0.0, "0")]
     for rise, fall in references:
         points += [(rise - 15e-12, "0"), (rise + 15e-12, "{vdd}"), (fall - 15e-12, "{vdd}"), (fall + 15e-12, "0")]
-    lines += [f"vreference fref_source 0 {pwl(points)}", "rreference fref_source fref 50"]
+    lines += [f"vreference fref_source 0 {pwl(points)}", "rreference fref_source fref 50", f"xroute_fref fref {ground} route_fref"]
     lines += [f"vcount_{node} {node} 0 0" for node in bus("cnt", 6)]
     lines.append(instance("retimer", "retimer", ports))
-    lines += [f"cload_{node} {node} {ground} 7f" for node in bus("cv", 6)] + [f"cload_ckr ckr {ground} 3f"]
+    lines += ["* route to the logic and its flip-flop input on each output", f"xroute_ckr ckr {ground} route_ckr"]
+    lines += [f"xroute_{node} {node} {ground} route_cv" for node in bus("cv", 6)]
+    lines += [f"xlogic_{node} {node} {ground} logic_input" for node in bus("cv", 6) + ["ckr"]]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", "save v(ckv) v(fref) v(ckr)",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "write retimer.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -222,9 +236,8 @@ def top_deck(corner, netlist_text, coarse, units, code, reference_period, high, 
     lines.append(instance("top", "umaret", ports))
     ground = "vssd" if "vssd" in nets else "vss"
     pad = "vssa" if "vssa" in nets else ground
-    lines += ["* output pad", f"cpad clk_out {pad} 200f", "* each TDC and count output into a flip-flop input and 50 um of route"]
-    lines += [f"cload_{node} {node} {ground} 7f" for node in bus("q", STAGES) + bus("cv", 6)]
-    lines += ["* CKR into one flip-flop clock input", f"cload_ckr ckr {ground} 3f"]
+    lines += ["* output pad", f"cpad clk_out {pad} 200f", "* logic flip-flop inputs"]
+    lines += [f"xlogic_{node} {node} {ground} logic_input" for node in bus("q", STAGES) + bus("cv", 6) + ["ckr"]]
     if re.search(r"\bring1\b", netlist_text):
         lines.append(".ic v(xtop.xdco.ring1)=0")
     saved = ["v(clk_out)", "v(xtop.ckv)", "v(fref)", "v(ckr)", "v(xtop.ckd0)", "v(xtop.ckd)"]
@@ -254,9 +267,11 @@ def flyback_deck(corner, netlist_text, conditions, code, last, period, edge, sto
         return f"0 {supply} {FLYBACK_START:.3e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e}"
 
     lines += ["* CKD0 through 200 Ohm like the divider's output", f"vclock clock_source 0 pulse({clock('{vdd}')})",
-              "rclock clock_source ckd0 200", f"xbias pbias nbias vddd {ground} bias",
+              "rclock clock_source ckd0 200", f"xbias pbias nbias vddf vddd {ground} bias",
               instance("fly", "flyback", ports, {"a": "ckd0", "y": "ckd"}),
               "* the modulator as the line's load", f"xsdm ckd f0 f1 f2 d vddd {ground} sdm"]
+    lines += routes("ckd0", ["ckd0"], ground) + routes("bias", ["pbias", "nbias"], ground) + routes("code", bus("code", 6), ground)
+    lines += routes("f", bus("f", 3), ground) + routes("ckd", ["ckd"], ground)
     saved = ["v(ckd0)", "v(ckd)", "v(vddd)"] + [f"v(xfly.tap{k})" for k in range(last + 1)]
     # The raised iteration limit lets the operating point converge without gmin stepping, which took about
     # 20 s a run at typical
@@ -264,13 +279,14 @@ def flyback_deck(corner, netlist_text, conditions, code, last, period, edge, sto
 
     # Supply and temperature of each run
     # Give the save list again for every run, because delete all drops it with the stop condition.
+    # The taps swing only to the line's regulated rail, so each run stops at 0.7 of the supply.
     high = [f"drive_code{i}" for i in range(6) if (code >> i) & 1]
     for name, supply, temperature in conditions:
         lines += [f"echo flyback run {name} at {supply:g} V and {temperature:g} C", f"alter vsupplyd dc = {supply:g}"]
         lines += ["save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
         lines += [f"alter v{node} dc = {supply:g}" for node in high]
         lines += [f"alter @vclock[pulse] = [ {clock(f'{supply:g}')} ]", f"option temp={temperature:g}",
-                  f"stop when v(xfly.tap{last}) > {0.9 * supply:g}",
+                  f"stop when v(xfly.tap{last}) > {0.7 * supply:g}",
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"write flyback_{name}.raw", "delete all", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

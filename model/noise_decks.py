@@ -4,11 +4,11 @@ import re
 from pathlib import Path
 
 from benches.loopdeck import ROOT, SimulationError, bus
+from model.decks import ckv_loads
 
 
 # Subcircuit the decks instantiate in place of the DCO, with its ring nodes brought out as ports
 PROBE = "dco_noise_probe"
-LOAD_FIXTURE = ROOT / "spice" / "dco_load.spice"
 
 
 def subcircuit(text, name):
@@ -75,12 +75,7 @@ def dco_with_loads(corner, netlist, coarse, units):
 
     # Load the ring as the chip does
     lines.append(f"xdco {' '.join(port_node(port) for port in ports + rings)} {PROBE}")
-    if LOAD_FIXTURE.is_file():
-        load_ports, _ = subcircuit(LOAD_FIXTURE.read_text(errors="replace"), "dco_load")
-        lines += [f'.include "{LOAD_FIXTURE}"', f"xload {' '.join(port_node(port) for port in load_ports)} dco_load"]
-    else:
-        lines += ["xoutbuf ckv clk_out vdda vss outbuf", "* output pad", "cpad clk_out vss 200f",
-                  "* CKV spine with the TDC, counter, retimer and divider inputs", "cckv ckv vss 40f"]
+    lines += ckv_loads("vss")
     return "\n".join(lines), rings
 
 

@@ -34,11 +34,12 @@ def plates(swings):
 def stand_in(law, ckv="v(ring1)", extra="", swings=None):
     """Return stand-in cells for the dco, outbuf and decap, the dco running at the given law."""
     tracking = " ".join(f"t{unit}" for unit in range(63))
+    # Square up the late bit's gate, because the matched line crawls along the RC edge of the c6 route.
     return f"""
 .param vdd=1.8
 .subckt dco c0 c1 c2 c3 c4 c5 c6 {tracking} d ckv vdda vss
 {plates(swings or {})}
-bgate gate6 0 V = v(c6)
+bgate gate6 0 V = 1.8*u(v(c6) - 0.9)
 {extra}
 bfrequency 0 phase I = 1e-15*({law})
 cphase phase 0 1f

@@ -182,7 +182,7 @@ The loop bench first took CKV's offset from FREF as the median over every cycle 
 
 In the lock and window runs the transistors ran 404 to 977 ppm faster than the model at the same word. The record takes the DCO's frequency from 5 to 16 ns into the top-level run, with FREF at 229 MHz and the controls driven from ideal 1.8 V sources. At typical, variants of that deck put the loop's conditions at +890 ppm once settled: about 110 ppm from the supplies' settling, 460 ppm from FREF at 50 MHz (vdda and vddd share the vss package pin, so the flip-flops' current lifts the DCO's ground), and 290 ppm from driving the banks through kit buffers whose high level is vddd. The record's coarse step, the mean of the steps on both sides of the code, was also 137 ppm too large for a move to code 39. The characterisation must take the frequency as the loop runs (buffered controls, 50 MHz FREF, whole cycles after settling) and the coarse step on each side, and separate grounds will cut the coupling (doc/attempts.md). The loop bench now takes f_mid and the coarse step from the whole top level under the loop's conditions, with the grounds split and the controls buffered inside the DCO. In the CI run of this release the window runs came within 85.2 and 32.8 ppm of the model at typical and fast, and the lock run's remaining offset before its step (+237.6 ppm at typical) follows the reworked DCO's settling (see below).
 
-## Flyback line following the supply (open)
+## Flyback line following the supply
 
 The flyback bias current follows (vddd - VGS)/R, so the line's delay follows the supply. The flyback deck of the characterisation measured the delay of the codes up to two DCO periods 10.9% longer at 1.71 V and 8.7% shorter at 1.89 V than at 1.8 V at typical, and 16.4% and 22.3% across the supply at slow and fast. A park half a period from the noisiest phase then moves up to 0.23 DCO period at typical and about 0.4 at slow and fast, past the quarter period that the park rule keeps. Temperature moves it far less (up to 0.13 period at fast).
 
@@ -198,15 +198,19 @@ With the bias currents held fixed by ideal sources at typical, code 18 took 2.25
 
 The fix must make the parked delay follow the DCO period rather than hold an absolute time. That needs a change to the bias row of the architecture plan, for example a bias servoed so that a replica of the cells and the tree spans a set number of DCO periods, or a regulated supply for the line and the tree. Until then the logic bench's cases "parked code at the line's ends, ring-shaped noise" fail at slow and fast.
 
-A regulated rail has since been designed and timed at block level, on the branch flyback-rail and not yet in this release. The line, its tap tree, its switches and its code buffers run from a 1.50 V rail (vddf) that a low-dropout regulator sets from a bandgap of the kit's vertical PNPs and res_high_po resistors. The rail is set to fall about 0.3 mV/K, which offsets the line's own speed-up with temperature, and two inverters on the rail drive the vddd output inverter, which also shifts the level. It adds 23 MOSFETs and 2 PNPs to the bias block and 4 MOSFETs to the line, with a 1 nF MIM rail capacitor. A script that runs the characterisation's flyback deck at one corner on the branch's blocks gave the shifts below, the largest over the codes up to two DCO periods into the line, and `signoff sim signoff/umaret.toml flyback --corner C` on the branch gave the spans:
+The line now runs from a regulated rail. The line, its tap tree and its code buffers run from vddf, which the bias block sets from a bandgap core of the kit's vertical PNPs (1 and 25 units) and res_high_po resistors through a PMOS-input amplifier and a 100 um pass device, with a 1 nF MIM rail capacitor and a start-up path. The core draws from the rail itself, so the rail is VBE·(1 + R1/Rp) + (R1/R3)·VT·ln 25, about 1.59 V at typical, falling about 0.28 mV/K to offset the line's own speed-up when hot. Only the output inverter runs from vddd and shifts the level back for the modulator. The cell current is (vddf - VGS)/R from the rail. The flyback bench times every code and reruns the line at 1.71 V, 1.89 V, -40 C and 125 C (`signoff sim signoff/umaret.toml flyback --corner C`, schematic):
 
-| Corner | Supply drift (DCO periods) | Temperature drift (DCO periods) | Span (flyback bench) |
-|---|---|---|---|
-| typical | +0.022, -0.021 | +0.024, +0.026 | 9.20 ns |
-| slow | -0.057 | +0.045 | 11.27 ns |
-| fast | +0.029 | +0.052 | 7.61 ns |
+| Corner | Supply drift (DCO periods) | Temperature drift (DCO periods) | Span | Largest step | Rail |
+|---|---|---|---|---|---|
+| typical | 0.011 | 0.063 | 6.97 ns | 112 ps | 1.589 V |
+| slow | 0.069 | 0.099 | 9.12 ns | 146 ps | 1.552 V |
+| fast | 0.033 | 0.010 | 5.66 ns | 91 ps | 1.618 V |
 
-The rail reached its operating point within 2 mV by about 1 us when vddd ramped from 0 in 1 us, rippled under 2 mV peak-to-peak with the line running, and moved 0.8 to 5.4 mV for a 50 mV supply step. The line is slower, so a DCO period now spans 6.8, 5.6 and 10.3 codes, against 9, 6.9 and 14.3. The operating point of the flyback deck after its change to -40 C needed ngspice's transient operating point once at typical. The loop, model and logic benches have not been run on it.
+The line draws 0.78 mW and the bias with its regulator 0.34 mW at typical (0.2 mW planned for the bias). With vddd ramped from 0 in 1 us (a deck outside the product), the rail reached 1.55 V by about 1.1 us, overshot to 1.74 V while following vddd up, and settled within 10 mV by 4 us.
+
+Four faults were met on the way. A cell whose rising edges saw only the NMOS starving device and falling edges only the PMOS one lost about 30 ps a cell on falling edges, and the pulse vanished after 48 cells; the PMOS starving device is now twice its bias diode and the NMOS 1.5 times, and the edges stay within 5 ps a cell (the output duty still grows to 51 to 58% at code 63). With the taps driving the six-level transmission-gate tree directly, code 0 took 1.3 ns and the tree moved with temperature as much as the cells; a tap buffer on every cell and repeaters after the second level brought code 0 to 0.95 ns. The start-up pull-down at w = 0.42 um, l = 20 um fell in a kit bin that fails ngspice's parameter check at ss, which aborted the operating point; it is now 4 um long. A 40 um pass device left the rail in dropout at 1.71 V (1.513 V at slow, 0.10 period of supply drift); 100 um and 4 um long amplifier loads hold it within 12 mV.
+
+The cell is still not current-starved where it runs (finding M15 of the design review). With ideal bias currents on a fixed 1.589 V rail, 12 cells gave 126.6, 111.3, 105.5 and 102.6 ps a cell at 0.5, 1, 2 and 4 times the working current of 100 uA, a fit of 15.3 ps/I + 96 ps. At 25 uA the current-dependent part does follow 1/I (272.8, 175.9 and 126.6 ps at 0.5, 1 and 2 times), but a cell would then take about 176 ps at typical and over 150 ps at slow. The rail, not the starved current, holds the parked codes, and a cell moves about 9% for a 5% change of the rail.
 
 ## Ring frequency creeping after start
 
@@ -257,3 +261,11 @@ Cause: the plates' return node (vmid) sat behind 1 kOhm and 5 pF, and at start-u
 ## Frequency wander from the time step
 
 With the ring timed at 50 time steps a period, the dco bench's drift at typical read 19.9 ppm, and in a 200 ns run of the same deck the frequency over successive 20 ns windows wandered by up to 23 ppm, with a pattern that changed when the step moved from 28 to 27.06 ps. The points beat against the ring's period, and the off plates, which swing down to their switch's junction each cycle, take a rectified level that follows where the points fall. With a 7 ps step every 20 ns window from 20 to 200 ns agreed within 1 ppm. Fix: the dco bench's drift and phase-step run takes 200 steps a period, as the jitter runs do; the row's figures are 0.44 and 4.58 ppm at typical and slow on that run.
+
+## Modulator word read as a mix of bits
+
+The modulator sampled f[2:0] with three unrelated CKD flip-flops, so a word change from the logic, which runs on FREF, could be read as a mix of old and new bits for one dither cycle. The sdm bench now steps f from 3 to 4 and back and from 0 to 7 and back at 32 phases of CKD each way and reads the held word from the circuit every cycle. The old modulator on that bench held 7 and 5 between 3 and 4, and 6 and 3 between 0 and 7 (4 wrong words at typical). The word now passes a holding register: three flip-flops sample f on every CKD edge, a static gate is high only while all three samples still equal f, and the sum takes the sample when that gate is high and the held word otherwise. A sample caught mid-change therefore never reaches the sum, and it has almost a whole period to settle before it is taken, as in a two-flop synchroniser. The scheme needs f to change at most once every three CKD periods, and FREF gives four to six. It adds 77 MOSFETs and keeps the latency from f to d at two or three edges. word_errors is 0 at every corner (sdm bench, schematic).
+
+## Comparisons read as redirects in ngspice control
+
+A `let x = a > b` line in a `.control` block is read as an output redirect: ngspice stops with "ambiguous output redirect" or writes an empty file named after the right-hand side into the run folder. The benches compare with `gt` and `lt`.

@@ -72,6 +72,14 @@ The DCO and the output buffer return through vssa and every other block through 
 
 The supply bench is two decks, one a domain, because the whole top level reaches no operating point at the slow corner: Newton, gmin stepping and source stepping fail in the digital blocks, and ngspice's transient start never settles while the ring runs. The vdda deck takes the DCO at its own operating point, and the vddd deck holds CKV through 100 Ohm and starts from the transient operating point. At typical the two decks agree with a single top-level deck within 0.06% in the dither band.
 
+## Flyback bias
+
+The bias block holds a regulated rail for the line (vddf, a port between the bias and the flyback line) in place of a current proportional to vddd, because a current of vddd/R did not hold the parked codes: the switches, the tap tree and the cells' own gate delay follow the supply whatever the current (design failure notes, "Flyback line following the supply"). The bias with its regulator draws 0.27 to 0.45 mW against the 0.2 mW budgeted, most of it the cells' 100 uA reference. The rail's 1 nF of MIM takes about 0.5 mm² at the kit's MIM density, and a thin-oxide MOS capacitor would take about a quarter of that once the layout is drawn. The cells' delay follows the rail rather than the starved current (finding M15 is still open for the cell).
+
+## Route loads
+
+Every net between blocks carries an estimated wire load from spice/route.spice, one subcircuit a kind of net at 0.1 fF/um over a length taken from the floorplan, and `logic_input` stands for one kit flip-flop D pin at the logic's boundary. The top level places them, so the loop deck and the model's top-level deck add only the 200 fF pad and a `logic_input` on each q, cv and ckr. Each block bench places the same subcircuits on the nets its block drives. A deck bench includes spice/route.spice itself, because signoff adds to a deck only the library cells that it instantiates by name. vddf carries no route load, because the rail's 1 nF capacitor dwarfs any wire on it.
+
 ## CPU time
 
 CI runs far over the plan's 150 CPU-minutes and its 45 minutes on 8 cores. To shorten the path to the loop runs, `make check` runs the unit tests beside the sign-off, the characterisation runs the decks that need only the DCO sweep or the top level side by side, the loop bench leaves out the flyback line's supply and temperature ends, which only the model and logic benches use, and the dco bench sweeps its codes in 12 to 15 transients instead of 257 (estimated at 4.3, 4.7 and 5.5 CPU-minutes a corner from its Newton iterations, against 9.5, 11 and 16). In the last whole `.ci/run` in a clean clone, on 8 cores, with a design simulation of three processes running beside it for its first 80 minutes, the run took 96 minutes and the benches 491 CPU-minutes: the loop bench 314 (about 105 a corner, of which the window run took 39 to 41 and the lock run 49 to 51, side by side, at about 0.11 s a time point), the model bench 61, the dco bench 32 and the duty bench 25, both timed as elapsed time under that load, and the rest 59. Signoff started the loop bench 10 minutes in, after the block and model benches that the rows ahead of it use, and the two planted faults took 7.5 minutes after the benches. A time point of the top level still costs about 0.11 s of CPU, and a run needs about 100 points a nanosecond, so a 13-cycle lock run sets the length of CI. A 2-core machine cannot finish CI in its time limit. `make check` prints each bench's CPU time after the sign-off (`scripts/cpu_report.py`), taking the CPU time that the loop and model benches print, because they run several simulations at once.
