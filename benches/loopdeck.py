@@ -80,7 +80,8 @@ class Corner:
         self.points = {}
 
     def includes(self, netlist=True):
-        lines = [f'.include "{self.header}"', f'.include "{ROOT / "spice" / "package.spice"}"']
+        lines = [f'.include "{self.header}"', f'.include "{ROOT / "spice" / "package.spice"}"',
+                 f'.include "{ROOT / "spice" / "route.spice"}"']
         if netlist:
             lines.append(f'.include "{self.netlist}"')
         lines.append(f'.include "{self.folder / "kit_cells.spice"}"')

@@ -65,6 +65,7 @@ def write_deck(path, header, netlists, duty, period, edges, reads):
     lines += [f".include {netlist}" for netlist in netlists]
     lines += [
         f".include {ROOT}/spice/package.spice",
+        f".include {ROOT}/spice/route.spice",
         "* 1 TOhm on every node, so that the first time point converges at the slow corner",
         ".option rshunt=1e12",
         "",

@@ -6,6 +6,7 @@ from benches import loopdeck
 from benches.loopdeck import ROOT, STAGES, TOP_OPTIONS, SimulationError, bus
 
 PACKAGE = ROOT / "spice" / "package.spice"
+ROUTE = ROOT / "spice" / "route.spice"
 TOP = ROOT / "spice" / "umaret.spice"
 CODES = 64
 GROUNDS = ("vss", "vssa", "vssd")
@@ -36,7 +37,7 @@ def instance(label, name, ports, nets=None):
 
 
 def includes(corner, top=False):
-    lines = [f'.include "{corner.header}"', f'.include "{PACKAGE}"', f'.include "{corner.netlist}"']
+    lines = [f'.include "{corner.header}"', f'.include "{PACKAGE}"', f'.include "{ROUTE}"', f'.include "{corner.netlist}"']
     if top:
         lines.append(f'.include "{TOP}"')
     return "\n".join(lines)

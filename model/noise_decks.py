@@ -56,6 +56,7 @@ def dco_with_loads(corner, netlist, coarse, units):
     if unknown:
         raise SimulationError("the DCO has ports that the noise decks do not drive: " + " ".join(unknown))
     lines = [f'.include "{corner.header}"', f'.include "{ROOT / "spice" / "package.spice"}"',
+             f'.include "{ROOT / "spice" / "route.spice"}"',
              f'.include "{netlist}"', "", probe]
 
     # Feed the supplies through the package
