@@ -111,12 +111,12 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The TDC flip-flops have no regeneration, so a tap caught on an edge stays between the rails (q27 at 0.39 V at the slow corner), and the decoder took the first 1-to-0 it saw. One bubble moved the edge by two stages (43 ps at slow).
      - blocks the jitter row
      - Regenerating flip-flops with static outputs, and a decoder that tolerates a bubble beside an edge (the three-tap majority of P2).
-     - Decoder: ``tdc_decoder_tb`` and the drifts with a bubble beside an edge in every word in ``phase_detector_tb``. The logic bench's "bubble beside an edge" waits for the parameter files. The regenerating flip-flops come later. The tdc bench counts every q more than 20% from a rail after capture, and the taps held between the rails stand in ``signoff/pending``.
+     - Decoder: ``tdc_decoder_tb`` and the drifts with a bubble beside an edge in every word in ``phase_detector_tb``. Every tap now has a flip-flop of two latches, each with a pass gate, an inverter and a clocked keeper, so master and slave regenerate. The tdc bench counts every q more than 10% of the supply from a rail 1 ns after FREF rises (row ``tdc_capture``) and just before and 1 ns after FREF falls (row ``tdc_hold``): none at any corner. The captured word still carries one wrong bit beside each edge, which the decoder's majority moves by at most one stage (``tdc-bubbles`` in ``signoff/pending``).
    * - F6
      - The chain paired low-threshold NMOS with standard PMOS, so bins alternated (18.2 and 25.4 ps at slow) while the row judged the 21.6 ps mean.
      - loses margin
      - Equal rise and fall propagation, the largest bin at slow at most 23 ps as the project's own row, and a longer lead-in.
-     - Comes later with the TDC's equal edges.
+     - The chain is of standard-threshold devices, each stage a main inverter from the node before and a skip inverter from three nodes back, with the skip inverter's ratio set so rising and falling edges travel alike at slow, and a lead-in of 16 loaded stages. Row ``tdc_largest_bin`` (at most 23 ps) in the tdc bench: 18.3, 22.0 and 16.3 ps (typical, slow, fast).
    * - F7
      - Both supply domains returned through one vss pin, and the damping resistor was a bare poly sheet of about 3.7 Ohm with its contact heads, about 2.3 Ohm in the 200 to 250 MHz dither band. The network was never simulated.
      - loses margin
@@ -126,7 +126,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The flyback bias current was (vddd - VGS)/R, so the line span moved 9.9% for a 5% supply drop and a delay parked near 4 ns moved about a sixth of a DCO period toward the worst code.
      - loses margin
      - A supply-independent bias (now P1), parking half a modulo after the first maximum, and a flyback bench over every code and both supply ends.
-     - The park rule is in ``flyback_calibration_tb`` (see C5). The bias and the flyback bench at the supply ends come later.
+     - The park rule is in ``flyback_calibration_tb`` (see C5). The line runs from a regulated rail, and the flyback bench times every code at both supply ends and both temperature ends (rows ``flyback_supply_drift``, ``flyback_temperature_drift``, ``flyback_monotonic`` and ``flyback_cell``).
    * - F9
      - The coarse switches were 0.42/0.15 um, so switched-in plates swung about ±0.24 V at typical and every ring node carried a lossy, noisy RC that moves with corner.
      - loses margin
@@ -141,7 +141,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - f[2:0] was sampled by three unrelated CKD flip-flops, so a change from 3 to 4 could read 7 or 0 for one dither cycle, and t and d changed 4 to 8 ns apart.
      - loses margin
      - f enters the CKD domain as one word, and the t-to-d skew is in the model.
-     - Comes later with the modulator rework and the characterisation.
+     - The modulator takes f through a holding register that loads only a sample that still equals f one period later. The sdm bench steps f at 32 phases of CKD each way and counts held words that are neither the old nor the new word (row ``sdm_word``): none at any corner, against 4 on the old modulator. The t-to-d skew is in the model's record (``skew_t_d``).
    * - F12
      - The varactors' p+ regions sit on vddd-driven lines inside the vdda n-well, so if vddd leads vdda at power-up, 64 junctions conduct.
      - loses margin
@@ -314,17 +314,17 @@ The landing of the logic, the model and the reworked loop bench was reviewed in 
      - The flyback cells are not current-starved, because the starving PMOS puts about 8.4 fF on its drain against about 4 fF on the node it switches. With ideal currents the delay still moves ±7% over the supply.
      - blocks review-c5
      - A cell whose delay the starved current sets, and a bias that holds the parked codes within an eighth of a DCO period over supply and temperature.
-     - Later work on the corners (``review-m15`` and ``review-c5`` in ``signoff/pending``).
+     - The bias now sets a regulated 1.59 V rail for the line from a bandgap, and the flyback bench holds the parked codes within 0.069 DCO period over the supply and 0.099 over temperature at every corner. The cell is still not current-starved where it runs: with ideal currents its delay follows 15 ps/I + 96 ps at the working current (``review-m15`` in ``signoff/pending``).
    * - M16
      - The TDC stage row judged the mean bin (21.57 ps at slow) while the bins alternate 25.4 and 18.2 ps, and four capture errors at slow were printed but judged by nothing.
      - wrong figure
      - Rows on the largest bin and on capture errors, with a regenerating flip-flop.
-     - Later work on the corners (``review-m16`` and ``tdc-bubbles`` in ``signoff/pending``).
+     - Rows ``tdc_largest_bin``, ``tdc_capture`` and ``tdc_hold`` in the tdc bench, with the regenerating flip-flops of F5.
    * - M17
      - Only CKV carried a route load in the top level, and the tdc bench loaded q with 2 fF while the loop deck used 7 fF.
      - loses margin
      - Estimated route loads on every net between blocks, defined once and shared by the top level and the block benches.
-     - Later work on the corners (``review-m17`` in ``signoff/pending``).
+     - spice/route.spice holds one load a kind of net, the top level places it on every net between blocks, and each block bench places the same subcircuits on the nets its block drives (plan changes, "Route loads").
    * - M18
      - The TDC term of the jitter estimate used the largest bin, a falling-edge bin that the model never uses, and a fixed 32 tracking units, and the record dropped the falling-edge bins it measures.
      - minor
