@@ -18,8 +18,8 @@ xroute_ckv ckv vssd route_ckv
 
 * divider, flyback line with its bias, and modulator, wired as in the top level
 xdiv ckv ckd0 vddd_dither vssd divider
-xbias pbias nbias vddf vddd_dither vssd bias
-xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias vddf ckd vddd_dither vssd flyback
+xbias pbias nbias vddd_dither vssd bias
+xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias ckd vddd_dither vssd flyback
 xsdm ckd f0 f1 f2 d vddd_dither vssd sdm
 
 * delay code 32 and fraction 4 from kit buffers, as the logic drives them

@@ -29,8 +29,8 @@ xtdc ckv fref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 
 xcnt ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vddd vssd counter
 xret fref ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckr cv0 cv1 cv2 cv3 cv4 cv5 vddd vssd retimer
 xdiv ckv ckd0 vddd vssd divider
-xbias pbias nbias vddf vddd vssd bias
-xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias vddf ckd vddd vssd flyback
+xbias pbias nbias vddd vssd bias
+xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias ckd vddd vssd flyback
 xsdm ckd f0 f1 f2 d vddd vssd sdm
 xdecd vddd vssd decap
 

@@ -126,7 +126,7 @@ F6 to F12 and C3 concern circuits and the layout, which come later, and they sta
      - The flyback bias current was (vddd - VGS)/R, so the line span moved 9.9% for a 5% supply drop and a delay parked near 4 ns moved about a sixth of a DCO period toward the worst code.
      - loses margin
      - A supply-independent bias (now P1), parking half a modulo after the first maximum, and a flyback bench over every code and both supply ends.
-     - The park rule is in ``flyback_calibration_tb`` (see C5). The line runs from a regulated rail, and the flyback bench times every code at both supply ends and both temperature ends (rows ``flyback_supply_drift``, ``flyback_temperature_drift``, ``flyback_monotonic`` and ``flyback_cell``).
+     - The park rule is in ``flyback_calibration_tb`` (see C5). The bias and the flyback bench at the supply ends wait for the regulated rail (see C5).
    * - F9
      - The coarse switches were 0.42/0.15 um, so switched-in plates swung about ±0.24 V at typical and every ring node carried a lossy, noisy RC that moves with corner.
      - loses margin
@@ -314,7 +314,7 @@ The landing of the logic, the model and the reworked loop bench was reviewed in 
      - The flyback cells are not current-starved, because the starving PMOS puts about 8.4 fF on its drain against about 4 fF on the node it switches. With ideal currents the delay still moves ±7% over the supply.
      - blocks review-c5
      - A cell whose delay the starved current sets, and a bias that holds the parked codes within an eighth of a DCO period over supply and temperature.
-     - The bias now sets a regulated 1.59 V rail for the line from a bandgap, and the flyback bench holds the parked codes within 0.069 DCO period over the supply and 0.099 over temperature at every corner. The cell is still not current-starved where it runs: with ideal currents its delay follows 15 ps/I + 96 ps at the working current (``review-m15`` in ``signoff/pending``).
+     - A regulated 1.59 V rail for the line, set from a bandgap, held the parked codes within 0.069 DCO period over the supply and 0.099 over temperature at every corner in a flyback bench of its own, but the top level reached no operating point with it, so it is held back, and its cell was still not current-starved (``review-m15`` and ``review-c5`` in ``signoff/pending``; design failure notes, "Flyback line following the supply").
    * - M16
      - The TDC stage row judged the mean bin (21.57 ps at slow) while the bins alternate 25.4 and 18.2 ps, and four capture errors at slow were printed but judged by nothing.
      - wrong figure

@@ -268,7 +268,7 @@ def flyback_deck(corner, netlist_text, conditions, code, last, period, edge, sto
         return f"0 {supply} {FLYBACK_START:.3e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e}"
 
     lines += ["* CKD0 through 200 Ohm like the divider's output", f"vclock clock_source 0 pulse({clock('{vdd}')})",
-              "rclock clock_source ckd0 200", f"xbias pbias nbias vddf vddd {ground} bias",
+              "rclock clock_source ckd0 200", f"xbias pbias nbias vddd {ground} bias",
               instance("fly", "flyback", ports, {"a": "ckd0", "y": "ckd"}),
               "* the modulator as the line's load", f"xsdm ckd f0 f1 f2 d vddd {ground} sdm"]
     lines += routes("ckd0", ["ckd0"], ground) + routes("bias", ["pbias", "nbias"], ground) + routes("code", bus("code", 6), ground)

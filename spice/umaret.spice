@@ -15,8 +15,8 @@ xret fref ckv cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 ckr cv0 cv1 cv2 cv3 cv4 cv5 vddd vss
 
 * dither path
 xdiv ckv ckd0 vddd vssd divider
-xbias pbias nbias vddf vddd vssd bias
-xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias vddf ckd vddd vssd flyback
+xbias pbias nbias vddd vssd bias
+xfly ckd0 code0 code1 code2 code3 code4 code5 pbias nbias ckd vddd vssd flyback
 xsdm ckd f0 f1 f2 d vddd vssd sdm
 
 * routes between blocks and to the logic

@@ -104,7 +104,9 @@ With 6 lead stages before tap 0, the first bins ranged from -0.8 to 33.8 ps beca
 
 ## TDC taps held between the rails (open)
 
-A flip-flop that samples its tap in the middle of a CKV edge can hold q between the rails, because the transmission-gate master has no regeneration. At slow, q27 read 0.39 V and q72 read 1.07 V 1.1 ns after capture, and a shortened decoder sweep at fast showed q29 to q32 as 1 0 1 0. A weak keeper on each slave output (about 340 more transistors) is the planned fix. It stands in `signoff/pending`.
+A flip-flop that samples its tap in the middle of a CKV edge can hold q between the rails, because the transmission-gate master has no regeneration. At slow, q27 read 0.39 V and q72 read 1.07 V 1.1 ns after capture, and a shortened decoder sweep at fast showed q29 to q32 as 1 0 1 0. It stands in `signoff/pending`.
+
+A regenerating TDC was built and then held back from this release (commit fac831a). Its chain used standard-threshold stages, a main inverter from the node before and a skip inverter from three nodes back with the skip ratio set so rising and falling edges travel alike at slow, after a lead-in of 16 stages each loaded like a tap. Every tap had a flip-flop of two latches, each a pass gate, an inverter and a clocked keeper, so master and slave both regenerate. Always-on weak keepers failed first: at slow the master's keeper fought the pass gate so a tap had to settle about 500 ps before FREF rose, and the slave's keeper held odd q at 0.64 V, so both became clocked. The tdc bench then gave a largest bin of 18.3, 22.0 and 16.3 ps and no q off a rail 1 ns after capture or around the FREF fall at any corner. The cost stopped it. The TDC went from 1,374 to 2,462 MOSFETs, a loop-condition deck of the top level at fast took 711 s of CPU against 442 s and held 3.7 GB against 2.9 GB, so six top-level decks no longer fit in memory and the loop bench would pass its time limit in CI. Each captured word also carried one wrong bit beside each edge, because even and odd taps were sampled at slightly different instants. A cheaper regenerating flip-flop (a clocked master with a dynamic slave, and lighter loads on the lead-in) comes next.
 
 ## Loop bench characterisation stopping at the fast corner
 
@@ -182,7 +184,7 @@ The loop bench first took CKV's offset from FREF as the median over every cycle 
 
 In the lock and window runs the transistors ran 404 to 977 ppm faster than the model at the same word. The record takes the DCO's frequency from 5 to 16 ns into the top-level run, with FREF at 229 MHz and the controls driven from ideal 1.8 V sources. At typical, variants of that deck put the loop's conditions at +890 ppm once settled: about 110 ppm from the supplies' settling, 460 ppm from FREF at 50 MHz (vdda and vddd share the vss package pin, so the flip-flops' current lifts the DCO's ground), and 290 ppm from driving the banks through kit buffers whose high level is vddd. The record's coarse step, the mean of the steps on both sides of the code, was also 137 ppm too large for a move to code 39. The characterisation must take the frequency as the loop runs (buffered controls, 50 MHz FREF, whole cycles after settling) and the coarse step on each side, and separate grounds will cut the coupling (doc/attempts.md). The loop bench now takes f_mid and the coarse step from the whole top level under the loop's conditions, with the grounds split and the controls buffered inside the DCO. In the CI run of this release the window runs came within 85.2 and 32.8 ppm of the model at typical and fast, and the lock run's remaining offset before its step (+237.6 ppm at typical) follows the reworked DCO's settling (see below).
 
-## Flyback line following the supply
+## Flyback line following the supply (open)
 
 The flyback bias current follows (vddd - VGS)/R, so the line's delay follows the supply. The flyback deck of the characterisation measured the delay of the codes up to two DCO periods 10.9% longer at 1.71 V and 8.7% shorter at 1.89 V than at 1.8 V at typical, and 16.4% and 22.3% across the supply at slow and fast. A park half a period from the noisiest phase then moves up to 0.23 DCO period at typical and about 0.4 at slow and fast, past the quarter period that the park rule keeps. Temperature moves it far less (up to 0.13 period at fast).
 
@@ -198,7 +200,7 @@ With the bias currents held fixed by ideal sources at typical, code 18 took 2.25
 
 The fix must make the parked delay follow the DCO period rather than hold an absolute time. That needs a change to the bias row of the architecture plan, for example a bias servoed so that a replica of the cells and the tree spans a set number of DCO periods, or a regulated supply for the line and the tree. Until then the logic bench's cases "parked code at the line's ends, ring-shaped noise" fail at slow and fast.
 
-The line now runs from a regulated rail. The line, its tap tree and its code buffers run from vddf, which the bias block sets from a bandgap core of the kit's vertical PNPs (1 and 25 units) and res_high_po resistors through a PMOS-input amplifier and a 100 um pass device, with a 1 nF MIM rail capacitor and a start-up path. The core draws from the rail itself, so the rail is VBE·(1 + R1/Rp) + (R1/R3)·VT·ln 25, about 1.59 V at typical, falling about 0.28 mV/K to offset the line's own speed-up when hot. Only the output inverter runs from vddd and shifts the level back for the modulator. The cell current is (vddf - VGS)/R from the rail. The flyback bench times every code and reruns the line at 1.71 V, 1.89 V, -40 C and 125 C (`signoff sim signoff/umaret.toml flyback --corner C`, schematic):
+A regulated rail was then built and held back from this release (commit fac831a), because the whole top level reached no operating point with it. The line, its tap tree and its code buffers run from vddf, which the bias block sets from a bandgap core of the kit's vertical PNPs (1 and 25 units) and res_high_po resistors through a PMOS-input amplifier and a 100 um pass device, with a 1 nF MIM rail capacitor and a start-up path. The core draws from the rail itself, so the rail is VBE·(1 + R1/Rp) + (R1/R3)·VT·ln 25, about 1.59 V at typical, falling about 0.28 mV/K to offset the line's own speed-up when hot. Only the output inverter runs from vddd and shifts the level back for the modulator. The cell current is (vddf - VGS)/R from the rail. The flyback bench times every code and reruns the line at 1.71 V, 1.89 V, -40 C and 125 C (`signoff sim signoff/umaret.toml flyback --corner C`, schematic):
 
 | Corner | Supply drift (DCO periods) | Temperature drift (DCO periods) | Span | Largest step | Rail |
 |---|---|---|---|---|---|
@@ -208,9 +210,11 @@ The line now runs from a regulated rail. The line, its tap tree and its code buf
 
 The line draws 0.78 mW and the bias with its regulator 0.34 mW at typical (0.2 mW planned for the bias). With vddd ramped from 0 in 1 us (a deck outside the product), the rail reached 1.55 V by about 1.1 us, overshot to 1.74 V while following vddd up, and settled within 10 mV by 4 us.
 
-Four faults were met on the way. A cell whose rising edges saw only the NMOS starving device and falling edges only the PMOS one lost about 30 ps a cell on falling edges, and the pulse vanished after 48 cells; the PMOS starving device is now twice its bias diode and the NMOS 1.5 times, and the edges stay within 5 ps a cell (the output duty still grows to 51 to 58% at code 63). With the taps driving the six-level transmission-gate tree directly, code 0 took 1.3 ns and the tree moved with temperature as much as the cells; a tap buffer on every cell and repeaters after the second level brought code 0 to 0.95 ns. The start-up pull-down at w = 0.42 um, l = 20 um fell in a kit bin that fails ngspice's parameter check at ss, which aborted the operating point; it is now 4 um long. A 40 um pass device left the rail in dropout at 1.71 V (1.513 V at slow, 0.10 period of supply drift); 100 um and 4 um long amplifier loads hold it within 12 mV.
+Four faults were met on the way. A cell whose rising edges saw only the NMOS starving device and falling edges only the PMOS one lost about 30 ps a cell on falling edges, and the pulse vanished after 48 cells; its PMOS starving device was made twice its bias diode and the NMOS 1.5 times, which held the edges within 5 ps a cell (the output duty still grows to 51 to 58% at code 63). With the taps driving the six-level transmission-gate tree directly, code 0 took 1.3 ns and the tree moved with temperature as much as the cells; a tap buffer on every cell and repeaters after the second level brought code 0 to 0.95 ns. The start-up pull-down at w = 0.42 um, l = 20 um fell in a kit bin that fails ngspice's parameter check at ss, which aborted the operating point; it was made 4 um long. A 40 um pass device left the rail in dropout at 1.71 V (1.513 V at slow, 0.10 period of supply drift); 100 um and 4 um long amplifier loads hold it within 12 mV.
 
-The cell is still not current-starved where it runs (finding M15 of the design review). With ideal bias currents on a fixed 1.589 V rail, 12 cells gave 126.6, 111.3, 105.5 and 102.6 ps a cell at 0.5, 1, 2 and 4 times the working current of 100 uA, a fit of 15.3 ps/I + 96 ps. At 25 uA the current-dependent part does follow 1/I (272.8, 175.9 and 126.6 ps at 0.5, 1 and 2 times), but a cell would then take about 176 ps at typical and over 150 ps at slow. The rail, not the starved current, holds the parked codes, and a cell moves about 9% for a 5% change of the rail.
+With that bias in the top level, ngspice's gmin and source stepping both failed and every loop-condition deck fell back on its transient operating point, which made it about three times as slow (over 1,300 s of CPU against 442 s at fast) and which the loop bench's transistor runs refuse. A start value on vddf inside the bias did not help. The line therefore stays on its (vddd - VGS)/R bias in this release, and the rail returns once the top level's operating point converges with it, for example with a start-up path that the operating point cannot leave half on.
+
+The cell of that line is also not current-starved where it runs (finding M15 of the design review). With ideal bias currents on a fixed 1.589 V rail, 12 cells gave 126.6, 111.3, 105.5 and 102.6 ps a cell at 0.5, 1, 2 and 4 times the working current of 100 uA, a fit of 15.3 ps/I + 96 ps. At 25 uA the current-dependent part does follow 1/I (272.8, 175.9 and 126.6 ps at 0.5, 1 and 2 times), but a cell would then take about 176 ps at typical and over 150 ps at slow. The rail, not the starved current, holds the parked codes, and a cell moves about 9% for a 5% change of the rail.
 
 ## Ring frequency creeping after start
 

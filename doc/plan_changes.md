@@ -72,13 +72,9 @@ The DCO and the output buffer return through vssa and every other block through 
 
 The supply bench is two decks, one a domain, because the whole top level reaches no operating point at the slow corner: Newton, gmin stepping and source stepping fail in the digital blocks, and ngspice's transient start never settles while the ring runs. The vdda deck takes the DCO at its own operating point, and the vddd deck holds CKV through 100 Ohm and starts from the transient operating point. At typical the two decks agree with a single top-level deck within 0.06% in the dither band.
 
-## Flyback bias
-
-The bias block holds a regulated rail for the line (vddf, a port between the bias and the flyback line) in place of a current proportional to vddd, because a current of vddd/R did not hold the parked codes: the switches, the tap tree and the cells' own gate delay follow the supply whatever the current (design failure notes, "Flyback line following the supply"). The bias with its regulator draws 0.27 to 0.45 mW against the 0.2 mW budgeted, most of it the cells' 100 uA reference. The rail's 1 nF of MIM takes about 0.5 mm² at the kit's MIM density, and a thin-oxide MOS capacitor would take about a quarter of that once the layout is drawn. The cells' delay follows the rail rather than the starved current (finding M15 is still open for the cell).
-
 ## Route loads
 
-Every net between blocks carries an estimated wire load from spice/route.spice, one subcircuit a kind of net at 0.1 fF/um over a length taken from the floorplan, and `logic_input` stands for one kit flip-flop D pin at the logic's boundary. The top level places them, so the loop deck and the model's top-level deck add only the 200 fF pad and a `logic_input` on each q, cv and ckr. Each block bench places the same subcircuits on the nets its block drives. A deck bench includes spice/route.spice itself, because signoff adds to a deck only the library cells that it instantiates by name. vddf carries no route load, because the rail's 1 nF capacitor dwarfs any wire on it.
+Every net between blocks carries an estimated wire load from spice/route.spice, one subcircuit a kind of net at 0.1 fF/um over a length taken from the floorplan, and `logic_input` stands for one kit flip-flop D pin at the logic's boundary. The top level places them, so the loop deck and the model's top-level deck add only the 200 fF pad and a `logic_input` on each q, cv and ckr. Each block bench places the same subcircuits on the nets its block drives. A deck bench includes spice/route.spice itself, because signoff adds to a deck only the library cells that it instantiates by name.
 
 ## CPU time
 
