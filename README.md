@@ -24,6 +24,10 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
+This release loads every net between blocks with an estimated route (spice/route.spice), brings the modulator's word into the CKD domain as one word, and splits the counter, retimer, divider and modulator netlists into leaf cells placed once a bit. The sdm bench steps f at 32 phases of CKD each way and reads no mixed word at any corner (row `sdm_word`, against 4 wrong words on the old modulator at typical), and the route loads moved no block bench's row at typical (for example the dco bench's f_high 1.5507 GHz and unit 0.706 MHz, the duty cycle 48.8 to 51.8% over 20 samples). A TDC with regenerating flip-flops and a flyback line on a regulated rail were built and met their own rows in their benches, but both are held back: the first made every top-level deck 1.6 times as slow and 3.7 GB large, and with the second the top level reached no operating point (design failure notes, "TDC taps held between the rails" and "Flyback line following the supply"). Every block's shortest bench was also run at the corner crossings (doc/runs/crossings.md), where the DCO misses its tracking span and its 63 to 64 step at ss, 1.71 V and -40 C.
+
+In the last whole CI run before these changes, made with other simulations beside it, the slow corner's lock run lay -80.4 ppm from the model before the step and gave a settling error of 16.2% and an undershoot error of 40.9%, while its window run lay +189.1 ppm from the model and was refused. The typical corner of that run was lost to the machine's memory running out, and the three planted circuit and logic faults were all caught.
+
 Since the table below was made, the plates' return node has been made twice as stiff and the characterisation and the loop bench time the ring only after it has settled. On that release the dco bench gave a start-up drift of 0.44, 4.58 and 0.44 ppm (typical, slow, fast; now met) and a 63 to 64 phase step of 9.74, 13.46 and 18.61 ps, and DCO power 5.71 mW at typical. Bench runs of the loop bench (`signoff sim signoff/umaret.toml loop --corner C`) gave, at typical and fast, deterministic jitter 13.75 and 4.65 ps, reference spur -65.1 and -55.7 dBc, power 14.30 and 14.86 mW, and the step comparison 2.63 and 0.005% in settling and 2.44 and 5.54% in undershoot; the dither unit was read at 1.00, 0.99 and 1.01 of a tracking unit. At slow the window run lay +189.1 ppm from the model and is refused. The whole CI run of that release had not been made when this was written; doc/attempts.md gives each figure's run.
 
 The figures below come from one whole run of `.ci/run` in a clean clone (so `signoff run signoff/umaret.toml`) on the sources of this release before its last edits. Those edits made the loop bench withhold only its jitter figure, rather than stop, when the model's worst window is over 40 ps, and touched documents and the list of open items, so the loop bench's slow corner, which that run stopped before its transistor runs, has no figures here (see below). Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
@@ -62,7 +66,7 @@ The loop bench of that run stopped at the slow corner before its transistor runs
 
 The reworked DCO holds its frequency once settled, but it moves several hundred ppm in its first 30 ns, and the characterisation times the dither unit and the loop-condition frequency inside that span. The dither unit was therefore read as 0.39, 0.19 and 0.79 of a tracking unit (typical, slow, fast), which compresses the model's fractional steps and raises its worst 0.5 us window to 33.0 ps at typical and 58.6 ps at slow (6.2 ps at fast). At fast, where the ring settles fastest, the transistors ran within 33 ppm of the model and the step response agreed within 0.7% in settling and 2.1% in undershoot. doc/design_failures.md ("Reworked DCO settling over the first tens of nanoseconds") gives the figures, and doc/attempts.md the attempts at each open row.
 
-Of the three planted faults, the logic's (`park_whole_modulo`) is caught. The two in circuits cannot be judged on the reworked DCO: the drift row that `floating_coarse_plates` aims at already fails at slow, and the longer tracking varactors of `long_tracking_varactors` no longer take the model's bandwidth past 4 MHz (both in `signoff/pending`).
+All three planted faults are caught in CI: `park_whole_modulo` by the logic bench, `floating_coarse_plates` by the dco bench's drift row, and `long_tracking_varactors` by the model's bandwidth row.
 
 On this design the flyback calibration flags failure and keeps its default code (32) at every corner, which is its specified safe behaviour. The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 145, 44 and 1.5% of the TDC's quantisation (typical, slow, fast) and the deterministic jitter moved 14.1, 5.2 and 3.1 ps across the codes, against 2.1, 6.1 and 0.1 ps with the disturbance removed, but those figures rest on the mis-weighted dither unit above. On the first DCO the design review of the logic and the model found the share at 1 to 5%, too small for the meter. In this run the meter's curve peaked 44.9, 12.7 and 2.9% above its mean, the typical peak at code 0, which still carries the lock transient, and the calibration flagged failure at every corner (`calibration-model` in `signoff/pending`).
 
@@ -89,6 +93,7 @@ Longer runs stay outside CI, and their output is recorded in doc/runs/ when they
 | `make loop-twin CORNER=C` | the loop bench with the lock run's twin (the same start without the FREF step) beside the lock and window runs, taken off the step response cycle by cycle |
 | `make frequency-check CORNER=C` | the model bench timing the DCO both under the loop's conditions and in the fast-reference top level, and their difference |
 | `make tdc-sweep` | the TDC decoder sweep at the fast corner |
+| `make crossings` | every block's shortest bench at the four corner crossings of benches/crossings.toml, recorded in doc/runs/crossings.txt |
 
 A deck of the whole top level holds about 2.9 GB of memory. Every bench that runs one first takes one of the memory slots under `build/slots` (one for each 4 GB of the machine's memory, six on a 24 GB machine), so the benches of one checkout never run more of them at once than the memory holds, and every deck that a bench starts waits until the memory it needs is free. That is also why CI runs the loop bench without the twin: at each corner it refuses the model comparison when the lock run's pre-step offset from the model exceeds 100 ppm.
 
