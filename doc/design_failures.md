@@ -273,3 +273,7 @@ The modulator sampled f[2:0] with three unrelated CKD flip-flops, so a word chan
 ## Comparisons read as redirects in ngspice control
 
 A `let x = a > b` line in a `.control` block is read as an output redirect: ngspice stops with "ambiguous output redirect" or writes an empty file named after the right-hand side into the run folder. The benches compare with `gt` and `lt`.
+
+## Loop-condition drift check refusing the slow corner (open)
+
+With the route loads and the new modulator in the top level, the slow corner's loop bench stopped in its characterisation: the loop-condition deck at coarse 10 read the ring -274.5 ppm faster over its last two modulator patterns than over its first two, against the 100 ppm at which the deck is refused, while its neighbours at coarse 9 and 11 read +35.7 and +58.9 ppm. The deck before these changes read 0.2 ppm there. In 16-period windows stepped every 8 ns, the typical deck at coarse 30 now settles to within 20 ppm by about 26 ns and within 7 ppm after 34 ns, against 9 ppm and 1 ppm before, so the ring settles a little more slowly. Most of the -274.5 ppm is the check's own: its two windows sit at different places against the FREF edges, whose kick moves a window's frequency by up to about 300 ppm. Taking both windows from a FREF edge removes that at slow (-10.4, +2.4 and +35.3 ppm at coarse 10, 9 and 11) but refuses typical coarse 29 at +213.5 ppm, and at fast with N = 16 the run spans a single reference cycle, so there is no second aligned window. The check must be rebuilt on windows of whole reference cycles in a run long enough to hold two of them, and the cause of the slower settling found.
