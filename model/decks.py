@@ -208,15 +208,15 @@ def retimer_deck(corner, netlist_text, period, edge, references, stop, step):
              decap("d", "vddd", ground)]
     lines += ["* CKV through 100 Ohm, FREF through 50 Ohm",
               f"vckv ckv_source 0 pulse(0 {{vdd}} {period:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})",
-              "rckv ckv_source ckv 100", f"xroute_ckv ckv {ground} route_ckv"]
+              "rckv ckv_source ckv 100", *routes("ckv", ["ckv"], ground)]
     points = [(0.0, "0")]
     for rise, fall in references:
         points += [(rise - 15e-12, "0"), (rise + 15e-12, "{vdd}"), (fall - 15e-12, "{vdd}"), (fall + 15e-12, "0")]
-    lines += [f"vreference fref_source 0 {pwl(points)}", "rreference fref_source fref 50", f"xroute_fref fref {ground} route_fref"]
+    lines += [f"vreference fref_source 0 {pwl(points)}", "rreference fref_source fref 50", *routes("fref", ["fref"], ground)]
     lines += [f"vcount_{node} {node} 0 0" for node in bus("cnt", 6)]
     lines.append(instance("retimer", "retimer", ports))
-    lines += ["* route to the logic and its flip-flop input on each output", f"xroute_ckr ckr {ground} route_ckr"]
-    lines += [f"xroute_{node} {node} {ground} route_cv" for node in bus("cv", 6)]
+    lines += ["* route to the logic and its flip-flop input on each output", *routes("ckr", ["ckr"], ground)]
+    lines += routes("cv", bus("cv", 6), ground)
     lines += [f"xlogic_{node} {node} {ground} logic_input" for node in bus("cv", 6) + ["ckr"]]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", "save v(ckv) v(fref) v(ckr)",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "write retimer.raw", ".endc", ".end"]
