@@ -280,14 +280,13 @@ def flyback_deck(corner, netlist_text, conditions, code, last, period, edge, sto
 
     # Supply and temperature of each run
     # Give the save list again for every run, because delete all drops it with the stop condition.
-    # The taps swing only to the line's regulated rail, so each run stops at 0.7 of the supply.
     high = [f"drive_code{i}" for i in range(6) if (code >> i) & 1]
     for name, supply, temperature in conditions:
         lines += [f"echo flyback run {name} at {supply:g} V and {temperature:g} C", f"alter vsupplyd dc = {supply:g}"]
         lines += ["save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
         lines += [f"alter v{node} dc = {supply:g}" for node in high]
         lines += [f"alter @vclock[pulse] = [ {clock(f'{supply:g}')} ]", f"option temp={temperature:g}",
-                  f"stop when v(xfly.tap{last}) > {0.7 * supply:g}",
+                  f"stop when v(xfly.tap{last}) > {0.9 * supply:g}",
                   f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"write flyback_{name}.raw", "delete all", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

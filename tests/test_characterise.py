@@ -256,7 +256,7 @@ def test_flyback_deck_sets_each_run_and_stops_at_the_last_tap(tmp_path):
     assert deck.count("\ntran ") == 3
     assert "alter vsupplyd dc = 1.71" in deck
     assert "option temp=-40" in deck
-    assert "stop when v(xfly.tap26) > 1.197" in deck
+    assert "stop when v(xfly.tap26) > 1.539" in deck
     assert "v(xfly.tap26)" in deck and "v(xfly.tap27)" not in deck
     assert "xfly ckd0 code0" in deck and " ckd vddd vss flyback" in deck
     with pytest.raises(decks.SimulationError):
