@@ -53,9 +53,13 @@ LOOP_FRACTION = 4
 LOOP_SEEN = 0.25
 # The ring, its plates and their return node settle within about 30 ns of start-up (a 134 ns run of this
 # deck at slow moved 162, 24, 4.7 and 0.8 ppm over two modulator patterns from 10, 19, 29 and 38 ns), so FREF is
-# placed after LOOP_PAUSE, and a run whose first and last two patterns differ by more than LOOP_DRIFT_PPM is refused.
+# placed after LOOP_PAUSE. Each FREF edge stretches the CKV period that holds it and shortens the next by up to
+# 4,000 ppm, so the timed span and the drift check's windows are whole reference cycles that begin LOOP_BEFORE
+# CKV periods before a FREF rise and hold both periods of every edge. A run whose first and last reference
+# cycles differ by more than LOOP_DRIFT_PPM, once each is referred to the word's fraction, is refused.
 LOOP_PAUSE = 30e-9
 LOOP_DRIFT_PPM = 100.0
+LOOP_BEFORE = 2
 LOOP_LEAD = 2
 LOOP_TAIL = 2
 FRACTION_STEPS = 8
@@ -201,13 +205,14 @@ def modulator_pattern(fraction):
 
 
 def loop_cycles(ratio, fraction):
-    """Fewest whole reference cycles that also hold whole patterns of the modulator at a fraction."""
+    """Fewest whole reference cycles, at least two, that also hold whole patterns of the modulator at a fraction."""
     if not 0 < fraction < FRACTION_STEPS:
         raise SimulationError(f"a fraction of {fraction} eighths does not dither")
-    return math.lcm(ratio, modulator_pattern(fraction)) // ratio
+    whole = math.lcm(ratio, modulator_pattern(fraction)) // ratio
+    return whole * math.ceil(2 / whole)
 
 
-def characterise_loop_code(corner, coarse, units, fraction, code):
+def characterise_loop_code(corner, coarse, units, fraction, code, k_dither):
     """Mean CKV frequency of the whole top level at one coarse code, run as the loop runs it."""
     name = f"loop_frequency_{coarse}"
     period = 1.0 / corner.fnom
@@ -217,16 +222,30 @@ def characterise_loop_code(corner, coarse, units, fraction, code):
                                      maximum_step(corner), name)
     loopdeck.run_spice(corner, name, deck, raw=True)
     raw = loopdeck.read_raw(corner.folder / f"{name}.raw")
-    result = analyse_loop_frequency(raw, corner.vdd, corner.ratio, cycles, fraction)
+    result = analyse_loop_frequency(raw, corner.vdd, corner.ratio, cycles, fraction, k_dither)
     log(f"* loop conditions at coarse {coarse}, word {units}+{fraction}/8, delay code {code}: "
         f"{result['frequency'] / 1e9:.6f} GHz over {cycles} reference cycles from {result['start'] * 1e9:.2f} ns, "
         f"d high {result['dither']:.4f} of the time, FREF {result['seen']:.3f} of a period before a CKV rise, "
-        f"{result['drift']:+.1f} ppm from its first two modulator patterns to its last two")
+        f"{result['drift']:+.1f} ppm from its first reference cycle to its last")
     return result
 
 
-def analyse_loop_frequency(raw, vdd, ratio, cycles, fraction):
-    """Mean frequency over exactly ratio x cycles CKV periods from the first CKV rise after FREF's first edge."""
+def referred_frequency(periods, span, high, fraction, k_dither):
+    """Mean frequency over `periods` CKV periods in `span` seconds with d high `high` of the time, referred to
+    d high `fraction` of the time: a dither unit adds a fixed capacitance, so k_dither / f^2 in period."""
+    frequency = periods / span
+    period = 1.0 / frequency - (high - fraction) * k_dither / frequency**2
+    return 1.0 / period
+
+
+def analyse_loop_frequency(raw, vdd, ratio, cycles, fraction, k_dither):
+    """Mean frequency over exactly ratio x cycles CKV periods from LOOP_BEFORE periods before FREF's first edge.
+
+    The drift is the frequency over the last reference cycle against the first, each referred to the word's
+    fraction with the dither weight k_dither, as a reference cycle need not hold whole modulator patterns.
+    """
+    if cycles < 2:
+        raise SimulationError(f"a loop frequency run of {cycles} reference cycle has no last cycle to compare")
     half = vdd / 2
     time = raw["time"]
     references = extract.edges(time, raw["v(fref)"], half)
@@ -234,29 +253,32 @@ def analyse_loop_frequency(raw, vdd, ratio, cycles, fraction):
         raise SimulationError(f"the loop frequency run holds {references.size} FREF edges, {cycles + 1} placed")
     ckv = raw["v(xtop.ckv)"]
     rises = extract.precise_edges(time, ckv, half, extract.edges(time, ckv, half))
-    first = int(np.searchsorted(rises, references[0]))
+    after = int(np.searchsorted(rises, references[0]))
+    first = after - LOOP_BEFORE
     count = ratio * cycles
-    if first == 0 or first + count >= rises.size:
+    if first < 0 or first + count >= rises.size:
         raise SimulationError(f"the loop frequency run holds {rises.size} CKV rises, too few around its "
                               f"{count} timed periods")
     start, stop = rises[first], rises[first + count]
     frequency = count / (stop - start)
 
-    # Frequency over the first and the last two modulator patterns of the span, whose difference shows a ring
-    # that is still settling
-    pattern = modulator_pattern(fraction)
-    early = 2 * pattern / (rises[first + 2 * pattern] - start)
-    late = 2 * pattern / (stop - rises[first + count - 2 * pattern])
-
     # The modulator's output must have dithered at the word's fraction over the span
-    dither = extract.high_fraction(time, raw["v(xtop.d)"], half, start, stop)
-    if abs(dither - fraction / FRACTION_STEPS) > DITHER_TOLERANCE:
+    d = raw["v(xtop.d)"]
+    dither = extract.high_fraction(time, d, half, start, stop)
+    target = fraction / FRACTION_STEPS
+    if abs(dither - target) > DITHER_TOLERANCE:
         raise SimulationError(f"d was high {dither:.3f} of the timed span, not {fraction}/{FRACTION_STEPS}")
-    drift = (late / early - 1.0) * 1e6
+
+    # First and last reference cycles of the span, whose difference shows a ring that is still settling
+    cycle = []
+    for begin in (first, first + count - ratio):
+        a, b = rises[begin], rises[begin + ratio]
+        cycle.append(referred_frequency(ratio, b - a, extract.high_fraction(time, d, half, a, b), target, k_dither))
+    drift = (cycle[1] / cycle[0] - 1.0) * 1e6
     if abs(drift) > LOOP_DRIFT_PPM:
-        raise SimulationError(f"the ring moved {drift:+.1f} ppm from the first two modulator patterns of the loop "
-                              f"frequency run to its last two, over {LOOP_DRIFT_PPM:g} ppm: it was still settling")
-    seen = (start - references[0]) * frequency
+        raise SimulationError(f"the ring moved {drift:+.1f} ppm from the first reference cycle of the loop "
+                              f"frequency run to its last, over {LOOP_DRIFT_PPM:g} ppm: it was still settling")
+    seen = (rises[after] - references[0]) * frequency
     return {"frequency": float(frequency), "dither": dither, "seen": float(seen), "start": float(start),
             "cycles": cycles, "drift": float(drift)}
 
@@ -273,10 +295,11 @@ def bank_frequency(measured, units, fraction, k_track, k_dither):
     return frequency
 
 
-def loop_frequencies(pool, corner, coarse, units, code):
+def loop_frequencies(pool, corner, coarse, units, code, k_dither):
     """Jobs that time the chosen coarse code and its neighbours under the loop's conditions, the chosen one first."""
     codes = [value for value in (coarse, coarse - 1, coarse + 1) if 0 <= value <= 127]
-    return {value: pool.submit(characterise_loop_code, corner, value, units, LOOP_FRACTION, code) for value in codes}
+    return {value: pool.submit(characterise_loop_code, corner, value, units, LOOP_FRACTION, code, k_dither)
+            for value in codes}
 
 
 def merge_coarse(dco, loop, units, k_track, k_dither):
@@ -662,7 +685,7 @@ def characterise(corner, noise=True, ends=True, loop_conditions=True):
         if loop_conditions:
             write_cells(corner.folder)
             delay_code = equations.register_resets()["DELAY_RESET"]
-            loop_jobs = loop_frequencies(pool, corner, coarse, units, delay_code)
+            loop_jobs = loop_frequencies(pool, corner, coarse, units, delay_code, k_dither)
 
         top = characterise_top(corner, text, coarse, units, bank + (TRACK_MID - units) * dco["k_track"])
         fast_reference = bank_frequency(top["frequency"], units, 0, dco["k_track"], k_dither)

@@ -427,12 +427,13 @@ def test_the_command_fails_outside_signoff(monkeypatch):
 
 # DCO under the loop's conditions
 
-@pytest.mark.parametrize("ratio, fraction, cycles", [(20, 4, 2), (16, 4, 1), (20, 2, 4), (16, 2, 1), (20, 1, 8),
-                                                     (16, 1, 2)])
+@pytest.mark.parametrize("ratio, fraction, cycles", [(20, 4, 2), (16, 4, 2), (20, 2, 4), (16, 2, 2), (20, 1, 8),
+                                                     (16, 1, 2), (18, 4, 4)])
 def test_loop_cycles_hold_whole_modulator_patterns(ratio, fraction, cycles):
     assert characterise.loop_cycles(ratio, fraction) == cycles
     periods = ratio * cycles
     assert periods % (4 * 8 // np.gcd(fraction, 8)) == 0
+    assert cycles >= 2
 
 
 @pytest.mark.parametrize("fraction", [0, 8, -1])
@@ -441,14 +442,31 @@ def test_loop_cycles_refuse_a_word_that_does_not_dither(fraction):
         characterise.loop_cycles(20, fraction)
 
 
-def dithered_run(period=1.0e-9, slower=20e-12, pattern=2, stuck=False, references=3, start=11.0e-9, stop=60e-9):
-    """CKV whose period grows by `slower` while d is high, d toggling every `pattern` CKD periods, and FREF."""
-    rises, levels = [0.3e-9], []
+# Dither weight of the runs below, whose period grows from 1 ns to 1.001 ns with d high, about the slow
+# corner's unit
+DITHER_WEIGHT = 1 / 1.0e-9 - 1 / 1.001e-9
+
+
+def dithered_run(period=1.0e-9, slower=1e-12, pattern=2, stuck=False, references=3, start=11.0e-9, stop=60e-9,
+                 kick=0.0):
+    """CKV whose period grows by `slower` while d is high, d toggling every `pattern` CKD periods, and FREF.
+
+    With `kick`, the CKV period that holds each FREF edge, rising or falling, is `kick` longer and the next one
+    `kick` shorter, as the edge pulls the ring in the top level.
+    """
+    # d follows each CKV rise by a quarter period, and a period grows in proportion to the time d is high in it
+    rises, levels = [0.3e-9], [0]
+    edges = [start + k * 10e-9 for k in range(2 * references)]
+    pulled = False
     while rises[-1] < stop + 2 * period:
         level = 0 if stuck else (len(levels) // (4 * pattern // 2)) % 2
         levels.append(level)
-        rises.append(rises[-1] + period + slower * level)
-    rises, levels = np.array(rises), np.array(levels)
+        rises.append(rises[-1] + period + slower * (0.25 * levels[-2] + 0.75 * level))
+        if pulled:
+            rises[-1] -= kick
+        pulled = bool(kick) and any(rises[-2] <= edge < rises[-1] for edge in edges)
+        rises[-1] += kick if pulled else 0.0
+    rises, levels = np.array(rises), np.array(levels[1:])
     time = np.arange(0.0, stop, 1e-12)
     index = np.searchsorted(rises, time, side="right") - 1
     phase = index + (time - rises[index]) / np.diff(rises)[index]
@@ -460,18 +478,46 @@ def dithered_run(period=1.0e-9, slower=20e-12, pattern=2, stuck=False, reference
 
 
 def test_loop_frequency_averages_whole_dither_patterns():
-    # Half the periods are 20 ps longer, so the mean over whole patterns is exactly 1 / 1.01 ns
+    # Half the periods are 1 ps longer, so the mean over whole patterns is exactly 1 / 1.0005 ns
     raw, _ = dithered_run()
-    result = characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+    result = characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4, DITHER_WEIGHT)
     print(f"mean frequency {result['frequency'] / 1e9:.7f} GHz, d high {result['dither']:.4f}")
-    assert result["frequency"] == pytest.approx(1 / 1.01e-9, rel=2e-6)
+    assert result["frequency"] == pytest.approx(1 / 1.0005e-9, rel=2e-6)
     assert result["dither"] == pytest.approx(0.5, abs=0.01)
-    assert result["start"] > 11.0e-9 and result["seen"] < 1.0
+    assert 9.0e-9 < result["start"] < 11.0e-9 and result["seen"] < 1.0
     assert abs(result["drift"]) < 1.0
 
 
+def test_loop_frequency_refers_each_cycle_to_the_word():
+    # 20 periods hold two and a half patterns, so with FREF placed where a pattern begins one reference cycle has
+    # d high 0.6 of the time and the next 0.4: 200 ppm apart as measured, nothing once each is referred to the
+    # word's fraction
+    raw, _ = dithered_run(start=14.0e-9)
+    result = characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4, DITHER_WEIGHT)
+    print(f"drift {result['drift']:+.3f} ppm with the dither weight, refused without it")
+    assert abs(result["drift"]) < 1.0
+    with pytest.raises(characterise.SimulationError, match="still settling"):
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4, 0.0)
+
+
+def test_loop_frequency_holds_both_periods_that_each_reference_edge_pulls():
+    # Each FREF edge stretches its period by 4 ps and shortens the next as much: 200 ppm of a 20-period window
+    # were one of the two left out
+    raw, _ = dithered_run(kick=4e-12)
+    result = characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4, DITHER_WEIGHT)
+    print(f"mean frequency {result['frequency'] / 1e9:.7f} GHz, drift {result['drift']:+.3f} ppm")
+    assert result["frequency"] == pytest.approx(1 / 1.0005e-9, rel=2e-6)
+    assert abs(result["drift"]) < 1.0
+
+
+def test_loop_frequency_needs_two_reference_cycles():
+    raw, _ = dithered_run(references=2)
+    with pytest.raises(characterise.SimulationError, match="no last cycle"):
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 1, 4, DITHER_WEIGHT)
+
+
 def settling_run(shortening):
-    """A run whose every period is `shortening` shorter than the one before."""
+    """A run whose every period is `shortening` shorter than the one before, and whose ring does not follow d."""
     raw, rises = dithered_run(slower=0.0)
     shortened = rises[0] + np.cumsum(np.concatenate(([0.0], 1e-9 - shortening * np.arange(rises.size - 1))))
     time = raw["time"]
@@ -483,32 +529,32 @@ def settling_run(shortening):
 
 
 def test_loop_frequency_shows_a_ring_still_settling():
-    # Every period 0.1 ps shorter than the one before: about 24 periods from the early to the late patterns
-    result = characterise.analyse_loop_frequency(settling_run(1e-16), 1.8, 20, 2, 4)
+    # Every period 0.1 ps shorter than the one before: 20 periods from the first reference cycle to the last
+    result = characterise.analyse_loop_frequency(settling_run(1e-16), 1.8, 20, 2, 4, 0.0)
     print(f"drift {result['drift']:+.2f} ppm")
-    assert result["drift"] == pytest.approx(24 * 0.1, rel=0.1)
+    assert result["drift"] == pytest.approx(20 * 0.1, rel=0.1)
 
 
 def test_loop_frequency_refuses_a_ring_that_moves_over_the_limit():
-    # 5 fs a period is about 120 ppm from the early to the late patterns
+    # 6 fs a period is about 120 ppm from the first reference cycle to the last
     print("loop frequency run moving about 120 ppm over its span is refused")
     with pytest.raises(characterise.SimulationError, match="still settling"):
-        characterise.analyse_loop_frequency(settling_run(5e-15), 1.8, 20, 2, 4)
+        characterise.analyse_loop_frequency(settling_run(6e-15), 1.8, 20, 2, 4, 0.0)
 
 
 def test_loop_frequency_refuses_a_modulator_that_does_not_dither():
     raw, _ = dithered_run(stuck=True)
     with pytest.raises(characterise.SimulationError, match="d was high"):
-        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4, DITHER_WEIGHT)
 
 
 def test_loop_frequency_refuses_missing_edges():
     raw, _ = dithered_run(references=2)
     with pytest.raises(characterise.SimulationError, match="FREF"):
-        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4, DITHER_WEIGHT)
     raw, _ = dithered_run(stop=45e-9)
     with pytest.raises(characterise.SimulationError):
-        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4)
+        characterise.analyse_loop_frequency(raw, 1.8, 20, 2, 4, DITHER_WEIGHT)
 
 
 def test_bank_frequency_removes_the_units_in_period():

@@ -274,6 +274,15 @@ The modulator sampled f[2:0] with three unrelated CKD flip-flops, so a word chan
 
 A `let x = a > b` line in a `.control` block is read as an output redirect: ngspice stops with "ambiguous output redirect" or writes an empty file named after the right-hand side into the run folder. The benches compare with `gt` and `lt`.
 
-## Loop-condition drift check refusing the slow corner (open)
+## Loop-condition drift check refusing the slow corner
 
-With the route loads and the new modulator in the top level, the slow corner's loop bench stopped in its characterisation: the loop-condition deck at coarse 10 read the ring -274.5 ppm faster over its last two modulator patterns than over its first two, against the 100 ppm at which the deck is refused, while its neighbours at coarse 9 and 11 read +35.7 and +58.9 ppm. The deck before these changes read 0.2 ppm there. In 16-period windows stepped every 8 ns, the typical deck at coarse 30 now settles to within 20 ppm by about 26 ns and within 7 ppm after 34 ns, against 9 ppm and 1 ppm before, so the ring settles a little more slowly. Most of the -274.5 ppm is the check's own: its two windows sit at different places against the FREF edges, whose kick moves a window's frequency by up to about 300 ppm. Taking both windows from a FREF edge removes that at slow (-10.4, +2.4 and +35.3 ppm at coarse 10, 9 and 11) but refuses typical coarse 29 at +213.5 ppm, and at fast with N = 16 the run spans a single reference cycle, so there is no second aligned window. The check must be rebuilt on windows of whole reference cycles in a run long enough to hold two of them, and the cause of the slower settling found.
+With the route loads and the new modulator in the top level, the slow corner's loop bench stopped in its characterisation (CI run of commit ff67152): the loop-condition deck at coarse 10 read the ring -274.5 ppm faster over its last two modulator patterns than over its first two, against the 100 ppm at which the deck is refused, while its neighbours at coarse 9 and 11 read +35.7 and +58.9 ppm. In 16-period windows stepped every 8 ns, the typical deck at coarse 30 settles to within 20 ppm by about 26 ns and within 7 ppm after 34 ns, against 9 ppm and 1 ppm before the route loads, so the ring settles a little more slowly; that cause has not been found.
+
+Cause: each FREF edge, rising and falling, stretches the CKV period that holds it and shortens the next one by 1,000 to 4,000 ppm (the raw files of that run). The check's two 16-period windows, and the timed span itself, began at the first CKV rise after a FREF rise, so the short period after the first edge fell inside and the long one before it outside, and the last window ended the same way at the last edge; a window could hold one half of a pair and not the other, about 300 ppm of a 16-period window. The timed span had the same fault at its two ends: re-read with both periods of every edge inside, the span moves by -55, -38 and +92 ppm at fast (coarse 94 to 96) and by up to +88 ppm at typical. Aligning both windows to a FREF rise is not enough: with N = 20 and a modulator pattern of 8 periods, one reference cycle holds two and a half patterns, so the two cycles of a run hold d high 0.59 and 0.40 of the time at typical and differ by about 130 ppm from the dither alone, and at fast (N = 16) the run held a single reference cycle.
+
+Fix: the timed span and the check's windows are whole reference cycles that begin two CKV periods before a FREF rise, so each holds both periods of every edge it meets; the check compares the first reference cycle with the last, each referred to the word's fraction with the dither deck's weight (a dither unit adds a fixed capacitance, so k_dither / f^2 in period, as the model adds it); and every loop-condition run holds at least two reference cycles (two at fast, where it held one). Re-read this way, the raw files of the ff67152 run give -4.4, -27.2 and -2.0 ppm at slow (coarse 10, 9, 11) and -41.1, -39.9 and -49.6 ppm at typical (coarse 30, 29, 31), and the slow corner's coarse 10 at 1.000011 GHz. The unit tests build a ring whose edges are pulled at every FREF edge and whose cycles hold unequal dither, and check that the span's frequency is unmoved and the drift nil.
+
+## Fast-reference top level reading below the loop's conditions
+
+In the CI run of commit ff67152 the fast-reference f_mid at typical lay 2,754.6 ppm below the loop-condition f_mid, against -56.8 ppm at fast. The DCO deck and the dither deck agree with the loop-condition run at that word within about 40 ppm, so the fast-reference run is the one off. The top-level run that times the TDC and the flyback line lasts 16.6 ns at typical from start-up, and its CKV periods read -22,213, -6,349, -3,798, -2,354, -1,418 and -491 ppm against the mean of its last two thirds over its first six periods: the ring has not settled from start-up in that run, while the loop-condition runs time it after 30 ns. The model takes f_mid and the coarse table from the loop-condition runs alone. The TDC's stage in ps, and the period of the retimer and disturbance decks, are taken from this run's frequency and so carry its 0.28%; the TDC's stages a period and its offset in cycles are counted in the run itself. The fast-reference figure is printed for comparison and is not corrected in this release.
+
