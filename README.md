@@ -24,53 +24,51 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
-This release loads every net between blocks with an estimated route (spice/route.spice), brings the modulator's word into the CKD domain as one word, and splits the counter, retimer, divider and modulator netlists into leaf cells placed once a bit. The sdm bench steps f at 32 phases of CKD each way and reads no mixed word at any corner (row `sdm_word`, against 4 wrong words on the old modulator at typical), and the route loads moved no block bench's row at typical (for example the dco bench's f_high 1.5507 GHz and unit 0.706 MHz, the duty cycle 48.8 to 51.8% over 20 samples). A TDC with regenerating flip-flops and a flyback line on a regulated rail were built and met their own rows in their benches, but both are held back: the first made every top-level deck 1.6 times as slow and 3.7 GB large, and with the second the top level reached no operating point (design failure notes, "TDC taps held between the rails" and "Flyback line following the supply"). Every block's shortest bench was also run at the corner crossings (doc/runs/crossings.md), where the DCO misses its tracking span and its 63 to 64 step at ss, 1.71 V and -40 C.
+The figures below come from one whole run of `.ci/run` in a clean clone with an empty HOME and nothing else running (commit 098d8b8, 79.0 minutes; `signoff run signoff/umaret.toml` ended SIGNOFF OPEN, with every row it did not meet listed in `signoff/pending`). Transistor figures are from the schematic (estimated wire loads on every net between blocks, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
 
-In the last whole CI run before these changes, made with other simulations beside it, the slow corner's lock run lay -80.4 ppm from the model before the step and gave a settling error of 16.2% and an undershoot error of 40.9%, while its window run lay +189.1 ppm from the model and was refused. The typical corner of that run was lost to the machine's memory running out, and the three planted circuit and logic faults were all caught.
-
-Since the table below was made, the plates' return node has been made twice as stiff and the characterisation and the loop bench time the ring only after it has settled. On that release the dco bench gave a start-up drift of 0.44, 4.58 and 0.44 ppm (typical, slow, fast; now met) and a 63 to 64 phase step of 9.74, 13.46 and 18.61 ps, and DCO power 5.71 mW at typical. Bench runs of the loop bench (`signoff sim signoff/umaret.toml loop --corner C`) gave, at typical and fast, deterministic jitter 13.75 and 4.65 ps, reference spur -65.1 and -55.7 dBc, power 14.30 and 14.86 mW, and the step comparison 2.63 and 0.005% in settling and 2.44 and 5.54% in undershoot; the dither unit was read at 1.00, 0.99 and 1.01 of a tracking unit. At slow the window run lay +189.1 ppm from the model and is refused. The whole CI run of that release had not been made when this was written; doc/attempts.md gives each figure's run.
-
-The figures below come from one whole run of `.ci/run` in a clean clone (so `signoff run signoff/umaret.toml`) on the sources of this release before its last edits. Those edits made the loop bench withhold only its jitter figure, rather than stop, when the model's worst window is over 40 ps, and touched documents and the list of open items, so the loop bench's slow corner, which that run stopped before its transistor runs, has no figures here (see below). Transistor figures are from the schematic (estimated wire loads, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
+This release loads every net between blocks with an estimated route (spice/route.spice), brings the modulator's word into the CKD domain through a holding register, splits the counter, retimer, divider and modulator netlists into leaf cells placed once a bit, and times the DCO under the loop's conditions over whole reference cycles that hold both CKV periods which each FREF edge pulls (design failure notes, "Loop-condition drift check refusing the slow corner"). A TDC with regenerating flip-flops and a flyback line on a regulated rail were built and met their own rows in their benches, but both are held back: the first made every top-level deck 1.6 times as slow and 3.7 GB large, and with the second the top level reached no operating point (design failure notes, "TDC taps held between the rails" and "Flyback line following the supply"). Every block's shortest bench was also run at the corner crossings (doc/runs/crossings.md), where the DCO misses its tracking span and its 63 to 64 step at ss, 1.71 V and -40 C.
 
 | Row | Limit | Typical | Slow | Fast | Status | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, banks full | at most 0.8 GHz | 0.466 | 0.335 | 0.659 | met | dco bench, schematic |
-| Highest frequency, banks empty | at least 1.0 GHz | 1.552 | 1.228 | 1.976 | met | dco bench, schematic |
-| Least adjacent coarse overlap | at least 20% | 236.4 | 187.3 | 310.0 | met | dco bench, schematic |
-| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.688 | 0.864 | 0.536 | met | dco bench, schematic |
-| Tracking span in coarse steps (plan) | at least 2.5 | 3.22 | 2.71 | 4.01 | met | dco bench, schematic |
-| Start-up drift at code 63 (own row) | at most 20 ppm | 3.1 | 22.1 | 0.97 | open, `umaret:spec:dco_drift` | dco bench, schematic: 20 to 40 ns against 180 to 200 ns after start-up |
-| Coarse 63 to 64 phase step (own row) | at most 5 ps | 9.0 | 12.5 | 20.9 | open, `umaret:spec:coarse_phase_step` | dco bench, schematic: against a move of the period at the instant the bit-6 gates rise |
-| Bank junctions at power-up, vddd 0.5 V ahead (own row) | at most 10 times leakage | 0.067 | 1.008 | 0.053 | met | powerup bench, schematic |
-| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.9 to 52.2 | 51.6 to 53.4 | 51.5 to 52.9 | met | duty bench, schematic |
-| Supply impedance at 50 MHz, vdda and vddd (own row) | at most 1.9 Ohm | 1.31, 1.31 | 1.30, 1.30 | 1.32, 1.32 | met | supply and supply_digital benches, schematic, .ac through the package |
+| Lowest frequency, banks full | at most 0.8 GHz | 0.466 | 0.335 | 0.658 | met | dco bench, schematic |
+| Highest frequency, banks empty | at least 1.0 GHz | 1.551 | 1.227 | 1.975 | met | dco bench, schematic |
+| Least adjacent coarse overlap | at least 20% | 237.6 | 194.3 | 292.7 | met | dco bench, schematic |
+| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.706 | 0.886 | 0.569 | met | dco bench, schematic |
+| Tracking span in coarse steps (plan) | at least 2.5 | 3.24 | 2.80 | 3.73 | met | dco bench, schematic |
+| Start-up drift at code 63 (own row) | at most 20 ppm | 0.76 | 4.58 | 0.20 | met | dco bench, schematic: 20 to 40 ns against 180 to 200 ns after start-up |
+| Coarse 63 to 64 phase step (own row) | at most 5 ps | 9.59 | 13.62 | 18.44 | open, `umaret:spec:coarse_phase_step` | dco bench, schematic: against a move of the period at the instant the bit-6 gates rise |
+| Bank junctions at power-up, vddd 0.5 V ahead (own row) | at most 10 times leakage | 0.065 | 1.008 | 0.053 | met | powerup bench, schematic |
+| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.8 to 51.8 | 51.4 to 53.3 | 50.8 to 52.4 | met | duty bench, schematic |
+| Supply impedance at 50 MHz, vdda and vddd (own row) | at most 1.9 Ohm | 1.31, 1.32 | 1.30, 1.30 | 1.32, 1.32 | met | supply and supply_digital benches, schematic, .ac through the package |
 | Supply impedance over 200 to 250 MHz, vdda and vddd (own row) | at most 1.6 Ohm | 0.95, 0.95 | 0.99, 0.99 | 0.93, 0.92 | met | supply and supply_digital benches, schematic |
 | TDC span | at least 1.25 ns | 1.796 | 2.394 | 1.409 | met | tdc bench, schematic |
+| TDC span with the plan's margin (own row) | at least 1.3 ns | 1.796 | 2.394 | 1.409 | met | tdc bench, schematic |
 | TDC stage delay (plan) | at most 23 ps | 16.04 | 21.57 | 12.59 | met | tdc bench, schematic |
 | Flyback line span | at least 5.0 ns | 7.012 | 9.062 | 5.482 | met | flyback bench, schematic |
-| Lock from cold start | at most 20 us | 9.94 | 10.00 | 9.94 | met | model bench, model: RTL in Icarus around the edge model, reset release to lock flag |
-| Bandwidth | 0.8 to 4 MHz | 1.489 | 1.463 | 1.528 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
+| Counter, retimer, divider, modulator mean (own rows) | pass | pass | pass | pass | met | their benches, schematic |
+| Modulator words mixed, f stepped at 32 phases of CKD each way (own row) | 0 | 0 | 0 | 0 | met | sdm bench, schematic |
+| Lock from cold start | at most 20 us | 10.04 | 10.04 | 10.06 | met | model bench, model: RTL in Icarus around the edge model, reset release to lock flag |
+| Bandwidth | 0.8 to 4 MHz | 1.491 | 1.466 | 1.524 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
 | Phase margin | at least 45° | 68.6 | 68.7 | 68.5 | met | model bench, model: loop equations |
-| Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.30 | 4.11 | 2.79 | met | model bench, model: estimate from device noise and simulated sensitivities |
-| Closed loop locked | 1 | 1 | | 1 | met at typical and fast | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word (-0.681 MHz a unit at typical against -0.682 characterised); slow not run (see below) |
-| Deterministic jitter, peak-to-peak | at most 40 ps | 37.4 | | 5.65 | open, `umaret:spec:deterministic_jitter` | loop bench, window run on transistors in the tracking gear with the default delay code 32 (the calibration flagged failure), 85.2 and 32.8 ppm from the model over the same cycles; the model's own figure over those cycles 28.4 and 6.44 ps; at slow the model's worst 0.5 us window is 58.6 ps, so the transistor figure is withheld |
-| Reference spur | at most -35 dBc | -63.2 | | -63.7 | open, `umaret:spec:reference_spur` | loop bench, the same window runs, with the mean frequency removed; slow not run |
-| Supply power at 1.0 GHz | at most 24 mW | 13.56 | | | met | loop bench, window run, V·I of the vdda and vddd pins over its last 8 cycles (the logic in co-simulation is not counted) |
-| Model against transistors, settling and peak error | at most 20% each | refused (4.0, 10.1 unjudged) | | 0.70, 2.09 | open, `umaret:spec:model_settling`, `umaret:spec:model_peak` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state; refused at typical, where the lock run ran +237.6 ppm from the model before the step and CI runs no twin; slow not run |
+| Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.33 | 4.13 | 2.83 | met | model bench, model: estimate from device noise and simulated sensitivities |
+| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word (-0.6824 MHz a unit at typical against -0.6826 characterised) |
+| Deterministic jitter, peak-to-peak | at most 40 ps | refused (18.1 unjudged) | refused (46.8 unjudged) | 5.03 | open, `umaret:spec:deterministic_jitter` | loop bench, window run on transistors in the tracking gear with the default delay code 32 (the calibration flagged failure), +194.1, +235.9 and +25.2 ppm from the model over the same cycles; the model's own figure over those cycles 17.13, 16.82 and 8.40 ps |
+| Reference spur | at most -35 dBc | refused (-62.7 unjudged) | refused (-62.5 unjudged) | -54.9 | open, `umaret:spec:reference_spur` | loop bench, the same window runs, with the mean frequency removed |
+| Supply power at 1.0 GHz | at most 24 mW | 14.40 | | | met | loop bench, V·I of the vdda and vddd pins over the lock run's last 8 cycles, the window run being refused (the logic in co-simulation is not counted) |
+| Model against transistors, settling error | at most 20% | 11.22 | 16.53 | 0.15 | met | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state, -3.5, +44.9 and +5.3 ppm from the model before the step |
+| Model against transistors, peak error | at most 20% | 35.35 | 39.65 | 6.83 | open, `umaret:spec:model_peak` | the same lock runs: undershoot 27.6, 26.7 and 22.3% of the step against the model's 20.4, 19.1 and 23.9% |
 | Logic bench, failed checks | 0 | 4 of 25 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical, the parked code at the supply and temperature ends, and the parked code at the line's ends with ring-shaped noise at slow and fast fail |
 | Logic bench, cases | at least 8 | 25 | | | met | logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
 | Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |
 
-The loop bench of that run stopped at the slow corner before its transistor runs, because the model's worst 0.5 us window there was 58.6 ps, over the 40 ps limit. The bench now withholds only the transistor jitter figure in that case and goes on, so lock, spur, power and the step comparison are judged at slow too. That change came after the run, so the slow corner's loop figures are not in the table.
-
-The reworked DCO holds its frequency once settled, but it moves several hundred ppm in its first 30 ns, and the characterisation times the dither unit and the loop-condition frequency inside that span. The dither unit was therefore read as 0.39, 0.19 and 0.79 of a tracking unit (typical, slow, fast), which compresses the model's fractional steps and raises its worst 0.5 us window to 33.0 ps at typical and 58.6 ps at slow (6.2 ps at fast). At fast, where the ring settles fastest, the transistors ran within 33 ppm of the model and the step response agreed within 0.7% in settling and 2.1% in undershoot. doc/design_failures.md ("Reworked DCO settling over the first tens of nanoseconds") gives the figures, and doc/attempts.md the attempts at each open row.
+The transistors now start the lock run within 45 ppm of the model at every corner, so the step comparison is judged everywhere: settling agrees, but the transistors undershoot more than the model at slow and typical. The window runs at typical and slow are refused because, in their first cycles, the transistors' TDC reads the phase one to three stages from where the model reads it, and the proportional path then holds a tracking word a quarter to half a unit from the model's (doc/attempts.md, attempt 7). Each open row's attempts are in doc/attempts.md.
 
 All three planted faults are caught in CI: `park_whole_modulo` by the logic bench, `floating_coarse_plates` by the dco bench's drift row, and `long_tracking_varactors` by the model's bandwidth row.
 
-On this design the flyback calibration flags failure and keeps its default code (32) at every corner, which is its specified safe behaviour. The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 145, 44 and 1.5% of the TDC's quantisation (typical, slow, fast) and the deterministic jitter moved 14.1, 5.2 and 3.1 ps across the codes, against 2.1, 6.1 and 0.1 ps with the disturbance removed, but those figures rest on the mis-weighted dither unit above. On the first DCO the design review of the logic and the model found the share at 1 to 5%, too small for the meter. In this run the meter's curve peaked 44.9, 12.7 and 2.9% above its mean, the typical peak at code 0, which still carries the lock transient, and the calibration flagged failure at every corner (`calibration-model` in `signoff/pending`).
+On this design the flyback calibration flags failure and keeps its default code (32) at every corner, which is its specified safe behaviour. The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 0.28, 22.0 and 7.7% of the TDC's quantisation (typical, slow, fast) and the deterministic jitter moved 5.9, 22.0 and 4.9 ps across the codes, against 2.5, 2.8 and 1.5 ps with the disturbance removed. The meter's curve peaked 0.9, 21.5 and 95.0% above its mean, and the calibration flagged failure at every corner (`calibration-model` in `signoff/pending`).
 
-Power of the blocks at typical and about 1.0 GHz, from their own benches (schematic): DCO 4.98 mW and output buffer 1.51 mW (dco bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.45 mW, retimer 0.11 mW, divider 0.10 mW and modulator 0.11 mW (their benches).
+Power of the blocks at typical and about 1.0 GHz, from their own benches in the same run (schematic): DCO 5.76 mW and output buffer 1.51 mW (dco bench), TDC 4.96 mW (tdc bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.44 mW, retimer 0.10 mW, divider 0.10 mW and modulator 0.13 mW (their benches).
 
 ## Running it
 

@@ -11,6 +11,10 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 | 3 | The record's f_mid taken from a top-level run under the loop's conditions (controls through the loop's kit buffers from vddd, FREF at 50 MHz placed at the lock phase, one whole FREF cycle from 16 to 36 ns), and both coarse neighbours of the chosen code timed | typical: still refused, +298.4 ppm from the model; not judged, 42.3 ps and -51.4 dBc. Slow and fast not run | `signoff sim signoff/umaret.toml loop --corner typical` on a development copy holding that change (schematic), 7,560 s of CPU; the change is not in this release |
 | 4 | The DCO reworked (a DC path on every coarse plate, the bank controls buffered and the coarse code retimed inside the block from vdda), vssa and vddd on their own package pins, f_mid and the coarse step taken from the whole top level under the loop's conditions, and the window run started where the model reproduces its worst eight-cycle span | typical: 37.4 ps and -63.2 dBc, the window 85.2 ppm from the model (model over the same cycles 28.4 ps); fast: 5.65 ps and -63.7 dBc, 32.8 ppm from the model (model 6.44 ps); slow: the bench stopped before its transistor runs because the model's worst 0.5 us window was 58.6 ps | one whole `.ci/run` in a clean clone (schematic); the bench now goes on at slow and withholds only the jitter figure |
 | 5 | The plates' return node twice as stiff, the dither run timed after 40 ns and the loop-condition and transistor runs' FREF placed after 30 ns, once the ring has settled | typical: 13.75 ps and -65.1 dBc, the window +44.1 ppm from the model (model 13.23 ps); fast: 4.65 ps and -55.7 dBc; slow: refused, the window +189.1 ppm from the model (not judged: 14.4 ps pp, -70.6 dBc), the model's worst 0.5 us window 14.3 ps | `signoff sim signoff/umaret.toml loop --corner C` at each corner on this release (schematic), beside other top-level runs; the slow bench run stopped at its 105-minute time-out after its window run, which was read again by the bench's own analysis code |
+| 6 | An estimated route load on every net between blocks, and the modulator's word taken through a holding register | typical: refused, the window +207.4 ppm from the model (not judged: 38.7 ps, -62.8 dBc; model over the same cycles 12.14 ps); fast: 7.00 ps and -58.1 dBc, +73.5 ppm from the model (model 7.17 ps); slow: the bench stopped in its characterisation, whose loop-condition drift check refused coarse 10 at -274.5 ppm | one whole `.ci/run` in a clean clone of commit ff67152 (schematic), nothing beside it |
+| 7 | The loop-condition span and its drift check taken over whole reference cycles that hold both periods of every FREF edge, each cycle referred to the word's fraction, and every loop-condition run at least two reference cycles long | typical: refused, the window +194.1 ppm from the model (not judged: 18.1 ps, -62.7 dBc; model 17.13 ps, no start reproducing the worst span within 1 ps); slow: refused, +235.9 ppm (not judged: 46.8 ps, -62.5 dBc; model 16.82 ps); fast: 5.03 ps and -54.9 dBc, +25.2 ppm from the model (model 8.40 ps) | one whole `.ci/run` in a clean clone of commit 098d8b8 (schematic), nothing beside it, 79.0 minutes |
+
+In attempt 7 the transistors ran within 45 ppm of the model over the two cycles before the lock run's step at every corner (+44.9, -3.5 and +5.3 ppm, slow, typical, fast), but the window runs at typical and slow stayed beyond 100 ppm. The model's window run, run again outside signoff from that CI run's record and presets, and the PHE and tracking word decoded from that CI run's transistor window run part in their first cycles by one to three TDC stages of PHE. At typical the model read +0.018, -0.015, -0.015, +0.001, +0.001, +0.001 and then +0.018 cycle where the transistors' logic read +0.018 throughout, so the model's tracking word went to 37.125 and 37.000 and came back to 36.875, while the transistors' word went from 36.875 to 36.625 and stayed there. At slow the transistors read +0.064 for three cycles and +0.042 for one where the model read -0.002 and then +0.021, and their word went from 39.500 to 39.000 for three cycles and back to 39.250, where the model's went from 39.625 to 39.375 and stayed. A quarter of a tracking unit is 171 ppm at typical and 217 ppm at slow, so the window's mean frequency parts from the model's by about one proportional step of the word, which the 100 ppm refusal cannot hold; at fast both runs held their PHE and the window came within 25.2 ppm. Which of the TDC's placement against the ring's phase and the ring's phase over the two lead cycles moves the transistors' PHE by those stages has not been separated.
 
 Attempt 1 measured the start transient from presets (finding F1). In attempt 2 the window is refused because the transistors run several hundred ppm faster than the model at the same word, so the TIE is mostly a frequency ramp (746 ppm is 119 ps over 160 ns). The model's worst 0.5 us window over 20 us is 12.7 ps at typical, 24.9 ps at slow and 8.0 ps at fast.
 
@@ -38,6 +42,10 @@ Attempt 3 is kept out of this release until its slow and fast runs have been mad
 | 3 | The lock run with the record's f_mid taken under the loop's conditions (see attempt 3 above) | typical: settling 182.2 ns against the model's 166.2 ns (9.6%, met), undershoot 26.7% against 22.2% (20.1%, just over the 20% limit). Slow and fast not run | `signoff sim signoff/umaret.toml loop --corner typical` on the development copy of attempt 3 above (schematic); not in this release |
 | 4 | The lock run on the reworked DCO and supplies, with the pre-step offset from the model printed and the comparison refused above 100 ppm when no twin runs | fast: settling 166.9 ns against the model's 168.1 ns (0.70%), undershoot 21.8% against 22.2% (2.09%), 4.2 ppm from the model before the step; typical: refused at +237.6 ppm (unjudged 4.0% and 10.1%); slow: not run, the bench having stopped on the model's window | one whole `.ci/run` in a clean clone (schematic) |
 | 5 | The lock run's FREF placed after 30 ns on the DCO of this release (see attempt 5 above) | typical: settling 2.63%, undershoot 2.44%, -25.1 ppm from the model before the step; fast: 0.005% and 5.54% (0.90% and 8.86% less each run's twin, doc/runs/loop-twin-fast.txt); slow: the lock run read locked when read again by the bench's analysis code, but its comparison was not taken before the bench's time-out | `signoff sim signoff/umaret.toml loop --corner C` and `make loop-twin CORNER=fast` on this release (schematic) |
+| 6 | The lock run with the route loads and the modulator's holding register (see attempt 6 above) | typical: settling 12.17%, undershoot 33.83%, -64.0 ppm from the model before the step; fast: 1.04% and 0.41%, +36.9 ppm; slow: not run, the bench having stopped in its characterisation | one whole `.ci/run` in a clean clone of commit ff67152 (schematic) |
+| 7 | The lock run with the loop-condition span over whole reference cycles (see attempt 7 above) | slow: settling 16.53%, undershoot 39.65%, +44.9 ppm from the model before the step; typical: 11.22% and 35.35%, -3.5 ppm; fast: 0.15% and 6.83%, +5.3 ppm | one whole `.ci/run` in a clean clone of commit 098d8b8 (schematic) |
+
+In attempt 7 the lock runs started within 45 ppm of the model at every corner, so the step comparison is judged everywhere. Settling agrees within 16.5%, but the transistors' undershoot is larger than the model's at slow and typical: 26.7% and 27.6% of the step against the model's 19.1% and 20.4% (peak errors 39.7% and 35.3%); at fast 22.3% against 23.9%. Since the route loads (attempt 6) the typical undershoot error rose from 2.44% (attempt 5, bench run) to 33.8% and 35.3%, while the fast corner's stayed under 7%. The route loads change the modulator's and the TDC's timing that the loop equations take from the record; which of them the model does not follow has not been found.
 
 In attempt 1 the retimer window was set 7 stages away from the measured lag, and the logic took the count a whole cycle off when the step moved FREF onto the CKV falling edge. In attempt 2 the response's shape follows the model at every corner, but at typical and slow the transistors run about 750 and 980 ppm faster than the model at the same word, and the proportional loop needs a static phase error for that. The transistor phase error therefore ends 0.06 and 0.10 cycle from the model's, outside the 10% band. The cause is the characterisation's frequency (see the deterministic jitter section above).
 
