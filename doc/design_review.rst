@@ -61,7 +61,7 @@ First review
      - Lock drove the TDC fraction to its wrap point, and with a 47% duty cycle the half-period normalisation left a 0.06-cycle step in PHE.
      - loses margin
      - PHE carries a quarter-cycle offset, and the normalisation averages high and low times while the fraction sweeps and is held in lock.
-     - ``benches/tdc_sweep.py`` with ``tests/rtl/tdc_sweep_tb.sv`` (``make tdc-sweep``). The full sweep takes about 80 CPU-minutes at the fast corner and has not been run in full. A shortened run at fast showed a bubble in the TDC word, and both stand in ``signoff/pending``. ``phase_detector_tb`` checks the offset, the averaging and drifts at 45% and 55% duty in the logic alone.
+     - ``benches/tdc_sweep.py`` with ``tests/rtl/tdc_sweep_tb.sv`` (``make tdc-sweep``). The full sweep at the fast corner took 13.2 CPU-minutes on the TDC of this release and counted 131 failures, 80 decoded steps of 2 to 12 stages and 51 taps caught between the rails (doc/runs/tdc-sweep-fast.txt). It stands in ``signoff/pending`` until it passes on a regenerating TDC. ``phase_detector_tb`` checks the offset, the averaging and drifts at 45% and 55% duty in the logic alone.
    * - R10
      - The whole transistor loop at the lowest loop gain would take over 50 minutes a corner, and the benches summed to more than a 2-core machine can run in its time limit.
      - blocks landing

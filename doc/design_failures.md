@@ -282,7 +282,9 @@ Cause: each FREF edge, rising and falling, stretches the CKV period that holds i
 
 Fix: the timed span and the check's windows are whole reference cycles that begin two CKV periods before a FREF rise, so each holds both periods of every edge it meets; the check compares the first reference cycle with the last, each referred to the word's fraction with the dither deck's weight (a dither unit adds a fixed capacitance, so k_dither / f^2 in period, as the model adds it); and every loop-condition run holds at least two reference cycles (two at fast, where it held one). Re-read this way, the raw files of the ff67152 run give -4.4, -27.2 and -2.0 ppm at slow (coarse 10, 9, 11) and -41.1, -39.9 and -49.6 ppm at typical (coarse 30, 29, 31), and the slow corner's coarse 10 at 1.000011 GHz. The unit tests build a ring whose edges are pulled at every FREF edge and whose cycles hold unequal dither, and check that the span's frequency is unmoved and the drift nil.
 
-## Fast-reference top level reading below the loop's conditions
+## Fast-reference top level started from a false operating point (open)
 
-In the CI run of commit ff67152 the fast-reference f_mid at typical lay 2,754.6 ppm below the loop-condition f_mid, against -56.8 ppm at fast. The DCO deck and the dither deck agree with the loop-condition run at that word within about 40 ppm, so the fast-reference run is the one off. The top-level run that times the TDC and the flyback line lasts 16.6 ns at typical from start-up, and its CKV periods read -22,213, -6,349, -3,798, -2,354, -1,418 and -491 ppm against the mean of its last two thirds over its first six periods: the ring has not settled from start-up in that run, while the loop-condition runs time it after 30 ns. The model takes f_mid and the coarse table from the loop-condition runs alone. The TDC's stage in ps, and the period of the retimer and disturbance decks, are taken from this run's frequency and so carry its 0.28%; the TDC's stages a period and its offset in cycles are counted in the run itself. The fast-reference figure is printed for comparison and is not corrected in this release.
+In the CI run of commit 098d8b8 the fast-reference f_mid at typical lay 2,668.0 ppm below the loop-condition f_mid, against -293.7 and -17.3 ppm at slow and fast. The deck's initial transient solution held two switched-in plates of coarse bit 4 at -1.45 V and their return nodes at 287 V, across the kit's extra-high-resistance poly resistor of their DC path. That is a false root of the resistor's model, which gmin stepping reached after Newton's 1,000 iterations, and the transient never leaves it. The same deck run again to 46.6 ns with FREF held low until 35 ns read 2,650 to 2,668 ppm below the loop-condition f_mid in every window from 5 to 46.6 ns, so the ring was not settling. Its `op` alone, without the start value on ring1, converged to the true point, and driving the controls through the loop's kit buffers moved the false root to the plates of bits 2 and 3. Every other deck of that CI run started within the rails.
+
+A fix was built and run, but it came after this release's last whole CI run and is held back until one has been made with it (branch start-values). The top-level deck gives the plates that its coarse code switches in, and their return nodes, a start value of 0 V (`.nodeset`), which led gmin stepping to the true point (vmid 0.645355 V, as in the loop-condition decks) with the kit's and the loop's drivers alike, and every deck that the characterisation and the loop bench run is refused when its initial solution holds a node more than 0.5 V outside 0 to vdd (no other deck of the 098d8b8 CI run would have been refused). With the start values the model bench at typical (`signoff sim signoff/umaret.toml model --corner typical` on that branch) read the top level at 0.999905 GHz against 0.997198 before, and f_mid at 1.003306 GHz, 37.4 ppm above the loop-condition f_mid of the CI run of 098d8b8; slow and fast read the same top-level frequency as before to six digits (1.00073 and 0.800085 GHz).
 
