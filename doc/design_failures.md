@@ -286,5 +286,5 @@ Fix: the timed span and the check's windows are whole reference cycles that begi
 
 In the CI run of commit 098d8b8 the fast-reference f_mid at typical lay 2,668.0 ppm below the loop-condition f_mid, against -293.7 and -17.3 ppm at slow and fast. The deck's initial transient solution held two switched-in plates of coarse bit 4 at -1.45 V and their return nodes at 287 V, across the kit's extra-high-resistance poly resistor of their DC path. That is a false root of the resistor's model, which gmin stepping reached after Newton's 1,000 iterations, and the transient never leaves it. The same deck run again to 46.6 ns with FREF held low until 35 ns read 2,650 to 2,668 ppm below the loop-condition f_mid in every window from 5 to 46.6 ns, so the ring was not settling. Its `op` alone, without the start value on ring1, converged to the true point, and driving the controls through the loop's kit buffers moved the false root to the plates of bits 2 and 3. Every other deck of that CI run started within the rails.
 
-A fix was built and run, but it came after this release's last whole CI run and is held back until one has been made with it (branch start-values). The top-level deck gives the plates that its coarse code switches in, and their return nodes, a start value of 0 V (`.nodeset`), which led gmin stepping to the true point (vmid 0.645355 V, as in the loop-condition decks) with the kit's and the loop's drivers alike, and every deck that the characterisation and the loop bench run is refused when its initial solution holds a node more than 0.5 V outside 0 to vdd (no other deck of the 098d8b8 CI run would have been refused). With the start values the model bench at typical (`signoff sim signoff/umaret.toml model --corner typical` on that branch) read the top level at 0.999905 GHz against 0.997198 before, and f_mid at 1.003306 GHz, 37.4 ppm above the loop-condition f_mid of the CI run of 098d8b8; slow and fast read the same top-level frequency as before to six digits (1.00073 and 0.800085 GHz).
+A fix was built and run, but it came after this release's last whole CI run and is held back until one has been made with it. The top-level deck gives the plates that its coarse code switches in, and their return nodes, a start value of 0 V (`.nodeset`), which led gmin stepping to the true point (vmid 0.645355 V, as in the loop-condition decks) with the kit's and the loop's drivers alike, and every deck that the characterisation and the loop bench run is refused when its initial solution holds a node more than 0.5 V outside 0 to vdd (no other deck of the 098d8b8 CI run would have been refused). With the start values the model bench at typical (`signoff sim signoff/umaret.toml model --corner typical` on a development copy with it) read the top level at 0.999905 GHz against 0.997198 before, and f_mid at 1.003306 GHz, 37.4 ppm above the loop-condition f_mid of the CI run of 098d8b8; slow and fast read the same top-level frequency as before to six digits (1.00073 and 0.800085 GHz).
 
