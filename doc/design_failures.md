@@ -108,6 +108,18 @@ A flip-flop that samples its tap in the middle of a CKV edge can hold q between 
 
 A regenerating TDC was built and then held back from this release (commit fac831a). Its chain used standard-threshold stages, a main inverter from the node before and a skip inverter from three nodes back with the skip ratio set so rising and falling edges travel alike at slow, after a lead-in of 16 stages each loaded like a tap. Every tap had a flip-flop of two latches, each a pass gate, an inverter and a clocked keeper, so master and slave both regenerate. Always-on weak keepers failed first: at slow the master's keeper fought the pass gate so a tap had to settle about 500 ps before FREF rose, and the slave's keeper held odd q at 0.64 V, so both became clocked. The tdc bench then gave a largest bin of 18.3, 22.0 and 16.3 ps and no q off a rail 1 ns after capture or around the FREF fall at any corner. The cost stopped it. The TDC went from 1,374 to 2,462 MOSFETs, a loop-condition deck of the top level at fast took 711 s of CPU against 442 s and held 3.7 GB against 2.9 GB, so six top-level decks no longer fit in memory and the loop bench would pass its time limit in CI. Each captured word also carried one wrong bit beside each edge, because even and odd taps were sampled at slightly different instants. A cheaper regenerating flip-flop (a clocked master with a dynamic slave, and lighter loads on the lead-in) comes next.
 
+A cheaper regenerating TDC was then built outside this release and run on the tdc bench of commit fac831a with this release's route loads, at the three corners. Every even tap has a ten-device flip-flop: a pass-gate master with an inverter, and one data pair that feeds both a clocked keeper and the slave. Every odd tap has the same master, a clocked keeper and a pass-gate slave. The lead-in keeps 16 stages but loads them with 3 fF capacitors in place of latches. The wrong bit beside each edge of the fac831a TDC came from its clock tree: master_clkb led master_clk by about 100 ps, so the n side of every master pass gate closed first, and falling taps were sampled about 75 ps before rising ones. With the first stage of the tree resized so that the p side closes about 30 ps after the n side, rising and falling taps were sampled within 2.1 ps of each other at every corner.
+
+| | typical | slow | fast |
+|---|---|---|---|
+| largest bin (ps) | 18.05 | 21.94 | 16.08 |
+| mean stage (ps) | 15.13 | 19.79 | 11.94 |
+| span (ns) | 1.694 | 2.203 | 1.337 |
+| q off a rail, capture errors, wrong bits | 0 | 0 | 0 |
+| power (mW) | 6.71 | 6.28 | 7.20 |
+
+It holds 1,666 MOSFETs, against 1,374 for this release's TDC and 2,462 for fac831a's. On the same bench, run side by side at each corner, it took 99.7, 91.0 and 95.1 s of CPU and 1.37 GB, against 81.3, 69.6 and 77.2 s and 1.05 GB for this release's TDC and 143.4, 127.3 and 144.2 s and 2.02 GB for fac831a's. CPU figures moved about 10% with the machine's load. On that bench this release's TDC shows 3 capture errors and 2 hold errors at slow, with q27 at 0.80 V and a largest bin of 36.3 ps. The span at fast is 37 ps over the 1.3 ns row. Neither a top-level deck nor the decoder sweep has been run on it, so its cost in the loop bench is not known yet.
+
 ## Loop bench characterisation stopping at the fast corner
 
 At the fast corner the loop bench stopped in its top-level characterisation with "the TDC words hold fewer than two like edges". At N = 16 the DCO period is 1.25 ns and the TDC spans 1.41 ns, so a captured word holds only about 1.1 periods, and the period estimate needed two edges of the same kind in one word. The estimate now adds the mean high run to the mean low run over all words, and FREF in that run slips 0.37 of a DCO cycle a period, so its five words catch the clock at spread phases and hold runs of both levels. The fast corner then read 96.3 stages a period (13.0 ps a stage) from 7 runs.
