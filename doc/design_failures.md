@@ -226,6 +226,10 @@ Four faults were met on the way. A cell whose rising edges saw only the NMOS sta
 
 With that bias in the top level, ngspice's gmin and source stepping both failed and every loop-condition deck fell back on its transient operating point, which made it about three times as slow (over 1,300 s of CPU against 442 s at fast) and which the loop bench's transistor runs refuse. A start value on vddf inside the bias did not help. The line therefore stays on its (vddd - VGS)/R bias in this release, and the rail returns once the top level's operating point converges with it, for example with a start-up path that the operating point cannot leave half on.
 
+The operating point was then taken apart outside this release, with the loop decks' options and the rail's line, bias and top level as in commit fac831a. With vddf forced by an ideal 1.594 V source, the whole top level converged (by dynamic gmin stepping at typical and by true gmin stepping at fast, as this release's fast loop decks also do), so the regulator is the cause. Its rail had two stable states over a band of low supply: the bias block alone, swept up and down, stayed off up to 1.25 V of vddd and on down to 0.85 V, because the start-up's pull-up, switched by vddf, could not beat its 4 um pull-down there. At ss, -40 C and 1.89 V that start-up never released and held vddf at 1.798 V, which was the dropout seen at that crossing, not a lack of headroom in the pass device. The amplifier's tail also sits within 29 mV of vddd at typical, since its input pair needs about 0.99 V above the 0.78 V core nodes, and the rail forms only once gmin stepping is below about 1e-7 S.
+
+A start-up of three devices that senses the core (a 0.8 MOhm high-resistance poly pull-up of about 2 uA, a long NMOS on the one-unit emitter's node that holds the start node low once the core runs, and a long NMOS that pulls the pass gate down until then) removed the two states: up and down sweeps agreed within 1 mV at tt 27 C, ss at -40 and 125 C and ff at -40 and 125 C. The flyback bench with it held the parked codes within 0.011, 0.069 and 0.033 DCO period over the supply and 0.063, 0.099 and 0.010 over temperature (typical, slow, fast), and 0.064 at ss, 1.71 V and -40 C against 0.751 with the earlier start-up. The whole top level with it converged by dynamic gmin stepping at slow (1,622 iterations, 283 s of CPU), but still fell back on the transient operating point at typical and fast. An input pair of low-threshold devices made typical converge too, but moved the parked codes by up to 0.50 period, so it was not kept. After a 1 us supply ramp at ss, 1.71 V and -40 C, vddf also stayed at 1.70 V for at least 40 us with either start-up, because the starved amplifier's gate node moves on nanoamperes. The amplifier needs input headroom that does not cost the pass gate its upper swing (another stage, for example) before the rail can return to the top level.
+
 The cell of that line is also not current-starved where it runs (finding M15 of the design review). With ideal bias currents on a fixed 1.589 V rail, 12 cells gave 126.6, 111.3, 105.5 and 102.6 ps a cell at 0.5, 1, 2 and 4 times the working current of 100 uA, a fit of 15.3 ps/I + 96 ps. At 25 uA the current-dependent part does follow 1/I (272.8, 175.9 and 126.6 ps at 0.5, 1 and 2 times), but a cell would then take about 176 ps at typical and over 150 ps at slow. The rail, not the starved current, holds the parked codes, and a cell moves about 9% for a 5% change of the rail.
 
 ## Ring frequency creeping after start
