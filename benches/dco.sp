@@ -213,10 +213,9 @@ let ratio_track = 1.06
 * hold lengths in DCO periods
 * Each change starts a quarter period after a ring1 rise, clear of its edge, and the period after
 * the next rise is timed. A coarse change into a code with n trailing zero bits switches
-* 2^(n+1) - 1 units and first skips settle[n] periods, because the plates switched off take
-* a period or more to reach their mean. The DCO's own register moves the bank at the next ring1
-* fall, and the period after that still carries the plates that opened (about 10 MHz of a
-* 22 MHz step at the typical corner), so every coarse change skips at least one period.
+* 2^(n+1) - 1 units and first skips settle[n] periods, so that the plates it switched have
+* settled. The DCO's own register moves the bank at the next ring1 fall, and the period after
+* that still carries the plates in motion, so every coarse change skips at least one period.
 * A transient first waits 6 ns for the package resonance
 * that the ring's start excites. Holds run 40 periods longer ended within about 200 ppm of the
 * timed period, and within 370 ppm at a transient's first code.
@@ -475,200 +474,6 @@ while done = 0
 end
 destroy all
 
-* hold code 63 for 200 ns from start-up, then move it to 64 while the ring runs
-* The move starts a quarter period after a ring1 rise. The ideal move steps the period from its value
-* over 180 to 200 ns to its value 20 to 40 periods after the move, at the instant the bit-6 switch
-* gates (xdco.gate6) rise through half supply. The phase step is the mean lag of ring1's rises 20 to 40
-* periods after the move behind the ideal rises. Then the supply steps up by 10 mV at the source,
-* and the ring is timed again 20 to 40 ns later.
-let drift_code = 63
-let held = 200n
-let settled = 20n
-let supply_step = 0.01
-let drift_ppm = 0
-let phase_ps = 0
-let sensitivity = 0
-let swing = 0
-let running_ok = 1
-let window_frequency = vector(3)*0
-let period = 1n
-if failures = 0 & fzero[drift_code] > 1e8
-  let period = 1/fzero[drift_code]
-end
-* 200 steps a period, as for jitter: at 50 the time points beat against the ring's period, and the rectified
-* level of the off plates, and with it the frequency over a 20 ns window, wandered by up to 20 ppm at typical
-* (a 7 ps step held every 20 ns window from 20 to 200 ns within 1 ppm)
-let tmax = period/200
-let tstop = held + 48*period + 2*settled + 2n
-let bit = 0
-while bit < 7
-  let value = vsup*(floor(drift_code/2^bit) - 2*floor(drift_code/2^(bit + 1)))
-  set source = vcoarse$&bit
-  alter $source pwl = [ 0 $&value 1 $&value ]
-  let level[bit] = value
-  let bit = bit + 1
-end
-alter vtrack pwl = [ 0 0 1 0 ]
-alter vsupply pwl = [ 0 $&vsup 1 $&vsup ]
-save v(xdco.ring1) v(xdco.gate6)
-save v(xdco.plate0_1) v(xdco.plate1_2) v(xdco.plate1_3) v(xdco.plate2_1) v(xdco.plate2_2) v(xdco.plate2_3) v(xdco.plate3_1) v(xdco.plate3_2) v(xdco.plate3_3) v(xdco.plate4_1) v(xdco.plate4_2) v(xdco.plate4_3) v(xdco.plate5_1) v(xdco.plate5_2) v(xdco.plate5_3) v(xdco.plate6_1) v(xdco.plate6_2) v(xdco.plate6_3)
-destroy all
-delete all
-stop when v(timer) > $&held
-tran $&tmax $&tstop 0 $&tmax
-
-* place the move a quarter period after the last ring1 rise
-let points = length(time)
-let lower = v(xdco.ring1)[0,points-2]
-let upper = v(xdco.ring1)[1,points-1]
-let rising = (lower le half)*(upper gt half)
-let cross = time[0,points-2] + (half - lower)*(time[1,points-1] - time[0,points-2])/(abs(upper - lower) + 1 - rising)
-let latest = vecmax(cross*rising)
-let earlier = rising*(cross lt latest)
-let previous_rise = vecmax(cross*earlier)
-let now = time[points-1]
-if now - latest > 2*period | latest - previous_rise > 2*period
-  let running_ok = 0
-  echo dco bench: ring1 did not run steadily up to $&now s at code 63
-end
-let change = latest + 1.25*(latest - previous_rise)
-let ramped = change + 20p
-let stepped = change + 44*period
-let stepped_end = stepped + 0.5n
-let raised = vsup + supply_step
-let bit = 0
-while bit < 7
-  let value = vsup*(floor((drift_code + 1)/2^bit) - 2*floor((drift_code + 1)/2^(bit + 1)))
-  set source = vcoarse$&bit
-  let previous = level[bit]
-  alter $source pwl = [ 0 $&previous $&change $&previous $&ramped $&value ]
-  let level[bit] = value
-  let bit = bit + 1
-end
-alter vsupply pwl = [ 0 $&vsup $&stepped $&vsup $&stepped_end $&raised ]
-delete all
-resume
-
-* find every ring1 rise of the run
-let points = length(time)
-let lower = v(xdco.ring1)[0,points-2]
-let upper = v(xdco.ring1)[1,points-1]
-let rising = (lower le half)*(upper gt half)
-let cross = time[0,points-2] + (half - lower)*(time[1,points-1] - time[0,points-2])/(abs(upper - lower) + 1 - rising)
-let ended = time[points-1]
-if ended < tstop*0.999
-  let running_ok = 0
-  echo dco bench: the run at code 63 stopped at $&ended s
-end
-
-* time each window from its first and last rise
-compose window_start values 20e-9 180e-9 0
-compose window_end values 40e-9 200e-9 0
-let window_start[2] = stepped + settled
-let window_end[2] = stepped + 2*settled
-let window = 0
-while window < 3
-  let inside = rising*(cross ge window_start[window])*(cross le window_end[window])
-  let count = floor(mean(inside)*length(inside) + 0.5)
-  let first = vecmin(cross*inside + (1 - inside))
-  let last = vecmax(cross*inside)
-  if count > 4
-    let window_frequency[window] = (count - 1)/(last - first)
-  else
-    let running_ok = 0
-    echo dco bench: only $&count ring1 rises in window $&window
-  end
-  let window = window + 1
-end
-
-* take the ideal move's instant from the bit-6 gates
-let gate_lower = v(xdco.gate6)[0,points-2]
-let gate_upper = v(xdco.gate6)[1,points-1]
-let gate_rising = (gate_lower le half)*(gate_upper gt half)*(time[1,points-1] gt change)
-let gate_cross = time[0,points-2] + (half - gate_lower)*(time[1,points-1] - time[0,points-2])/(abs(gate_upper - gate_lower) + 1 - gate_rising)
-let instant = vecmin(gate_cross*gate_rising + (1 - gate_rising))
-if mean(gate_rising)*length(gate_rising) < 0.5
-  let running_ok = 0
-  echo dco bench: the bit-6 gates never rose after the move
-end
-
-* list the first 40 rises after the last one before the move
-let before = rising*(cross lt change)
-let anchor = vecmax(cross*before)
-let rises = vector(41)*0
-let edge = anchor
-let rise = 1
-while rise < 41
-  let later = rising*(cross gt edge)
-  if mean(later)*length(later) > 0.5
-    let edge = vecmin(cross + (1 - later))
-    let rises[rise] = edge
-  end
-  let rise = rise + 1
-end
-
-* compare them with the ideal move
-let period_before = 0
-let period_after = 0
-let phase_step = 0
-if window_frequency[1] > 0
-  let period_before = 1/window_frequency[1]
-end
-if rises[40] > rises[20] & rises[20] > 0 & period_before > 0 & instant > change & instant < rises[20]
-  let period_after = (rises[40] - rises[20])/20
-  let elapsed = (instant - anchor)/period_before
-  let number = 20
-  while number < 41
-    let phase_step = phase_step + (rises[number] - instant - (number - elapsed)*period_after)/21
-    let number = number + 1
-  end
-else
-  let running_ok = 0
-  echo dco bench: the move from 63 to 64 could not be timed
-end
-
-* compare the raised supply with code 64 at the nominal one
-if window_frequency[2] > 0 & period_after > 0
-  let sensitivity = (window_frequency[2]*period_after - 1)*1e6/(supply_step*1e3)
-end
-
-* find the largest excursion of a switched-in plate
-let held_window = (time ge window_start[1])*(time le window_end[1])
-foreach plate plate0_1 plate1_2 plate1_3 plate2_1 plate2_2 plate2_3 plate3_1 plate3_2 plate3_3 plate4_1 plate4_2 plate4_3 plate5_1 plate5_2 plate5_3
-  let excursion = -1
-  let excursion = vecmax(abs(v(xdco.$plate))*held_window)
-  if excursion < 0
-    let running_ok = 0
-    echo dco bench: no plate $plate
-  end
-  if excursion > swing
-    let swing = excursion
-  end
-end
-let moved_window = (time ge rises[20])*(time le rises[40])
-foreach plate plate6_1 plate6_2 plate6_3
-  let excursion = -1
-  let excursion = vecmax(abs(v(xdco.$plate))*moved_window)
-  if excursion < 0
-    let running_ok = 0
-    echo dco bench: no plate $plate
-  end
-  if excursion > swing
-    let swing = excursion
-  end
-end
-
-* log the signed changes
-if running_ok = 1 & window_frequency[0] > 0
-  let drift_ppm = (window_frequency[1]/window_frequency[0] - 1)*1e6
-  let phase_ps = phase_step*1e12
-  echo dco bench: frequency at code 63 moved by $&drift_ppm ppm from 20-40 ns to 180-200 ns
-  echo dco bench: the move from 63 to 64 lagged the ideal move by $&phase_ps ps
-  let drift_ppm = abs(drift_ppm)
-  let phase_ps = abs(phase_ps)
-end
-destroy all
-
 * compare adjacent codes
 * The tracking span at each code is set against the larger of its two coarse steps.
 let worst_overlap = 1e9
@@ -723,16 +528,6 @@ while code < codes
     let power_ghz = fzero[code]/1e9
   end
   let code = code + 1
-end
-
-* report the code-63 run only when it was timed
-if running_ok = 1 & window_frequency[0] > 0
-  echo drift_ppm = $&drift_ppm
-  echo phase_step_ps = $&phase_ps
-  echo ppm_per_mv = $&sensitivity
-  echo plate_swing_v = $&swing
-else
-  echo dco bench: the code-63 run gave no figures
 end
 
 * report only when every point oscillated

@@ -189,9 +189,10 @@ let worst = 50
 let period = 1n
 
 * estimate the top frequency
-* The run pauses at 4 ns and resumes to 5 ns only when rise 5 is not in yet.
-stop when time > 4n
-tran 10p 5n 0 10p
+* The run pauses at 6 ns and resumes to 9 ns only when rise 5 is not in yet. At 1.0 GHz,
+* the least top frequency that the range row allows, rise 5 comes about 4.5 ns after the start.
+stop when time > 6n
+tran 10p 9n 0 10p
 let span = -1
 meas tran span TRIG v(clk_out) VAL=$&half RISE=2 TARG v(clk_out) VAL=$&half RISE=5
 if span < 0

@@ -321,7 +321,8 @@ def transistor_run(corner, record, reset, cycles, seen, name, step=0.0):
     vvp = deck.compile_logic(corner, "loop_transistor", defines(reset), name)
     text = deck.transistor_deck(corner, vvp, cycles, PAUSE, seen, record.max_step, name,
                                 STEP_CYCLE if step else None, step / corner.fnom, LOGIC_DELAY)
-    log_text = deck.run_spice(corner, name, text, raw=True, span=deck.transistor_stop(corner, PAUSE, cycles))
+    log_text = deck.run_spice(corner, name, text, raw=True, span=deck.transistor_stop(corner, PAUSE, cycles),
+                              transistor=True)
     if deck.TRANSIENT_OPERATING_POINT in log_text:
         raise SimulationError(f"{name} fell back on a transient operating point; see {corner.folder / name}.log")
     return deck.read_raw(corner.folder / f"{name}.raw")
@@ -465,6 +466,7 @@ def main():
 
     try:
         corner = deck.Corner()
+        corner.urgent = True
         deck.write_cells(corner.folder)
         log(f"* loop bench at {corner.name}: N = {corner.ratio}, target {corner.fnom / 1e9:.3f} GHz, run folder {corner.folder}")
 

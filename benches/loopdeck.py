@@ -78,6 +78,7 @@ class Corner:
         self.fnom = self.ratio * REFERENCE
         self.cpu = {}
         self.points = {}
+        self.urgent = False
 
     def includes(self, netlist=True):
         lines = [f'.include "{self.header}"', f'.include "{ROOT / "spice" / "package.spice"}"',
@@ -116,7 +117,8 @@ def statistics(text):
 # Memory slots of the top-level decks
 # A deck of the whole top level holds about 2.9 GB, so every bench that runs one first takes a slot of 4 GB, and
 # no more run at once than the machine's memory holds. The slots are lock files that the benches of one checkout
-# share.
+# share. The last slot is kept for the loop bench's transistor runs: with six characterisation decks of 2.9 GB
+# and the block benches of a twelve-job sign-off beside them, a 24 GB machine ran out of memory.
 TOP_LEVEL = "umaret.spice"
 SLOT_BYTES = 4e9
 SLOT_FOLDER = ROOT / "build" / "slots"
@@ -125,6 +127,30 @@ SLOT_FOLDER = ROOT / "build" / "slots"
 def slot_count():
     memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES")
     return max(1, int(memory // SLOT_BYTES))
+
+
+def shared_slot_count(count=None):
+    """Slots open to every top-level deck but the loop bench's transistor runs, which may take them all."""
+    return max(1, (count or slot_count()) - 1)
+
+
+# Priority of the decks on the loop bench's serial path
+# The DCO sweep, its dither run, the loop-condition run and the transistor runs follow one another at each
+# corner and set the length of a sign-off run, while the block benches beside them can wait. Started by root,
+# these decks run at a raised priority; for any other user they run at the normal one, which only makes the run
+# longer.
+URGENT = re.compile(r"dco_coarse|dco_fine|dco_dither|loop_frequency_\d+|lock_run|window_run|twin_run")
+URGENT_NICE = -5
+
+
+def raise_priority(pid, name, setter=os.setpriority):
+    """Raise one process's priority, or log why it stays at the normal one."""
+    try:
+        setter(os.PRIO_PROCESS, pid, URGENT_NICE)
+    except OSError as error:
+        log(f"* {name} runs at the normal priority: {error}")
+        return False
+    return True
 
 
 def take_slot(folder, count):
@@ -193,10 +219,11 @@ def launch_gate(name, need, folder=SLOT_FOLDER, pause=2.0, settle=LAUNCH_SETTLE,
             fcntl.flock(handle, fcntl.LOCK_UN)
 
 
-def run_spice(corner, name, text, raw=False, span=None):
+def run_spice(corner, name, text, raw=False, span=None, transistor=False):
     """Run one deck in the run folder and return its log, raising on any failure.
 
     With span (the simulated time in seconds) the deck must end in rusage all, and its time points are logged.
+    A transistor run of the loop bench may take the memory slot that other top-level decks leave free.
     """
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)
@@ -204,11 +231,15 @@ def run_spice(corner, name, text, raw=False, span=None):
 
     # Take the CPU time from this child alone, because two runs may go side by side
     top = TOP_LEVEL in text
-    slot = memory_slot(name) if top else nullcontext()
+    slot = nullcontext()
+    if top:
+        slot = memory_slot(name) if transistor else memory_slot(name, count=shared_slot_count())
     with slot, open(logfile, "w") as out:
         with launch_gate(name, TOP_LEVEL_NEED if top else DECK_NEED, settle=LAUNCH_SETTLE if top else 0.0):
             process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
                                        stderr=subprocess.STDOUT)
+            if corner.urgent and URGENT.fullmatch(name):
+                raise_priority(process.pid, name)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime

@@ -552,8 +552,8 @@ def main():
 
         # Characterise the blocks on transistors
         started = cpu_seconds()
-        # Time the DCO under the loop's conditions only when asked, because its three top-level decks cost
-        # about 25 CPU-minutes and 9 GB a corner, and only the loop bench must match transistors to 100 ppm
+        # Time the DCO under the loop's conditions only when asked, because its top-level deck costs
+        # about 15 CPU-minutes and 3 GB a corner, and only the loop bench must match transistors to 100 ppm
         record = characterise(corner, loop_conditions=os.environ.get("UMARET_MODEL_LOOP_CONDITIONS") == "1")
         record.save(corner.folder / "record.json")
         log_record(record)

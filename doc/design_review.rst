@@ -299,7 +299,7 @@ The landing of the logic, the model and the reworked loop bench was reviewed in 
      - The DCO alone, with ideal supplies, drifted 171 ppm at coarse 40 and 558 ppm with every coarse unit off between its first 20 ns and 200 ns, because the plates of switched-off units float.
      - blocks four rows
      - Every coarse plate has a DC path with a time constant of a few nanoseconds and negligible loss at 1 GHz.
-     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): every coarse plate now returns to an internal node at 0.36 of the supply through 125 kOhm of res_xhigh_po (about 2 ns), cut while its unit is switched in, and that node sits behind 0.5 kOhm and 5 pF. The drift is 0.44, 4.58 and 0.44 ppm (typical, slow, fast; the run timed at 200 steps a period), so the row is met (four attempts in doc/attempts.md). The planted fault ``floating_coarse_plates`` removes the paths, and signoff runs the dco bench on the patched copy and must see the row fail.
+     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): while a coarse unit is out, a return switch ties its plate to its own ring node, so the plate follows the node with no time constant and adds no damping (plan changes, "DCO"). The drift is 0.12 and 0.011 ppm at typical and slow (dco bench, one ``signoff sim`` run a corner). The planted fault ``floating_coarse_plates`` removes the return switches, and signoff runs the dco bench on the patched copy and must see the row fail (337 ppm at slow in a ``signoff sim`` run of the patched copy).
    * - M13
      - The ring moves 1,210 to 1,240 ppm per mV of supply, and vdda and vddd returned through one 0.5 Ohm ground pin, so FREF at 50 MHz against 229 MHz moved the DCO by 460 ppm and the bank controls driven from vddd added about 290 ppm.
      - blocks four rows
@@ -330,3 +330,8 @@ The landing of the logic, the model and the reworked loop bench was reviewed in 
      - minor
      - Take the bins at the lock point and the units in use from the record, and keep the falling-edge bins.
      - The record keeps the falling-edge bins, and the edge model runs falling edges on them (``test_falling_edges_run_on_their_own_bins``). The jitter estimate's TDC term takes the bins where the rising edge sits in lock and the tracking units in use (``test_lock_bins_take_the_bins_where_the_rising_edge_sits_in_lock``, ``test_loop_sums_take_the_tdc_term_at_the_lock_point``).
+   * - M19
+     - With vdda first at ss, 1.71 V, -40 C, the ring never started: the off plates' paths to mid-rail damped it.
+     - blocks
+     - Return switches tie off plates to their node.
+     - Startup bench rows ``startup_running`` and ``startup_code``, every corner and crossing.

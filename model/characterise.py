@@ -26,8 +26,8 @@ NEAR_GROWTH = 1.06
 # frequency moves by hundreds of ppm between a 10 ps and a 20 ps step.
 STEP_FRACTION = 0.01
 
-# Decks run beside the one in the foreground: the phase noise, the three coarse codes under the loop's
-# conditions, and the decks that need the top level
+# Decks run beside the one in the foreground: the phase noise, the chosen code under the loop's conditions,
+# and the decks that need the top level
 PARALLEL_DECKS = 3
 
 # Top level run, in DCO periods: FREF high for 1.2 periods and low for long enough that an edge crosses
@@ -296,15 +296,19 @@ def bank_frequency(measured, units, fraction, k_track, k_dither):
 
 
 def loop_frequencies(pool, corner, coarse, units, code, k_dither):
-    """Jobs that time the chosen coarse code and its neighbours under the loop's conditions, the chosen one first."""
-    codes = [value for value in (coarse, coarse - 1, coarse + 1) if 0 <= value <= 127]
-    return {value: pool.submit(characterise_loop_code, corner, value, units, LOOP_FRACTION, code, k_dither)
-            for value in codes}
+    """Job that times the chosen coarse code under the loop's conditions.
+
+    The transistor runs hold the coarse code, so its neighbours are taken from the DCO deck, scaled like every
+    other code. Timing them too would cost two more top-level decks a corner on the path to the loop runs.
+    """
+    return {coarse: pool.submit(characterise_loop_code, corner, coarse, units, LOOP_FRACTION, code, k_dither)}
 
 
 def merge_coarse(dco, loop, units, k_track, k_dither):
-    """Coarse table with the loop-condition codes, every other code scaled by the chosen code's ratio."""
+    """Coarse table with the loop-condition code, every other code scaled by its ratio to the DCO deck."""
     coarse = dco["coarse"]
+    if coarse not in loop:
+        raise SimulationError(f"the chosen coarse code {coarse} was not timed under the loop's conditions")
     timed = {code: bank_frequency(result["frequency"], units, LOOP_FRACTION, k_track, k_dither)
              for code, result in loop.items()}
     ratio = timed[coarse] / dco["bank"]
@@ -313,13 +317,8 @@ def merge_coarse(dco, loop, units, k_track, k_dither):
     codes = sorted(table)
     frequencies = [table[code] for code in codes]
     if np.any(np.diff(frequencies) >= 0):
-        raise SimulationError("the coarse table does not fall as the code rises once the loop codes are in")
-    low, high = timed.get(coarse - 1), timed.get(coarse + 1)
-    steps = [value for value in (low - timed[coarse] if low else None, timed[coarse] - high if high else None)
-             if value is not None]
-    if not steps:
-        raise SimulationError("no coarse neighbour was timed under the loop's conditions")
-    return {"codes": codes, "frequencies": frequencies, "f_mid": timed[coarse], "k_coarse": float(np.mean(steps)),
+        raise SimulationError("the coarse table does not fall as the code rises once the loop code is in")
+    return {"codes": codes, "frequencies": frequencies, "f_mid": timed[coarse], "k_coarse": dco["k_coarse"] * ratio,
             "timed": timed, "ratio": ratio}
 
 
@@ -680,7 +679,7 @@ def characterise(corner, noise=True, ends=True, loop_conditions=True):
         if not 0 <= units <= 63:
             raise SimulationError(f"the target needs {units} tracking units at coarse {coarse}")
 
-        # Time the chosen code and its neighbours as the loop runs them, beside the other decks
+        # Time the chosen code as the loop runs it, beside the other decks
         loop_jobs = {}
         if loop_conditions:
             write_cells(corner.folder)
@@ -714,9 +713,8 @@ def characterise(corner, noise=True, ends=True, loop_conditions=True):
         offset = (f_mid / fast_reference - 1.0) * 1e6
         log(f"* f_mid {fast_reference / 1e9:.6f} GHz from the top level with FREF at {top['reference'] / 1e6:.0f} MHz "
             f"and ideal control drive, {f_mid / 1e9:.6f} GHz under the loop's conditions, {offset:+.1f} ppm apart")
-        log("* coarse codes under the loop's conditions at mid tracking (GHz): " + ", ".join(
-            f"{code} {frequency / 1e9:.6f}" for code, frequency in sorted(merged["timed"].items()))
-            + f"; the DCO deck's other codes scaled by {merged['ratio']:.6f}")
+        log(f"* coarse {coarse} under the loop's conditions at mid tracking: {f_mid / 1e9:.6f} GHz; the DCO deck's "
+            f"other codes and its coarse step scaled by {merged['ratio']:.6f}")
         figure("f_mid_ghz", f_mid / 1e9)
         figure("f_mid_fast_reference_ghz", fast_reference / 1e9)
         figure("f_mid_offset_ppm", offset)

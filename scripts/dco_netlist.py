@@ -14,17 +14,15 @@ TRACKING = 63
 RINGS = ("ring1", "ring2", "ring3")
 CLOCK = "ring3"
 
-# coarse unit
+# coarse unit and group
 SWITCH = 1.0
 RETURN = 0.42
-PATH_LENGTH = 17
 VARACTOR_LENGTH = 0.42
 
-# bit drivers, sized against a bit of at least PADDED units
+# bit drivers, widths a unit of a bit of at least PADDED units
 PADDED = 16
 LAST_STAGE = 0.11
-FANOUT = 4
-FIRST_STAGE = (3 * LAST_STAGE + RETURN) / (3 * FANOUT)
+FIRST_STAGE = 0.0625
 
 # junction areas of a single-finger device with 0.29 um diffusion ends
 EXTENSION = 0.29
@@ -54,6 +52,14 @@ def pfet(name, drain, gate, source, width, length=0.15, note="", multiplier=1):
 def inverter(name, output, data, nwidth, pwidth, note=""):
     return [nfet(f"{name}n", output, data, "vssa", round(nwidth, 2), note=note),
             pfet(f"{name}p", output, data, "vdda", round(pwidth, 2))]
+
+
+def nor(name, output, first_input, second_input, nwidth, note=""):
+    nwidth = max(round(nwidth, 2), 0.42)
+    return [nfet(f"{name}n1", output, first_input, "vssa", nwidth, note=note),
+            nfet(f"{name}n2", output, second_input, "vssa", nwidth),
+            pfet(f"{name}p1", f"{name}m", first_input, "vdda", round(4 * nwidth, 2), note="series pair, 2x" if note else ""),
+            pfet(f"{name}p2", output, second_input, f"{name}m", round(4 * nwidth, 2))]
 
 
 def groups():
@@ -166,7 +172,10 @@ def retiming(clock):
               "* bits. On ring3's fall the gates move while ring1 is low and ring2 alone is high, which keeps",
               "* the charge that closing plates dump and opening plates take small. The flop and both stages",
               "* behind it scale with the bit's switch load, and bits below 16 units carry a gate pad up to",
-              "* 16, so every gate moves at the same time."]
+              "* 16, so every gate moves at the same time.",
+              "* The return switches take a NOR of the gate and the register's output, so they close only",
+              "* after the plate switches open and open before the plate switches close. The ring node then",
+              "* never sees a path to ground through both."]
     for bit in range(BITS):
         units = 2 ** bit
         size = scale(bit)
@@ -178,35 +187,31 @@ def retiming(clock):
                           note="minimum, isolates the pin from the register" if first else "")
         lines += flop(f"register{bit}", f"data{bit}", f"held{bit}", size, first)
         lines += inverter(f"stage{bit}", f"gateb{bit}", f"held{bit}", middle_stage, 2 * middle_stage,
-                          note="about 4 into the last stage and 16 return switches" if first else "")
+                          note="about 2 into the last stage" if first else "")
         lines += inverter(f"gate{bit}", f"gate{bit}", f"gateb{bit}", last, 2 * last,
                           note="about 4 into 16 switch gates and their route" if first else "")
         if units < PADDED:
             lines.append(nfet(f"gatepad{bit}", "vssa", f"gate{bit}", "vssa", SWITCH, multiplier=PADDED - units,
                               note="pads the gate to 16 switch loads" if first else ""))
-            lines.append(nfet(f"gatebpad{bit}", "vssa", f"gateb{bit}", "vssa", RETURN, multiplier=PADDED - units))
         lines.append(f"cwire_gate{bit} gate{bit} vssa {round(0.25 * units + 0.5, 2)}f"
                      + (" $ 2.5 um of route a unit and 5 um to the driver" if first else ""))
-        lines.append(f"cwire_gateb{bit} gateb{bit} vssa {round(0.25 * units + 0.5, 2)}f")
+        lines.append(f"cwire_gateb{bit} gateb{bit} vssa 0.5f")
+        lines += nor(f"returndriver{bit}", f"returngate{bit}", f"gate{bit}", f"held{bit}", RETURN / SWITCH * last,
+                     note="about 2 into 16 return gates and their route" if first else "")
+        if units < PADDED:
+            lines.append(nfet(f"returnpad{bit}", "vssa", f"returngate{bit}", "vssa", RETURN, multiplier=PADDED - units,
+                              note="pads the return gate to 16 loads" if first else ""))
+        lines.append(f"cwire_returngate{bit} returngate{bit} vssa {round(0.25 * units + 0.5, 2)}f")
     return lines
-
-
-def middle():
-    return ["", "* hold the plates' return at the mean of an off plate",
-            "* A plate that opens while its ring node is low settles near 0.35 of the supply, so the",
-            "* return sits there. Only the off plates connect to it, and they draw no mean current, but",
-            "* at start-up and at each coarse move they pass the charge of their offset into it.",
-            "xmiddletop vdda vmid vssa sky130_fd_pr__res_high_po w=2.82 l=11 $ 1.4 and 0.8 kOhm set 0.36 of the supply from 0.5 kOhm for 0.8 mA; width, not length, halves them, so the heads keep the ratio",
-            "xmiddlebottom vmid vssa vssa sky130_fd_pr__res_high_po w=2.82 l=5.6",
-            "xmiddlecap vmid vssa sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 2.5 ns against 0.5 kOhm, so the start-up offset is gone by 20 ns at slow; holds a 0.6 pC kick within 0.12 V",
-            "cwire_vmid vmid vssa 10f $ 100 um across the bank"]
 
 
 def bank():
     lines = ["", "* switch coarse units to ground, 2^i units for bit i, dealt over the ring nodes in turn",
              "* Each group instance below stands for its identical units in parallel, each unit with its own",
-             "* switch and its own DC path to vmid, written with the kit's multiplier. The path is cut while",
-             "* the unit is in, so a switched-in plate draws no current."]
+             "* switch and its own return switch, written with the kit's multiplier. While a unit is out, its",
+             "* return switch ties the plate to the ring node, so the plate follows the node and never floats.",
+             "* It carries only the plate's small offset from the node, so the bank does not damp the ring at",
+             "* its operating point, and the ring starts at every code."]
     found = groups()
     for bit in range(BITS):
         lines.append(f"* bit {bit}")
@@ -221,11 +226,8 @@ def bank():
                          + (" $ sets f_low at the fast corner with all 127 units in" if first else ""))
             lines.append(nfet(f"switch{bit}_{node}", plate, f"gate{bit}", "vssa", SWITCH, multiplier=units,
                               note="holds a switched-in plate within about 0.1 V of ground" if first else ""))
-            lines.append(f"xpath{bit}_{node} {plate} return{bit}_{node} vssa sky130_fd_pr__res_xhigh_po w=0.35 l={PATH_LENGTH}"
-                         + (f" m={units}" if units > 1 else "")
-                         + (" $ 125 kOhm, about 2 ns on a unit's 16 fF, so an off plate never floats" if first else ""))
-            lines.append(nfet(f"return{bit}_{node}", f"return{bit}_{node}", f"gateb{bit}", "vmid", RETURN, multiplier=units,
-                              note="minimum, a few kOhm against the path" if first else ""))
+            lines.append(nfet(f"return{bit}_{node}", f"ring{node}", f"returngate{bit}", plate, RETURN, multiplier=units,
+                              note="minimum, its channel loads the node while the unit is out" if first else ""))
             lines.append(f"cwire_plate{bit}_{node} {plate} vssa {round(0.2 * units, 2)}f"
                          + (" $ 2 um from each plate to its switch" if first else ""))
     return lines
@@ -257,7 +259,7 @@ def main():
     parser.add_argument("--output", type=pathlib.Path, default=OUTPUT)
     options = parser.parse_args()
 
-    lines = header() + ring() + buffers() + retiming(options.clock) + middle() + bank() + varactors()
+    lines = header() + ring() + buffers() + retiming(options.clock) + bank() + varactors()
     options.output.write_text("\n".join(lines) + "\n")
     print(f"dco_netlist: wrote {options.output}, {sum(1 for line in lines if line.startswith('x'))} devices")
     return 0

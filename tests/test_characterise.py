@@ -572,35 +572,29 @@ def loop_result(frequency):
     return {"frequency": frequency}
 
 
-def test_merge_coarse_puts_the_loop_codes_in_and_scales_the_rest():
-    dco = {"coarse": 40, "bank": 1.0e9, "codes": [0, 32, 39, 40, 41, 64, 127],
+def test_merge_coarse_puts_the_loop_code_in_and_scales_the_rest():
+    dco = {"coarse": 40, "bank": 1.0e9, "codes": [0, 32, 39, 40, 41, 64, 127], "k_coarse": 11e6,
            "frequencies": [1.7e9, 1.09e9, 1.011e9, 1.0e9, 0.989e9, 0.8e9, 0.49e9]}
-    loop = {39: loop_result(1.0122e9), 40: loop_result(1.001e9), 41: loop_result(0.9898e9)}
+    loop = {40: loop_result(1.001e9)}
     merged = characterise.merge_coarse(dco, loop, 32, 0.6e6, 0.7e6)
     assert merged["codes"] == [0, 32, 39, 40, 41, 64, 127]
 
-    # The loop runs carry half a dither unit, which comes off before they enter the table
-    bank = {code: characterise.bank_frequency(result["frequency"], 32, 4, 0.6e6, 0.7e6) for code, result in loop.items()}
-    assert bank[40] == pytest.approx(1.001e9 + 0.35e6, rel=1e-5)
-    assert merged["f_mid"] == pytest.approx(bank[40], rel=1e-12)
-    assert merged["ratio"] == pytest.approx(bank[40] / 1.0e9)
-    assert merged["frequencies"][1] == pytest.approx(1.09e9 * bank[40] / 1.0e9)
-    assert merged["frequencies"][2] == pytest.approx(bank[39], rel=1e-12)
-    assert merged["k_coarse"] == pytest.approx((bank[39] - bank[41]) / 2)
-
-    # A neighbour outside the bank leaves the one-sided step
-    edge = dict(dco, coarse=127, codes=[0, 64, 126, 127], frequencies=[1.7e9, 0.8e9, 0.495e9, 0.49e9], bank=0.49e9)
-    merged = characterise.merge_coarse(edge, {126: loop_result(0.4951e9), 127: loop_result(0.4902e9)}, 32, 0.6e6, 0.7e6)
-    assert merged["k_coarse"] == pytest.approx(0.4951e9 - 0.4902e9, rel=1e-3)
+    # The loop run carries half a dither unit, which comes off before it enters the table
+    bank = characterise.bank_frequency(1.001e9, 32, 4, 0.6e6, 0.7e6)
+    assert bank == pytest.approx(1.001e9 + 0.35e6, rel=1e-5)
+    assert merged["f_mid"] == pytest.approx(bank, rel=1e-12)
+    assert merged["ratio"] == pytest.approx(bank / 1.0e9)
+    assert merged["frequencies"][1] == pytest.approx(1.09e9 * bank / 1.0e9)
+    assert merged["frequencies"][2] == pytest.approx(1.011e9 * bank / 1.0e9)
+    assert merged["frequencies"][3] == pytest.approx(bank, rel=1e-12)
+    assert merged["k_coarse"] == pytest.approx(11e6 * bank / 1.0e9)
 
 
-def test_merge_coarse_refuses_codes_out_of_order():
-    dco = {"coarse": 40, "bank": 1.0e9, "codes": [0, 39, 40, 41, 127], "frequencies": [1.7e9, 1.011e9, 1.0e9, 0.989e9, 0.49e9]}
-    swapped = {39: loop_result(0.9898e9), 40: loop_result(1.0e9), 41: loop_result(1.0122e9)}
+def test_merge_coarse_needs_the_chosen_code():
+    dco = {"coarse": 40, "bank": 1.0e9, "codes": [0, 39, 40, 41, 127], "k_coarse": 11e6,
+           "frequencies": [1.7e9, 1.011e9, 1.0e9, 0.989e9, 0.49e9]}
     with pytest.raises(characterise.SimulationError):
-        characterise.merge_coarse(dco, swapped, 32, 0.6e6, 0.7e6)
-    with pytest.raises(characterise.SimulationError):
-        characterise.merge_coarse(dco, {40: loop_result(1.0e9)}, 32, 0.6e6, 0.7e6)
+        characterise.merge_coarse(dco, {41: loop_result(0.989e9)}, 32, 0.6e6, 0.7e6)
 
 
 def test_high_fraction_reads_a_known_duty():

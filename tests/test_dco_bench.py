@@ -9,6 +9,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "dco.sp"
+START = ROOT / "benches" / "dco_start.sp"
 
 TOP = 1.2e9
 COARSE = 0.005
@@ -69,13 +70,13 @@ def linear_law(bump=0.0, at=200, stop=200):
             f"*(1 - u({code} - {stop} + 0.5))")
 
 
-def run_bench(tmp_path, law, ckv="v(ring1)", ring="xdco.ring1", extra="", swings=None):
-    """Run the bench on the stand-in, probing the ring at the given node, and return its printed lines and figures."""
+def run_bench(tmp_path, law, ckv="v(ring1)", ring="xdco.ring1", extra="", swings=None, bench=BENCH):
+    """Run a bench on the stand-in, probing the ring at the given node, and return its printed lines and figures."""
     deck = tmp_path / "dco_stand_in.sp"
     cells = stand_in(law, ckv, extra, swings)
-    body = BENCH.read_text().replace("xdco.ring1", ring).replace("\n.control", cells + "\n.control", 1)
+    body = bench.read_text().replace("xdco.ring1", ring).replace("\n.control", cells + "\n.control", 1)
     deck.write_text(body)
-    print(f"running the dco bench on a stand-in in {tmp_path}")
+    print(f"running {bench.name} on a stand-in in {tmp_path}")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done.stdout, figures
@@ -95,6 +96,7 @@ def test_known_law(tmp_path):
     assert figures["coarse_step_0_mhz"] == pytest.approx(TOP * COARSE / 1e6, rel=3e-3)
     assert figures["coarse_step_126_mhz"] == pytest.approx(TOP * COARSE / 1e6, rel=3e-3)
     assert "tracking unit taken at coarse 31" in log
+    assert not {"drift_ppm", "phase_step_ps", "ppm_per_mv", "plate_swing_v"} & figures.keys()
 
     # the tracking-0 point nearest 1 GHz is code 33
     assert "power taken at coarse 33" in log
@@ -132,7 +134,7 @@ def test_missing_ring_node_gives_no_figures(tmp_path):
 
 
 def test_code_63_run_on_a_steady_law(tmp_path):
-    log, figures = run_bench(tmp_path, linear_law(), swings={"plate3_2": 0.07})
+    log, figures = run_bench(tmp_path, linear_law(), swings={"plate3_2": 0.07}, bench=START)
     assert figures["drift_ppm"] < 2, log
     assert figures["phase_step_ps"] < 0.3
     assert abs(figures["ppm_per_mv"]) < 5
@@ -145,7 +147,7 @@ def test_drift_supply_and_late_bit(tmp_path):
     settling = "(1 + 1e-4*exp(-time/50n))*(1 + 0.5*(v(vdda, vss) - 1.8))"
     law = f"{linear_law().replace(coarse_code(), coarse_code('late6'))}*{settling}"
     extra = "tlate gate6 0 late6 0 z0=100 td=100p\nrlate late6 0 100"
-    log, figures = run_bench(tmp_path, law, extra=extra, swings={"plate6_2": 0.09, "plate3_2": 0.07})
+    log, figures = run_bench(tmp_path, law, extra=extra, swings={"plate6_2": 0.09, "plate3_2": 0.07}, bench=START)
 
     # mean of exp(-t/50n) is 0.5525 over 20-40 ns and 0.0225 over 180-200 ns
     assert figures["drift_ppm"] == pytest.approx(1e-4 * (0.5525 - 0.0225) * 1e6, rel=0.05), log
@@ -160,7 +162,7 @@ def test_drift_supply_and_late_bit(tmp_path):
 
 
 def test_missing_plate_gives_no_code_63_figures(tmp_path):
-    body = BENCH.read_text().replace("plate5_2", "plate5_22")
+    body = START.read_text().replace("plate5_2", "plate5_22")
     deck = tmp_path / "dco_missing_plate.sp"
     deck.write_text(body.replace("\n.control", stand_in(linear_law()) + "\n.control", 1))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True, timeout=600)

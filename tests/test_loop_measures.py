@@ -526,6 +526,34 @@ def test_memory_slot_waits_until_a_slot_frees(tmp_path):
     assert loopdeck.take_slot(tmp_path, 1) is not None
 
 
+def test_shared_slots_leave_one_for_the_transistor_runs():
+    from benches import loopdeck
+    assert loopdeck.shared_slot_count(6) == 5
+    assert loopdeck.shared_slot_count(1) == 1
+
+
+def test_priority_is_raised_on_the_serial_path_only():
+    from benches import loopdeck
+    for name in ("dco_coarse", "dco_fine", "dco_dither", "loop_frequency_88", "lock_run", "window_run", "twin_run"):
+        assert loopdeck.URGENT.fullmatch(name)
+    for name in ("top_characterisation", "dco_disturbance", "retimer_coarse", "dco_kicks", "loop_frequency_"):
+        assert not loopdeck.URGENT.fullmatch(name)
+
+
+def test_priority_refused_leaves_the_deck_at_normal_priority(capsys):
+    from benches import loopdeck
+    calls = []
+
+    def refuse(which, pid, value):
+        calls.append((which, pid, value))
+        raise PermissionError("not permitted")
+
+    assert not loopdeck.raise_priority(1234, "lock_run", refuse)
+    assert calls == [(loopdeck.os.PRIO_PROCESS, 1234, loopdeck.URGENT_NICE)]
+    assert "lock_run runs at the normal priority" in capsys.readouterr().out
+    assert loopdeck.raise_priority(1234, "lock_run", lambda *arguments: None)
+
+
 def test_available_memory_reads_meminfo_and_refuses_a_file_without_it(tmp_path):
     from benches import loopdeck
     good = tmp_path / "meminfo"

@@ -24,21 +24,23 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a clean clone with an empty HOME and nothing else running (commit 098d8b8, 79.0 minutes; `signoff run signoff/umaret.toml` ended SIGNOFF OPEN, with every row it did not meet listed in `signoff/pending`). Transistor figures are from the schematic (estimated wire loads on every net between blocks, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
+The figures below come from one whole run of `.ci/run` in a clean clone of commit b1868ea with an empty HOME and nothing else running. Its spec check took 123 minutes, and the run ended at its time limit in the planted faults, so no verdict was printed. The duty cycle comes from the CI run of commit 5b0eb79, whose duty bench pauses later (see `cpu-budget` in `signoff/pending` for that run). Transistor figures are from the schematic (estimated wire loads on every net between blocks, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
 
-This release loads every net between blocks with an estimated route (spice/route.spice), brings the modulator's word into the CKD domain through a holding register, splits the counter, retimer, divider and modulator netlists into leaf cells placed once a bit, and times the DCO under the loop's conditions over whole reference cycles that hold both CKV periods which each FREF edge pulls (design failure notes, "Loop-condition drift check refusing the slow corner"). A TDC with regenerating flip-flops and a flyback line on a regulated rail were built and met their own rows in their benches, but both are held back: the first made every top-level deck 1.6 times as slow and 3.7 GB large, and with the second the top level reached no operating point (design failure notes, "TDC taps held between the rails" and "Flyback line following the supply"). Every block's shortest bench was also run at the corner crossings (doc/runs/crossings.md), where the DCO misses its tracking span and its 63 to 64 step at ss, 1.71 V and -40 C.
+This release loads every net between blocks with an estimated route (spice/route.spice), brings the modulator's word into the CKD domain through a holding register, splits the counter, retimer, divider and modulator netlists into leaf cells placed once a bit, and times the DCO under the loop's conditions over whole reference cycles that hold both CKV periods which each FREF edge pulls (design failure notes, "Loop-condition drift check refusing the slow corner"). A TDC with regenerating flip-flops and a flyback line on a regulated rail were built and met their own rows in their benches, but both are held back: the first made every top-level deck 1.6 times as slow and 3.7 GB large, and with the second the top level reached no operating point (design failure notes, "TDC taps held between the rails" and "Flyback line following the supply"). The DCO ties the plate of every switched-off coarse unit to its own ring node through a return switch, so that the bank does not damp the ring and the ring starts at every code, corner and crossing in either supply order (startup bench; design failure notes, "DCO without a start at ss, 1.71 V and -40 C"). Every block's shortest bench was also run at the corner crossings (doc/runs/crossings.md), where the DCO misses only its 63 to 64 phase step, as it does at every corner.
 
 | Row | Limit | Typical | Slow | Fast | Status | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, banks full | at most 0.8 GHz | 0.466 | 0.335 | 0.658 | met | dco bench, schematic |
-| Highest frequency, banks empty | at least 1.0 GHz | 1.551 | 1.227 | 1.975 | met | dco bench, schematic |
-| Least adjacent coarse overlap | at least 20% | 237.6 | 194.3 | 292.7 | met | dco bench, schematic |
-| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.706 | 0.886 | 0.569 | met | dco bench, schematic |
-| Tracking span in coarse steps (plan) | at least 2.5 | 3.24 | 2.80 | 3.73 | met | dco bench, schematic |
-| Start-up drift at code 63 (own row) | at most 20 ppm | 0.76 | 4.58 | 0.20 | met | dco bench, schematic: 20 to 40 ns against 180 to 200 ns after start-up |
-| Coarse 63 to 64 phase step (own row) | at most 5 ps | 9.59 | 13.62 | 18.44 | open, `umaret:spec:coarse_phase_step` | dco bench, schematic: against a move of the period at the instant the bit-6 gates rise |
-| Bank junctions at power-up, vddd 0.5 V ahead (own row) | at most 10 times leakage | 0.065 | 1.008 | 0.053 | met | powerup bench, schematic |
-| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.8 to 51.8 | 51.4 to 53.3 | 50.8 to 52.4 | met | duty bench, schematic |
+| Lowest frequency, banks full | at most 0.8 GHz | 0.457 | 0.329 | 0.646 | met | dco bench, schematic |
+| Highest frequency, banks empty | at least 1.0 GHz | 1.312 | 1.048 | 1.662 | met | dco bench, schematic |
+| Least adjacent coarse overlap | at least 20% | 266.4 | 222.7 | 329.2 | met | dco bench, schematic |
+| Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.704 | 0.877 | 0.566 | met | dco bench, schematic |
+| Tracking span in coarse steps (plan) | at least 2.5 | 3.51 | 3.10 | 4.07 | met | dco bench, schematic |
+| Start-up drift at code 63 (own row) | at most 20 ppm | 0.12 | 0.011 | 0.17 | met | dco bench, schematic: 20 to 40 ns against 180 to 200 ns after start-up |
+| Coarse 63 to 64 phase step (own row) | at most 5 ps | 141.8 | 216.3 | 87.9 | open, `umaret:spec:coarse_phase_step` | dco bench, schematic: against a move of the period at the instant the bit-6 gates rise |
+| Start-up, fewest full-swing CKV rises in 20 ns (own row) | at least 5 | 13 | 10 | 18 | met | startup bench, schematic: no initial condition, code 0 before vddd rises and the logic's reset code after either supply order |
+| Start-up, bank bits that differ from the logic's code (own row) | 0 | 0 | 0 | 0 | met | startup bench, schematic |
+| Bank junctions at power-up, vddd 0.5 V ahead (own row) | at most 10 times leakage | 0.026 | 1.011 | 0.020 | met | powerup bench, schematic |
+| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.1 to 50.4 | 48.8 to 51.5 | 48.8 to 51.0 | met | duty bench, schematic, CI run of commit 5b0eb79 (both settings of every sample) |
 | Supply impedance at 50 MHz, vdda and vddd (own row) | at most 1.9 Ohm | 1.31, 1.32 | 1.30, 1.30 | 1.32, 1.32 | met | supply and supply_digital benches, schematic, .ac through the package |
 | Supply impedance over 200 to 250 MHz, vdda and vddd (own row) | at most 1.6 Ohm | 0.95, 0.95 | 0.99, 0.99 | 0.93, 0.92 | met | supply and supply_digital benches, schematic |
 | TDC span | at least 1.25 ns | 1.796 | 2.394 | 1.409 | met | tdc bench, schematic |
@@ -47,28 +49,28 @@ This release loads every net between blocks with an estimated route (spice/route
 | Flyback line span | at least 5.0 ns | 7.012 | 9.062 | 5.482 | met | flyback bench, schematic |
 | Counter, retimer, divider, modulator mean (own rows) | pass | pass | pass | pass | met | their benches, schematic |
 | Modulator words mixed, f stepped at 32 phases of CKD each way (own row) | 0 | 0 | 0 | 0 | met | sdm bench, schematic |
-| Lock from cold start | at most 20 us | 10.04 | 10.04 | 10.06 | met | model bench, model: RTL in Icarus around the edge model, reset release to lock flag |
-| Bandwidth | 0.8 to 4 MHz | 1.491 | 1.466 | 1.524 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
-| Phase margin | at least 45° | 68.6 | 68.7 | 68.5 | met | model bench, model: loop equations |
-| Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.33 | 4.13 | 2.83 | met | model bench, model: estimate from device noise and simulated sensitivities |
-| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word (-0.6824 MHz a unit at typical against -0.6826 characterised) |
-| Deterministic jitter, peak-to-peak | at most 40 ps | refused (18.1 unjudged) | refused (46.8 unjudged) | 5.03 | open, `umaret:spec:deterministic_jitter` | loop bench, window run on transistors in the tracking gear with the default delay code 32 (the calibration flagged failure), +194.1, +235.9 and +25.2 ppm from the model over the same cycles; the model's own figure over those cycles 17.13, 16.82 and 8.40 ps |
-| Reference spur | at most -35 dBc | refused (-62.7 unjudged) | refused (-62.5 unjudged) | -54.9 | open, `umaret:spec:reference_spur` | loop bench, the same window runs, with the mean frequency removed |
-| Supply power at 1.0 GHz | at most 24 mW | 14.40 | | | met | loop bench, V·I of the vdda and vddd pins over the lock run's last 8 cycles, the window run being refused (the logic in co-simulation is not counted) |
-| Model against transistors, settling error | at most 20% | 11.22 | 16.53 | 0.15 | met | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state, -3.5, +44.9 and +5.3 ppm from the model before the step |
-| Model against transistors, peak error | at most 20% | 35.35 | 39.65 | 6.83 | open, `umaret:spec:model_peak` | the same lock runs: undershoot 27.6, 26.7 and 22.3% of the step against the model's 20.4, 19.1 and 23.9% |
+| Lock from cold start | at most 20 us | 9.94 | 10.08 | 10.04 | met | model bench, model: RTL in Icarus around the edge model, reset release to lock flag |
+| Bandwidth | 0.8 to 4 MHz | 1.489 | 1.577 | 1.520 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
+| Phase margin | at least 45° | 68.6 | 68.3 | 68.5 | met | model bench, model: loop equations |
+| Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.21 | 3.86 | 2.77 | met | model bench, model: estimate from device noise and simulated sensitivities |
+| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word (-0.8580 MHz a unit at slow against -0.8551 characterised) |
+| Deterministic jitter, peak-to-peak | at most 40 ps | 11.11 | 5.34 | 6.00 | met | loop bench, window run on transistors in the tracking gear with the default delay code 32 (the model's calibration flagged failure in that run), +7.4, +93.1 and +69.1 ppm from the model over the same cycles |
+| Reference spur | at most -35 dBc | -69.6 | -68.4 | -59.1 | met | loop bench, the same window runs, with the mean frequency removed |
+| Supply power at 1.0 GHz | at most 24 mW | 12.71 | | | met | loop bench, V·I of the vdda and vddd pins over the window run's last 8 cycles (the logic in co-simulation is not counted) |
+| Model against transistors, settling error | at most 20% | 1.98 | refused (4.2 unjudged) | 4.15 | open, `umaret:spec:model_settling` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state, +1.7, +249.6 and +7.3 ppm from the model before the step |
+| Model against transistors, peak error | at most 20% | 4.73 | refused (19.3 unjudged) | 12.77 | open, `umaret:spec:model_peak` | the same lock runs: undershoot 21.3, 29.6 and 26.5% of the step against the model's 22.3, 24.8 and 23.5% |
 | Logic bench, failed checks | 0 | 4 of 25 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical, the parked code at the supply and temperature ends, and the parked code at the line's ends with ring-shaped noise at slow and fast fail |
 | Logic bench, cases | at least 8 | 25 | | | met | logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
 | Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |
 
-The transistors now start the lock run within 45 ppm of the model at every corner, so the step comparison is judged everywhere: settling agrees, but the transistors undershoot more than the model at slow and typical. The window runs at typical and slow are refused because, in their first cycles, the transistors' TDC reads the phase one to three stages from where the model reads it, and the proportional path then holds a tracking word a quarter to half a unit from the model's (doc/attempts.md, attempt 7). Each open row's attempts are in doc/attempts.md.
+The window runs now lie within 100 ppm of the model at every corner, so the deterministic jitter and the spur are judged and met everywhere. The step comparison agrees at typical and fast. At slow, which now locks at coarse 1 near the top of its range, the lock run's two cycles before the step lay +249.6 ppm from the model and the comparison was refused (doc/attempts.md, attempt 8).
 
-All three planted faults are caught in CI: `park_whole_modulo` by the logic bench, `floating_coarse_plates` by the dco bench's drift row, and `long_tracking_varactors` by the model's bandwidth row.
+The planted faults were not judged in that run, which ended at its time limit while they ran. In the earlier CI run of commit 098d8b8 all three were caught: `park_whole_modulo` by the logic bench, `floating_coarse_plates` by the dco bench's drift row, and `long_tracking_varactors` by the model's bandwidth row. On the bank with return switches `floating_coarse_plates` was caught by the dco bench at slow (337 ppm drift, one `signoff sim` run).
 
-On this design the flyback calibration flags failure and keeps its default code (32) at every corner, which is its specified safe behaviour. The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 0.28, 22.0 and 7.7% of the TDC's quantisation (typical, slow, fast) and the deterministic jitter moved 5.9, 22.0 and 4.9 ps across the codes, against 2.5, 2.8 and 1.5 ps with the disturbance removed. The meter's curve peaked 0.9, 21.5 and 95.0% above its mean, and the calibration flagged failure at every corner (`calibration-model` in `signoff/pending`).
+On this design the model's flyback calibration flagged failure and kept its default code (32) at typical and fast, and parked at code 8 at slow (model bench). The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 63.6, 17.1 and 14.6% of the TDC's quantisation (typical, slow, fast), against 29.5, 0.81 and 5.0% with the disturbance removed, and the deterministic jitter moved 3.2, 8.9 and 6.3 ps across the codes, against 0.8, 2.6 and 3.5 ps with the disturbance removed. The meter's curve peaked 41.1, 42.0 and 45.9% above its mean (`calibration-model` in `signoff/pending`).
 
-Power of the blocks at typical and about 1.0 GHz, from their own benches in the same run (schematic): DCO 5.76 mW and output buffer 1.51 mW (dco bench), TDC 4.96 mW (tdc bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.44 mW, retimer 0.10 mW, divider 0.10 mW and modulator 0.13 mW (their benches).
+Power of the blocks at typical and about 1.0 GHz, from their own benches in the same run (schematic): DCO 4.22 mW and output buffer 1.51 mW (dco bench), TDC 4.96 mW (tdc bench), flyback line 1.12 mW and bias 0.15 mW (flyback bench), counter 0.44 mW, retimer 0.10 mW, divider 0.10 mW and modulator 0.13 mW (their benches).
 
 ## Running it
 
@@ -81,7 +83,7 @@ make setup
 make check
 ```
 
-`make check` builds the logic, runs the unit tests (`python3 -m pytest` and `tests/rtl/run.sh`) beside `signoff run signoff/umaret.toml`, prints their output once the sign-off ends, and then prints each bench's CPU time. CI runs `.ci/run`, which installs what it uses and then calls `make check`.
+`make check` builds the logic, runs the unit tests (`python3 -m pytest` and `tests/rtl/run.sh`) beside `signoff run -j 12 signoff/umaret.toml` (twelve jobs, so that the loop bench starts at every corner early), prints their output once the sign-off ends, and then prints each bench's CPU time. CI runs `.ci/run`, which installs what it uses and then calls `make check`.
 
 Longer runs stay outside CI, and their output is recorded in doc/runs/ when they have been made:
 
@@ -96,6 +98,8 @@ Longer runs stay outside CI, and their output is recorded in doc/runs/ when they
 A deck of the whole top level holds about 2.9 GB of memory. Every bench that runs one first takes one of the memory slots under `build/slots` (one for each 4 GB of the machine's memory, six on a 24 GB machine), so the benches of one checkout never run more of them at once than the memory holds, and every deck that a bench starts waits until the memory it needs is free. That is also why CI runs the loop bench without the twin: at each corner it refuses the model comparison when the lock run's pre-step offset from the model exceeds 100 ppm.
 
 While working on one block, run one bench at one corner, for example `make sim BENCH=dco CORNER=typical`, which calls `signoff sim signoff/umaret.toml dco --corner typical`.
+
+Note that the kit's res_xhigh_po model has false roots far outside the rails: its body resistance falls to zero near 118 V across a 17 um path and turns negative beyond. An operating point taken while a circuit's code inputs stand high and its supply is still at 0 V can land on such a root wherever the resistor sits on a weakly held node, such as a capacitor plate, and the run then shows that node hundreds of volts high and the circuit far from its true state. The DCO holds no res_xhigh_po, because every coarse plate is held by a switch to ground or to its ring node, switched in or not. Drive the code inputs from cells on vddd all the same, and refuse a run whose initial solution leaves the rails.
 
 ## Layout of the repository
 

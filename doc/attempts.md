@@ -13,6 +13,8 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 | 5 | The plates' return node twice as stiff, the dither run timed after 40 ns and the loop-condition and transistor runs' FREF placed after 30 ns, once the ring has settled | typical: 13.75 ps and -65.1 dBc, the window +44.1 ppm from the model (model 13.23 ps); fast: 4.65 ps and -55.7 dBc; slow: refused, the window +189.1 ppm from the model (not judged: 14.4 ps pp, -70.6 dBc), the model's worst 0.5 us window 14.3 ps | `signoff sim signoff/umaret.toml loop --corner C` at each corner on this release (schematic), beside other top-level runs; the slow bench run stopped at its 105-minute time-out after its window run, which was read again by the bench's own analysis code |
 | 6 | An estimated route load on every net between blocks, and the modulator's word taken through a holding register | typical: refused, the window +207.4 ppm from the model (not judged: 38.7 ps, -62.8 dBc; model over the same cycles 12.14 ps); fast: 7.00 ps and -58.1 dBc, +73.5 ppm from the model (model 7.17 ps); slow: the bench stopped in its characterisation, whose loop-condition drift check refused coarse 10 at -274.5 ppm | one whole `.ci/run` in a clean clone of commit ff67152 (schematic), nothing beside it |
 | 7 | The loop-condition span and its drift check taken over whole reference cycles that hold both periods of every FREF edge, each cycle referred to the word's fraction, and every loop-condition run at least two reference cycles long | typical: refused, the window +194.1 ppm from the model (not judged: 18.1 ps, -62.7 dBc; model 17.13 ps, no start reproducing the worst span within 1 ps); slow: refused, +235.9 ppm (not judged: 46.8 ps, -62.5 dBc; model 16.82 ps); fast: 5.03 ps and -54.9 dBc, +25.2 ppm from the model (model 8.40 ps) | one whole `.ci/run` in a clean clone of commit 098d8b8 (schematic), nothing beside it, 79.0 minutes |
+| 8 | The DCO's switched-off coarse plates tied to their own ring node through a return switch (the DCO start-up fix), which lowers the top frequency, so that slow locks at coarse 1 | met at every corner: typical 11.11 ps and -69.6 dBc, the window +7.4 ppm from the model; slow 5.34 ps and -68.4 dBc, +93.1 ppm (model over the same cycles 15.40 ps); fast 6.00 ps and -59.1 dBc, +69.1 ppm | one whole `.ci/run` in a clean clone of commit b1868ea (schematic), nothing beside it; the run stopped at its time limit in the planted faults, after every bench had run |
+| 9 | Only the chosen coarse code timed under the loop's conditions, so that the model's cold start, whose calibration then parked at code 7 at typical, sets the window run's delay code | typical: 11.63 ps and -78.5 dBc with delay code 7, +4.7 ppm from the model; fast: 6.05 ps and -58.8 dBc with code 32, +68.9 ppm; slow: no figure, the kernel ended its loop-condition deck for lack of memory | one whole `.ci/run` in a clean clone of commit 5b0eb79 (schematic), nothing beside it |
 
 In attempt 7 the transistors ran within 45 ppm of the model over the two cycles before the lock run's step at every corner (+44.9, -3.5 and +5.3 ppm, slow, typical, fast), but the window runs at typical and slow stayed beyond 100 ppm. The model's window run, run again outside signoff from that CI run's record and presets, and the PHE and tracking word decoded from that CI run's transistor window run part in their first cycles by one to three TDC stages of PHE. At typical the model read +0.018, -0.015, -0.015, +0.001, +0.001, +0.001 and then +0.018 cycle where the transistors' logic read +0.018 throughout, so the model's tracking word went to 37.125 and 37.000 and came back to 36.875, while the transistors' word went from 36.875 to 36.625 and stayed there. At slow the transistors read +0.064 for three cycles and +0.042 for one where the model read -0.002 and then +0.021, and their word went from 39.500 to 39.000 for three cycles and back to 39.250, where the model's went from 39.625 to 39.375 and stayed. A quarter of a tracking unit is 171 ppm at typical and 217 ppm at slow, so the window's mean frequency parts from the model's by about one proportional step of the word, which the 100 ppm refusal cannot hold; at fast both runs held their PHE and the window came within 25.2 ppm. Which of the TDC's placement against the ring's phase and the ring's phase over the two lead cycles moves the transistors' PHE by those stages has not been separated.
 
@@ -44,8 +46,12 @@ Attempt 3 is kept out of this release until its slow and fast runs have been mad
 | 5 | The lock run's FREF placed after 30 ns on the DCO of this release (see attempt 5 above) | typical: settling 2.63%, undershoot 2.44%, -25.1 ppm from the model before the step; fast: 0.005% and 5.54% (0.90% and 8.86% less each run's twin, doc/runs/loop-twin-fast.txt); slow: the lock run read locked when read again by the bench's analysis code, but its comparison was not taken before the bench's time-out | `signoff sim signoff/umaret.toml loop --corner C` and `make loop-twin CORNER=fast` on this release (schematic) |
 | 6 | The lock run with the route loads and the modulator's holding register (see attempt 6 above) | typical: settling 12.17%, undershoot 33.83%, -64.0 ppm from the model before the step; fast: 1.04% and 0.41%, +36.9 ppm; slow: not run, the bench having stopped in its characterisation | one whole `.ci/run` in a clean clone of commit ff67152 (schematic) |
 | 7 | The lock run with the loop-condition span over whole reference cycles (see attempt 7 above) | slow: settling 16.53%, undershoot 39.65%, +44.9 ppm from the model before the step; typical: 11.22% and 35.35%, -3.5 ppm; fast: 0.15% and 6.83%, +5.3 ppm | one whole `.ci/run` in a clean clone of commit 098d8b8 (schematic) |
+| 8 | The lock run on the DCO with return switches (see attempt 8 above) | typical: settling 1.98%, undershoot 4.73%, +1.7 ppm from the model before the step; fast: 4.15% and 12.77%, +7.3 ppm; slow: refused at +249.6 ppm (not judged: 4.2% and 19.3%) | one whole `.ci/run` in a clean clone of commit b1868ea (schematic) |
+| 9 | The lock run with only the chosen coarse code timed under the loop's conditions (see attempt 9 above) | typical: settling 1.98%, undershoot 5.62%, +73.9 ppm from the model before the step; fast: 4.15% and 12.77%, +7.3 ppm; slow: no figure (see above) | one whole `.ci/run` in a clean clone of commit 5b0eb79 (schematic) |
 
 In attempt 7 the lock runs started within 45 ppm of the model at every corner, so the step comparison is judged everywhere. Settling agrees within 16.5%, but the transistors' undershoot is larger than the model's at slow and typical: 26.7% and 27.6% of the step against the model's 19.1% and 20.4% (peak errors 39.7% and 35.3%); at fast 22.3% against 23.9%. Since the route loads (attempt 6) the typical undershoot error rose from 2.44% (attempt 5, bench run) to 33.8% and 35.3%, while the fast corner's stayed under 7%. The route loads change the modulator's and the TDC's timing that the loop equations take from the record; which of them the model does not follow has not been found.
+
+In attempt 8 both rows are met at typical and fast. At slow the lock run's two cycles before the step ran +249.6 ppm from the model, while the window run, from other presets, ran +93.1 ppm from it. Both runs hold coarse 1, near the top of the slow corner's range, where the coarse step is 15.3 MHz. The loop-condition deck at that code moved +1.2 ppm from its first reference cycle to its last, so the offset does not come from a ring still settling in that deck.
 
 In attempt 1 the retimer window was set 7 stages away from the measured lag, and the logic took the count a whole cycle off when the step moved FREF onto the CKV falling edge. In attempt 2 the response's shape follows the model at every corner, but at typical and slow the transistors run about 750 and 980 ppm faster than the model at the same word, and the proportional loop needs a static phase error for that. The transistor phase error therefore ends 0.06 and 0.10 cycle from the model's, outside the 10% band. The cause is the characterisation's frequency (see the deterministic jitter section above).
 
@@ -86,6 +92,8 @@ The row holds the phase step of a 63 to 64 move while the ring runs within 5 ps 
 | 3 | One coarse register on one edge from ring1, each bit's stages scaled to its load | 9.3, 13.7, 19.5 ps | the dco bench on a development netlist (schematic) |
 | 4 | The register clocked from ring3 | 9.0, 12.5, 20.9 ps (slow leading, the others lagging) | the dco bench on the DCO of the previous release (schematic) |
 | 5 | The plates' return node twice as stiff, and the move timed at 200 steps a period | 9.74, 13.46, 18.61 ps (slow leading, the others lagging) | `signoff sim signoff/umaret.toml dco --corner C` at each corner on the DCO of this release (schematic) |
+
+The bank that replaced the plates' paths to mid-rail with return switches to their own ring node, made so that the ring starts at every code, steps the phase by 141.8, 216.3 and 87.9 ps (typical, slow, fast, `signoff sim signoff/umaret.toml dco --corner C` on that bank). It was not an attempt at this row, and it moved the row further from its limit.
 
 With one edge, two of the three ring nodes always switch their plates away from their low level, and switching each group at its own node's low level left a step whose sign followed a tenth of a period of timing. The step is within a cycle's share of the coarse step (about 11 ps a period at 1 GHz) and it occurs only when the loop moves its coarse code in lock.
 

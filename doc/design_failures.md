@@ -266,7 +266,7 @@ The bias-point noise deck kept every .noise plot, with a vector for each device.
 
 ## Top-level decks filling the memory
 
-A deck of the whole top level holds about 2.9 GB, most of it the kit's per-instance model parameters. The characterisation's three loop-condition decks and the fast-reference deck at three corners in two benches, or nine transistor runs, would need more than the machine's 24 GB. Every top-level deck now first takes one of six memory slots, and the lock run's twin runs only in `make loop-twin`. In the first CI run with the slots, six top-level decks ran beside three phase-noise decks of 2.2 GB each and the dco benches, and the kernel ended the slow corner's loop-condition deck for lack of memory. Every deck that a bench starts now also waits until the memory it needs is free, one start at a time.
+A deck of the whole top level holds about 2.9 GB, most of it the kit's per-instance model parameters. The characterisation's loop-condition decks and the fast-reference deck at three corners in two benches, or nine transistor runs, would need more than the machine's 24 GB. Every top-level deck now first takes one of six memory slots, and the lock run's twin runs only in `make loop-twin`. In the first CI run with the slots, six top-level decks ran beside three phase-noise decks of 2.2 GB each and the dco benches, and the kernel ended the slow corner's loop-condition deck for lack of memory. Every deck that a bench starts now also waits until the memory it needs is free, one start at a time.
 
 ## First delay code carrying the lock transient
 
@@ -300,7 +300,30 @@ Fix: the timed span and the check's windows are whole reference cycles that begi
 
 ## Fast-reference top level started from a false operating point (open)
 
-In the CI run of commit 098d8b8 the fast-reference f_mid at typical lay 2,668.0 ppm below the loop-condition f_mid, against -293.7 and -17.3 ppm at slow and fast. The deck's initial transient solution held two switched-in plates of coarse bit 4 at -1.45 V and their return nodes at 287 V, across the kit's extra-high-resistance poly resistor of their DC path. That is a false root of the resistor's model, which gmin stepping reached after Newton's 1,000 iterations, and the transient never leaves it. The same deck run again to 46.6 ns with FREF held low until 35 ns read 2,650 to 2,668 ppm below the loop-condition f_mid in every window from 5 to 46.6 ns, so the ring was not settling. Its `op` alone, without the start value on ring1, converged to the true point, and driving the controls through the loop's kit buffers moved the false root to the plates of bits 2 and 3. Every other deck of that CI run started within the rails.
+In the CI run of commit 098d8b8 the fast-reference f_mid at typical lay 2,668.0 ppm below the loop-condition f_mid, against -293.7 and -17.3 ppm at slow and fast. The deck's initial transient solution held two switched-in plates of coarse bit 4 at -1.45 V and their return nodes at 287 V, across the kit's extra-high-resistance poly resistor of their DC path. That is a false root of the resistor's model, which gmin stepping reached after Newton's 1,000 iterations, and the transient never leaves it. The same deck run again to 46.6 ns with FREF held low until 35 ns read 2,650 to 2,668 ppm below the loop-condition f_mid in every window from 5 to 46.6 ns, so the ring was not settling. Its `op` alone, without the start value on ring1, converged to the true point, and driving the controls through the loop's kit buffers moved the false root to the plates of bits 2 and 3. Every other deck of that CI run started within the rails. The root belonged to the res_xhigh_po paths of that bank and could be reached through any plate, switched in or not: a plain testbench with the code inputs from ideal sources standing high while the supply ramped from 0 V reached it through a switched-off plate of bit 6 at coarse 63, which ran the ring 27 to 30% slow. The bank of this release has no such path ("DCO without a start at ss, 1.71 V and -40 C").
 
 A fix was built and run, but it came after this release's last whole CI run and is held back until one has been made with it. The top-level deck gives the plates that its coarse code switches in, and their return nodes, a start value of 0 V (`.nodeset`), which led gmin stepping to the true point (vmid 0.645355 V, as in the loop-condition decks) with the kit's and the loop's drivers alike, and every deck that the characterisation and the loop bench run is refused when its initial solution holds a node more than 0.5 V outside 0 to vdd (no other deck of the 098d8b8 CI run would have been refused). With the start values the model bench at typical (`signoff sim signoff/umaret.toml model --corner typical` on a development copy with it) read the top level at 0.999905 GHz against 0.997198 before, and f_mid at 1.003306 GHz, 37.4 ppm above the loop-condition f_mid of the CI run of 098d8b8; slow and fast read the same top-level frequency as before to six digits (1.00073 and 0.800085 GHz).
 
+
+## DCO without a start at ss, 1.71 V and -40 C
+
+With vdda up 80 ns before vddd and no initial condition, the DCO at ss, 1.71 V and -40 C with high R and C never produced a CKV edge, and its coarse register still held code 0 when the logic presented 64 (startup bench on the slow_cold corner). The ring's operating point is stable at the low coarse codes there, and the register is clocked from the ring, so a ring that stands still never loads a code at which it would start.
+
+Cause: every switched-off coarse plate returned to a fixed mid-rail node through 125 kOhm of res_xhigh_po, so each path carried the plate's whole swing. At 1.2 GHz one off unit loaded its ring node with 5.3 uS (a single unit driven by the ring's swing, one ngspice run at slow_cold), about 220 uS a node at code 0, which took up the ring's whole small-signal margin. A 2 fC kick into ring1 at the operating point, code 0 and tracking 0, decayed at 0.03 a nanosecond, against growth at 0.64 a nanosecond with the paths removed (runs of that deck outside signoff at slow_cold).
+
+Longer paths to mid-rail trade the loss against the plate's time constant. Two and three times the length grew the kick at 0.11 and 0.26 a nanosecond, but the dco bench at slow then read a start-up drift of 24.5 and 78.8 ppm against the 20 ppm row, and a top frequency of 1.146 and 1.089 GHz against 1.227. One return switch shared by each group of units tied the plates to their node and grew the kick at 0.64 a nanosecond with the top frequency at 1.210 GHz, but the fixed capacitance of its channel, large beside a one-unit group, made the carries about 1.7 times the neighbouring steps and the tracking span 2.10 of the largest step at slow.
+
+Fix: each unit has its own minimum return switch from its plate to its ring node, open while the unit is in. The plate then follows its node, the switch carries only the small offset between them (0.07 uS a unit at 1.2 GHz), and the plate has no time constant to settle. The mid-rail node and its divider are gone, which saves 0.8 mA of vdda. The return gates take a NOR of the switch gate and the register's output, because with the returns on gateb the return closed before the plate switch opened and shorted the ring node to ground for one gate delay. The kick now grows at 0.50 a nanosecond at code 0 and 0.15 at code 127 with the tracking bank full (on a development netlist that differed only in gateb's estimated wire load), and the startup bench starts the ring within 5 ns of vdda at slow_cold in either order. The return channels add about 0.6 fF a unit to the ring node while the unit is out, so the top frequency at slow fell from 1.227 to 1.048 GHz (dco bench), and the 63 to 64 move, already over its row, now steps the phase by 141.8, 216.3 and 87.9 ps against 9.74, 13.46 and 18.61 ps before (typical, slow, fast, dco bench), for a reason not yet found. The slow corner's loop now locks at coarse 1, with 4.8% of range left above 1.0 GHz on the schematic, so the layout of the DCO must not slow the ring at slow (dco-layout in `signoff/pending`).
+
+## CI past its time limit with the return switches
+
+The CI run of commit b1868ea took 123 minutes for its spec check alone, against a run of 79 minutes before the DCO's return switches, and ended at its time limit. The loop bench took 96 minutes a corner. Its three loop-condition decks a corner waited for top-level memory slots, and signoff, which starts the benches in the order of the rows and runs eight jobs on this machine, started the loop bench at fast only when the dco bench at slow ended, 26 minutes in. The duty bench also lost 20 of its 60 runs, because its top-frequency run paused at 4 ns, before rise 5 at the slow corner's lower top frequency.
+
+Fix: the loop bench times only the chosen coarse code under the loop's conditions, because its transistor runs hold that code, and `make check` runs twelve jobs, so that the loop bench starts at every corner about 9 minutes in. The duty bench's run pauses at 6 ns.
+
+Two further changes were run in CI and taken out. With twelve jobs the dco bench at fast passed its 45-minute limit while it shared the cores with the loop bench's characterisation, so the dco, model, sdm and startup benches now have longer limits. Raising the loop bench's priority by five points of niceness started its transistor runs no sooner, because the model bench's slower decks then held the memory slots, and the model and supply benches ran on beside those runs until the kernel ended the slow corner's lock run for lack of memory. The bench as a whole runs at normal priority; only its serial decks are raised (see the fix below).
+
+Open: at normal priority with twelve jobs (CI run of commit 5b0eb79) the kernel ended the slow corner's loop-condition deck for lack of memory 40 minutes in. Three loop-condition decks of 2.95 GB, two of the model bench's top-level decks of 2.7 GB, two further decks of 2.3 GB, one of 2.0 GB and the three dco benches of about 1 GB each were running. The memory slots and the launch gate hold back only the decks that the loop and model benches start, so twelve jobs leave the machine's memory to chance, and with eight the run is too long. The loop bench's end, six transistor runs of about 3 GB and 50 CPU-minutes each, needs a smaller or shorter top level.
+
+
+Fix (CI run of commit e017113, clean clone, 8 cores, nothing beside it): top-level decks other than the loop bench's transistor runs share all memory slots but one, the loop bench's serial decks (DCO sweep, dither run, loop-condition deck, lock, window and twin runs) start at nice -5, and the dco bench's code-63 run has its own deck (dco_start), so the floating-plate fault reruns a 9-minute deck in place of a 25-minute one. .ci/run took 113.8 minutes (spec 94.5, planted faults 18.9) and no deck was ended for lack of memory. Open: CI is still over the 100 minutes it should keep to, and at slow the window and lock runs ran +231.8 and +405.9 ppm from the model and were refused.

@@ -22,6 +22,10 @@ The plan leaves the flyback calibration's repeat test and its failure threshold 
 
 After a restart the seed waits up to 8 samples for FREF to leave the retimer window, because a count taken inside it can be one off and would later show as a whole-cycle step in PHE. It also waits up to 24 cycles for the reciprocal of the period when the period has just moved by more than a stage. If FREF stays within about a stage of the retimer's true edge for longer, which needs a frequency error under about 0.3 MHz, the seed can still be one count off, and PHE then steps by one cycle when FREF leaves the window.
 
+## DCO
+
+The plan gives every coarse plate a DC path to mid-rail, a large resistance or a long off device. The build instead ties the plate of each switched-off unit to its own ring node through a minimum NMOS return switch, which opens while the unit is in. A resistance to a fixed level carries the plate's whole swing, and 127 such paths damped the ring so far that at ss, 1.71 V and -40 C it did not start from its operating point at the low codes. The return switch carries only the plate's small offset from its node, and the plate has no time constant to settle after start-up or a coarse move. Its channel adds about 0.6 fF to the ring node while the unit is out, which lowers the top frequency with the banks empty by about 15%. The return gates take a NOR of the switch gate and the register's output, so the return and the plate switch are never on together.
+
 ## TDC
 
 The TDC's flip-flops are a transmission-gate master with a clocked-inverter slave, not TSPC, because TSPC flip-flops sampled alternate taps up to 96 ps apart. Each chain node has a main inverter and a skip inverter from three nodes back to reach 12.6 ps a stage at the fast corner. The TDC draws 4.76 mW at typical against its 2.5 mW budget (tdc bench), which still leaves the analog total well inside the specification's 24 mW.
@@ -63,7 +67,7 @@ The model follows the plan's Model section with these changes.
 - The gain register holds 1 to 255, and band search saturates its measurement there. The model does the same, so a tracking unit above about 1.56 MHz gives the loop gain that the logic would really apply.
 - The model bench logs its step runs at the comparison gains when they cannot be measured (a loop that rings at those gains), rather than stopping, because no row judges them.
 - The loop equations keep the logic's latency of 1.5 reference cycles and do not add the modulator's delay from f to d. A correction that carries the tracking word's fraction past a whole unit moves the thermometer bits at once, and over the lock word's fractions that happens in proportion to the correction, so on average every correction acts at the logic's latency. The equations' step response follows the edge model closed around the logic within 1.4% with 1.5 cycles and misses it by 5 to 12% with the modulator's delay added (`tests/test_equations.py`).
-- Only the loop bench times the DCO under the loop's conditions (the whole top level, FREF at 50 MHz at the lock phase, the controls through the loop's kit buffers, the modulator dithering, at the chosen coarse code and both neighbours). Those three top-level decks cost about 25 CPU-minutes and 9 GB a corner, and only the loop bench's transistor runs must match the model within 100 ppm. The model bench takes f_mid from the fast-reference top-level run, and its figures come from that record. The loop equations do not use f_mid, which enters the model bench's cold start only through the frequency that band search finds. `make frequency-check CORNER=C` runs the model bench with both timings and records their difference.
+- Only the loop bench times the DCO under the loop's conditions (the whole top level, FREF at 50 MHz at the lock phase, the controls through the loop's kit buffers, the modulator dithering, at the chosen coarse code). The transistor runs hold that code, so its neighbours are scaled from the DCO deck like every other code. The deck costs about 15 CPU-minutes and 3 GB a corner, and only the loop bench's transistor runs must match the model within 100 ppm. The model bench takes f_mid from the fast-reference top-level run, and its figures come from that record. The loop equations do not use f_mid, which enters the model bench's cold start only through the frequency that band search finds. `make frequency-check CORNER=C` runs the model bench with both timings and records their difference.
 - On this design the flyback calibration flags failure and keeps its default code, which is its specified safe behaviour. The sigma-delta disturbance is real but small against the TDC's quantisation, so the noise meter reads a nearly flat curve. The model bench prints the curve that the meter reads and the deterministic jitter at every delay code under override, so a later design whose disturbance grows shows it at once (see the README for the figures of the last run).
 
 ## Supplies

@@ -11,26 +11,31 @@ Each block's shortest bench was run once, outside CI, at four corners that the s
 
 ## Results
 
-Every row of the counter, retimer, divider, sdm, tdc, flyback, duty, powerup and supply benches held at every crossing. The misses are below.
+The dco and startup benches were rerun at every crossing on the DCO of this release, whose switched-off coarse plates are tied to their ring node, by `make crossings-dco` (doc/runs/crossings-dco.txt). Every other bench's run in doc/runs/crossings.txt was made on the bank before it, whose off plates returned to a mid-rail node, and the duty, powerup and supply benches, which hold the DCO, have not been rerun at the crossings since.
+
+Every row of the startup, counter, retimer, divider, sdm, tdc, flyback, duty, powerup and supply benches held at every crossing. Every DCO row held except its 63 to 64 phase step, which is open at every corner.
 
 | Block | Crossing | Row | Figure | Limit |
 |---|---|---|---|---|
-| dco | slow_cold | tracking_span | 1.86 largest coarse steps | at least 2.5 |
-| dco | slow_cold | coarse_phase_step | 1,800 ps | at most 5 ps |
-| dco | fast_high_rc | coarse_phase_step | 1,215 ps | at most 5 ps |
+| dco | slow_cold | coarse_phase_step | 2,109 ps | at most 5 ps |
+| dco | fast_high_rc | coarse_phase_step | 1,425 ps | at most 5 ps |
+| dco | fast_hot_low | coarse_phase_step | 140.5 ps | at most 5 ps |
+| dco | slow_low_rc | coarse_phase_step | 143.4 ps | at most 5 ps |
 
-At ss, 1.71 V and -40 C the DCO's coarse steps at the low codes reach 29 MHz, so the tracking span covers only 1.86 of the largest step, and a 63 to 64 move while running slips the ring's phase by about two periods, as it does at ff with high R and C. The same move steps the phase by 2.9 ps at fast_hot_low and 4.9 ps at slow_low_rc. A flyback line on a regulated rail, held back from this release, left regulation at slow_cold with the supply at 1.71 V (rail 1.606 V), and its parked codes moved 0.75 DCO period over the supply there (design failure notes, "Flyback line following the supply").
+At ss, 1.71 V and -40 C, and at ff with high R and C, a 63 to 64 move while running slips the ring's phase by one to two periods. A flyback line on a regulated rail, held back from this release, left regulation at slow_cold with the supply at 1.71 V (rail 1.606 V), and its parked codes moved 0.75 DCO period over the supply there (design failure notes, "Flyback line following the supply").
 
 Selected figures of the rows that held:
 
 | Block | Figure | slow_cold | fast_hot_low | slow_low_rc | fast_high_rc |
 |---|---|---|---|---|---|
-| dco | f_low, f_high (GHz) | 0.335, 1.282 | 0.506, 1.481 | 0.440, 1.265 | 0.499, 1.910 |
-| dco | tracking unit (MHz) | 0.713 | 0.773 | 0.892 | 0.557 |
-| dco | drift (ppm) | 12.2 | 0.03 | 0.11 | 1.51 |
+| dco | f_low, f_high (GHz) | 0.329, 1.092 | 0.496, 1.247 | 0.430, 1.054 | 0.492, 1.656 |
+| dco | tracking span (largest coarse steps) | 2.53 | 4.66 | 4.75 | 2.77 |
+| dco | tracking unit (MHz) | 0.751 | 0.782 | 0.881 | 0.562 |
+| dco | drift (ppm) | 0.013 | 0.041 | 0.377 | 0.006 |
+| startup | fewest CKV rises in 20 ns | 10 | 14 | 12 | 15 |
 | outbuf | worst duty of 20 samples (%) | 46.8 | 52.8 | 52.9 | 52.6 |
 | tdc | span (ns), stage (ps) | 2.247, 20.14 | 1.739, 15.53 | 2.394, 21.57 | 1.409, 12.58 |
 | flyback | span (ns) | 9.22 | 6.62 | 8.70 | 5.93 |
 | powerup | junction ratio | 0.020 | 1.027 | 1.042 | 0.056 |
 
-The misses are not mended in this release and stand under `corner-crossings` in signoff/pending.
+The phase step stands under `corner-crossings` and `umaret:spec:coarse_phase_step` in signoff/pending.
