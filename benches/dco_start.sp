@@ -219,13 +219,12 @@ let bit = 0
 let value = 0
 let previous = 0
 let ramped = 0
-let drift_code = 63
 
 * time one period at code 63 with tracking 0, for the long run's maximum step
 * The ring is timed over its rises from 8 ns, after the package resonance that its start excites.
 let bit = 0
 while bit < 7
-  let value = vsup*(floor(drift_code/2^bit) - 2*floor(drift_code/2^(bit + 1)))
+  let value = vsup*(floor(63/2^bit) - 2*floor(63/2^(bit + 1)))
   set source = vcoarse$&bit
   alter $source pwl = [ 0 $&value 1 $&value ]
   let bit = bit + 1
@@ -252,6 +251,7 @@ destroy all
 * gates (xdco.gate6) rise through half supply. The phase step is the mean lag of ring1's rises 20 to 40
 * periods after the move behind the ideal rises. Then the supply steps up by 10 mV at the source,
 * and the ring is timed again 20 to 40 ns later.
+let drift_code = 63
 let held = 200n
 let settled = 20n
 let supply_step = 0.01

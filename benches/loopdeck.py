@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import time
-from contextlib import ExitStack, contextmanager, nullcontext
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 import numpy as np
@@ -117,8 +117,8 @@ def statistics(text):
 # Memory slots of the top-level decks
 # A deck of the whole top level holds about 2.9 GB, so every bench that runs one first takes a slot of 4 GB, and
 # no more run at once than the machine's memory holds. The slots are lock files that the benches of one checkout
-# share. The last slot is kept for the loop bench's decks: with six characterisation decks of 2.9 GB and the
-# block benches of a twelve-job sign-off beside them, a 24 GB machine ran out of memory.
+# share. The last slot is kept for the loop bench's transistor runs: with six characterisation decks of 2.9 GB
+# and the block benches of a twelve-job sign-off beside them, a 24 GB machine ran out of memory.
 TOP_LEVEL = "umaret.spice"
 SLOT_BYTES = 4e9
 SLOT_FOLDER = ROOT / "build" / "slots"
@@ -130,18 +130,16 @@ def slot_count():
 
 
 def shared_slot_count(count=None):
-    """Slots open to every top-level deck but the loop bench's, which may take them all."""
+    """Slots open to every top-level deck but the loop bench's transistor runs, which may take them all."""
     return max(1, (count or slot_count()) - 1)
 
 
 # Priority of the decks on the loop bench's serial path
 # The DCO sweep, its dither run, the loop-condition run and the transistor runs follow one another at each
-# corner and set the length of a sign-off run, while the block benches beside them can wait. The characterisation
-# also waits for the fast-reference top level, the disturbance run behind it and the retimer decks, which end
-# after the loop-condition run when they share the cores. Started by root, these decks run at a raised priority;
-# for any other user they run at the normal one, which only makes the run longer.
-URGENT = re.compile(r"dco_coarse|dco_fine|dco_dither|loop_frequency_\d+|top_characterisation|dco_disturbance|"
-                    r"retimer_coarse|retimer_fine|lock_run|window_run|twin_run")
+# corner and set the length of a sign-off run, while the block benches beside them can wait. Started by root,
+# these decks run at a raised priority; for any other user they run at the normal one, which only makes the run
+# longer.
+URGENT = re.compile(r"dco_coarse|dco_fine|dco_dither|loop_frequency_\d+|lock_run|window_run|twin_run")
 URGENT_NICE = -5
 
 
@@ -170,25 +168,15 @@ def take_slot(folder, count):
 
 
 @contextmanager
-def memory_slot(name, folder=None, count=None, pause=2.0, yields=None):
-    """Hold a slot while the block runs, waiting for one to free.
-
-    With yields, a function of the folder, no slot is taken while it is true.
-    """
-    folder = folder or SLOT_FOLDER
+def memory_slot(name, folder=SLOT_FOLDER, count=None, pause=2.0):
+    """Hold a slot while the block runs, waiting for one to free."""
     count = count or slot_count()
-
-    def attempt():
-        if yields is not None and yields(folder):
-            return None
-        return take_slot(folder, count)
-
-    handle = attempt()
+    handle = take_slot(folder, count)
     if handle is None:
         log(f"* {name} waits for one of {count} top-level slots")
         while handle is None:
             time.sleep(pause)
-            handle = attempt()
+            handle = take_slot(folder, count)
     try:
         yield
     finally:
@@ -215,110 +203,44 @@ def available_memory(path="/proc/meminfo"):
 
 
 @contextmanager
-def launch_gate(name, need, folder=None, pause=2.0, settle=LAUNCH_SETTLE, memory=available_memory, yields=None):
-    """Start one deck at a time, once `need` bytes are free, and hold the next start while this one builds.
-
-    With yields, a function of the folder, the deck neither takes the gate nor keeps it while it is true.
-    """
-    folder = folder or SLOT_FOLDER
+def launch_gate(name, need, folder=SLOT_FOLDER, pause=2.0, settle=LAUNCH_SETTLE, memory=available_memory):
+    """Start one deck at a time, once `need` bytes are free, and hold the next start while this one builds."""
     folder.mkdir(parents=True, exist_ok=True)
-    logged = False
     with open(folder / "launch", "a") as handle:
-        while True:
-            if yields is not None:
-                give_way(name, folder, pause, yields)
-            fcntl.flock(handle, fcntl.LOCK_EX)
-            if memory() < need:
-                if not logged:
-                    log(f"* {name} waits for {need / 1e9:.0f} GB of free memory")
-                    logged = True
-                while memory() < need and not (yields is not None and yields(folder)):
-                    time.sleep(pause)
-            if yields is None or not yields(folder):
-                break
-            fcntl.flock(handle, fcntl.LOCK_UN)
+        fcntl.flock(handle, fcntl.LOCK_EX)
         try:
+            if memory() < need:
+                log(f"* {name} waits for {need / 1e9:.0f} GB of free memory")
+                while memory() < need:
+                    time.sleep(pause)
             yield
             time.sleep(settle)
         finally:
             fcntl.flock(handle, fcntl.LOCK_UN)
 
 
-# Precedence of the loop bench's serial decks
-# While one of them waits for a slot or for memory, the other decks that the benches start (the model bench's)
-# hold back their own start: the model bench has time to spare beside the loop bench, and a deck that it
-# starts first holds the memory for minutes. Each waiting serial deck holds a shared lock on one file, which
-# goes with its process.
-PRECEDENCE = "precedence"
-
-
-@contextmanager
-def waiting_first(folder=None):
-    """Mark a serial deck as waiting to start, until the block ends."""
-    folder = folder or SLOT_FOLDER
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / PRECEDENCE, "a") as handle:
-        fcntl.flock(handle, fcntl.LOCK_SH)
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-
-
-def serial_deck_waits(folder=None):
-    """True while a serial deck waits to start."""
-    folder = folder or SLOT_FOLDER
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / PRECEDENCE, "a") as handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            return True
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        return False
-
-
-def give_way(name, folder=None, pause=2.0, waits=serial_deck_waits):
-    """Wait while a serial deck waits to start."""
-    folder = folder or SLOT_FOLDER
-    if waits(folder):
-        log(f"* {name} gives way to a serial deck of the loop bench")
-        while waits(folder):
-            time.sleep(pause)
-
-
 def run_spice(corner, name, text, raw=False, span=None, transistor=False):
     """Run one deck in the run folder and return its log, raising on any failure.
 
     With span (the simulated time in seconds) the deck must end in rusage all, and its time points are logged.
-    A deck of the loop bench may take the memory slot that other top-level decks leave free.
+    A transistor run of the loop bench may take the memory slot that other top-level decks leave free.
     """
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)
     logfile = corner.folder / f"{name}.log"
 
     # Take the CPU time from this child alone, because two runs may go side by side
-    # A serial deck of the loop bench marks itself as waiting until it has started, and the other decks give way
-    # to it; a deck of the loop bench may take any slot, and the others leave one to it.
     top = TOP_LEVEL in text
-    serial = bool(corner.urgent and URGENT.fullmatch(name))
-    yields = None if serial else serial_deck_waits
     slot = nullcontext()
     if top:
-        slot = memory_slot(name, yields=yields) if corner.urgent or transistor else \
-            memory_slot(name, count=shared_slot_count(), yields=yields)
-    with ExitStack() as waiting:
-        if serial:
-            waiting.enter_context(waiting_first())
-        with slot, open(logfile, "w") as out:
-            with launch_gate(name, TOP_LEVEL_NEED if top else DECK_NEED, settle=LAUNCH_SETTLE if top else 0.0,
-                             yields=yields):
-                process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder,
-                                           stdout=out, stderr=subprocess.STDOUT)
-                waiting.close()
-                if serial:
-                    raise_priority(process.pid, name)
-            _, status, usage = os.wait4(process.pid, 0)
+        slot = memory_slot(name) if transistor else memory_slot(name, count=shared_slot_count())
+    with slot, open(logfile, "w") as out:
+        with launch_gate(name, TOP_LEVEL_NEED if top else DECK_NEED, settle=LAUNCH_SETTLE if top else 0.0):
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                                       stderr=subprocess.STDOUT)
+            if corner.urgent and URGENT.fullmatch(name):
+                raise_priority(process.pid, name)
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     corner.cpu[name] = cpu

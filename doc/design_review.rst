@@ -299,7 +299,7 @@ The landing of the logic, the model and the reworked loop bench was reviewed in 
      - The DCO alone, with ideal supplies, drifted 171 ppm at coarse 40 and 558 ppm with every coarse unit off between its first 20 ns and 200 ns, because the plates of switched-off units float.
      - blocks four rows
      - Every coarse plate has a DC path with a time constant of a few nanoseconds and negligible loss at 1 GHz.
-     - The dco bench's ``dco_drift`` row (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): while a coarse unit is out, a return switch ties its plate to its own ring node, so the plate follows the node with no time constant and adds no damping (plan changes, "DCO"). The drift is 0.12 and 0.011 ppm at typical and slow (dco bench, one ``signoff sim`` run a corner). The planted fault ``floating_coarse_plates`` removes the return switches, and signoff runs the dco bench on the patched copy and must see the row fail (337 ppm at slow in a ``signoff sim`` run of the patched copy).
+     - The ``dco_drift`` row of the dco_start bench (at most 20 ppm between 20 to 40 ns and 180 to 200 ns after start-up at code 63): while a coarse unit is out, a return switch ties its plate to its own ring node, so the plate follows the node with no time constant and adds no damping (plan changes, "DCO"). The drift is 0.36, 0.048 and 0.16 ppm (typical, slow, fast; CI run of commit 309f7fa). The planted fault ``floating_coarse_plates`` removes the return switches, and signoff runs the dco_start bench on the patched copy and must see the row fail, which it did in that run (337 ppm at slow in an earlier ``signoff sim`` run of the patched copy).
    * - M13
      - The ring moves 1,210 to 1,240 ppm per mV of supply, and vdda and vddd returned through one 0.5 Ohm ground pin, so FREF at 50 MHz against 229 MHz moved the DCO by 460 ppm and the bank controls driven from vddd added about 290 ppm.
      - blocks four rows

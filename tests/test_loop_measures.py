@@ -534,10 +534,9 @@ def test_shared_slots_leave_one_for_the_transistor_runs():
 
 def test_priority_is_raised_on_the_serial_path_only():
     from benches import loopdeck
-    for name in ("dco_coarse", "dco_fine", "dco_dither", "loop_frequency_88", "top_characterisation",
-                 "dco_disturbance", "retimer_coarse", "retimer_fine", "lock_run", "window_run", "twin_run"):
+    for name in ("dco_coarse", "dco_fine", "dco_dither", "loop_frequency_88", "lock_run", "window_run", "twin_run"):
         assert loopdeck.URGENT.fullmatch(name)
-    for name in ("dco_kicks", "dco_bias_noise", "flyback_ends", "loop_frequency_", "retimer"):
+    for name in ("top_characterisation", "dco_disturbance", "retimer_coarse", "dco_kicks", "loop_frequency_"):
         assert not loopdeck.URGENT.fullmatch(name)
 
 
@@ -575,100 +574,6 @@ def test_launch_gate_waits_for_memory_and_starts_one_deck_at_a_time(tmp_path):
             with pytest.raises(BlockingIOError):
                 fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
     assert next(readings, None) is None
-
-
-def test_a_serial_deck_is_seen_waiting_until_it_starts(tmp_path):
-    from benches import loopdeck
-    assert not loopdeck.serial_deck_waits(tmp_path)
-    with loopdeck.waiting_first(tmp_path):
-        assert loopdeck.serial_deck_waits(tmp_path)
-        with loopdeck.waiting_first(tmp_path):
-            assert loopdeck.serial_deck_waits(tmp_path)
-        assert loopdeck.serial_deck_waits(tmp_path)
-    assert not loopdeck.serial_deck_waits(tmp_path)
-
-
-def test_give_way_returns_once_the_serial_deck_has_started(tmp_path):
-    import threading
-    from benches import loopdeck
-    started, through = threading.Event(), threading.Event()
-
-    def serial():
-        with loopdeck.waiting_first(tmp_path):
-            started.set()
-            through.wait(5)
-
-    thread = threading.Thread(target=serial)
-    thread.start()
-    assert started.wait(5)
-    done = threading.Event()
-    other = threading.Thread(target=lambda: (loopdeck.give_way("deck", tmp_path, pause=0.01), done.set()))
-    other.start()
-    assert not done.wait(0.2)
-    through.set()
-    assert done.wait(5)
-    thread.join(5)
-    other.join(5)
-
-
-def test_memory_slot_is_not_taken_while_a_serial_deck_waits(tmp_path):
-    from benches import loopdeck
-    answers = iter([True, True, False])
-    with loopdeck.memory_slot("deck", tmp_path, 1, pause=0.0, yields=lambda folder: next(answers)):
-        assert loopdeck.take_slot(tmp_path, 1) is None
-    assert next(answers, None) is None
-
-
-class DeckCorner:
-    def __init__(self, folder, urgent):
-        self.folder, self.urgent, self.cpu, self.points = folder, urgent, {}, {}
-
-
-@pytest.mark.parametrize("urgent, name", [(True, "top_characterisation"), (False, "top_characterisation"),
-                                          (True, "dco_kicks")])
-def test_run_spice_runs_a_deck_and_leaves_no_serial_deck_waiting(tmp_path, monkeypatch, urgent, name):
-    from benches import loopdeck
-    monkeypatch.setattr(loopdeck, "SLOT_FOLDER", tmp_path / "slots")
-    monkeypatch.setattr(loopdeck, "LAUNCH_SETTLE", 0.0)
-    # The unit tests run beside the sign-off, so the deck does not wait for free memory
-    monkeypatch.setattr(loopdeck, "TOP_LEVEL_NEED", 0.0)
-    monkeypatch.setattr(loopdeck, "DECK_NEED", 0.0)
-    raised = []
-    monkeypatch.setattr(loopdeck, "raise_priority", lambda pid, deck: raised.append(deck))
-    text = f"* deck on the {loopdeck.TOP_LEVEL} level\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
-    log = loopdeck.run_spice(DeckCorner(tmp_path, urgent), name, text)
-    assert "v(a) = 1" in log
-    assert raised == ([name] if urgent and name != "dco_kicks" else [])
-    assert not loopdeck.serial_deck_waits(tmp_path / "slots")
-    assert loopdeck.take_slot(tmp_path / "slots", loopdeck.slot_count()) is not None
-
-
-def test_launch_gate_lets_a_waiting_serial_deck_through(tmp_path):
-    import fcntl
-    from benches import loopdeck
-    memory = iter([1e9, 1e9, 5e9])
-    answers = iter([False, True, True, True, False, False])
-    free = []
-
-    def yields(folder):
-        answer = next(answers)
-        if answer:
-            with open(folder / "launch", "a") as other:
-                try:
-                    fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    free.append(False)
-                else:
-                    free.append(True)
-                    fcntl.flock(other, fcntl.LOCK_UN)
-        return answer
-
-    with loopdeck.launch_gate("deck", 4e9, tmp_path, pause=0.0, settle=0.0, memory=lambda: next(memory),
-                              yields=yields):
-        pass
-    # The deck held the gate while it waited for memory, and gave it up while the serial deck waited
-    assert free == [False, False, True]
-    assert next(memory, None) is None and next(answers, None) is None
 
 
 @pytest.mark.parametrize("worst, refused", [(39.9e-12, False), (40.1e-12, True), (58.6e-12, True),

@@ -24,7 +24,7 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit b1868ea with an empty HOME and nothing else running. Its spec check took 123 minutes, and the run ended at its time limit in the planted faults, so no verdict was printed. The duty cycle comes from the CI run of commit 5b0eb79, whose duty bench pauses later (see `cpu-budget` in `signoff/pending` for that run). Transistor figures are from the schematic (estimated wire loads on every net between blocks, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 309f7fa with an empty HOME and nothing else running (89.7 minutes; `signoff run signoff/umaret.toml` ended SIGNOFF OPEN, with every row it did not meet listed in `signoff/pending`). Transistor figures are from the schematic (estimated wire loads on every net between blocks, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
 
 This release loads every net between blocks with an estimated route (spice/route.spice), brings the modulator's word into the CKD domain through a holding register, splits the counter, retimer, divider and modulator netlists into leaf cells placed once a bit, and times the DCO under the loop's conditions over whole reference cycles that hold both CKV periods which each FREF edge pulls (design failure notes, "Loop-condition drift check refusing the slow corner"). A TDC with regenerating flip-flops and a flyback line on a regulated rail were built and met their own rows in their benches, but both are held back: the first made every top-level deck 1.6 times as slow and 3.7 GB large, and with the second the top level reached no operating point (design failure notes, "TDC taps held between the rails" and "Flyback line following the supply"). The DCO ties the plate of every switched-off coarse unit to its own ring node through a return switch, so that the bank does not damp the ring and the ring starts at every code, corner and crossing in either supply order (startup bench; design failure notes, "DCO without a start at ss, 1.71 V and -40 C"). Every block's shortest bench was also run at the corner crossings (doc/runs/crossings.md), where the DCO misses only its 63 to 64 phase step, as it does at every corner.
 
@@ -35,12 +35,12 @@ This release loads every net between blocks with an estimated route (spice/route
 | Least adjacent coarse overlap | at least 20% | 266.4 | 222.7 | 329.2 | met | dco bench, schematic |
 | Tracking unit near 1.0 GHz (plan) | at most 1 MHz | 0.704 | 0.877 | 0.566 | met | dco bench, schematic |
 | Tracking span in coarse steps (plan) | at least 2.5 | 3.51 | 3.10 | 4.07 | met | dco bench, schematic |
-| Start-up drift at code 63 (own row) | at most 20 ppm | 0.12 | 0.011 | 0.17 | met | dco bench, schematic: 20 to 40 ns against 180 to 200 ns after start-up |
-| Coarse 63 to 64 phase step (own row) | at most 5 ps | 141.8 | 216.3 | 87.9 | open, `umaret:spec:coarse_phase_step` | dco bench, schematic: against a move of the period at the instant the bit-6 gates rise |
+| Start-up drift at code 63 (own row) | at most 20 ppm | 0.36 | 0.048 | 0.16 | met | dco_start bench, schematic: 20 to 40 ns against 180 to 200 ns after start-up |
+| Coarse 63 to 64 phase step (own row) | at most 5 ps | 141.8 | 216.3 | 87.9 | open, `umaret:spec:coarse_phase_step` | dco_start bench, schematic: against a move of the period at the instant the bit-6 gates rise |
 | Start-up, fewest full-swing CKV rises in 20 ns (own row) | at least 5 | 13 | 10 | 18 | met | startup bench, schematic: no initial condition, code 0 before vddd rises and the logic's reset code after either supply order |
 | Start-up, bank bits that differ from the logic's code (own row) | 0 | 0 | 0 | 0 | met | startup bench, schematic |
 | Bank junctions at power-up, vddd 0.5 V ahead (own row) | at most 10 times leakage | 0.026 | 1.011 | 0.020 | met | powerup bench, schematic |
-| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.1 to 50.4 | 48.8 to 51.5 | 48.8 to 51.0 | met | duty bench, schematic, CI run of commit 5b0eb79 (both settings of every sample) |
+| Output duty cycle, 20 mismatch samples | 45 to 55% | 48.1 to 50.4 | 48.8 to 51.5 | 48.8 to 51.0 | met | duty bench, schematic (both settings of every sample) |
 | Supply impedance at 50 MHz, vdda and vddd (own row) | at most 1.9 Ohm | 1.31, 1.32 | 1.30, 1.30 | 1.32, 1.32 | met | supply and supply_digital benches, schematic, .ac through the package |
 | Supply impedance over 200 to 250 MHz, vdda and vddd (own row) | at most 1.6 Ohm | 0.95, 0.95 | 0.99, 0.99 | 0.93, 0.92 | met | supply and supply_digital benches, schematic |
 | TDC span | at least 1.25 ns | 1.796 | 2.394 | 1.409 | met | tdc bench, schematic |
@@ -53,20 +53,20 @@ This release loads every net between blocks with an estimated route (spice/route
 | Bandwidth | 0.8 to 4 MHz | 1.489 | 1.577 | 1.520 | met | model bench, model: loop equations at the gains the logic applies after its own gain measurement |
 | Phase margin | at least 45° | 68.6 | 68.3 | 68.5 | met | model bench, model: loop equations |
 | Integrated jitter, 10 kHz to 25 MHz | at most 15 ps rms, at slow | 3.21 | 3.86 | 2.77 | met | model bench, model: estimate from device noise and simulated sensitivities |
-| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word (-0.8580 MHz a unit at slow against -0.8551 characterised) |
-| Deterministic jitter, peak-to-peak | at most 40 ps | 11.11 | 5.34 | 6.00 | met | loop bench, window run on transistors in the tracking gear with the default delay code 32 (the model's calibration flagged failure in that run), +7.4, +93.1 and +69.1 ppm from the model over the same cycles |
-| Reference spur | at most -35 dBc | -69.6 | -68.4 | -59.1 | met | loop bench, the same window runs, with the mean frequency removed |
+| Closed loop locked | 1 | 1 | 1 | 1 | met | loop bench, lock run on transistors from the model's state: N clk_out edges in every cycle, and the CKV frequency against the tracking word (-0.8568 MHz a unit at slow against -0.8551 characterised) |
+| Deterministic jitter, peak-to-peak | at most 40 ps | 11.63 | refused (18.3 unjudged) | 6.05 | open, `umaret:spec:deterministic_jitter` | loop bench, window run on transistors in the tracking gear with the delay code where the loop bench's model calibration parked (7 at typical, 6 at slow) or its default 32 where it flagged failure (fast), +4.7, +231.8 and +68.9 ppm from the model over the same cycles |
+| Reference spur | at most -35 dBc | -78.5 | refused (-56.2 unjudged) | -58.8 | open, `umaret:spec:reference_spur` | loop bench, the same window runs, with the mean frequency removed |
 | Supply power at 1.0 GHz | at most 24 mW | 12.71 | | | met | loop bench, V·I of the vdda and vddd pins over the window run's last 8 cycles (the logic in co-simulation is not counted) |
-| Model against transistors, settling error | at most 20% | 1.98 | refused (4.2 unjudged) | 4.15 | open, `umaret:spec:model_settling` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state, +1.7, +249.6 and +7.3 ppm from the model before the step |
-| Model against transistors, peak error | at most 20% | 4.73 | refused (19.3 unjudged) | 12.77 | open, `umaret:spec:model_peak` | the same lock runs: undershoot 21.3, 29.6 and 26.5% of the step against the model's 22.3, 24.8 and 23.5% |
+| Model against transistors, settling error | at most 20% | 1.98 | refused (3.6 unjudged) | 4.15 | open, `umaret:spec:model_settling` | loop bench, lock run with a 0.4-cycle FREF step against the model from the same state, +73.9, +405.9 and +7.3 ppm from the model before the step |
+| Model against transistors, peak error | at most 20% | 5.62 | refused (11.1 unjudged) | 12.77 | open, `umaret:spec:model_peak` | the same lock runs: undershoot 21.1, 25.9 and 26.5% of the step against the model's 22.4, 23.3 and 23.5% |
 | Logic bench, failed checks | 0 | 4 of 25 cases | | | open, `umaret:spec:logic_bench` | logic bench, model: cold-start calibration at typical, the parked code at the supply and temperature ends, and the parked code at the line's ends with ring-shaped noise at slow and fast fail |
 | Logic bench, cases | at least 8 | 25 | | | met | logic bench |
 | Logic outputs unknown after reset | 0 | 0 | | | met | logic bench, reset test in Icarus |
 | Logic through the OpenROAD flow | | | | | open, `umaret:spec:flow_*` | not built |
 
-The window runs now lie within 100 ppm of the model at every corner, so the deterministic jitter and the spur are judged and met everywhere. The step comparison agrees at typical and fast. At slow, which now locks at coarse 1 near the top of its range, the lock run's two cycles before the step lay +249.6 ppm from the model and the comparison was refused (doc/attempts.md, attempt 8).
+At typical and fast the transistor runs lie within 100 ppm of the model, and the deterministic jitter, the spur and the step comparison are judged there and met. At slow, which locks at coarse 1 near the top of its range, the window run lay +231.8 ppm and the lock run's two cycles before the step +405.9 ppm from the model, so those four rows have no figure at slow (doc/attempts.md).
 
-The planted faults were not judged in that run, which ended at its time limit while they ran. In the earlier CI run of commit 098d8b8 all three were caught: `park_whole_modulo` by the logic bench, `floating_coarse_plates` by the dco bench's drift row, and `long_tracking_varactors` by the model's bandwidth row. On the bank with return switches `floating_coarse_plates` was caught by the dco bench at slow (337 ppm drift, one `signoff sim` run).
+Of the planted faults, `park_whole_modulo` was caught by the logic bench and `floating_coarse_plates` by the dco_start bench's drift row. `long_tracking_varactors` was not caught: the bandwidth row held at typical and fast, and at slow the model bench stopped, because four-times-longer varactors leave the slow corner's DCO below 1.0 GHz (`umaret:faults:long_tracking_varactors` in `signoff/pending`).
 
 On this design the model's flyback calibration flagged failure and kept its default code (32) at typical and fast, and parked at code 8 at slow (model bench). The model bench sweeps every delay code under override and prints the noise curve that the meter reads and the deterministic jitter at each code. In this run the code-dependent share of the phase error's variance was 63.6, 17.1 and 14.6% of the TDC's quantisation (typical, slow, fast), against 29.5, 0.81 and 5.0% with the disturbance removed, and the deterministic jitter moved 3.2, 8.9 and 6.3 ps across the codes, against 0.8, 2.6 and 3.5 ps with the disturbance removed. The meter's curve peaked 41.1, 42.0 and 45.9% above its mean (`calibration-model` in `signoff/pending`).
 

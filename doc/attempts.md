@@ -13,8 +13,10 @@ Each attempt gives what was changed and the figure it gave, with the run that ma
 | 5 | The plates' return node twice as stiff, the dither run timed after 40 ns and the loop-condition and transistor runs' FREF placed after 30 ns, once the ring has settled | typical: 13.75 ps and -65.1 dBc, the window +44.1 ppm from the model (model 13.23 ps); fast: 4.65 ps and -55.7 dBc; slow: refused, the window +189.1 ppm from the model (not judged: 14.4 ps pp, -70.6 dBc), the model's worst 0.5 us window 14.3 ps | `signoff sim signoff/umaret.toml loop --corner C` at each corner on this release (schematic), beside other top-level runs; the slow bench run stopped at its 105-minute time-out after its window run, which was read again by the bench's own analysis code |
 | 6 | An estimated route load on every net between blocks, and the modulator's word taken through a holding register | typical: refused, the window +207.4 ppm from the model (not judged: 38.7 ps, -62.8 dBc; model over the same cycles 12.14 ps); fast: 7.00 ps and -58.1 dBc, +73.5 ppm from the model (model 7.17 ps); slow: the bench stopped in its characterisation, whose loop-condition drift check refused coarse 10 at -274.5 ppm | one whole `.ci/run` in a clean clone of commit ff67152 (schematic), nothing beside it |
 | 7 | The loop-condition span and its drift check taken over whole reference cycles that hold both periods of every FREF edge, each cycle referred to the word's fraction, and every loop-condition run at least two reference cycles long | typical: refused, the window +194.1 ppm from the model (not judged: 18.1 ps, -62.7 dBc; model 17.13 ps, no start reproducing the worst span within 1 ps); slow: refused, +235.9 ppm (not judged: 46.8 ps, -62.5 dBc; model 16.82 ps); fast: 5.03 ps and -54.9 dBc, +25.2 ppm from the model (model 8.40 ps) | one whole `.ci/run` in a clean clone of commit 098d8b8 (schematic), nothing beside it, 79.0 minutes |
-| 8 | The DCO's switched-off coarse plates tied to their own ring node through a return switch (the DCO start-up fix), which lowers the top frequency, so that slow locks at coarse 1 | met at every corner: typical 11.11 ps and -69.6 dBc, the window +7.4 ppm from the model; slow 5.34 ps and -68.4 dBc, +93.1 ppm (model over the same cycles 15.40 ps); fast 6.00 ps and -59.1 dBc, +69.1 ppm | one whole `.ci/run` in a clean clone of commit b1868ea (schematic), nothing beside it; the run stopped at its time limit in the planted faults, after every bench had run |
-| 9 | Only the chosen coarse code timed under the loop's conditions, so that the model's cold start, whose calibration then parked at code 7 at typical, sets the window run's delay code | typical: 11.63 ps and -78.5 dBc with delay code 7, +4.7 ppm from the model; fast: 6.05 ps and -58.8 dBc with code 32, +68.9 ppm; slow: no figure, the kernel ended its loop-condition deck for lack of memory | one whole `.ci/run` in a clean clone of commit 5b0eb79 (schematic), nothing beside it |
+| 8 | The DCO's switched-off coarse plates tied to their own ring node through a return switch (the DCO start-up fix), which lowers the top frequency, so that slow locks at coarse 1 | met at every corner: typical 11.11 ps and -69.6 dBc, the window +7.4 ppm from the model; slow 5.34 ps and -68.4 dBc, +93.1 ppm (model over the same cycles 15.40 ps); fast 6.00 ps and -59.1 dBc, +69.1 ppm | one whole `.ci/run` in a clean clone of development commit b1868ea (folded into 309f7fa) (schematic), nothing beside it; the run stopped at its time limit in the planted faults, after every bench had run |
+| 9 | Only the chosen coarse code timed under the loop's conditions, so that the model's cold start, whose calibration then parked at code 7 at typical, sets the window run's delay code | typical: 11.63 ps and -78.5 dBc with delay code 7, +4.7 ppm from the model; fast: 6.05 ps and -58.8 dBc with code 32, +68.9 ppm; slow: no figure, the kernel ended its loop-condition deck for lack of memory | one whole `.ci/run` in a clean clone of development commit 5b0eb79 (folded into 309f7fa) (schematic), nothing beside it |
+
+In the CI run of commit 309f7fa (clean clone, 8 cores, nothing beside it), which ran attempt 9's loop bench unchanged, typical and fast gave attempt 9's figures again, and slow, which attempt 9 could not run, was refused: the window run lay +231.8 ppm from the model over the same cycles (not judged: 18.3 ps, -56.2 dBc) and the lock run +405.9 ppm before its step (not judged: settling error 3.6%, peak error 11.1%). Both runs hold coarse 1 at slow, and the loop-condition deck there moved +1.2 ppm over its span.
 
 In attempt 7 the transistors ran within 45 ppm of the model over the two cycles before the lock run's step at every corner (+44.9, -3.5 and +5.3 ppm, slow, typical, fast), but the window runs at typical and slow stayed beyond 100 ppm. The model's window run, run again outside signoff from that CI run's record and presets, and the PHE and tracking word decoded from that CI run's transistor window run part in their first cycles by one to three TDC stages of PHE. At typical the model read +0.018, -0.015, -0.015, +0.001, +0.001, +0.001 and then +0.018 cycle where the transistors' logic read +0.018 throughout, so the model's tracking word went to 37.125 and 37.000 and came back to 36.875, while the transistors' word went from 36.875 to 36.625 and stayed there. At slow the transistors read +0.064 for three cycles and +0.042 for one where the model read -0.002 and then +0.021, and their word went from 39.500 to 39.000 for three cycles and back to 39.250, where the model's went from 39.625 to 39.375 and stayed. A quarter of a tracking unit is 171 ppm at typical and 217 ppm at slow, so the window's mean frequency parts from the model's by about one proportional step of the word, which the 100 ppm refusal cannot hold; at fast both runs held their PHE and the window came within 25.2 ppm. Which of the TDC's placement against the ring's phase and the ring's phase over the two lead cycles moves the transistors' PHE by those stages has not been separated.
 
@@ -46,8 +48,8 @@ Attempt 3 is kept out of this release until its slow and fast runs have been mad
 | 5 | The lock run's FREF placed after 30 ns on the DCO of this release (see attempt 5 above) | typical: settling 2.63%, undershoot 2.44%, -25.1 ppm from the model before the step; fast: 0.005% and 5.54% (0.90% and 8.86% less each run's twin, doc/runs/loop-twin-fast.txt); slow: the lock run read locked when read again by the bench's analysis code, but its comparison was not taken before the bench's time-out | `signoff sim signoff/umaret.toml loop --corner C` and `make loop-twin CORNER=fast` on this release (schematic) |
 | 6 | The lock run with the route loads and the modulator's holding register (see attempt 6 above) | typical: settling 12.17%, undershoot 33.83%, -64.0 ppm from the model before the step; fast: 1.04% and 0.41%, +36.9 ppm; slow: not run, the bench having stopped in its characterisation | one whole `.ci/run` in a clean clone of commit ff67152 (schematic) |
 | 7 | The lock run with the loop-condition span over whole reference cycles (see attempt 7 above) | slow: settling 16.53%, undershoot 39.65%, +44.9 ppm from the model before the step; typical: 11.22% and 35.35%, -3.5 ppm; fast: 0.15% and 6.83%, +5.3 ppm | one whole `.ci/run` in a clean clone of commit 098d8b8 (schematic) |
-| 8 | The lock run on the DCO with return switches (see attempt 8 above) | typical: settling 1.98%, undershoot 4.73%, +1.7 ppm from the model before the step; fast: 4.15% and 12.77%, +7.3 ppm; slow: refused at +249.6 ppm (not judged: 4.2% and 19.3%) | one whole `.ci/run` in a clean clone of commit b1868ea (schematic) |
-| 9 | The lock run with only the chosen coarse code timed under the loop's conditions (see attempt 9 above) | typical: settling 1.98%, undershoot 5.62%, +73.9 ppm from the model before the step; fast: 4.15% and 12.77%, +7.3 ppm; slow: no figure (see above) | one whole `.ci/run` in a clean clone of commit 5b0eb79 (schematic) |
+| 8 | The lock run on the DCO with return switches (see attempt 8 above) | typical: settling 1.98%, undershoot 4.73%, +1.7 ppm from the model before the step; fast: 4.15% and 12.77%, +7.3 ppm; slow: refused at +249.6 ppm (not judged: 4.2% and 19.3%) | one whole `.ci/run` in a clean clone of development commit b1868ea (folded into 309f7fa) (schematic) |
+| 9 | The lock run with only the chosen coarse code timed under the loop's conditions (see attempt 9 above) | typical: settling 1.98%, undershoot 5.62%, +73.9 ppm from the model before the step; fast: 4.15% and 12.77%, +7.3 ppm; slow: no figure (see above) | one whole `.ci/run` in a clean clone of development commit 5b0eb79 (folded into 309f7fa) (schematic) |
 
 In attempt 7 the lock runs started within 45 ppm of the model at every corner, so the step comparison is judged everywhere. Settling agrees within 16.5%, but the transistors' undershoot is larger than the model's at slow and typical: 26.7% and 27.6% of the step against the model's 19.1% and 20.4% (peak errors 39.7% and 35.3%); at fast 22.3% against 23.9%. Since the route loads (attempt 6) the typical undershoot error rose from 2.44% (attempt 5, bench run) to 33.8% and 35.3%, while the fast corner's stayed under 7%. The route loads change the modulator's and the TDC's timing that the loop equations take from the record; which of them the model does not follow has not been found.
 

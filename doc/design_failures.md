@@ -317,13 +317,17 @@ Fix: each unit has its own minimum return switch from its plate to its ring node
 
 ## CI past its time limit with the return switches
 
-The CI run of commit b1868ea took 123 minutes for its spec check alone, against a run of 79 minutes before the DCO's return switches, and ended at its time limit. The loop bench took 96 minutes a corner. Its three loop-condition decks a corner waited for top-level memory slots, and signoff, which starts the benches in the order of the rows and runs eight jobs on this machine, started the loop bench at fast only when the dco bench at slow ended, 26 minutes in. The duty bench also lost 20 of its 60 runs, because its top-frequency run paused at 4 ns, before rise 5 at the slow corner's lower top frequency.
+The CI run of development commit b1868ea (folded into 309f7fa) took 123 minutes for its spec check alone, against a run of 79 minutes before the DCO's return switches, and ended at its time limit. The loop bench took 96 minutes a corner. Its three loop-condition decks a corner waited for top-level memory slots, and signoff, which starts the benches in the order of the rows and runs eight jobs on this machine, started the loop bench at fast only when the dco bench at slow ended, 26 minutes in. The duty bench also lost 20 of its 60 runs, because its top-frequency run paused at 4 ns, before rise 5 at the slow corner's lower top frequency.
 
 Fix: the loop bench times only the chosen coarse code under the loop's conditions, because its transistor runs hold that code, and `make check` runs twelve jobs, so that the loop bench starts at every corner about 9 minutes in. The duty bench's run pauses at 6 ns.
 
 Two further changes were run in CI and taken out. With twelve jobs the dco bench at fast passed its 45-minute limit while it shared the cores with the loop bench's characterisation, so the dco, model, sdm and startup benches now have longer limits. Raising the loop bench's priority by five points of niceness started its transistor runs no sooner, because the model bench's slower decks then held the memory slots, and the model and supply benches ran on beside those runs until the kernel ended the slow corner's lock run for lack of memory. The bench as a whole runs at normal priority; only its serial decks are raised (see the fix below).
 
-Open: at normal priority with twelve jobs (CI run of commit 5b0eb79) the kernel ended the slow corner's loop-condition deck for lack of memory 40 minutes in. Three loop-condition decks of 2.95 GB, two of the model bench's top-level decks of 2.7 GB, two further decks of 2.3 GB, one of 2.0 GB and the three dco benches of about 1 GB each were running. The memory slots and the launch gate hold back only the decks that the loop and model benches start, so twelve jobs leave the machine's memory to chance, and with eight the run is too long. The loop bench's end, six transistor runs of about 3 GB and 50 CPU-minutes each, needs a smaller or shorter top level.
+Open: at normal priority with twelve jobs (CI run of development commit 5b0eb79, folded into 309f7fa) the kernel ended the slow corner's loop-condition deck for lack of memory 40 minutes in. Three loop-condition decks of 2.95 GB, two of the model bench's top-level decks of 2.7 GB, two further decks of 2.3 GB, one of 2.0 GB and the three dco benches of about 1 GB each were running. The memory slots and the launch gate hold back only the decks that the loop and model benches start, so twelve jobs leave the machine's memory to chance, and with eight the run is too long. The loop bench's end, six transistor runs of about 3 GB and 50 CPU-minutes each, needs a smaller or shorter top level.
 
 
-Fix (CI run of commit e017113, clean clone, 8 cores, nothing beside it): top-level decks other than the loop bench's transistor runs share all memory slots but one, the loop bench's serial decks (DCO sweep, dither run, loop-condition deck, lock, window and twin runs) start at nice -5, and the dco bench's code-63 run has its own deck (dco_start), so the floating-plate fault reruns a 9-minute deck in place of a 25-minute one. .ci/run took 113.8 minutes (spec 94.5, planted faults 18.9) and no deck was ended for lack of memory. Open: CI is still over the 100 minutes it should keep to, and at slow the window and lock runs ran +231.8 and +405.9 ppm from the model and were refused.
+Fix (CI run of development commit e017113, folded into 309f7fa; clean clone, 8 cores, nothing beside it): top-level decks other than the loop bench's transistor runs share all memory slots but one, the loop bench's serial decks (DCO sweep, dither run, loop-condition deck, lock, window and twin runs) start at nice -5, and the dco bench's code-63 run has its own deck (dco_start), so the floating-plate fault reruns a 9-minute deck in place of a 25-minute one. .ci/run took 113.8 minutes (spec 94.5, planted faults 18.9) and no deck was ended for lack of memory. Open: CI is still over the 100 minutes it should keep to, and at slow the window and lock runs ran +231.8 and +405.9 ppm from the model and were refused.
+
+In the CI run of commit 309f7fa (clean clone, 8 cores, nothing beside it) the same scheme took 89.7 minutes (spec 79.8, planted faults 9.6) and ended SIGNOFF OPEN. Its fast corner's lock run started 11 minutes after the typical one and ended last: the fast-reference top level of the loop bench at fast waited ten minutes for one of the five slots open to it and then for memory, while the model bench's phase-noise and top-level decks took what came free.
+
+A precedence for the loop bench's serial decks was built and run in CI (commit 87fed6e, clean clone, nothing beside it; the run was stopped by hand once the slow corner had lost its lock run), and taken out. Each waiting serial deck held a shared lock, the other decks that the benches start took no slot and no launch while one was held, and every deck of the loop bench could take all six slots. All three corners then started their loop-condition and top-level decks within two minutes of one another and their lock runs 24 to 26 minutes in, against 24 to 35 before. But once the last serial deck had started, the model bench's waiting decks were launched within seconds of one another, each passing the launch gate before the one ahead of it had grown, and with five transistor runs of 3 GB beside them the kernel ended the slow corner's lock run for lack of memory 34 minutes in. A launch that gives way needs a settle time after it, as a top-level launch has, before such a scheme can come back.
