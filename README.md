@@ -24,7 +24,7 @@ An edge-by-edge model in Python (model/) takes its parameters from transistor si
 
 ## Results
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit 309f7fa with an empty HOME and nothing else running (89.7 minutes; `signoff run signoff/umaret.toml` ended SIGNOFF OPEN, with every row it did not meet listed in `signoff/pending`). Transistor figures are from the schematic (estimated wire loads on every net between blocks, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 309f7fa with an empty HOME and nothing else running (89.7 minutes; `signoff run signoff/umaret.toml` ended SIGNOFF OPEN, with every row it did not meet listed in `signoff/pending`). The CI run of commit 45eac4c, with the same code, gave the same figures in 85.3 minutes. Transistor figures are from the schematic (estimated wire loads on every net between blocks, no layout yet). Model figures come from the edge-by-edge model and the loop equations, with every parameter characterised on the schematic at that corner. CI repeats every run and holds each figure against its limit. A row that is open stands in `signoff/pending` under the key given.
 
 This release loads every net between blocks with an estimated route (spice/route.spice), brings the modulator's word into the CKD domain through a holding register, splits the counter, retimer, divider and modulator netlists into leaf cells placed once a bit, and times the DCO under the loop's conditions over whole reference cycles that hold both CKV periods which each FREF edge pulls (design failure notes, "Loop-condition drift check refusing the slow corner"). A TDC with regenerating flip-flops and a flyback line on a regulated rail were built and met their own rows in their benches, but both are held back: the first made every top-level deck 1.6 times as slow and 3.7 GB large, and with the second the top level reached no operating point (design failure notes, "TDC taps held between the rails" and "Flyback line following the supply"). The DCO ties the plate of every switched-off coarse unit to its own ring node through a return switch, so that the bank does not damp the ring and the ring starts at every code, corner and crossing in either supply order (startup bench; design failure notes, "DCO without a start at ss, 1.71 V and -40 C"). Every block's shortest bench was also run at the corner crossings (doc/runs/crossings.md), where the DCO misses only its 63 to 64 phase step, as it does at every corner.
 
